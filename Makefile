@@ -1,0 +1,41 @@
+# dewprobe build and test
+
+SHELL := /bin/bash
+export TMPDIR ?= /tmp
+
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+BUILD := build
+
+CELLS := dewprobe_tswitch dewprobe_decoder dewprobe_buffer dewprobe_outswitch dewprobe_clamp
+NETLISTS := $(CELLS:%=$(BUILD)/%.spice)
+
+.PHONY: all netlists test unit signoff clean
+all: netlists sequencer
+
+netlists: $(NETLISTS)
+
+# xschem leaf cells
+# An empty HOME makes some xschem runs exit with no netlist, so its folder is made first.
+$(BUILD)/%.spice: xschem/%.sch xschem/%.sym
+	@mkdir -p $(BUILD) $${HOME:-/tmp}/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  -o $(abspath $(BUILD)) -N $*.spice $(abspath $<)
+	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
+
+include $(wildcard mk/*.mk)
+
+# own tests, then the whole sign-off
+test: all
+	tclsh tests/all.tcl
+	@echo "== signoff/pending"; cat signoff/pending
+	signoff run signoff/dewprobe.toml
+
+unit:
+	tclsh tests/all.tcl
+
+signoff: all
+	signoff run signoff/dewprobe.toml
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,46 @@
+dewprobe active power during a settled read
+
+.include ../spice/dewprobe_core.spice
+.include ../spice/dewprobe.spice
+.include ../build/dewprobe_sequencer.spice
+.include lib/ibias_gen.spice
+.include lib/harness.spice
+
+* monitored nodes
+vs0 s0 0 0.70
+vs1 s1 0 0.77
+vs2 s2 0 0.84
+vs3 s3 0 0.91
+vs4 s4 0 0.99
+vs5 s5 0 1.06
+vs6 s6 0 1.13
+vs7 s7 0 1.20
+
+* read of channel 7, held
+ven en_s 0 pwl(0 0 340n 0 341.25n {vdd})
+vsel0 sel0_s 0 {vdd}
+vsel1 sel1_s 0 {vdd}
+vsel2 sel2_s 0 {vdd}
+
+* Step held to 0.5 ns and reltol to 1e-4. With ngspice's defaults the kit's flip-flops
+* took false edges or missed edges at ss_cold, which a 0.1 ns step also removes.
+.options reltol=1e-4
+.tran 1n 3u 0 0.5n
+
+.control
+save i(vdd) v(ready) v(vdd)
+run
+
+* 20 whole clock cycles from two cycles after ready
+* The generator's output device is on vdd, so the power into ibias is counted.
+let vhalf = mean(v(vdd)) / 2
+meas tran t_ready when v(ready)=$&vhalf rise=1
+let t_from = t_ready + 100n
+let t_to = t_from + 1u
+meas tran idd_avg avg i(vdd) from=$&t_from to=$&t_to
+meas tran vdd_avg avg v(vdd) from=$&t_from to=$&t_to
+let p_mw = -idd_avg * vdd_avg * 1e3
+echo "p_mw = $&p_mw"
+.endc
+
+.end

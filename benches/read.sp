@@ -1,0 +1,46 @@
+dewprobe read: three duty-cycled reads on three channels at 0.7, 0.95 and 1.2 V
+
+.include ../spice/dewprobe_core.spice
+.include ../spice/dewprobe.spice
+.include ../build/dewprobe_sequencer.spice
+.include lib/ibias_gen.spice
+.include lib/harness.spice
+
+* monitored nodes, read on channels 1, 4 and 6
+vs0 s0 0 0.80
+vs1 s1 0 0.70
+vs2 s2 0 0.85
+vs3 s3 0 0.90
+vs4 s4 0 0.95
+vs5 s5 0 1.00
+vs6 s6 0 1.20
+vs7 s7 0 1.10
+
+* The second read's en rises 10 ns into the clock's high phase, so the
+* gated clock starts with a runt.
+ven en_s 0 pwl(0 0
++ 0.34u 0 0.34125u {vdd} 2.14u {vdd} 2.14125u 0
++ 2.51u 0 2.51125u {vdd} 4.31u {vdd} 4.31125u 0
++ 4.74u 0 4.74125u {vdd} 6.54u {vdd} 6.54125u 0)
+
+* channel 1, then 4, then 6
+vsel0 sel0_s 0 pwl(0 {vdd} 2.36u {vdd} 2.36125u 0)
+vsel1 sel1_s 0 pwl(0 0 4.59u 0 4.59125u {vdd})
+vsel2 sel2_s 0 pwl(0 0 2.36u 0 2.36125u {vdd})
+
+* Step held to 0.5 ns and reltol to 1e-4. With ngspice's defaults the kit's flip-flops
+* took false edges or missed edges at ss_cold, which a 0.1 ns step also removes.
+.options reltol=1e-4
+.tran 1n 6.6u 0 0.5n
+
+.control
+save v(pad) v(ready) v(vdd) v(s0) v(s1) v(s2) v(s3) v(s4) v(s5) v(s6) v(s7)
+run
+compose reads_channels values 1 4 6
+let reads_delay = 150n
+source benches/measure/reads.ctl
+let max_err_mv = reads_max_err * 1e3
+echo "max_err_mv = $&max_err_mv"
+.endc
+
+.end

@@ -1,0 +1,152 @@
+Design failures
+===============
+
+Each entry is a failure met while the first cut was built, with its cause and
+the fix that went in. Figures come from the schematic netlists (with estimated
+wire loads) in ``signoff sim`` or the sweeps of ``make switch-sweep``.
+
+Buffer ibias switch at ss_cold
+------------------------------
+
+The series switch that opens the ibias pin in sleep was first a standard
+nfet_01v8. At ss, 1.62 V, -40 C its threshold left too little gate drive
+above the pin's own gate-source voltage, so the switch starved the mirror and
+the buffer did not bias up. The switch is now nfet_01v8_lvt (4/0.5 um), which
+passes the pin at every corner.
+
+Second stage too long
+---------------------
+
+With the pfet_01v8_lvt second stage at L = 1 um, the gate capacitance at the
+second-stage input (C1) pulled the non-dominant pole down, and the loop bench
+gave 40 degrees of phase margin at 20 pF. The second stage is now at
+L = 0.5 um with the width the sizing script derives for gm2 of 3.5 mS, and the
+sizing script counts C1 in its second-pole estimate.
+
+Nulling zero at GBW
+-------------------
+
+The nulling resistor was first set to put the left-half-plane zero at the
+unity-gain frequency. The loop bench gave 51.4 degrees at 20 pF. Placing the
+zero at half the unity-gain frequency gave 64.1 degrees, and the sizing script
+now sets RZ that way.
+
+Output switch too narrow
+------------------------
+
+The first output switch with R_s gave 250.8 Ohm from the buffer output to the
+pad at ss, 1.62 V, -40 C, over the 250 Ohm budget of the plan. The gate is now
+NMOS 150/0.15 um and PMOS 300/0.35 um, giving 228.1 Ohm there. The planted
+fault ``tests/faults/outswitch_narrow.patch`` halves the width again and is
+caught by ``tests/switches.test``.
+
+Pad resistor under 100 Ohm
+--------------------------
+
+R_s at its first length gave 102 Ohm at ff, res low and -40 C, too close to
+the 100 Ohm lower bound, with R_s also falling about 13 % from 100 C to -40 C.
+The resistor is now 4 um wide and 10.8 um long (108.2 Ohm at that crossing,
+the lowest value in the sweeps).
+
+Clamp NMOS model warning at ss
+------------------------------
+
+The 4/0.18 um nfet_01v8 clamp device stopped the ss runs of our own sweeps
+with the model's "Drout negative" message, because they ran ngspice without
+``ngbehavior=hsa``. signoff sets that behaviour in its start-up file, so the
+sweeps and ``tests/switch_benches.test`` now write the same start-up lines,
+and the device was kept.
+
+Sequencer review cases
+----------------------
+
+A short en pulse could leave the first synchroniser stage set with the clock
+gate closed, and an en that dropped and returned during the wake presented the
+old channel with ready high. Both came from sampling en only through the
+gated clock. The sequencer now holds an asynchronous request flag, set while en
+differs from the bias state, which opens the clock gate and feeds the
+synchroniser. A drop during a read ends the read and a returning en starts a
+new wake that samples sel again. The logic bench runs both timelines.
+
+Falling slew at a crossing
+--------------------------
+
+A crossing of the specification's ranges that none of the four corners covers
+(ff devices with res and cap high, 1.62 V, 100 C) gave a falling slew of
+9.73 V/us at 20 pF, against the 10 V/us limit, and 9.64 V/us after the sleep
+header below went in (the slew bench's ff_hot deck run by hand with the
+res-high and cap-high models at 1.62 V). At the four corners of the
+specification the falling slew is at least 10.50 V/us (ff_hot). It is not
+closed yet and stands in signoff/pending.
+
+False flip-flop edges at ss_cold
+--------------------------------
+
+The first whole run of the benches gave a wake-up time of 2.29 us at ss_cold,
+and the sleep bench there found no rising ready. A trace of the sequencer's
+nets showed a synchroniser stage and a counter bit changing on the rising
+edge of the gated clock, which a negative-edge flip-flop never does, and a
+spurious shutdown and second wake with en held high. The same deck with a
+0.05 ns step, or with a reltol of 1e-4, gave clean edges, so ngspice's
+default step ceiling was letting the kit's flip-flops take false edges. The
+whole-circuit benches first held the step to 0.5 ns. After the clock buffer
+below went in, the read bench at ss_cold missed edges again at 0.5 ns and was
+clean at 0.1 ns and at 0.5 ns with a reltol of 1e-4, so the benches now hold
+both.
+
+Wake bench starting cases
+-------------------------
+
+The wake bench set its three starting cases with one alterparam line each,
+but alterparam takes only the first assignment of a line, and a .ic line is
+not re-evaluated after it. Cases 2 and 3 therefore ran channel 3 with the pad
+from 0 V. Each parameter now has its own alterparam line, the pad's start is
+set by a bench source that lets go at 100 ns, and the bench stops when the
+pad is more than 0.2 V from its starting level at the rise of en. The
+floating pad drifts by 42 mV at ff_hot before en rises.
+
+Leakage bench hid a switch fault
+--------------------------------
+
+The leakage bench stopped with an error when the bus did not follow the
+selected input, so the planted fault with the shunt device on while selected
+gave no leakage figure, and signoff does not count a run with no figure as a
+catch. The bench now prints how well the bus and the buffer follow the input
+as figures of their own (rows leak_bus_follows and leak_buffer_follows of
+signoff/dewprobe.toml) and always prints the leakage.
+
+Second stage leaked in sleep
+----------------------------
+
+With the bench time step fixed, the sleep bench gave 2191 nA at ff_hot. In
+sleep the second-stage gate is pulled to vdd, but the 246/0.5 um
+pfet_01v8_lvt still leaked 1.6 uA with Vgs = 0 at ff and 100 C, through the
+open output switch's low-threshold PMOS and R_s into the pad, which charged
+from its last reading towards vdd for several microseconds. A pfet_01v8
+header of 200/0.5 um now cuts the second stage from vdd in sleep. Run by hand
+as a lone device, it leaked 13 pA with 1.98 V across it at ff, 100 C, and
+``tclsh sizing/gmid.tcl headroom`` gives its drop in the buffer as 21.6 mV at
+ss, 1.62 V, -40 C. The sizing script carries it in its device list, with
+wire estimates on its two nets (vhead 20 fF, bias_en_b 15 fF), and the
+sleep current at ff_hot is 560 nA (signoff run of 2026-12-25).
+
+Counter skipped a state at ff_hot
+---------------------------------
+
+In one ff_hot run of the sleep bench the Gray counter went from position 6 to
+position 8 in one clock edge, and ready rose a cycle early. The same deck run
+with another set of ngspice start-up lines counted correctly, so the flip-flops
+sat on a marginal case. The clock gate was a single a21boi_0 cell driving the
+clock pins of all 12 flip-flops, which gave a slow clock edge. The gate
+netlist now has a clkbuf_4 between the gate and the flip-flops (instantiated
+under DEWPROBE_KIT_CELLS, which only the synthesis script defines), and the
+benches run with the tighter tolerance above.
+
+ready not judged against the pad
+--------------------------------
+
+The wake bench printed the time from the pad's last exit from the 2 mV band
+to the rise of ready, but no row judged it, so a ready that came before the
+pad had settled would only have shown as a negative number in the log. The
+figure is now the row wake_ready_after_settle of signoff/dewprobe.toml, at
+least 0 ns.

@@ -1,0 +1,173 @@
+Switch sizing
+=============
+
+The signal path of dewprobe passes four switch-side cells: eight input
+T-switches on a shared bus, the channel decoder that drives them, the output
+switch between the buffer and the pad, and the pad resistor with its secondary
+clamp. This note gives their sizes and the sweeps that set them. Every figure
+below comes from the schematic netlists with their estimated wire loads; no
+layout exists for these cells.
+
+Input T-switch
+--------------
+
+Each channel is a series-shunt-series switch. An input-side transmission gate
+runs from the input to a middle node, a shunt NMOS pulls that node to vss while
+the channel is open, and a bus-side gate joins it to the bus. When a channel is
+open, both of its series gates see the full input or bus voltage against a
+grounded middle node, so no signal reaches the bus except through two open
+gates in series with a short to ground between them.
+
+The series devices are low-threshold, because at ss, 1.62 V and -40 C a gate
+of standard devices has a dead band around 0.95 V where both halves are nearly
+off. The PMOS wells sit on vdd rather than on the signal side. A well tied to an
+input would hang its well-to-substrate junction on that input (the kit's
+transistor models carry no well junction, so the simulations here would not
+even show that leakage), and it would couple the input into the middle node
+through the drain junction. The sweep shows that the vdd-well gate still keeps
+Ron under half of the 50 kOhm limit at the worst corner.
+
+============  =================  =====  ======  ==========================================
+Device        Model              W um   L um    Reason
+============  =================  =====  ======  ==========================================
+M1, M4        nfet_01v8_lvt      1      1       off leakage 37 pA at ff_hot with 1.2 V across
+M2, M5        pfet_01v8_lvt      4      0.35    carries mid-range and the top of the range at ss_cold
+M3 (shunt)    nfet_01v8          1      0.5     standard device, 16 pA lost by a closed channel
+============  =================  =====  ======  ==========================================
+
+The length of M1 and M4 is the main trade. An exploratory device run at
+ff_hot gave 53 pA for 1/0.5 um, too close to the 60 pA that each off NMOS may
+leak, so the length was doubled. Ron stays low all the same because the PMOS
+carries the middle of the range.
+
+Ron against input, from ``make switch-sweep`` (plain ngspice, schematic,
+corner models as signoff loads them, gmin lowered to 1e-15 S so that gmin's
+1 pA a volt does not mask the leakage figures):
+
+=========  ======  =======  ======  ======
+Input V    tt      ss_cold  ss_hot  ff_hot
+=========  ======  =======  ======  ======
+0.70       9.5     23.3     13.1    6.5
+0.75       8.5     24.0     11.6    6.0
+0.80       7.6     20.8     10.3    5.6
+0.85       6.9     16.3     9.2     5.3
+0.90       6.3     12.5     8.3     5.0
+0.95       5.8     9.6      7.6     4.7
+1.00       5.3     7.7      6.8     4.4
+1.05       5.0     6.4      6.2     4.2
+1.10       4.6     5.4      5.7     4.0
+1.15       4.3     4.8      5.2     3.8
+1.20       4.0     4.3      4.8     3.7
+=========  ======  =======  ======  ======
+
+All values are in kOhm, for the whole T-switch from input to bus. The worst
+case is 24.0 kOhm at 0.75 V, ss_cold, against the 50 kOhm limit. In an
+exploratory transient with a behavioural stand-in for the buffer and 240 fF for
+its input pair, the bus came within 1 mV of a 0.95 V input 33 ns (tt) and
+37 ns (ss_cold) after chan_en.
+
+Leakage from the same run, with 1.2 V across:
+
+===================================  ========  ========  ======
+Figure (pA)                           ss_hot    ff_hot    Limit
+===================================  ========  ========  ======
+Off series NMOS, input side           10.1      36.8      60
+Off series NMOS, bus side             10.1      36.8      60
+Open switch, into its input           11.5      37.9
+Open switch, drawn from the bus       11.5      37.9
+Closed switch, shunt and junctions    9.6       15.9      100
+===================================  ========  ========  ======
+
+At tt every figure is below 1 pA, and at ss_cold below 0.1 pA.
+
+Decoder
+-------
+
+The decoder is three select inverters and, for each channel, a NAND4 of chan_en
+and the three select lines followed by an inverter. The NAND4 output is on_b
+and the inverter output is on, so chan_en low forces every on_b high and every
+on low. chan_en sits at the bottom of each NMOS stack. Every device is 0.5 um
+long, which keeps the decoder's sleep current at about 0.2 nA at ff, 1.98 V,
+100 C (an exploratory operating point over all select codes), far inside its 30 nA
+share of the sleep budget. Speed does not matter here because out_en follows
+chan_en by twelve clock cycles. The schematic is typed out by
+``xschem/dewprobe_decoder.tcl``.
+
+Output switch and pad resistor
+------------------------------
+
+The output switch is a low-threshold transmission gate (NMOS 150/0.15 um,
+PMOS 300/0.35 um, 5 um fingers) with its own three-inverter driver for out_en.
+Its PMOS well sits on vdd because either side of the switch can be a volt above
+the other while it is open (a pad preset at vdd, a buffer still waking), and a
+well tied to one side would then be forward-biased.
+
+The pad resistor R_s is res_generic_po, 4 um wide and 10.8 um long. The kit's
+sheet resistance moves from 42 to 56 Ohm per square between res low and res
+high, and R_s also rises by about 13 % from -40 to 100 C. The length was chosen
+so that R_s stays above 100 Ohm at res low and -40 C while the switch and R_s
+together stay under 250 Ohm at ss, 1.62 V, -40 C, where the switch is worst.
+The clamp is a gate-grounded nfet_01v8 and a gate-to-vdd pfet_01v8, each
+4/0.18 um in two fingers that share one drain on the node.
+
+Results of ``make switch-sweep``, resistance from the buffer output to the pad
+over 0.7 to 1.2 V:
+
+==================  =========  ======  ====================
+Corner              Switch     R_s     Switch and R_s, worst
+==================  =========  ======  ====================
+tt                  27.4       132.0   159.4
+ss_cold             83.6       144.5   228.1
+ss_hot              45.2       163.8   209.0
+ff_hot              15.4       122.6   138.0
+==================  =========  ======  ====================
+
+Values are in Ohm, the switch column is its largest value over the input range,
+and the limit on the last column is 250 Ohm.
+
+Crossings
+---------
+
+The sweep also runs three crossings of the specification's ranges that none of
+the four corners covers:
+
+================  ===========================  ==========================================
+Crossing          Models                        Result
+================  ===========================  ==========================================
+ss_cold_res_low   ss, 1.62 V, -40 C, res low   R_s 109.4 Ohm, switch and R_s 193.0 Ohm
+ff_cold_res_low   ff, 1.98 V, -40 C, res low   R_s 108.2 Ohm, the lowest R_s seen
+ff_hot_low_vdd    ff, 1.62 V, 100 C, res low   open switch 82.7 pA into its input
+================  ===========================  ==========================================
+
+At ff_hot_low_vdd the off PMOS of an open switch has only 0.42 V of gate drive
+beyond its source, so it leaks as much as the NMOS. The leakage testbench at
+that crossing (``signoff sim signoff/dewprobe.toml leak --corner ff_hot --at
+vdd=1.62``) gives 605 pA into the selected input, within the 1 nA limit but the
+highest figure of all the runs. A longer PMOS would lower it at the cost of
+Ron at ss_cold, which the 0.5 um bin of pfet_01v8_lvt raises sharply.
+
+Testbenches
+-----------
+
+``benches/leak.sp`` selects channel 5 with the buffer awake and then puts the
+core to sleep, with in5 and the other seven inputs each at 0.7 or 1.2 V through
+10 kOhm, and prints the largest current magnitude into any input. It checks the
+decoded state and the buffer output before it reads a current, because a failed
+operating point would otherwise pass unnoticed. ``benches/isolation.sp`` holds
+channel 5 at 0.95 V and drives 1 Vpp at 10 MHz onto in4. Besides the wire loads
+in the cells, it adds an estimated 0.1 fF from in4 to the bus, because the
+devices alone isolate by more than 140 dB (the bench prints that figure too)
+and the wiring sets the real one.
+
+Results from ``signoff sim signoff/dewprobe.toml BENCH --corner CORNER``, on
+the schematic with default gmin:
+
+==========================  ======  =======  ======  ======  ======
+Figure                      tt      ss_cold  ss_hot  ff_hot  Limit
+==========================  ======  =======  ======  ======  ======
+ileak_pa                    11.1    9.8      100.0   286.9   1000
+iso_db (stretch)            80.7    79.3     80.4    81.0    60
+==========================  ======  =======  ======  ======  ======
+
+The worst input at ff_hot is the selected one at 1.2 V, which collects the
+leakage of the seven open bus-side switches and its own shunt.

@@ -1,0 +1,184 @@
+// Wakes the dewprobe core for each read and puts it back to sleep.
+// A request on en sets an asynchronous event flag that opens the clock gate and feeds the
+// synchroniser, so a wake once asked for always runs to a consistent state. The flag is rearmed
+// at each change of bias_en and then catches the opposite edge of en, so a fall of en during a
+// read, however short, ends that read: ready drops at once, then out_en, bias_en with chan_en
+// and the clock are turned off in turn, and a returned en starts a new wake that samples sel again.
+
+module dewprobe_sequencer #(
+    parameter int SETTLE_CYCLES = 12,
+    parameter int PAD_CYCLES = 10
+) (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       en,
+    input  logic [2:0] sel,
+    output logic       bias_en,
+    output logic       chan_en,
+    output logic [2:0] chan_sel,
+    output logic       out_en,
+    output logic       ready
+);
+
+    initial begin
+        if (SETTLE_CYCLES < 3 || SETTLE_CYCLES > 15)
+            $fatal(1, "SETTLE_CYCLES must be 3 to 15");
+        if (PAD_CYCLES < 1 || PAD_CYCLES > 15)
+            $fatal(1, "PAD_CYCLES must be 1 to 15");
+    end
+
+    function automatic logic [3:0] to_gray(input int value);
+        logic [3:0] binary;
+        binary = value[3:0];
+        return binary ^ (binary >> 1);
+    endfunction
+
+    function automatic logic [3:0] from_gray(input logic [3:0] gray);
+        logic [3:0] binary;
+        binary[3] = gray[3];
+        for (int bit_index = 2; bit_index >= 0; bit_index--)
+            binary[bit_index] = binary[bit_index + 1] ^ gray[bit_index];
+        return binary;
+    endfunction
+
+    // Counter positions
+    // The count is kept in Gray code, so it moves one bit at a time and the ready decode cannot
+    // glitch while out_en is high. The settle count starts at SETTLE_CYCLES, one above the
+    // cycles that out_en waits for, because sel is taken again after the first settle cycle.
+    // For three settle cycles the synchroniser still shows the request (blind positions), so a
+    // drop is only looked for after them. When out_en falls, the count moves one bit to a
+    // position outside the blind ones, and the next edge turns bias_en off.
+    localparam int FLUSH_START = 3;
+
+    function automatic logic blind(input int position);
+        return position <= SETTLE_CYCLES && position >= SETTLE_CYCLES - 2;
+    endfunction
+
+    function automatic logic [3:0] after_pad();
+        logic [3:0] code;
+        for (int bit_index = 3; bit_index >= 0; bit_index--) begin
+            code = to_gray(PAD_CYCLES) ^ (4'b0001 << bit_index);
+            if (!blind(from_gray(code)))
+                return code;
+        end
+        return to_gray(PAD_CYCLES);
+    endfunction
+
+    localparam logic [3:0] AFTER_PAD = after_pad();
+
+    logic       event_flag;
+    logic       sync_first;
+    logic       sync_second;
+    logic       bias_on;
+    logic       out_on;
+    logic [3:0] count;
+    logic [2:0] channel;
+
+    logic [3:0] position;
+    logic       busy;
+    logic       clock_enable;
+    logic       gated_clock;
+    logic       flop_clock;
+
+    assign position = from_gray(count);
+    assign busy = bias_on | (count != 4'b0000);
+
+    // Event flag
+    // Set while en differs from bias_on: a request in sleep, a drop during a read. It is cleared
+    // one edge after each change of bias_on, once the set has let go. Reset and set share one
+    // asynchronous load, which maps onto a flip-flop with both.
+    logic event_set;
+    logic event_load;
+    logic clear_event;
+    assign event_set = rst_n & (en ^ bias_on);
+    assign event_load = !rst_n | event_set;
+    assign clear_event = bias_on ? (!out_on && position == SETTLE_CYCLES)
+                                 : (position == FLUSH_START);
+
+    // Clock gate
+    // A plain AND. Every input of clock_enable changes on a falling edge of the gated clock,
+    // while clk is low, except the event flag and its load, whose rise in sleep can make one
+    // runt pulse. Every flip-flop but sync_first has D equal to Q in sleep, so the runt cannot
+    // move any of them. The load keeps the clock running while it is held, so a simulator also
+    // sets the flag when reset lets go with en already high.
+    assign clock_enable = event_flag | event_load | busy;
+    assign gated_clock = clk & clock_enable;
+
+    // Clock buffer
+    // The kit's clock buffer drives the flip-flops in the gate netlist. The gate alone gave a
+    // slow edge on 12 clock pins, and the counter skipped a state at ff_hot.
+`ifdef DEWPROBE_KIT_CELLS
+    sky130_fd_sc_hd__clkbuf_4 clock_buffer (.A(gated_clock), .X(flop_clock));
+`else
+    assign flop_clock = gated_clock;
+`endif
+
+    // Flag register
+    always_ff @(negedge flop_clock or posedge event_load) begin
+        if (event_load)
+            event_flag <= rst_n;
+        else if (clear_event)
+            event_flag <= 1'b0;
+    end
+
+    // Two-stage synchroniser
+    always_ff @(negedge flop_clock or negedge rst_n) begin
+        if (!rst_n) begin
+            sync_first <= 1'b0;
+            sync_second <= 1'b0;
+        end else begin
+            sync_first <= event_flag;
+            sync_second <= sync_first;
+        end
+    end
+
+    // Sequence
+    logic drop_seen;
+    assign drop_seen = sync_second && (out_on || !blind(position));
+
+    always_ff @(negedge flop_clock or negedge rst_n) begin
+        if (!rst_n) begin
+            bias_on <= 1'b0;
+            out_on <= 1'b0;
+            count <= 4'b0000;
+            channel <= 3'b000;
+        end else if (!bias_on) begin
+            // sleep and flush
+            if (position != 0)
+                count <= to_gray(position - 1);
+            else if (sync_second) begin
+                bias_on <= 1'b1;
+                count <= to_gray(SETTLE_CYCLES);
+                channel <= sel;
+            end
+        end else if (out_on) begin
+            // pad wait and read
+            if (sync_second) begin
+                out_on <= 1'b0;
+                count <= AFTER_PAD;
+            end else if (position != PAD_CYCLES)
+                count <= to_gray(position + 1);
+        end else begin
+            // settle, or the edge after out_en fell
+            if (drop_seen) begin
+                bias_on <= 1'b0;
+                count <= to_gray(FLUSH_START);
+            end else if (position == 0)
+                out_on <= 1'b1;
+            else begin
+                count <= to_gray(position - 1);
+                // sel once more, for a gap in en during the first settle cycle
+                if (position == SETTLE_CYCLES)
+                    channel <= sel;
+            end
+        end
+    end
+
+    // ready also drops with the event flag, at once when en falls
+    assign bias_en = bias_on;
+    assign chan_en = bias_on;
+    assign chan_sel = channel;
+    assign out_en = out_on;
+    assign ready = out_on && count == to_gray(PAD_CYCLES) && !event_flag;
+
+endmodule

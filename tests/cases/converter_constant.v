@@ -1,0 +1,12 @@
+/* Converter case: a pin tied to a constant instead of a conb cell */
+module constant_case(a, y);
+  input a;
+  wire a;
+  output y;
+  wire y;
+  sky130_fd_sc_hd__nand2_1 _0_ (
+    .A(a),
+    .B(1'b1),
+    .Y(y)
+  );
+endmodule

@@ -1,0 +1,138 @@
+# Bench measurements against signals with known answers
+
+package require tcltest
+namespace import ::tcltest::*
+
+# Runs a case deck in ngspice from the project root; returns a dict of printed figures and the errors.
+proc run_case {name} {
+    set deck [file join tests cases $name.sp]
+    if {![file exists $deck]} {
+        error "missing case deck $deck"
+    }
+    set output [exec ngspice -b $deck 2>@1]
+    set figures {}
+    set errors {}
+    foreach line [split $output \n] {
+        if {[regexp {^([a-z_]+) = (\S+)$} $line -> name value] && [string is double -strict $value]} {
+            dict set figures $name $value
+        }
+        if {[regexp {Error|ERROR|failed} $line]} {
+            lappend errors $line
+        }
+    }
+    return [dict create figures $figures errors $errors]
+}
+
+proc figure {result name} {
+    if {![dict exists $result figures $name]} {
+        error "figure $name not printed; errors: [dict get $result errors]"
+    }
+    return [dict get $result figures $name]
+}
+
+proc near {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance}
+}
+
+# settle time
+test settle-rise {last exit on a rising edge with overshoot} -body {
+    set result [run_case measure_settle_rise]
+    list [llength [dict get $result errors]] \
+        [near [figure $result settle_time] 410e-9 2e-9] \
+        [near [figure $result settle_final] 1.0 1e-4]
+} -result {0 1 1}
+
+test settle-fall {last exit on a falling edge with undershoot} -body {
+    set result [run_case measure_settle_fall]
+    list [llength [dict get $result errors]] \
+        [near [figure $result settle_time] 430e-9 2e-9]
+} -result {0 1}
+
+test settle-flat {a signal that never leaves the band gives no figure} -body {
+    set result [run_case measure_settle_flat]
+    list [expr {[llength [dict get $result errors]] > 0}] \
+        [dict exists $result figures settle_time]
+} -result {1 0}
+
+test settle-missing {a missing band gives no figure} -body {
+    set result [run_case measure_settle_missing]
+    list [expr {[llength [dict get $result errors]] > 0}] \
+        [dict exists $result figures settle_time]
+} -result {1 0}
+
+# worst of a set
+test worst-orders {largest and largest magnitude, in both orders} -body {
+    set result [run_case measure_worst]
+    list [llength [dict get $result errors]] \
+        [near [figure $result first_max] 2e-3 1e-9] \
+        [near [figure $result first_signed] -3e-3 1e-9] \
+        [near [figure $result second_max] 3e-3 1e-9] \
+        [near [figure $result second_signed] 3e-3 1e-9] \
+        [near [figure $result third_max] 2e-3 1e-9] \
+        [near [figure $result third_signed] 2e-3 1e-9]
+} -result {0 1 1 1 1 1 1}
+
+# pad error of reads
+test reads-errors {signed errors of two reads and the largest magnitude} -body {
+    set result [run_case measure_reads]
+    list [llength [dict get $result errors]] \
+        [near [figure $result first_error] -1e-3 1e-5] \
+        [near [figure $result second_error] 3e-3 1e-5] \
+        [near [figure $result max_error] 3e-3 1e-5]
+} -result {0 1 1 1}
+
+test reads-swapped {the larger error first} -body {
+    set result [run_case measure_reads_swapped]
+    list [llength [dict get $result errors]] \
+        [near [figure $result first_error] -3e-3 1e-5] \
+        [near [figure $result second_error] 1e-3 1e-5] \
+        [near [figure $result max_error] 3e-3 1e-5]
+} -result {0 1 1 1}
+
+test reads-missing {a read without ready can never pass} -body {
+    set result [run_case measure_reads_missing]
+    list [expr {[llength [dict get $result errors]] > 0}] \
+        [expr {[figure $result max_error] >= 1.0}]
+} -result {1 1}
+
+# slope of a step
+test slope-edges {10 V/us up and 5 V/us down} -body {
+    set result [run_case measure_slope]
+    list [llength [dict get $result errors]] \
+        [near [figure $result rise] 10e6 0.1e6] \
+        [near [figure $result fall] 5e6 0.05e6] \
+        [near [figure $result step] 0.5 1e-3]
+} -result {0 1 1 1}
+
+test slope-flat {no step gives no figure} -body {
+    set result [run_case measure_slope_flat]
+    list [expr {[llength [dict get $result errors]] > 0}] \
+        [dict exists $result figures rise] [dict exists $result figures fall]
+} -result {1 0 0}
+
+# phase margin
+test phase-margin-two-poles {60 dB, poles at 1 kHz and 1 MHz} -body {
+    set result [run_case measure_phase_margin]
+    list [llength [dict get $result errors]] \
+        [near [figure $result pm] 51.9 0.2] \
+        [near [figure $result unity] 786e3 5e3] \
+        [near [figure $result gain] 60.0 0.01]
+} -result {0 1 1 1}
+
+test phase-margin-inverted {an inverted loop gives no figure} -body {
+    set result [run_case measure_phase_margin_inverted]
+    list [expr {[llength [dict get $result errors]] > 0}] \
+        [dict exists $result figures pm]
+} -result {1 0}
+
+test phase-margin-low {a loop below unity gives no figure} -body {
+    set result [run_case measure_phase_margin_low]
+    list [expr {[llength [dict get $result errors]] > 0}] \
+        [dict exists $result figures pm]
+} -result {1 0}
+
+test missing-deck {a missing case deck fails} -body {
+    run_case measure_nothing_here
+} -returnCodes error -match glob -result {missing case deck*}
+
+cleanupTests

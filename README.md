@@ -1,0 +1,163 @@
+# dewprobe
+
+dewprobe is a duty-cycled, buffered 8-to-1 analog monitor multiplexer for the
+test pad of an optical-link transceiver on SKY130. It watches eight bias nodes
+of the chip and puts one of them on the test pad through a unity-gain buffer,
+so the pad's capacitance and ESD leakage never load the node being watched.
+Between reads it sleeps with every input isolated and the buffer unpowered. A
+read request wakes the bias, closes the selected input, waits for the buffer
+to settle and only then connects it to the pad. The headline figure is the
+wake-up time, at most 2 us from the rise of en to a pad within 2 mV of its
+final value, over 1.62 to 1.98 V and -40 to 100 C.
+
+```
+in0 --10k-- T-switch 0 --+
+ ...                     +-- bus --(+) buffer --+-- bufout -- output switch -- node --R_s-- pad
+in7 --10k-- T-switch 7 --+     +-(-)------------+                               |    (5 to 20 pF)
+                                                                             clamp
+      on[7:0], on_b[7:0]     bias_en, ibias          out_en
+            decoder  <-- chan_en, chan_sel[2:0] --  sequencer  <-- clk, rst_n, en, sel[2:0]
+                                                         +--> ready
+```
+
+The input switches are series-shunt-series transmission gates of low-threshold
+devices, selected by a static CMOS decoder. The buffer is a two-stage Miller
+amplifier (nfet_01v8_lvt pair, pfet_01v8_lvt mirror and second stage, NMOS
+sink) sized by gm/ID with Early-voltage length selection in
+`sizing/gmid.tcl`. In sleep a standard-threshold header cuts the
+low-threshold second stage from vdd, because its leakage alone would exceed
+the sleep budget at ff_hot. Feedback is taken at the buffer output, ahead of the output
+switch, so the switch and R_s carry only the pad's leakage at DC. A secondary
+clamp of gate-grounded NMOS and PMOS sits behind the res_generic_po series
+resistor R_s. The sequencer (`rtl/dewprobe_sequencer.sv`) is synthesised onto
+sky130_fd_sc_hd and simulated as the kit's transistor netlists in every
+whole-circuit bench.
+
+## Results
+
+Figures from `signoff run signoff/dewprobe.toml` (run of 2026-12-25) on the
+schematic netlists with estimated wire loads. Nothing is extracted from a
+layout yet. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, res
+and cap high), ss_hot (ss, 1.62 V, 100 C, res and cap high) and ff_hot (ff,
+1.98 V, 100 C, res and cap low).
+
+| Row | Limit | Typical | Worst corner | Status | From |
+| --- | --- | --- | --- | --- | --- |
+| wake_up | at most 2 us | 0.862 us | 0.874 us (ss_hot) | met | schematic |
+| slew_rise | at least 10 V/us | 18.1 V/us | 16.3 V/us (ss_hot) | met | schematic |
+| slew_fall | at least 10 V/us | 11.5 V/us | 10.5 V/us (ff_hot) | met | schematic |
+| phase_margin | at least 55 deg, 5 to 20 pF | 72.0 deg at 20 pF | 61.4 deg (ff_hot, 20 pF) | met | schematic |
+| error | mean and 3 sigma within 10 mV | -0.6 to 5.4 mV | typical only (30 samples) | met | schematic |
+| sleep_current | at most 1000 nA | 74 nA | 560 nA (ff_hot) | met | schematic |
+| input_leakage | at most 1000 pA | 11 pA | 287 pA (ff_hot) | met | schematic |
+| active_power | at most 0.8 mW | 0.775 mW | typical only | met | schematic |
+| scan_typical | at most 10 mV | 2.22 mV | typical only | met | schematic |
+| read_corners | at most 10 mV | 2.22 mV | 3.82 mV (ff_hot) | met | schematic |
+| model_wake | within 15 % | none | none | pending (no model yet) | model |
+| logic_bench | 0 failed checks | 0 | no corner | met | RTL in Icarus |
+| logic_reset | 0 unknown outputs | 0 | no corner | met | RTL in Icarus |
+| flow_routed, flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast, flow_derate | no violation, no negative slack, derate at least 5 % | none | none | pending (no flow yet) | OpenROAD |
+| isolation (stretch) | at least 60 dB | 80.6 dB | 79.1 dB (ss_cold) | met | schematic |
+
+The project's own rows, from the same run:
+
+| Row | Limit | Figure | Status | From |
+| --- | --- | --- | --- | --- |
+| buffer_pair_headroom (ss, 1.62 V, -40 and 100 C) | at least 50 mV | 120 mV | met | schematic, sizing script |
+| buffer_tail_headroom (ss, 1.62 V, -40 and 100 C) | at least 50 mV | 86 mV | met | schematic, sizing script |
+| wake_ready_after_settle | at least 0 ns | 413 ns (ss_hot) | met | schematic |
+| leak_bus_follows | at most 5 mV | 0.004 mV (ff_hot) | met | schematic |
+| leak_buffer_follows | at most 50 mV | 3.8 mV (ff_hot) | met | schematic |
+
+Rows marked pending are listed with their reason in `signoff/pending`, which
+`make test` prints. The list also holds the parts not built yet (the
+Verilog-A model, the OpenROAD flow, the drawn buffer, the layout fault, the
+fault that moves a model figure and the datasheet) and two open figures: a
+falling slew of 9.64 V/us at a crossing of the ranges outside the four
+corners, and a loop gain of 56 to 61 dB against the 70 dB of the buffer's
+budget. The wake-up and phase-margin rows are binding on extracted
+transistors, so their figures stay schematic figures until the buffer is
+drawn.
+
+## Ports
+
+| Port | Direction | Description |
+| --- | --- | --- |
+| vdd, vss | supply | 1.62 to 1.98 V |
+| in0 to in7 | analog input | monitored nodes, 0.7 to 1.2 V, 10 kOhm source |
+| pad | analog output | test pad, 10 pF nominal, 5 to 20 pF |
+| ibias | analog input | 10 uA sourced into the pin by a PMOS source on vdd. The pin is opened in sleep. |
+| clk | input | 20 MHz, keeps running in sleep |
+| rst_n | input | asynchronous reset, active low |
+| en | input | read request, asynchronous. High wakes dewprobe and holds the read. |
+| sel0 to sel2 | input | channel number. It must be stable from the rise of en until ready rises. |
+| ready | output | high while the pad carries a settled reading |
+
+## Operation
+
+A rising en sets an asynchronous request flag, which opens the clock gate and
+passes through a two-stage synchroniser. The sequencer then raises bias_en and
+chan_en together and takes the channel from sel. After 12 clock cycles
+(SETTLE_CYCLES) it closes the output switch with out_en, and 10 cycles later
+(PAD_CYCLES) it raises ready. At 20 MHz, ready rises about 1.3 us after en.
+
+A fall of en ends the read, however short the gap. ready drops at once,
+out_en drops at the next clock edge, bias_en and chan_en one cycle later, and
+the clock gate closes once the sequencer is idle. An en that returns, during
+the wake or during the shutdown, starts a new wake once the shutdown has
+finished, and that wake samples sel again. The next read on another channel
+is therefore made by dropping en after ready, changing sel and raising en
+again.
+
+## Running it
+
+The project needs these tools on the path: `signoff` (the project's sign-off,
+see below), ngspice 45, xschem, Yosys with the slang front end, Icarus
+Verilog, and tclsh with tcltest. The SKY130 PDK (sky130A) must be under
+`PDK_ROOT` (default `/opt/pdk`).
+
+A whole-circuit read at typical, which prints the pad's value in each of the
+three wake-up cases (`pad_caseN_v`) and the wake-up time (`t_wake_us`):
+
+    make all && signoff sim signoff/dewprobe.toml wake --corner tt
+
+The tests, the pending list and the whole sign-off:
+
+    make test
+
+`.ci/run` installs what is missing, builds from source and calls `make test`.
+It took 16 to 18 minutes on 8 cores (15.8 minutes in the last clean-clone run),
+most of it in the eight-read scan bench.
+
+| Target | What it does |
+| --- | --- |
+| `make all` | netlists of the five leaf cells into build/, the sequencer's gate netlist and its SPICE subcircuit |
+| `make test` | own tests (tests/all.tcl), signoff/pending, then `signoff run` |
+| `make sizing` | reruns the gm/ID sizing, writes sizing/buffer_sizes.txt and xschem/dewprobe_buffer.sch |
+| `make switch-sweep` | Ron and off-leakage sweeps of the switches, results in doc/switch_sizing.rst |
+| `make logic-gates` | the logic testbench and reset test on the gate netlist |
+
+## Sign-off
+
+`signoff` is a tool that this project needs and does not contain. It runs
+every bench of `signoff/dewprobe.toml` at every corner of the locked
+specification (`signoff/dewprobe.limits.toml`), holds each figure to its
+limit, and applies each planted fault listed there as a [[fault]] entry to a
+copy to see that it is caught. The other patches in `tests/faults/` are
+applied by the project's own tests. Only a last line of `SIGNOFF PASS` is signed off. While rows
+stand in `signoff/pending` the last line is `SIGNOFF OPEN`, and any other
+failure ends in `SIGNOFF FAIL`.
+
+## Files
+
+| Folder | Contents |
+| --- | --- |
+| xschem/ | leaf cells: dewprobe_tswitch, dewprobe_decoder, dewprobe_buffer (written by `make sizing`), dewprobe_outswitch, dewprobe_clamp |
+| spice/ | dewprobe_core (hand-written, eight switches written out) and dewprobe (core and sequencer) |
+| rtl/ | the sequencer |
+| synth/, scripts/ | Yosys script and the gate-netlist to SPICE converter |
+| sizing/ | gm/ID sizing script and its generated result table |
+| sweeps/ | switch sizing sweeps |
+| benches/ | ngspice benches and the logic bench |
+| tests/ | own tests, test inputs (cases/) and planted faults (faults/) |
+| doc/ | design review, design failures, switch sizing |
