@@ -126,8 +126,9 @@ The tests, the pending list and the whole sign-off:
     make test
 
 `.ci/run` installs what is missing, builds from source and calls `make test`.
-It took 16 to 18 minutes on 8 cores (15.8 minutes in the last clean-clone run),
-most of it in the eight-read scan bench.
+Clean-clone runs have taken 16 to 21 minutes on 8 cores (21 minutes on
+2026-12-25), most of it in the eight-read scan bench, which alone ran for
+15 minutes in that run.
 
 | Target | What it does |
 | --- | --- |
