@@ -150,3 +150,22 @@ to the rise of ready, but no row judged it, so a ready that came before the
 pad had settled would only have shown as a negative number in the log. The
 figure is now the row wake_ready_after_settle of signoff/dewprobe.toml, at
 least 0 ns.
+
+Sizing ran under another simulator set-up
+-----------------------------------------
+
+The sizing script ran ngspice with no start-up file, while every sign-off
+bench runs with ``set ngbehavior=hsa``. The same headroom command gave a pair
+headroom of 120.5 mV by hand and 120.25 mV under signoff, and a header drop
+of 21.6 mV against 22.0 mV. The script now writes the benches' start-up lines
+(one thread, ``ngbehavior=hsa``) into its work folder and points ngspice at
+them. ``make sizing`` then moved the pair from 202 to 198 um and the nulling
+resistor from 73 to 73.5 um.
+
+Slew figures without a swing check
+----------------------------------
+
+The slew bench printed the pad's settled step but no row judged it, so a pad
+that followed only part of the 0.7 to 1.2 V step would still have given a
+slew figure, taken between 20 and 80 % of the smaller swing. The step is now
+the row slew_pad_step of signoff/dewprobe.toml, 0.49 to 0.51 V.

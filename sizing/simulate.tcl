@@ -45,7 +45,11 @@ proc gmid::ngspice {name deck} {
     set handle [open $path w]
     puts $handle $deck
     close $handle
-    if {[catch {exec ngspice -b $path 2>@1} output]} {
+    # the sign-off benches' start-up: one thread, HSPICE-compatible parameters
+    set startup [open [file join $work .spiceinit] w]
+    puts $startup "set num_threads=1\nset ngbehavior=hsa"
+    close $startup
+    if {[catch {exec env SPICE_USERINIT_DIR=$work ngspice -b $path 2>@1} output]} {
         error "ngspice failed on $path:\n[string range $output end-2000 end]"
     }
     foreach line [split $output \n] {
@@ -237,6 +241,8 @@ proc gmid::schematic {sizes} {
         nbias 15f {wire estimate: bias line to tail and sink, about 120 um}
         vhead 20f {wire estimate: header to second-stage source, about 100 um of met2}
         bias_en_b 15f {wire estimate: inverter to header and pulldown gates, about 120 um}
+        mirror 5f {wire estimate: mirror gates and drain, about 30 um}
+        tail 5f {wire estimate: pair sources to the tail, about 30 um}
     } {
         append text "C {devices/capa.sym} $x $py 0 0 {name=CW$net\nm=1\nvalue=$value\nfootprint=1206\ndevice=\"ceramic capacitor\"}\n"
         append text "T {$note} [expr {$x - 40}] [expr {$py + 50}] 0 0 0.15 0.15 {}\n"

@@ -68,6 +68,7 @@ The project's own rows, from the same run:
 | wake_ready_after_settle | at least 0 ns | 413 ns (ss_hot) | met | schematic |
 | leak_bus_follows | at most 5 mV | 0.004 mV (ff_hot) | met | schematic |
 | leak_buffer_follows | at most 50 mV | 3.8 mV (ff_hot) | met | schematic |
+| slew_pad_step | 0.49 to 0.51 V | 0.500 V (tt) | met | schematic |
 
 Rows marked pending are listed with their reason in `signoff/pending`, which
 `make test` prints. The list also holds the parts not built yet (the
