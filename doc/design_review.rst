@@ -46,7 +46,7 @@ First review
      - Tail of ten 5/1 um nfet_01v8 in parallel, near weak inversion,
        checked by the sizing script
      - ``make sizing`` headroom check, error bench at 0.7 V at ss
-     - tail Vds - Vdsat 86 mV at -40 C and 145 mV at 100 C
+     - tail Vds - Vdsat 85 mV at -40 C and 144 mV at 100 C
    * - Transmission gate dead band
      - 0.95 V input at ss, 1.62 V, -40 C with standard-threshold gates
      - high
@@ -69,14 +69,14 @@ First review
      - Tail 50 uA and Cc 2.63 pF (19 V/us inside), sink 350 uA, output
        switch with R_s at most 250 Ohm
      - slew bench at every corner, both edges
-     - met at the four corners. Falling slew 9.64 V/us at a crossing
+     - met at the four corners. Falling slew 9.65 V/us at a crossing
        outside the corner set (in signoff/pending).
    * - Mismatch budget short
      - pair offset counted without the factor of sqrt 2, load share left
        out
      - medium
-     - Pair 202/0.5 um each, load 29/1.7 um each, gm3/gm1 of 0.33. The
-       sizing script prints an expected sigma of 1.05 mV.
+     - Pair 198/0.5 um each, load 29/1.7 um each, gm3/gm1 of 0.33. The
+       sizing script prints an expected sigma of 1.06 mV.
      - error row, 30 fixed-seed samples
      - see error in the results table of the README
    * - Sleep budget left out the clock's switching
@@ -143,7 +143,7 @@ Second review
        1.2 V and ss
      - high
      - The table is derived from headroom first. The pair runs at gm/ID of
-       24.7 (202/0.5 um, 25 uA), Cc is set for slew, then gm2 of 3.5 mS,
+       24.6 (198/0.5 um, 25 uA), Cc is set for slew, then gm2 of 3.5 mS,
        the nulling zero and R_s for the phase margin at 20 pF.
      - ``make sizing`` headroom check, loop bench at 20 pF
      - headroom as above, phase margin at 20 pF met at every corner

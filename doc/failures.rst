@@ -75,7 +75,8 @@ A crossing of the specification's ranges that none of the four corners covers
 (ff devices with res and cap high, 1.62 V, 100 C) gave a falling slew of
 9.73 V/us at 20 pF, against the 10 V/us limit, and 9.64 V/us after the sleep
 header below went in (the slew bench's ff_hot deck run by hand with the
-res-high and cap-high models at 1.62 V). At the four corners of the
+res-high and cap-high models at 1.62 V), and 9.65 V/us after the sizing
+moved the pair to 198 um (run of 2026-12-25). At the four corners of the
 specification the falling slew is at least 10.50 V/us (ff_hot). It is not
 closed yet and stands in signoff/pending.
 
@@ -125,7 +126,7 @@ open output switch's low-threshold PMOS and R_s into the pad, which charged
 from its last reading towards vdd for several microseconds. A pfet_01v8
 header of 200/0.5 um now cuts the second stage from vdd in sleep. Run by hand
 as a lone device, it leaked 13 pA with 1.98 V across it at ff, 100 C, and
-``tclsh sizing/gmid.tcl headroom`` gives its drop in the buffer as 21.6 mV at
+``tclsh sizing/gmid.tcl headroom`` gives its drop in the buffer as 22.0 mV at
 ss, 1.62 V, -40 C. The sizing script carries it in its device list, with
 wire estimates on its two nets (vhead 20 fF, bias_en_b 15 fF), and the
 sleep current at ff_hot is 560 nA (signoff run of 2026-12-25).

@@ -44,15 +44,15 @@ and cap high), ss_hot (ss, 1.62 V, 100 C, res and cap high) and ff_hot (ff,
 | Row | Limit | Typical | Worst corner | Status | From |
 | --- | --- | --- | --- | --- | --- |
 | wake_up | at most 2 us | 0.862 us | 0.874 us (ss_hot) | met | schematic |
-| slew_rise | at least 10 V/us | 18.1 V/us | 16.3 V/us (ss_hot) | met | schematic |
+| slew_rise | at least 10 V/us | 18.2 V/us | 16.4 V/us (ss_hot) | met | schematic |
 | slew_fall | at least 10 V/us | 11.5 V/us | 10.5 V/us (ff_hot) | met | schematic |
-| phase_margin | at least 55 deg, 5 to 20 pF | 72.0 deg at 20 pF | 61.4 deg (ff_hot, 20 pF) | met | schematic |
+| phase_margin | at least 55 deg, 5 to 20 pF | 72.1 deg at 20 pF | 61.7 deg (ff_hot, 20 pF) | met | schematic |
 | error | mean and 3 sigma within 10 mV | -0.6 to 5.4 mV | typical only (30 samples) | met | schematic |
 | sleep_current | at most 1000 nA | 74 nA | 560 nA (ff_hot) | met | schematic |
 | input_leakage | at most 1000 pA | 11 pA | 287 pA (ff_hot) | met | schematic |
 | active_power | at most 0.8 mW | 0.775 mW | typical only | met | schematic |
 | scan_typical | at most 10 mV | 2.22 mV | typical only | met | schematic |
-| read_corners | at most 10 mV | 2.22 mV | 3.82 mV (ff_hot) | met | schematic |
+| read_corners | at most 10 mV | 2.22 mV | 3.83 mV (ff_hot) | met | schematic |
 | model_wake | within 15 % | none | none | pending (no model yet) | model |
 | logic_bench | 0 failed checks | 0 | no corner | met | RTL in Icarus |
 | logic_reset | 0 unknown outputs | 0 | no corner | met | RTL in Icarus |
@@ -63,18 +63,18 @@ The project's own rows, from the same run:
 
 | Row | Limit | Figure | Status | From |
 | --- | --- | --- | --- | --- |
-| buffer_pair_headroom (ss, 1.62 V, -40 and 100 C) | at least 50 mV | 120 mV | met | schematic, sizing script |
-| buffer_tail_headroom (ss, 1.62 V, -40 and 100 C) | at least 50 mV | 86 mV | met | schematic, sizing script |
-| wake_ready_after_settle | at least 0 ns | 413 ns (ss_hot) | met | schematic |
+| buffer_pair_headroom (ss, 1.62 V, -40 and 100 C) | at least 50 mV | 121 mV | met | schematic, sizing script |
+| buffer_tail_headroom (ss, 1.62 V, -40 and 100 C) | at least 50 mV | 85 mV | met | schematic, sizing script |
+| wake_ready_after_settle | at least 0 ns | 412 ns (ss_hot) | met | schematic |
 | leak_bus_follows | at most 5 mV | 0.004 mV (ff_hot) | met | schematic |
 | leak_buffer_follows | at most 50 mV | 3.8 mV (ff_hot) | met | schematic |
-| slew_pad_step | 0.49 to 0.51 V | 0.500 V (tt) | met | schematic |
+| slew_pad_step | 0.49 to 0.51 V | 0.4996 V (ff_hot) | met | schematic |
 
 Rows marked pending are listed with their reason in `signoff/pending`, which
 `make test` prints. The list also holds the parts not built yet (the
 Verilog-A model, the OpenROAD flow, the drawn buffer, the layout fault, the
 fault that moves a model figure and the datasheet) and two open figures: a
-falling slew of 9.64 V/us at a crossing of the ranges outside the four
+falling slew of 9.65 V/us at a crossing of the ranges outside the four
 corners, and a loop gain of 56 to 61 dB against the 70 dB of the buffer's
 budget. The wake-up and phase-margin rows are binding on extracted
 transistors, so their figures stay schematic figures until the buffer is
@@ -127,9 +127,9 @@ The tests, the pending list and the whole sign-off:
     make test
 
 `.ci/run` installs what is missing, builds from source and calls `make test`.
-Clean-clone runs have taken 16 to 21 minutes on 8 cores (21 minutes on
-2026-12-25), most of it in the eight-read scan bench, which alone ran for
-15 minutes in that run.
+Clean-clone runs have taken 16 to 24 minutes on 8 cores (23 minutes in the
+run of 2026-12-25 that made the figures above), most of it in the eight-read
+scan bench, which alone ran for 17 minutes in that run.
 
 | Target | What it does |
 | --- | --- |
