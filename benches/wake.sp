@@ -49,6 +49,8 @@ alterparam sel1v=1
 alterparam sel2v=0
 reset
 run
+* a failed meas keeps the last case's value
+unlet t_en t_ready pad_start margin
 let vhalf = mean(v(vdd)) / 2
 meas tran t_en when v(en)=$&vhalf rise=1
 meas tran t_ready when v(ready)=$&vhalf rise=1
@@ -76,6 +78,8 @@ alterparam sel1v=1
 alterparam sel2v=1
 reset
 run
+* a failed meas keeps the last case's value
+unlet t_en t_ready pad_start margin
 let vhalf = mean(v(vdd)) / 2
 meas tran t_en when v(en)=$&vhalf rise=1
 meas tran t_ready when v(ready)=$&vhalf rise=1
@@ -103,6 +107,8 @@ alterparam sel1v=0
 alterparam sel2v=0
 reset
 run
+* a failed meas keeps the last case's value
+unlet t_en t_ready pad_start margin
 let vhalf = mean(v(vdd)) / 2
 meas tran t_en when v(en)=$&vhalf rise=1
 meas tran t_ready when v(ready)=$&vhalf rise=1
