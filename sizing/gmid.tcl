@@ -44,6 +44,11 @@ namespace eval gmid {
         mim_density   2e-15
         mim_perimeter 0.38e-15
         poly_sheet    48.2
+        high_po_sheet 325
+        high_po_width 0.69
+        gate_cap      8.5e-15
+        ab_coupling   0.25
+        ab_tau        80e-9
     }
 }
 
@@ -349,7 +354,15 @@ proc gmid::size {curves slow} {
     set rz_l [round_to [expr {$rz / $poly_sheet}] 0.5]
     set cc_side [round_to [expr {(-4 * $mim_perimeter + sqrt(16 * $mim_perimeter ** 2 + 4 * $mim_density * $cc)) / (2 * $mim_density)}] 0.5]
 
+    # class-AB sink: Cb couples the first-stage output onto the sink gate, Rb holds its DC
+    set c_sink_gate [expr {$units_sink * $unit_w * $unit_l * $gate_cap}]
+    set cb [expr {$ab_coupling / (1 - $ab_coupling) * $c_sink_gate}]
+    set cb_side [round_to [expr {(-4 * $mim_perimeter + sqrt(16 * $mim_perimeter ** 2 + 4 * $mim_density * $cb)) / (2 * $mim_density)}] 0.5]
+    set rb [expr {$ab_tau / ($cb + $c_sink_gate)}]
+    set rb_l [round_to [expr {$rb / $high_po_sheet * $high_po_width}] 0.5]
+
     return [dict create \
+        cb $cb cb_side $cb_side rb $rb rb_l $rb_l c_sink_gate $c_sink_gate \
         pair_w $pair_w pair_l $pair_l mirror_w $mirror_w mirror_l $mirror_l \
         stage2_w $w5 stage2_l $l5 unit_w $unit_w unit_l $unit_l \
         units_ref $units_ref units_tail $units_tail units_sink $units_sink \
@@ -374,7 +387,7 @@ proc gmid::nearest {curves device l} {
 # Largest relative change between two size sets.
 proc gmid::change {old new} {
     set worst 0
-    foreach key {pair_w pair_l mirror_w mirror_l stage2_w stage2_l unit_w cc_side rz_l} {
+    foreach key {pair_w pair_l mirror_w mirror_l stage2_w stage2_l unit_w cc_side rz_l cb_side rb_l} {
         set a [dict get $old $key]
         set b [dict get $new $key]
         set worst [expr {max($worst, abs($b - $a) / max(abs($a), 1e-12))}]
