@@ -11,7 +11,7 @@ CELLS := dewprobe_tswitch dewprobe_decoder dewprobe_buffer dewprobe_outswitch de
 NETLISTS := $(CELLS:%=$(BUILD)/%.spice)
 
 .PHONY: all netlists test unit signoff clean
-all: netlists sequencer
+all: netlists sequencer layout
 
 netlists: $(NETLISTS)
 
@@ -25,17 +25,23 @@ $(BUILD)/%.spice: xschem/%.sch xschem/%.sym
 
 include $(wildcard mk/*.mk)
 
-# own tests, then the whole sign-off
+# own tests, then both sign-off configurations, the second also when the first fails
 test: all
 	tclsh tests/all.tcl
 	@echo "== signoff/pending"; cat signoff/pending
-	signoff run signoff/dewprobe.toml
+	status=0; \
+	signoff run signoff/dewprobe.toml || status=1; \
+	signoff run signoff/dewprobe_buffer.toml || status=1; \
+	exit $$status
 
 unit:
 	tclsh tests/all.tcl
 
 signoff: all
-	signoff run signoff/dewprobe.toml
+	status=0; \
+	signoff run signoff/dewprobe.toml || status=1; \
+	signoff run signoff/dewprobe_buffer.toml || status=1; \
+	exit $$status
 
 clean:
 	rm -rf $(BUILD)
