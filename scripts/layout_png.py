@@ -1,14 +1,17 @@
-# Plot of the buffer's layout for doc/: klayout -zz -r scripts/layout_png.py -rd gds=IN -rd png=OUT -rd lyp=LYP
+# Plot of a layout for doc/: klayout -zz -r scripts/layout_png.py -rd gds=IN -rd png=OUT -rd lyp=LAYER_PROPERTIES
 import pya
+
+HEIGHT = 1200
 
 view = pya.LayoutView()
 view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
-view.set_config("text-visible", "true")
 view.load_layout(gds, 0)
 view.load_layer_props(lyp)
 view.max_hier()
-hidden = {(81, 4), (235, 4), (66, 44), (67, 44), (68, 44), (69, 44), (70, 44), (71, 44)}
+
+# cut layers and the tap-density marker hide the wiring at this scale
+hidden = {(66, 44), (67, 44), (68, 44), (69, 44), (70, 44), (71, 44), (81, 14)}
 layer = view.begin_layers()
 while not layer.at_end():
     props = layer.current()
@@ -16,5 +19,7 @@ while not layer.at_end():
         props.visible = False
         view.set_layer_properties(layer, props)
     layer.next()
+
+box = view.active_cellview().cell.dbbox()
 view.zoom_fit()
-view.save_image(png, 900, 1400)
+view.save_image(png, int(HEIGHT * box.width() / box.height()) + 40, HEIGHT + 40)

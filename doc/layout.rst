@@ -1,0 +1,145 @@
+Buffer layout
+=============
+
+The buffer core (dewprobe_buffer) is drawn by one Magic Tcl script,
+``layout/dewprobe_buffer.tcl``. It reads every device size from the table at
+the top of ``sizing/buffer_sizes.txt``, places the kit's own devices through
+Magic's sky130 device generator, and wires them with plain rectangles and vias.
+``make layout`` runs it and writes ``build/layout/dewprobe_buffer.gds``, which
+is never committed. Nothing in the script is a typed-in size, so a new sizing
+run is drawn by running ``make layout`` again.
+
+.. figure:: dewprobe_buffer_layout.png
+
+   The buffer as drawn from the sizes of the current table (``make
+   layout-png``, which writes this plot with KLayout from the GDS).
+
+Floorplan
+---------
+
+The transistors stand in one column of rows, each row in its own tap ring.
+Left of the column runs a spine of vertical metal3 trunks, one per net, and
+left of the spine sit the two MIM capacitors and the two resistors. From the
+bottom, the rows are:
+
+=================  ===========================================  ==========================
+Row                Devices, left to right                       Ring
+=================  ===========================================  ==========================
+small nMOS         MSW, MOFF, MBUS, MINN                        p taps on vss
+tail               dummy, MTAIL, MREF, MTAIL, dummy             p taps on vss
+input pair         dummy, M1, M2, M2, M1, dummy                 p taps on vss
+mirror load        dummy, M3 M4 M4 M3 in one diffusion, dummy   n taps on vdd, in nwell
+small pMOS         MUP, MINP                                    n taps on vdd, in nwell
+second stage       M5                                           n taps on vdd, in nwell
+header             MHEAD                                        n taps on vdd, in nwell
+sink (4 rows)      dummy, MSINK units, dummy                    p taps on vss
+=================  ===========================================  ==========================
+
+CC sits beside the second stage, with RZ on its left, so the Miller loop from
+first through RZ and CC to out stays short. CB and RB sit below them.
+
+The input pair is a common-centroid ABBA row. Each of M1 and M2 is split into
+two halves of nf/2 fingers, the two M1 halves at the ends and the two M2
+halves in the middle, so a gradient across the row moves both devices alike.
+The right-hand halves are mirror images of the left-hand ones. A one-finger
+dummy at each end, with gate, source and drain on vss, gives the outer
+halves the same poly surroundings as the inner ones. The script stops when
+the pair's finger count is odd.
+
+The mirror load is one diffusion of 2 nf fingers in the order M3 M4 M4 M3,
+repeated for larger nf. The shared contacts alternate between vdd and the
+drains, so M3's drains (mirror) and M4's drains (first) take turns and both
+devices see the same diffusion. A one-finger dummy on vdd closes each end.
+
+The tail row holds the reference in the middle of the tail units, all on one
+nbias gate line, so MREF and MTAIL share one unit size and one row (the script
+stops if MREF and MTAIL differ in W or L). The sink units are laid out in rows
+of at most 18, each row with a dummy at both ends and its own ngate line. The
+dummies draw no current and are dropped by LVS.
+
+Wiring
+------
+
+Every row is wired the same way. The devices are drawn with their poly
+contacts at the bottom only, so each source and drain strip runs up on metal1
+to a horizontal metal2 line of its net above the row, and each gate runs down
+on metal1 to a metal2 line below the row. The lines run left, over the ring,
+to their trunk on the spine, where a via2 joins them. The capacitors and
+resistors reach the spine on metal4 lines, which pass over the other trunks
+to their own. Port labels (inp, inn, out, ibias, bias_en, vdd, vss) sit on the
+metal3 trunks in the top cell.
+
+Each row's ring is a tap diffusion with a contact run, local interconnect and
+a metal1 ring, tied to the vss or vdd trunk. The rings also keep every
+diffusion within the 15 um that the latch-up rule allows to the nearest
+tap, which Magic's full rules check on this cell alone.
+
+CC is drawn as one cap_mim_m3_1 of its full side. The device generator's own
+default limit is 30 um a side, which the script lifts; both DRC decks pass it.
+Magic's extraction adds about 0.09 fF/um2 between the two plates of each MIM
+besides the device itself (a lone 20 x 20 um cap_mim_m3_1,
+extracted by Magic on its own, gave 35.8 fF), so
+the extracted netlist carries 113 fF from miller to out and 44 fF from first
+to ngate on top of CC and CB.
+
+Results
+-------
+
+Figures from ``signoff run signoff/dewprobe_buffer.toml`` (run of 2026-12-25)
+on the layout drawn from the current sizing table.
+
+======================  ==================================================  ==================
+Item                    Result                                              From
+======================  ==================================================  ==================
+area                    21 593 um2 (bounding box, 103.5 x 208.6 um)         layout
+DRC                     no violation in the kit's KLayout deck (one         layout
+                        thread) or in Magic's full rules
+LVS                     19 devices and 7 ports match (netgen)               extracted layout
+wiring                  845.6 fF, capacitance only                          extracted layout
+phase_margin            63.9 deg worst (ff_hot, 20 pF), limit 55 deg        extracted layout
+planted fault           layout_pair_crossed caught by LVS                   extracted layout
+======================  ==================================================  ==================
+
+Density rules are not run on this cell, and neither are antenna rules.
+
+The largest wiring loads are on vss (397 fF), out (256 fF), vdd (230 fF),
+ngate (160 fF), first (132 fF) and miller (119 fF), most of them between the
+MIM plates and from the long metal2 and metal3 runs.
+
+Phase margin of the loop bench, the extracted buffer from the same run
+against the schematic (``signoff sim signoff/dewprobe_buffer.toml loop
+--schematic``, same day). The switches and the clamp of the bench are
+schematic in both.
+
+========  ======  =========  ======  ========  =======  =========
+Corner    5 pF    5 pF       10 pF   10 pF     20 pF    20 pF
+          layout  schematic  layout  schematic layout   schematic
+========  ======  =========  ======  ========  =======  =========
+tt        71.0    70.3       70.2    71.0      70.5     72.1
+ss_cold   67.0    66.7       75.8    77.2      82.7     84.8
+ss_hot    67.4    66.6       71.4    72.4      76.0     77.9
+ff_hot    76.5    76.4       68.8    69.2      63.9     64.8
+========  ======  =========  ======  ========  =======  =========
+
+At tt with 10 pF the extracted loop has a loop gain of 60.9 dB and crosses
+unity at 35.7 MHz (``signoff sim signoff/dewprobe_buffer.toml loop --corner
+tt``).
+
+In the whole circuit's configuration every bench now simulates the extracted
+buffer. The slew bench at tt (``signoff sim signoff/dewprobe.toml slew
+--corner tt``) gave 14.9 V/us rising and 15.3 V/us falling on the extracted
+buffer, against 15.3 and 16.7 V/us on the schematic (``--schematic``). The
+whole ``signoff run signoff/dewprobe.toml`` has not been run on the extracted
+buffer yet, so the figures of the README's results table are still the
+schematic's.
+
+Planted fault
+-------------
+
+``tests/faults/layout_pair_crossed.patch`` crosses the drain lines of the
+second half of the ABBA row, so the right-hand M2 half drains into first and
+the right-hand M1 half into mirror. Each input device is then split between
+the two drain nets. The [[fault]] entry in ``signoff/dewprobe_buffer.toml``
+remakes the layout with ``make layout`` and expects LVS to fail. In the run
+above LVS found five nfet_01v8_lvt classes in the layout against three in the
+schematic, and no match for tail, first or mirror.

@@ -36,10 +36,12 @@ whole-circuit bench.
 ## Results
 
 Figures from `signoff run signoff/dewprobe.toml` (run of 2026-12-25) on the
-schematic netlists with estimated wire loads. Nothing is extracted from a
-layout yet. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, res
-and cap high), ss_hot (ss, 1.62 V, 100 C, res and cap high) and ff_hot (ff,
-1.98 V, 100 C, res and cap low).
+schematic netlists with estimated wire loads, made before the buffer was
+drawn. The whole circuit has not been rerun on the extracted buffer yet. The
+buffer's layout and its own figures, among them the phase margin on its
+extracted netlist, are in doc/layout.rst. Corners are tt (1.8 V, 27 C),
+ss_cold (ss, 1.62 V, -40 C, res and cap high), ss_hot (ss, 1.62 V, 100 C,
+res and cap high) and ff_hot (ff, 1.98 V, 100 C, res and cap low).
 
 | Row | Limit | Typical | Worst corner | Status | From |
 | --- | --- | --- | --- | --- | --- |
@@ -72,13 +74,16 @@ The project's own rows, from the same run:
 
 Rows marked pending are listed with their reason in `signoff/pending`, which
 `make test` prints. The list also holds the parts not built yet (the
-Verilog-A model, the OpenROAD flow, the drawn buffer, the layout fault, the
+Verilog-A model, the OpenROAD flow, the
 fault that moves a model figure and the datasheet) and two open figures: a
 falling slew of 9.65 V/us at a crossing of the ranges outside the four
 corners, and a loop gain of 56 to 61 dB against the 70 dB of the buffer's
 budget. The wake-up and phase-margin rows are binding on extracted
-transistors, so their figures stay schematic figures until the buffer is
-drawn.
+transistors. Every bench of `signoff/dewprobe.toml` now simulates the
+extracted buffer, and `signoff/dewprobe_buffer.toml` holds the phase margin
+on it (63.9 deg worst, at ff_hot and 20 pF, in the run of 2026-12-25 that
+doc/layout.rst describes). The wake-up figure above is still the
+schematic's.
 
 ## Ports
 
@@ -114,8 +119,8 @@ again.
 
 The project needs these tools on the path: `signoff` (the project's sign-off,
 see below), ngspice 45, xschem, Yosys with the slang front end, Icarus
-Verilog, and tclsh with tcltest. The SKY130 PDK (sky130A) must be under
-`PDK_ROOT` (default `/opt/pdk`).
+Verilog, Magic, netgen, KLayout, and tclsh with tcltest. The SKY130 PDK
+(sky130A) must be under `PDK_ROOT` (default `/opt/pdk`).
 
 A whole-circuit read at typical, which prints the pad's value in each of the
 three wake-up cases (`pad_caseN_v`) and the wake-up time (`t_wake_us`):
@@ -133,8 +138,10 @@ scan bench, which alone ran for 17 minutes in that run.
 
 | Target | What it does |
 | --- | --- |
-| `make all` | netlists of the five leaf cells into build/, the sequencer's gate netlist and its SPICE subcircuit |
-| `make test` | own tests (tests/all.tcl), signoff/pending, then `signoff run` |
+| `make all` | netlists of the five leaf cells into build/, the sequencer's gate netlist and its SPICE subcircuit, the buffer's layout |
+| `make test` | own tests (tests/all.tcl), signoff/pending, then `signoff run` on both configurations |
+| `make layout` | the buffer's GDS in build/layout/ from layout/dewprobe_buffer.tcl and the sizing table |
+| `make layout-png` | the layout plot doc/dewprobe_buffer_layout.png (KLayout) |
 | `make sizing` | reruns the gm/ID sizing, writes sizing/buffer_sizes.txt and xschem/dewprobe_buffer.sch |
 | `make switch-sweep` | Ron and off-leakage sweeps of the switches, results in doc/switch_sizing.rst |
 | `make logic-gates` | the logic testbench and reset test on the gate netlist |
@@ -146,7 +153,10 @@ every bench of `signoff/dewprobe.toml` at every corner of the locked
 specification (`signoff/dewprobe.limits.toml`), holds each figure to its
 limit, and applies each planted fault listed there as a [[fault]] entry to a
 copy to see that it is caught. The other patches in `tests/faults/` are
-applied by the project's own tests. Only a last line of `SIGNOFF PASS` is signed off. While rows
+applied by the project's own tests. `signoff/dewprobe_buffer.toml` signs off
+the drawn buffer alone: DRC, LVS, its extracted netlist, the phase margin on
+that netlist, and the layout fault. Only a last line of `SIGNOFF PASS` is
+signed off. While rows
 stand in `signoff/pending` the last line is `SIGNOFF OPEN`, and any other
 failure ends in `SIGNOFF FAIL`.
 
@@ -157,9 +167,10 @@ failure ends in `SIGNOFF FAIL`.
 | xschem/ | leaf cells: dewprobe_tswitch, dewprobe_decoder, dewprobe_buffer (written by `make sizing`), dewprobe_outswitch, dewprobe_clamp |
 | spice/ | dewprobe_core (hand-written, eight switches written out) and dewprobe (core and sequencer) |
 | rtl/ | the sequencer |
-| synth/, scripts/ | Yosys script and the gate-netlist to SPICE converter |
+| layout/ | Magic script of the buffer's layout |
+| synth/, scripts/ | Yosys script, the gate-netlist to SPICE converter, the layout plot script |
 | sizing/ | gm/ID sizing script and its generated result table |
 | sweeps/ | switch sizing sweeps |
 | benches/ | ngspice benches and the logic bench |
 | tests/ | own tests, test inputs (cases/) and planted faults (faults/) |
-| doc/ | design review, design failures, switch sizing |
+| doc/ | design review, design failures, switch sizing, buffer layout and its plot |
