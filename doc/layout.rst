@@ -74,8 +74,9 @@ a metal1 ring, tied to the vss or vdd trunk. The rings also keep every
 diffusion within the 15 um that the latch-up rule allows to the nearest
 tap, which Magic's full rules check on this cell alone.
 
-CC is drawn as one cap_mim_m3_1 of its full side. The device generator's own
-default limit is 30 um a side, which the script lifts; both DRC decks pass it.
+CC is drawn as one cap_mim_m3_1 of its full side. The device generator's
+dialog holds a side to 30 um, a check that the script does not call when it
+builds the cell, and both DRC decks pass the larger plate.
 Magic's extraction adds about 0.09 fF/um2 between the two plates of each MIM
 besides the device itself (a lone 20 x 20 um cap_mim_m3_1,
 extracted by Magic on its own, gave 35.8 fF), so

@@ -86,14 +86,12 @@ proc via {kind x y} {
     square $cut $x $y $side
 }
 
-# metal1 to metal4; the metal3 pad is grown to its minimum area
+# metal1 to metal4, the metal3 pad grown to its minimum area
 proc stack {x y} {
+    square metal3 $x $y 0.5
     foreach kind {v1 v2 v3} {
         via $kind $x $y
     }
-    square metal3 $x $y 0.5
-    via v2 $x $y
-    via v3 $x $y
 }
 
 # kit cells
@@ -389,11 +387,10 @@ for {set r 0} {$r < $count_rows} {incr r} {
         [seg $model $width $length 1 vss vss vss]]
     set base [expr {[row $sink {out vss} {ngate vss} p $base] + 0.5}]
 }
-set top_y $base
 
 # compensation: CC beside the second stage, CB below it, RZ and RB to their left
 proc cap {name} {
-    set cell [kitcell cap_mim_m3_1 w [size $name w] l [size $name l] wmax 1000 lmax 1000]
+    set cell [kitcell cap_mim_m3_1 w [size $name w] l [size $name l]]
     return [list $cell [inner_box $cell mimcap] [inner_box $cell via3]]
 }
 
