@@ -39,14 +39,50 @@ rbias_en bias_en_s bias_en 200
 rout_en out_en_s out_en 200
 
 .control
-save v(bufout) v(inn)
-ac dec 50 1k 1g
-let pm_loop = -v(bufout) / v(inn)
-source benches/measure/phase_margin.ctl
-echo "pm_deg = $&pm_deg"
-let f_unity_mhz = pm_unity_hz / 1e6
-echo "f_unity_mhz = $&f_unity_mhz"
-echo "loop_gain_db = $&pm_gain_db"
+save v(bufout) v(inn) v(vdd)
+op
+let vdd_value = v(vdd)
+set vdd_value = "$&vdd_value"
+
+* Each ac run opens a plot of its own, so the worst figures are kept in shell variables.
+set pm_worst = 1000
+set gm_worst = 1000
+set crossings_worst = 0
+set gain_worst = 1000
+
+* inputs across the range, pad connected and open (the first 600 ns of a wake)
+foreach pad_state 1 0
+  if $pad_state = 1
+    alter vout_en dc = $vdd_value
+  else
+    alter vout_en dc = 0
+  end
+  foreach level 0.7 0.95 1.2
+    alter vs dc = $level
+    ac dec 50 1k 1g
+    let pm_loop = -v(bufout) / v(inn)
+    source benches/measure/phase_margin.ctl
+    let f_case = pm_unity_hz / 1e6
+    echo "case pad $pad_state, input $level V: phase margin $&pm_deg deg at $&f_case MHz, gain margin $&pm_gm_db dB (found $&pm_gm_found), loop gain $&pm_gain_db dB, unity crossings $&pm_crossings"
+    if pm_deg < $pm_worst
+      set pm_worst = "$&pm_deg"
+    end
+    if pm_gm_db < $gm_worst
+      set gm_worst = "$&pm_gm_db"
+    end
+    if pm_gain_db < $gain_worst
+      set gain_worst = "$&pm_gain_db"
+    end
+    if pm_crossings > $crossings_worst
+      set crossings_worst = "$&pm_crossings"
+    end
+  end
+end
+
+echo "pm_deg = $pm_worst"
+echo "gm_db = $gm_worst"
+echo "unity_crossings = $crossings_worst"
+echo "loop_gain_db = $gain_worst"
 .endc
 
 .end

@@ -9,6 +9,10 @@ dewprobe wake-up: enable edge to a pad within 2 mV of its final value
 * starting case (three are run from .control)
 .param vin_sel=1.2 pad_high=0 sel0v=1 sel1v=1 sel2v=0
 
+* ibias pin capacitance: the pin's own wire, or a bench source reached through a pad
+.param cbias=20f
+cbias ibias 0 {cbias}
+
 * monitored nodes, the selected one at vin_sel
 vs0 s0 0 {ternary_fcn(sel0v==0 && sel1v==0 && sel2v==0, vin_sel, 0.74)}
 vs1 s1 0 0.81

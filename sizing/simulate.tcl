@@ -65,15 +65,16 @@ proc gmid::ngspice {name deck} {
 
 # Sweeps every role's device at its bias over the lengths, writes a sweep file and reads
 # it back, so the flow and the tests share one parser.
-proc gmid::sweep {process temp roles tag} {
+proc gmid::sweep {process temp roles tag {bias_of {}}} {
     variable bias
     variable lengths
     variable work
+    set bias_of [dict merge $bias $bias_of]
     set body {}
     set saves {}
     set names {}
     foreach role $roles {
-        lassign [dict get $bias $role] device vds vsb
+        lassign [dict get $bias_of $role] device vds vsb
         set type [string index $device 0]
         set index 0
         foreach l [dict get $lengths $device] {
@@ -160,22 +161,41 @@ proc gmid::device_model {name role} {
     }
 }
 
-proc gmid::device_note {role} {
+proc gmid::device_note {role sizes} {
+    set f [lambda_format $sizes]
     switch $role {
-        inverter  { set note "bias_en inverter, drives the header gate\n(about 0.9 pF) once a wake" }
-        switch    { set note "ibias switch, low threshold: a standard device\ndrops 0.7 V at ss, -40 C" }
-        pulldown  { set note "grounds the mirror gates in sleep" }
-        pullup    { set note "sleep pull-up of the second-stage gate" }
-        busreset  { set note "holds the bus at vss in sleep" }
-        header    { set note "second-stage sleep header, standard threshold:\nthe second stage alone leaks 6.6 uA at ff, 100 C.\n22 mV drop at 350 uA, ss, -40 C" }
-        pair      { set note "input pair" }
-        mirror    { set note "mirror load" }
-        stage2    { set note "second stage" }
-        unit_ref  { set note "reference, ibias/2 units" }
-        unit_tail { set note "tail, ibias/2 units" }
-        unit_sink { set note "sink, ibias/2 units" }
+        inverter  { return "bias_en inverter: drives the header gate\n(about 0.9 pF) once a wake, minimum size" }
+        switch    { return "ibias switch, low threshold: a standard\ndevice drops 0.7 V at ss, -40 C. L 0.5 um\nkeeps its off leakage under 1 nA at ff, 100 C" }
+        pulldown  { return "grounds nbias and, through RB, the sink gate\nin sleep; L 0.5 um for its off leakage" }
+        pullup    { return "sleep pull-up of the second-stage gate,\nL 0.5 um for its off leakage while awake" }
+        busreset  { return "holds the bus at vss in sleep, so every read\nstarts from the same charge. Minimum W, L 1 um:\nits off leakage adds to the selected input's" }
+        header    { return "second-stage sleep header, standard threshold:\nthe lvt second stage alone leaks 6.6 uA at ff, 100 C.\n[{*}$f {%.0f mV drop at tt, counted in the second stage's Vsg} header_drop 1e3]" }
+        pair      { return [{*}$f {input pair: gm/ID %.1f at %.1f uA (tail headroom\nat 0.7 V, ss, -40 C), L for VA %.2f V, area for\nsigma %.2f mV of the pair} gmid1 1 id1 1e6 va1 1 sigma_pair 1e3] }
+        mirror    { return [{*}$f {mirror load: gm/ID %.1f, gm3/gm1 %.2f, L for VA %.1f V,\narea for sigma %.2f mV of the load} gmid3 1 gm3_gm1 1 va3 1 sigma_load 1e3] }
+        stage2    { return [{*}$f {second stage: Vsg %.0f mV (the mirror's less the header),\nso the pair's drains balance; gm/ID %.1f at %.0f uA,\nL for VA %.2f V of the %.0f dB gain target} vsg5 1e3 gmid5 1 i_sink 1e6 va5_min 1 gain_min_db 1] }
+        unit_ref  { return [{*}$f {reference, %d units of ibias/2 (gm/ID %.0f, L for VA %.0f V)} units_ref 1 unit_gmid 1 va_sink 1] }
+        unit_tail { return [{*}$f {tail, %d units of ibias/2: %.0f uA for the internal slew} units_tail 1 i_tail 1e6] }
+        unit_sink { return [{*}$f {sink, %d units of ibias/2: %.0f uA at rest for the pad's slew;\nits gate follows the first stage through CB (class AB)} units_sink 1 i_sink 1e6] }
     }
-    return "$note\nsize: sizing/buffer_sizes.txt"
+    error "no note for role $role"
+}
+
+# A command that formats figures of 'sizes', each scaled: format-string key scale ...
+proc gmid::lambda_format {sizes} {
+    list apply {{sizes pattern args} {
+        set values {}
+        foreach {key scale} $args {
+            if {[dict exists $sizes $key]} {
+                set value [dict get $sizes $key]
+            } elseif {[dict exists $gmid::targets $key]} {
+                set value [dict get $gmid::targets $key]
+            } else {
+                error "note: no figure $key"
+            }
+            lappend values [expr {$value * $scale}]
+        }
+        format $pattern {*}$values
+    }} $sizes
 }
 
 proc gmid::schematic {sizes} {
@@ -209,7 +229,7 @@ proc gmid::schematic {sizes} {
         append text "ad=\"'int((nf+1)/2) * W/nf * 0.29'\" pd=\"'2*int((nf+1)/2) * (W/nf + 0.29)'\"\n"
         append text "as=\"'int((nf+2)/2) * W/nf * 0.29'\" ps=\"'2*int((nf+2)/2) * (W/nf + 0.29)'\"\n"
         append text "nrd=\"'0.29 / W'\" nrs=\"'0.29 / W'\"\nsa=0 sb=0 sd=0\nmodel=$model\nspiceprefix=X\n}\n"
-        append text "T {[device_note $role]} [expr {$px - 40}] [expr {$py + 50}] 0 0 0.15 0.15 {}\n"
+        append text "T {[device_note $role $sizes]} [expr {$px - 40}] [expr {$py + 50}] 0 0 0.15 0.15 {}\n"
         if {[string index $model 0] eq "n"} {
             set top $drain
             set bottom $source
@@ -227,25 +247,30 @@ proc gmid::schematic {sizes} {
     set py [expr {250 * ($row / 5 + 1)}]
     set rz_l [dict get $sizes rz_l]
     append text "C {sky130_fd_pr/res_generic_po.sym} 0 $py 0 0 {name=RZ\nW=1\nL=$rz_l\nmodel=res_generic_po\nspiceprefix=X\nmult=1}\n"
-    append text "T {nulling resistor\nsize: sizing/buffer_sizes.txt} -40 [expr {$py + 50}] 0 0 0.15 0.15 {}\n"
+    append text "T {[{*}[lambda_format $sizes] {nulling resistor %.0f Ohm: zero at %.0f MHz,\nat or above the second pole with 20 pF} rz 1 zero_model 1e-6]} -40 [expr {$py + 50}] 0 0 0.15 0.15 {}\n"
     append text "C {devices/lab_pin.sym} 0 [expr {$py - 30}] 0 1 {name=l[incr label] lab=first}\n"
     append text "C {devices/lab_pin.sym} 0 [expr {$py + 30}] 0 1 {name=l[incr label] lab=miller}\n"
+    set cz_side [dict get $sizes cz_side]
+    append text "C {sky130_fd_pr/cap_mim_m3_1.sym} -250 $py 0 0 {name=CZ model=cap_mim_m3_1 W=$cz_side L=$cz_side MF=1 spiceprefix=X}\n"
+    append text "T {[{*}[lambda_format $sizes] {nulling resistor bypass %.2f pF: shorts RZ\nabove %.0f times the crossing} cz 1e12 cz_ratio 1]} -290 [expr {$py + 50}] 0 0 0.15 0.15 {}\n"
+    append text "C {devices/lab_pin.sym} -250 [expr {$py - 30}] 0 1 {name=l[incr label] lab=first}\n"
+    append text "C {devices/lab_pin.sym} -250 [expr {$py + 30}] 0 1 {name=l[incr label] lab=miller}\n"
     set side [dict get $sizes cc_side]
     append text "C {sky130_fd_pr/cap_mim_m3_1.sym} 250 $py 0 0 {name=CC model=cap_mim_m3_1 W=$side L=$side MF=1 spiceprefix=X}\n"
-    append text "T {Miller capacitor\nsize: sizing/buffer_sizes.txt} 210 [expr {$py + 50}] 0 0 0.15 0.15 {}\n"
+    append text "T {[{*}[lambda_format $sizes] {Miller capacitor %.2f pF: tail current over\nthe internal slew target} cc 1e12]} 210 [expr {$py + 50}] 0 0 0.15 0.15 {}\n"
     append text "C {devices/lab_pin.sym} 250 [expr {$py - 30}] 0 1 {name=l[incr label] lab=miller}\n"
     append text "C {devices/lab_pin.sym} 250 [expr {$py + 30}] 0 1 {name=l[incr label] lab=out}\n"
 
     # class-AB coupling of the sink gate
     set rb_l [dict get $sizes rb_l]
     append text "C {sky130_fd_pr/res_high_po_0p69.sym} 500 $py 0 0 {name=RB\nL=$rb_l\nmodel=res_high_po_0p69\nspiceprefix=X\nmult=1}\n"
-    append text "T {sink gate bias\nsize: sizing/buffer_sizes.txt} 460 [expr {$py + 50}] 0 0 0.15 0.15 {}\n"
+    append text "T {[{*}[lambda_format $sizes] {sink gate bias %.0f kOhm: RB (CB + sink gate)\nof %.0f ns settles within the wake's 600 ns} rb 1e-3 ab_tau 1e9]} 460 [expr {$py + 50}] 0 0 0.15 0.15 {}\n"
     append text "C {devices/lab_pin.sym} 500 [expr {$py - 30}] 0 1 {name=l[incr label] lab=nbias}\n"
     append text "C {devices/lab_pin.sym} 500 [expr {$py + 30}] 0 1 {name=l[incr label] lab=ngate}\n"
     append text "C {devices/lab_pin.sym} 480 $py 0 0 {name=l[incr label] lab=vss}\n"
     set cb_side [dict get $sizes cb_side]
     append text "C {sky130_fd_pr/cap_mim_m3_1.sym} 750 $py 0 0 {name=CB model=cap_mim_m3_1 W=$cb_side L=$cb_side MF=1 spiceprefix=X}\n"
-    append text "T {sink gate coupling\nsize: sizing/buffer_sizes.txt} 710 [expr {$py + 50}] 0 0 0.15 0.15 {}\n"
+    append text "T {[{*}[lambda_format $sizes] {sink gate coupling %.2f pF: ratio %.2f onto the sink\ngate, gm2 %.1f mS above the RB pole} cb 1e12 alpha 1 gm2 1e3]} 710 [expr {$py + 50}] 0 0 0.15 0.15 {}\n"
     append text "C {devices/lab_pin.sym} 750 [expr {$py - 30}] 0 1 {name=l[incr label] lab=first}\n"
     append text "C {devices/lab_pin.sym} 750 [expr {$py + 30}] 0 1 {name=l[incr label] lab=ngate}\n"
     incr py 250
@@ -289,11 +314,11 @@ proc gmid::op_deck {netlist process temp vdd vin} {
     append deck "iref gref 0 10u\n"
     append deck "xgo ibias gref vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0\n"
     append deck "xbuf inp out out ibias bias_en vdd vss dewprobe_buffer\nrload out pad 250\ncpad pad 0 10p\n"
-    append deck ".control\nset num_threads=1\nop\nprint v(out)\n"
+    append deck ".control\nset num_threads=1\nop\nprint v(out)\nprint v(xbuf.first) v(xbuf.mirror) v(xbuf.vhead)\n"
     variable devices
     foreach {name role gate drain source body} $devices {
         set model [device_model $name $role]
-        foreach quantity {vds vdsat vbs id gm gds} {
+        foreach quantity {vds vdsat vbs id gm gds cgg cgd capbd} {
             append deck "print @m.xbuf.x[string tolower $name].msky130_fd_pr__$model\[$quantity\]\n"
         }
     }
@@ -308,6 +333,8 @@ proc gmid::operating_point {netlist process temp vdd vin tag} {
     foreach line [split $output \n] {
         if {[regexp {^v\(out\) = (\S+)} $line -> value]} {
             dict set result out $value
+        } elseif {[regexp {^v\(xbuf\.(first|mirror|vhead)\) = (\S+)} $line -> node value]} {
+            dict set result $node $value
         } elseif {[regexp {^@m\.xbuf\.x(\w+)\.\S+\[(\w+)\] = (\S+)} $line -> name quantity value]} {
             dict set result [string toupper $name] $quantity $value
         }
@@ -316,7 +343,9 @@ proc gmid::operating_point {netlist process temp vdd vin tag} {
     foreach {name role gate drain source body} $devices {
         if {![dict exists $result $name gm]} { error "operating point $tag: no figures for $name" }
     }
-    if {![dict exists $result out]} { error "operating point $tag: no output voltage" }
+    foreach node {out first mirror vhead} {
+        if {![dict exists $result $node]} { error "operating point $tag: no voltage of $node" }
+    }
     return $result
 }
 
@@ -401,13 +430,15 @@ proc gmid::table_text {sizes iterations report curves} {
     }
     append text [format "%-8s %-17s %8.2f %8.2f\n" RZ res_generic_po 1 [dict get $sizes rz_l]]
     append text [format "%-8s %-17s %8.2f %8.2f\n" CC cap_mim_m3_1 [dict get $sizes cc_side] [dict get $sizes cc_side]]
+    append text [format "%-8s %-17s %8.2f %8.2f\n" CZ cap_mim_m3_1 [dict get $sizes cz_side] [dict get $sizes cz_side]]
     append text [format "%-8s %-17s %8.2f %8.2f\n" RB res_high_po_0p69 0.69 [dict get $sizes rb_l]]
     append text [format "%-8s %-17s %8.2f %8.2f\n\n" CB cap_mim_m3_1 [dict get $sizes cb_side] [dict get $sizes cb_side]]
 
     append text "# expected figures\n"
     foreach {key unit scale} {i_tail uA 1e6 i_sink uA 1e6 i_total uA 1e6 i_max uA 1e6 cc pF 1e12
-            gmid1 1/V 1 gm1 uS 1e6 va1 V 1 gmid3 1/V 1 va3 V 1 gmid5 1/V 1 va5 V 1 va_sink V 1 gm2 mS 1e3
-            gain_db dB 1 pole1 Hz 1 gbw MHz 1e-6 rz Ohm 1 cb pF 1e12 rb Ohm 1 sigma_pair mV 1e3 sigma_load mV 1e3 sigma mV 1e3} {
+            gmid1 1/V 1 gm1 uS 1e6 va1 V 1 gmid3 1/V 1 va3 V 1 gmid5 1/V 1 va5 V 1 va5_min V 1 va_sink V 1 gm5 mS 1e3
+            alpha 1 1 gm2 mS 1e3 gain_db dB 1 pole1 Hz 1 gbw MHz 1e-6 rz Ohm 1 cz pF 1e12 cb pF 1e12 rb Ohm 1
+            unity_model MHz 1e-6 zero_model MHz 1e-6 pm_model deg 1 gm_model dB 1 balance mV 1e3 sigma_pair mV 1e3 sigma_load mV 1e3 sigma mV 1e3} {
         append text [format "%-11s %10.4g %s\n" $key [expr {[dict get $sizes $key] * $scale}] $unit]
     }
     append text [format "%-11s %10.4g\n" gm3_gm1 [expr {[dict get $sizes gmid3] / [dict get $sizes gmid1]}]]
@@ -443,6 +474,26 @@ proc gmid::table_text {sizes iterations report curves} {
     return $text
 }
 
+# Small-signal parameters of the loop model (loop_gain) from an operating point.
+proc gmid::small_signal {point sizes} {
+    foreach name {M1 M2 M3 M4 M5 MSINK MUP} {
+        foreach quantity {gm gds cgg cgd capbd} {
+            if {![dict exists $point $name $quantity]} { error "small signal: no $quantity of $name" }
+            set $quantity.$name [expr {abs([dict get $point $name $quantity])}]
+        }
+    }
+    set t $gmid::targets
+    dict create \
+        gm1 ${gm.M1} gm3 ${gm.M3} gm5 ${gm.M5} gm6 ${gm.MSINK} \
+        g1 [expr {${gds.M1} + ${gds.M4}}] g2 [expr {${gds.M5} + ${gds.MSINK}}] \
+        cm [expr {${cgg.M3} + ${cgg.M4} + ${capbd.M3} + ${capbd.M2} + ${cgd.M2}}] \
+        c1 [expr {${cgg.M5} - ${cgd.M5} + ${capbd.M4} + ${capbd.M1} + ${cgd.M4} + ${cgd.M1} + ${capbd.MUP}}] \
+        c2 [expr {${capbd.M5} + ${capbd.MSINK} + [dict get $t c_out]}] \
+        cgd5 ${cgd.M5} cc [dict get $sizes cc] cg6 [expr {${cgg.MSINK} - ${cgd.MSINK}}] \
+        ro [dict get $t r_out] cgs1 [expr {${cgg.M1} - ${cgd.M1}}] rin [dict get $t r_in] cin [dict get $t c_bus] \
+        rz 0 cz 0 cb 0 rb 0
+}
+
 proc gmid::main {} {
     variable root
     variable work
@@ -451,25 +502,49 @@ proc gmid::main {} {
     file delete -force $work
     file mkdir $work
 
-    set slow [dict get [sweep ss -40 {pair} slow] pair]
+    # The slow table is swept again at each iteration's ss, -40 C bias at a 0.7 V input,
+    # where the pair's Vgs sets the tail's headroom.
+    set slow_bias [dict get $bias pair]
+    set state [dict create header_drop 0.02 trim 0 rz 3000 cz 0.2e-12 cb 1e-12 rb 20e3 alpha 0.3 gm2 4e-3 zero 1e8]
     set sizes {}
-    for {set iteration 1} {$iteration <= 8} {incr iteration} {
+    for {set iteration 1} {$iteration <= 10} {incr iteration} {
+        set slow [dict get [sweep ss -40 {pair} slow$iteration [dict create pair $slow_bias]] pair]
         set curves [sweep tt 27 {pair mirror stage2 unit pullup} tt$iteration]
-        set next [size $curves $slow]
-        puts [format "iteration %d: pair %.1f/%.2f mirror %.1f/%.2f stage2 %.0f/%.2f Cc side %.1f Rz L %.1f" $iteration \
-            [dict get $next pair_w] [dict get $next pair_l] [dict get $next mirror_w] [dict get $next mirror_l] \
-            [dict get $next stage2_w] [dict get $next stage2_l] [dict get $next cc_side] [dict get $next rz_l]]
-        if {$sizes ne "" && [change $sizes $next] < 0.02} {
-            set sizes $next
-            break
-        }
+        set next [size $curves $slow $state]
+        set netlist [netlist $next [file join $work iteration$iteration]]
+        set point [operating_point $netlist tt 27 1.8 0.95 tt$iteration]
+        set slow_point [operating_point $netlist ss -40 1.62 0.7 slow$iteration]
+        set bias [bias_from $point]
+        # half steps, because the pair's width and its source voltage pull on each other
+        lassign $slow_bias device vds vsb
+        lassign [dict get [bias_from $slow_point] pair] device vds_new vsb_new
+        set slow_bias [list $device [format %.3f [expr {($vds + $vds_new) / 2}]] [format %.3f [expr {($vsb + $vsb_new) / 2}]]]
+        set balance [expr {[dict get $point first] - [dict get $point mirror]}]
+        set compensation [compensate [small_signal $point $next]]
+        puts [format "iteration %d: pair %.1f/%.2f mirror %.1f/%.2f stage2 %.0f/%.2f units %.1f/%.2f Cc %.1f Rz %.1f Cb %.1f Rb %.1f, first - mirror %.1f mV, model %.1f deg %.1f dB" \
+            $iteration [dict get $next pair_w] [dict get $next pair_l] [dict get $next mirror_w] [dict get $next mirror_l] \
+            [dict get $next stage2_w] [dict get $next stage2_l] [dict get $next unit_w] [dict get $next unit_l] \
+            [dict get $next cc_side] [dict get $next rz_l] [dict get $next cb_side] [dict get $next rb_l] \
+            [expr {1e3 * $balance}] [dict get $compensation pm] [dict get $compensation gm]]
+        set converged [expr {$sizes ne "" && [change $sizes $next] < 0.02 && abs($balance) < [dict get $gmid::targets balance_max]}]
         set sizes $next
-        set netlist [netlist $sizes [file join $work iteration$iteration]]
-        set bias [bias_from [operating_point $netlist tt 27 1.8 0.95 tt$iteration]]
+        if {$converged} break
+        dict set state header_drop [expr {1.8 - [dict get $point vhead]}]
+        dict set state trim [expr {[dict get $state trim] - $balance}]
+        foreach key {rz cz cb rb alpha gm2 zero} { dict set state $key [dict get $compensation $key] }
     }
-    if {$iteration > 8} { error "sizes still moving after 8 iterations" }
+    if {$iteration > 10} { error "sizes still moving after 10 iterations" }
 
-    set netlist [netlist $sizes [file join $work final]]
+    # targets at the final point
+    dict set sizes balance $balance
+    dict set sizes gm3_gm1 [expr {[dict get $point M3 gm] / [dict get $point M1 gm]}]
+    dict set sizes pm_model [dict get $compensation pm]
+    dict set sizes gm_model [dict get $compensation gm]
+    dict set sizes unity_model [dict get $compensation unity]
+    dict set sizes zero_model [dict get $compensation zero]
+    dict set sizes alpha [dict get $compensation alpha]
+    dict set sizes gm2 [dict get $compensation gm2]
+    require_targets $sizes
     lassign [headroom $netlist] report failures
     if {[llength $failures] > 0} {
         error "headroom check failed: [join $failures {; }]"

@@ -119,6 +119,21 @@ test phase-margin-two-poles {60 dB, poles at 1 kHz and 1 MHz} -body {
         [near [figure $result gain] 60.0 0.01]
 } -result {0 1 1 1}
 
+test phase-margin-three-poles {gain margin 26.0 dB at 10 MHz, one crossing} -body {
+    set result [run_case measure_phase_margin_three_poles]
+    list [llength [dict get $result errors]] \
+        [near [figure $result pm] 78.7 0.3] \
+        [near [figure $result unity] 990e3 10e3] \
+        [near [figure $result margin] 26.0 0.2] \
+        [figure $result found] [figure $result crossings]
+} -result {0 1 1 1 1 1}
+
+test phase-margin-two-crossings {a loop that crosses unity three times gives no figure} -body {
+    set result [run_case measure_phase_margin_two_crossings]
+    list [expr {[llength [dict get $result errors]] > 0}] \
+        [dict exists $result figures pm] [figure $result crossings]
+} -result {1 0 3}
+
 test phase-margin-inverted {an inverted loop gives no figure} -body {
     set result [run_case measure_phase_margin_inverted]
     list [expr {[llength [dict get $result errors]] > 0}] \

@@ -123,6 +123,82 @@ test headroom-missing {a point without the tail stops} -body {
     gmid::headroom_from [dict create -40 $incomplete]
 } -returnCodes error -result {headroom: no vds of MTAIL at -40 C}
 
+
+# loop model and its margins
+proc three_poles {f} {
+    # 60 dB with poles at 1 kHz, 10 MHz and 10 MHz: 78.7 deg at 0.99 MHz, 26.0 dB of gain margin
+    set value [gmid::cplx 1000]
+    foreach pole {1e3 10e6 10e6} {
+        set value [gmid::cdiv $value [gmid::cplx 1 [expr {$f / $pole}]]]
+    }
+    return $value
+}
+
+proc bump {f} {
+    # 40 dB falling through unity at 10 kHz plus a band-pass bump of 3 at 1 MHz: three crossings
+    set low [gmid::cdiv [gmid::cplx 100] [gmid::cplx 1 [expr {$f / 100.0}]]]
+    set x [expr {$f / 1e6}]
+    set band [gmid::cdiv [gmid::cplx 0 [expr {6 * $x}]] [gmid::cmul [gmid::cplx 1 $x] [gmid::cplx 1 $x]]]
+    gmid::cadd $low $band
+}
+
+test margins-three-poles {phase and gain margin of a known three-pole loop} -body {
+    set m [gmid::margins_of three_poles]
+    list [near [dict get $m pm] 78.7 0.005] [near [dict get $m gm] 26.0 0.01] \
+        [near [dict get $m unity] 990e3 0.01] [dict get $m crossings]
+} -result {1 1 1 1}
+
+test margins-crossings {a loop that crosses unity three times is counted so} -body {
+    dict get [gmid::margins_of bump] crossings
+} -result 3
+
+# Two-stage loop with negligible parasitics: DC gain gm1 gm5 / (g1 g2) = 86.0 dB and a
+# unity frequency of gm1 / (2 pi Cc) = 159 MHz.
+set plain [dict create gm1 1e-3 gm3 1e-3 gm5 20e-3 gm6 0 g1 1e-5 g2 1e-4 cm 1e-18 c1 1e-16 c2 1e-16 \
+    cgd5 0 cc 1e-12 rz 50 cz 1e-18 cb 0 rb 1 cg6 1e-15 ro 150 cgs1 0 rin 1e4 cin 1e-13]
+
+test loop-gain-dc {DC gain of the loop model} -body {
+    lassign [gmid::loop_gain $plain 1.0 0] re im
+    near [expr {10 * log10($re * $re + $im * $im)}] 86.02 0.001
+} -result 1
+
+test loop-gain-unity {unity frequency of the loop model} -body {
+    near [dict get [gmid::margins $plain 0] unity] 159.2e6 0.03
+} -result 1
+
+test loop-gain-bus {a bus that follows the tail through Cgs takes the drive away} -body {
+    # well above 1 / (2 pi rin Cgs) the bus moves with the tail, and the drive (2 - 2k)/(2 - k)
+    # falls below 5 % at 1 GHz, while at 1 kHz it is whole
+    set bus [dict merge $plain [dict create cgs1 1e-12 cin 1e-18]]
+    set ratios {}
+    foreach f {1e3 1e9} {
+        lassign [gmid::loop_gain $bus $f 0] re im
+        lassign [gmid::loop_gain $plain $f 0] re0 im0
+        lappend ratios [expr {sqrt($re * $re + $im * $im) / sqrt($re0 * $re0 + $im0 * $im0)}]
+    }
+    list [expr {abs([lindex $ratios 0] - 1) < 0.01}] [expr {[lindex $ratios 1] < 0.05}]
+} -result {1 1}
+
+# final targets
+set met [dict create va1 3.2 va3 12.4 va5 4.2 va5_min 3.8 gain_db 62.7 sigma 1.4e-3 gm3_gm1 0.33 \
+    i_total 430e-6 i_max 444e-6 balance 0.002 pm_model 70 gm_model 20]
+
+test targets-met {a point that meets every target passes} -body {
+    gmid::require_targets $met
+} -result {}
+
+test targets-missed-va {a pair VA of half its target stops the flow} -body {
+    gmid::require_targets [dict replace $met va1 1.5]
+} -returnCodes error -match glob -result {targets missed at the final point: pair VA 1.5, at least 3*}
+
+test targets-missed-balance {a drain imbalance of 20 mV stops the flow} -body {
+    gmid::require_targets [dict replace $met balance 0.02]
+} -returnCodes error -match glob -result {*V(first) - V(mirror)*0.02, at most 0.01*}
+
+test targets-missing {a figure missing at the final point stops the flow} -body {
+    gmid::require_targets [dict remove $met gm_model]
+} -returnCodes error -match glob -result {*gain margin of the loop model (dB): no figure*}
+
 set failed $::tcltest::numTests(Failed)
 cleanupTests
 exit [expr {$failed > 0}]
