@@ -31,16 +31,30 @@ vsel2 sel2_s 0 pwl(0 0 2.36u 0 2.36125u {vdd})
 * Step held to 0.5 ns and reltol to 1e-4. With ngspice's defaults the kit's flip-flops
 * took false edges or missed edges at ss_cold, which a 0.1 ns step also removes.
 .options reltol=1e-4
-.tran 1n 6.6u 0 0.5n
+* The run goes on to 1.06 us after the last fall of en, for the shutdown window of the third read.
+.tran 1n 7.6u 0 0.5n
 
 .control
 save v(pad) v(ready) v(vdd) v(s0) v(s1) v(s2) v(s3) v(s4) v(s5) v(s6) v(s7)
+save v(en) v(in1) v(in4) v(in6)
 run
 compose reads_channels values 1 4 6
 let reads_delay = 150n
 source benches/measure/reads.ctl
 let max_err_mv = reads_max_err * 1e3
 echo "max_err_mv = $&max_err_mv"
+
+* selected pin against its source at wake and shutdown, and the charge of a read
+let disturb_channels = reads_channels
+let disturb_window = 1u
+let disturb_r = 10k
+source benches/measure/disturb.ctl
+let wake_excursion_mv = disturb_wake_worst * 1e3
+let shutdown_excursion_mv = disturb_shutdown_worst * 1e3
+let read_charge_pc = disturb_charge_worst * 1e12
+echo "wake_excursion_mv = $&wake_excursion_mv"
+echo "shutdown_excursion_mv = $&shutdown_excursion_mv"
+echo "read_charge_pc = $&read_charge_pc"
 .endc
 
 .end

@@ -95,6 +95,51 @@ test reads-missing {a read without ready can never pass} -body {
         [expr {[figure $result max_error] >= 1.0}]
 } -result {1 1}
 
+# input-pin disturbance of reads
+test disturb-reads {excursions and charge of two reads, the larger wake and charge second} -body {
+    set result [run_case measure_disturb]
+    list [llength [dict get $result errors]] \
+        [near [figure $result first_wake] -20e-3 0.1e-3] \
+        [near [figure $result second_wake] 80e-3 0.1e-3] \
+        [near [figure $result first_shutdown] 30e-3 0.1e-3] \
+        [near [figure $result second_shutdown] -10e-3 0.1e-3] \
+        [near [figure $result first_charge] -0.132e-12 1e-15] \
+        [near [figure $result second_charge] -0.721e-12 1e-15] \
+        [near [figure $result wake_worst] 80e-3 0.1e-3] \
+        [near [figure $result shutdown_worst] 30e-3 0.1e-3] \
+        [near [figure $result charge_worst] -0.721e-12 1e-15]
+} -result {0 1 1 1 1 1 1 1 1 1}
+
+test disturb-swapped {the larger wake and charge first, negative worst excursions} -body {
+    set result [run_case measure_disturb_swapped]
+    list [llength [dict get $result errors]] \
+        [near [figure $result first_wake] -60e-3 0.1e-3] \
+        [near [figure $result second_wake] 20e-3 0.1e-3] \
+        [near [figure $result first_shutdown] 10e-3 0.1e-3] \
+        [near [figure $result second_shutdown] -40e-3 0.1e-3] \
+        [near [figure $result first_charge] 0.752e-12 1e-15] \
+        [near [figure $result second_charge] -0.157e-12 1e-15] \
+        [near [figure $result wake_worst] -60e-3 0.1e-3] \
+        [near [figure $result shutdown_worst] -40e-3 0.1e-3] \
+        [near [figure $result charge_worst] 0.752e-12 1e-15]
+} -result {0 1 1 1 1 1 1 1 1 1}
+
+test disturb-missing-ready {a read without ready gives no worst figures} -body {
+    set result [run_case measure_disturb_missing]
+    list [expr {[llength [dict get $result errors]] > 0}] \
+        [dict exists $result figures wake_worst] \
+        [dict exists $result figures shutdown_worst] \
+        [dict exists $result figures charge_worst]
+} -result {1 0 0 0}
+
+test disturb-short {a window past the end of the simulation gives no worst figures} -body {
+    set result [run_case measure_disturb_short]
+    list [expr {[llength [dict get $result errors]] > 0}] \
+        [dict exists $result figures wake_worst] \
+        [dict exists $result figures shutdown_worst] \
+        [dict exists $result figures charge_worst]
+} -result {1 0 0 0}
+
 # slope of a step
 test slope-edges {10 V/us up and 5 V/us down} -body {
     set result [run_case measure_slope]
