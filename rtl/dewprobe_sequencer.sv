@@ -1,9 +1,10 @@
 // Wakes the dewprobe core for each read and puts it back to sleep.
 // A request on en sets an asynchronous event flag that opens the clock gate and feeds the
 // synchroniser, so a wake once asked for always runs to a consistent state. The flag is rearmed
-// at each change of bias_en and then catches the opposite edge of en, so a fall of en during a
-// read, however short, ends that read: ready drops at once, then out_en, bias_en with chan_en
-// and the clock are turned off in turn, and a returned en starts a new wake that samples sel again.
+// at each change of chan_en and then catches the opposite edge of en, so a fall of en during a
+// read, however short, ends that read: ready drops at once, then out_en, chan_en and bias_en
+// fall one clock cycle apart, the clock stops, and a returned en starts a new wake that samples
+// sel again.
 
 module dewprobe_sequencer #(
     parameter int SETTLE_CYCLES = 12,
@@ -46,30 +47,41 @@ module dewprobe_sequencer #(
     // glitch while out_en is high. The settle count starts at SETTLE_CYCLES, one above the
     // cycles that out_en waits for, because sel is taken again after the first settle cycle.
     // For three settle cycles the synchroniser still shows the request (blind positions), so a
-    // drop is only looked for after them. When out_en falls, the count moves one bit to a
-    // position outside the blind ones, and the next edge turns bias_en off.
-    localparam int FLUSH_START = 3;
+    // drop is only looked for after them.
+    //
+    // Shutdown
+    // bias_en is chan_en OR count bit 2. The flush counts down from position 4, the only
+    // position of the flush with bit 2 set, so bias_en stays up for exactly one cycle after
+    // chan_en falls. chan_en is dropped only from a position with bit 2 set, so neither input
+    // of the OR moves against the other. After out_en falls the count moves to such a
+    // position (SHUT_CODE), and a drop seen elsewhere in the settle count goes there first.
+    localparam int FLUSH_START = 4;
 
     function automatic logic blind(input int position);
         return position <= SETTLE_CYCLES && position >= SETTLE_CYCLES - 2;
     endfunction
 
-    function automatic logic [3:0] after_pad();
+    // Bit 2 set, outside the blind positions, and one bit away from the pad count where possible
+    function automatic logic [3:0] shut_code();
         logic [3:0] code;
         for (int bit_index = 3; bit_index >= 0; bit_index--) begin
             code = to_gray(PAD_CYCLES) ^ (4'b0001 << bit_index);
-            if (!blind(from_gray(code)))
+            if (code[2] && !blind(from_gray(code)))
                 return code;
         end
-        return to_gray(PAD_CYCLES);
+        // else any position from 4 to 11, which all have bit 2 set
+        for (int candidate = FLUSH_START; candidate <= 11; candidate++)
+            if (!blind(candidate))
+                return to_gray(candidate);
+        return to_gray(FLUSH_START);
     endfunction
 
-    localparam logic [3:0] AFTER_PAD = after_pad();
+    localparam logic [3:0] SHUT_CODE = shut_code();
 
     logic       event_flag;
     logic       sync_first;
     logic       sync_second;
-    logic       bias_on;
+    logic       chan_on;
     logic       out_on;
     logic [3:0] count;
     logic [2:0] channel;
@@ -81,18 +93,18 @@ module dewprobe_sequencer #(
     logic       flop_clock;
 
     assign position = from_gray(count);
-    assign busy = bias_on | (count != 4'b0000);
+    assign busy = chan_on | (count != 4'b0000);
 
     // Event flag
-    // Set while en differs from bias_on: a request in sleep, a drop during a read. It is cleared
-    // one edge after each change of bias_on, once the set has let go. Reset and set share one
+    // Set while en differs from chan_on: a request in sleep, a drop during a read. It is cleared
+    // one edge after each change of chan_on, once the set has let go. Reset and set share one
     // asynchronous load, which maps onto a flip-flop with both.
     logic event_set;
     logic event_load;
     logic clear_event;
-    assign event_set = rst_n & (en ^ bias_on);
+    assign event_set = rst_n & (en ^ chan_on);
     assign event_load = !rst_n | event_set;
-    assign clear_event = bias_on ? (!out_on && position == SETTLE_CYCLES)
+    assign clear_event = chan_on ? (!out_on && position == SETTLE_CYCLES)
                                  : (position == FLUSH_START);
 
     // Clock gate
@@ -101,8 +113,14 @@ module dewprobe_sequencer #(
     // runt pulse. Every flip-flop but sync_first has D equal to Q in sleep, so the runt cannot
     // move any of them. The load keeps the clock running while it is held, so a simulator also
     // sets the flag when reset lets go with en already high.
+    // In the gate netlist the AND is one kit cell, because abc otherwise put an inverter on clk
+    // ahead of an AOI gate.
     assign clock_enable = event_flag | event_load | busy;
+`ifdef DEWPROBE_KIT_CELLS
+    sky130_fd_sc_hd__and2_1 clock_gate (.A(clk), .B(clock_enable), .X(gated_clock));
+`else
     assign gated_clock = clk & clock_enable;
+`endif
 
     // Clock buffer
     // The kit's clock buffer drives the flip-flops in the gate netlist. The gate alone gave a
@@ -138,16 +156,16 @@ module dewprobe_sequencer #(
 
     always_ff @(negedge flop_clock or negedge rst_n) begin
         if (!rst_n) begin
-            bias_on <= 1'b0;
+            chan_on <= 1'b0;
             out_on <= 1'b0;
             count <= 4'b0000;
             channel <= 3'b000;
-        end else if (!bias_on) begin
+        end else if (!chan_on) begin
             // sleep and flush
             if (position != 0)
                 count <= to_gray(position - 1);
             else if (sync_second) begin
-                bias_on <= 1'b1;
+                chan_on <= 1'b1;
                 count <= to_gray(SETTLE_CYCLES);
                 channel <= sel;
             end
@@ -155,14 +173,17 @@ module dewprobe_sequencer #(
             // pad wait and read
             if (sync_second) begin
                 out_on <= 1'b0;
-                count <= AFTER_PAD;
+                count <= SHUT_CODE;
             end else if (position != PAD_CYCLES)
                 count <= to_gray(position + 1);
         end else begin
-            // settle, or the edge after out_en fell
+            // settle, or the shutdown after out_en fell
             if (drop_seen) begin
-                bias_on <= 1'b0;
-                count <= to_gray(FLUSH_START);
+                if (count[2]) begin
+                    chan_on <= 1'b0;
+                    count <= to_gray(FLUSH_START);
+                end else
+                    count <= SHUT_CODE;
             end else if (position == 0)
                 out_on <= 1'b1;
             else begin
@@ -174,9 +195,16 @@ module dewprobe_sequencer #(
         end
     end
 
+    // bias_en
+    // A single kit OR gate in the gate netlist, so bias_en cannot glitch when chan_en falls.
+`ifdef DEWPROBE_KIT_CELLS
+    sky130_fd_sc_hd__or2_2 bias_gate (.A(chan_on), .B(count[2]), .X(bias_en));
+`else
+    assign bias_en = chan_on | count[2];
+`endif
+
     // ready also drops with the event flag, at once when en falls
-    assign bias_en = bias_on;
-    assign chan_en = bias_on;
+    assign chan_en = chan_on;
     assign chan_sel = channel;
     assign out_en = out_on;
     assign ready = out_on && count == to_gray(PAD_CYCLES) && !event_flag;

@@ -17,7 +17,7 @@ yosys dfflibmap -dont_use *lpflow* -dont_use *probe* -liberty $liberty
 yosys abc -dont_use *lpflow* -dont_use *probe* -liberty $liberty
 yosys opt_clean -purge
 
-# Constants from conb, and a buffer where one net drives two ports (bias_en and chan_en)
+# Constants from conb, and a buffer wherever one net drives two ports
 yosys hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO
 yosys splitnets -ports
 yosys insbuf -buf sky130_fd_sc_hd__buf_2 A X

@@ -45,8 +45,13 @@ test product {the product passes both} -body {
     bench [project_copy product]
 } -result [list 0 "failures = 0\nreset_unknowns = 0"]
 
-test fault-out-en-late {out_en dropped after bias_en fails the bench} -body {
+test fault-out-en-late {out_en dropped after chan_en fails the bench} -body {
     lassign [bench [project_copy out_en_late logic_out_en_late.patch]] code output
+    list $code [regexp {^failures = ([1-9][0-9]*)\nreset_unknowns = 0$} $output]
+} -result {0 1}
+
+test fault-chan-bias-together {chan_en falling with bias_en fails the bench} -body {
+    lassign [bench [project_copy chan_bias_together logic_chan_bias_together.patch]] code output
     list $code [regexp {^failures = ([1-9][0-9]*)\nreset_unknowns = 0$} $output]
 } -result {0 1}
 

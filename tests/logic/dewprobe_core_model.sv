@@ -17,13 +17,15 @@ module dewprobe_core_model #(
     // Timing limits
     // BIAS_SETTLE_NS is the buffer's bias start and bus charge before the pad may be switched in,
     // PAD_SETTLE_NS the pad's settling after out_en, and SHUTDOWN_GAP_NS the least time from the
-    // fall of out_en to the fall of bias_en, which a reset of the sequencer may break. bias_en
-    // and chan_en may differ for SKEW_NS, the delay of a buffer.
+    // fall of out_en to the fall of chan_en, and from there to the fall of bias_en, which a reset
+    // of the sequencer may break. bias_en and chan_en rise together within SKEW_NS, the delay of
+    // a gate.
 
     int violations = 0;
     realtime buffer_since = 0;
     realtime pad_since = 0;
     realtime out_fall = -1.0e9;
+    realtime chan_fall = -1.0e9;
     logic buffer_ready_at_connect = 1'b0;
     logic previous_out = 1'b0;
     logic [2:0] pad_channel = 3'b000;
@@ -43,16 +45,34 @@ module dewprobe_core_model #(
         buffer_since = $realtime;
         if (out_en === 1'b1)
             violation("bias, channel or select moved with the pad switched in");
-        if (bias_en === 1'b0 && rst_n === 1'b1 && $realtime - out_fall < SHUTDOWN_GAP_NS)
-            violation("bias_en fell less than a cycle after out_en");
     end
+
+    // Shutdown order: out_en, chan_en, bias_en
+    always @(negedge chan_en) begin
+        chan_fall = $realtime;
+        if (rst_n === 1'b1 && $realtime - out_fall < SHUTDOWN_GAP_NS)
+            violation("chan_en fell less than a cycle after out_en");
+    end
+
+    always @(negedge bias_en)
+        if (rst_n === 1'b1 && $realtime - chan_fall < SHUTDOWN_GAP_NS)
+            violation("bias_en fell less than a cycle after chan_en");
+
+    always @(posedge bias_en or posedge chan_en)
+        fork
+            begin
+                #(SKEW_NS);
+                if (bias_en !== chan_en)
+                    violation("bias_en and chan_en did not rise together");
+            end
+        join_none
 
     always @(bias_en or chan_en)
         fork
             begin
                 #(SKEW_NS);
-                if (bias_en !== chan_en)
-                    violation("bias_en and chan_en differ");
+                if (chan_en === 1'b1 && bias_en !== 1'b1)
+                    violation("chan_en high without bias_en");
             end
         join_none
 

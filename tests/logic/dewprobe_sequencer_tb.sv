@@ -9,13 +9,16 @@ module dewprobe_sequencer_tb;
 
     // Response limits
     // ready follows a fall of en at once. out_en waits for the event flag to pass two
-    // synchroniser edges and drops on the third. A wake from sleep takes up to three edges to
-    // start and then SETTLE_CYCLES + PAD_CYCLES + 1; one behind a shutdown takes five more.
+    // synchroniser edges and drops on the third. chan_en falls exactly one cycle after out_en
+    // and bias_en one cycle after chan_en, within EDGE_SKEW. A wake from sleep takes up to three
+    // edges to start and then SETTLE_CYCLES + PAD_CYCLES + 1; one behind a shutdown takes seven
+    // more.
     localparam real READY_LATENCY = 2.0;
     localparam real DROP_LATENCY = 3 * PERIOD + 5.0;
+    localparam real EDGE_SKEW = 1.0;
     localparam real SLEEP_AFTER = 600.0;
     localparam real WAKE_FROM_SLEEP = (4 + SETTLE_CYCLES + PAD_CYCLES) * PERIOD + 5.0;
-    localparam real WAKE_AFTER_READ = (9 + SETTLE_CYCLES + PAD_CYCLES) * PERIOD + 5.0;
+    localparam real WAKE_AFTER_READ = (11 + SETTLE_CYCLES + PAD_CYCLES) * PERIOD + 5.0;
     localparam real WAKE_MINIMUM = (SETTLE_CYCLES + PAD_CYCLES) * PERIOD;
 
     logic clk = 1'b0;
@@ -92,6 +95,44 @@ module dewprobe_sequencer_tb;
     always @(dut.gated_clock) last_gated_edge = $realtime;
     always @(negedge ready) ready_low_seen = 1'b1;
     always @(negedge out_en) out_low_seen = 1'b1;
+
+    // Shutdown order, outside reset
+    int shutdowns = 0;
+    realtime out_fall = -1.0e9;
+    realtime chan_fall = -1.0e9;
+    logic out_in_wake = 1'b0;
+
+    function automatic logic one_cycle(input realtime gap);
+        return gap >= PERIOD - EDGE_SKEW && gap <= PERIOD + EDGE_SKEW;
+    endfunction
+
+    always @(posedge chan_en) out_in_wake = 1'b0;
+    always @(posedge out_en) out_in_wake = 1'b1;
+    always @(negedge out_en) out_fall = $realtime;
+
+    always @(negedge chan_en) begin
+        chan_fall = $realtime;
+        if (checking && rst_n === 1'b1) begin
+            if (out_en !== 1'b0)
+                fail("chan_en fell with out_en high");
+            else if (out_in_wake && !one_cycle($realtime - out_fall))
+                fail($sformatf("chan_en fell %0.1f ns after out_en", $realtime - out_fall));
+        end
+    end
+
+    // Judged a little later, so a chan_en that falls in the same step is seen
+    always @(negedge bias_en) begin : bias_fall_check
+        realtime bias_fall;
+        bias_fall = $realtime;
+        if (checking && rst_n === 1'b1) begin
+            shutdowns++;
+            #(EDGE_SKEW);
+            if (chan_en !== 1'b0)
+                fail("bias_en fell with chan_en high");
+            else if (!one_cycle(bias_fall - chan_fall))
+                fail($sformatf("bias_en fell %0.1f ns after chan_en", bias_fall - chan_fall));
+        end
+    end
 
     always @(posedge ready) if (checking) begin
         last_ready_rise = $realtime;
@@ -346,7 +387,10 @@ module dewprobe_sequencer_tb;
         sleep_wait();
 
         checking = 1'b0;
+        if (shutdowns == 0)
+            fail("no shutdown seen");
         $display("reads = %0d", reads);
+        $display("shutdowns = %0d", shutdowns);
         $display("core violations = %0d", core.violations);
         $display("RESULT failures %0d", failures + core.violations);
         $finish;
