@@ -28,11 +28,15 @@ First review
      - high
      - Plain AND of clk with the request or busy. busy changes only while
        clk is low. Every flip-flop except the first synchroniser stage
-       holds its value in sleep.
+       holds its value in sleep. The shutdown drops out_en, chan_en and
+       bias_en one clock cycle apart, in that order, before busy falls.
      - logic bench (en dropped in every phase, short pulses, en back during
-       shutdown, back-to-back reads), sleep and read benches
-     - logic_bench 0 failures, logic_reset 0 unknowns, read_corners and
-       sleep_current met at every corner
+       shutdown, back-to-back reads, the one-cycle steps of every
+       shutdown), sleep and read benches
+     - logic_bench 0 failures, logic_reset 0 unknowns. read_corners and
+       sleep_current were met at every corner in the run of 2026-12-25,
+       before the shutdown order changed. Since then the read bench has
+       run at tt only.
    * - Input pair leaves saturation at the top of the range
      - 1.2 V input at ss, 1.62 V, -40 C with a pfet_01v8 mirror load
      - high
@@ -133,8 +137,8 @@ Second review
      - high
      - The flag also catches every fall of en after a wake has started,
        gaps shorter than a clock period included. ready drops at once, the
-       shutdown completes, and a returning en starts a new wake that
-       samples sel again.
+       shutdown completes in its order (out_en, chan_en, bias_en), and a
+       returning en starts a new wake that samples sel again.
      - logic bench cases "en dropped and back during the wake" and "short
        gaps in a settled read"
      - 0 failures

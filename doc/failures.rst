@@ -170,3 +170,30 @@ The slew bench printed the pad's settled step but no row judged it, so a pad
 that followed only part of the 0.7 to 1.2 V step would still have given a
 slew figure, taken between 20 and 80 % of the smaller swing. The step is now
 the row slew_pad_step of signoff/dewprobe.toml, 0.49 to 0.51 V.
+
+Shutdown spike on the watched pin
+---------------------------------
+
+The read bench prints how far the selected pin (the node after its 10 kOhm
+source resistor) moves from its source at wake and at shutdown, and the
+charge that a read draws through that resistor. With bias_en and chan_en
+falling on the same clock edge, one cycle after out_en,
+``signoff sim signoff/dewprobe.toml read --corner tt`` on the schematic gave a
+shutdown dip of -196 mV (channel 1 at 0.7 V, and -151 and -108 mV on
+channels 4 and 6), a wake excursion of -98.6 mV and 0.107 pC for a read. The
+sequencer now follows the order of the architecture: out_en, then chan_en one
+cycle later, then bias_en one cycle after that. The same run after the change
+gave -194 mV (-146 and -116 mV), -101 mV and 0.108 pC, so the order was not
+the cause. The new order stays, because the buffer is then still biased while
+the switch opens.
+
+A trace of the first read (the same deck stopped at 2.6 us and run by hand
+with the benches' start-up lines) puts the dip 3 ns after chan_en falls, with
+bias_en still at 1.8 V. The decoder raises on_b first and on falls one
+inverter later, so for about 1 ns the T-switch's shunt device is on while the
+input-side series NMOS still conducts, and the pin is pulled towards vss
+through both. The fix belongs in the switch cell or its decoder, which must
+open both series devices before the shunt closes. Until then the dip stands
+in signoff/pending. The wake excursion of channel 6 was not traced. On
+channel 1 the trace shows the pin following the bus down by 36 mV about
+100 ns after the switch closed, while the buffer biases up.

@@ -70,15 +70,23 @@ The project's own rows, from the same run:
 | leak_buffer_follows | at most 50 mV | 3.8 mV (ff_hot) | met | schematic |
 | slew_pad_step | 0.49 to 0.51 V | 0.4996 V (ff_hot) | met | schematic |
 
+The sequencer's shutdown order was changed after that run. Of the benches
+that simulate the sequencer, only the read bench has run since, at tt
+(`signoff sim signoff/dewprobe.toml read --corner tt`, schematic), where the
+largest pad error was 2.223 mV as before. The logic rows were rerun and are
+met.
+
 Rows marked pending are listed with their reason in `signoff/pending`, which
 `make test` prints. The list also holds the parts not built yet (the
 Verilog-A model, the OpenROAD flow, the drawn buffer, the layout fault, the
-fault that moves a model figure and the datasheet) and two open figures: a
-falling slew of 9.65 V/us at a crossing of the ranges outside the four
-corners, and a loop gain of 56 to 61 dB against the 70 dB of the buffer's
-budget. The wake-up and phase-margin rows are binding on extracted
-transistors, so their figures stay schematic figures until the buffer is
-drawn.
+fault that moves a model figure and the datasheet), two open figures and a
+find on the input switch. The figures are a falling slew of 9.65 V/us at a
+crossing of the ranges outside the four corners and a loop gain of 56 to
+61 dB against the 70 dB of the buffer's budget. The find is a dip of 194 mV
+on the selected pin when its switch opens, from the read bench at tt (see
+Design failures, Shutdown spike on the watched pin). The wake-up and
+phase-margin rows are binding on extracted transistors, so their figures stay
+schematic figures until the buffer is drawn.
 
 ## Ports
 
@@ -103,12 +111,15 @@ chan_en together and takes the channel from sel. After 12 clock cycles
 (PAD_CYCLES) it raises ready. At 20 MHz, ready rises about 1.3 us after en.
 
 A fall of en ends the read, however short the gap. ready drops at once,
-out_en drops at the next clock edge, bias_en and chan_en one cycle later, and
-the clock gate closes once the sequencer is idle. An en that returns, during
-the wake or during the shutdown, starts a new wake once the shutdown has
-finished, and that wake samples sel again. The next read on another channel
-is therefore made by dropping en after ready, changing sel and raising en
-again.
+out_en drops at the next clock edge, chan_en one cycle later and bias_en one
+cycle after that, so the selected input switch is open before the buffer
+powers down. The clock gate closes once the sequencer is idle. When en falls
+before out_en has risen, chan_en falls at the edge that would have dropped
+out_en or one cycle later, and bias_en again one cycle after chan_en. An en
+that returns, during the wake or during the shutdown, starts a new wake once
+the shutdown has finished, and that wake samples sel again. The next read on
+another channel is therefore made by dropping en after ready, changing sel and
+raising en again.
 
 ## Running it
 
