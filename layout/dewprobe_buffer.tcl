@@ -389,32 +389,26 @@ for {set r 0} {$r < $count_rows} {incr r} {
 }
 
 # compensation: CC beside the second stage, CB below it, RZ and RB to their left
-proc cap {name} {
+# MIM with its plate's right edge at x and its bottom at y: returns the plate and the x of its bottom-plate strip
+proc cap {name x y} {
     set cell [kitcell cap_mim_m3_1 w [size $name w] l [size $name l]]
-    return [list $cell [inner_box $cell mimcap] [inner_box $cell via3]]
+    lassign [inner_box $cell mimcap] px0 py0 px1 py1
+    lassign [inner_box $cell via3] sx0 sy0 sx1 sy1
+    set dx [expr {$x - $px1}]
+    set dy [expr {$y - $py0}]
+    place $cell $dx $dy
+    return [list [expr {$px0 + $dx}] [expr {$py0 + $dy}] [expr {$px1 + $dx}] [expr {$py1 + $dy}] [expr {($sx0 + $sx1) / 2.0 + $dx}]]
 }
 
 set caps_x1 [expr {$spine_x0 - 0.3 - 2.3}]
 lassign $stage2 ydiff wmax
 set cc_mid [expr {$ydiff + $wmax / 2.0}]
-lassign [cap CC] cell plate strip
-lassign $plate px0 py0 px1 py1
-set dx [expr {$caps_x1 - $px1}]
-set dy [expr {$cc_mid - ($py0 + $py1) / 2.0}]
-place $cell $dx $dy
-set cc [list [expr {$px0 + $dx}] [expr {$py0 + $dy}] [expr {$px1 + $dx}] [expr {$py1 + $dy}]]
-lassign $strip sx0 sy0 sx1 sy1
-line4 out $cc_mid [expr {($sx0 + $sx1) / 2.0 + $dx}]
+set cc [cap CC $caps_x1 [expr {$cc_mid - [size CC l] / 2.0}]]
+line4 out $cc_mid [lindex $cc 4]
 
-lassign [cap CB] cell plate strip
-lassign $plate px0 py0 px1 py1
-set dx [expr {$caps_x1 - $px1}]
-set dy [expr {[lindex $cc 1] - 3.0 - $py1}]
-place $cell $dx $dy
-set cb [list [expr {$px0 + $dx}] [expr {$py0 + $dy}] [expr {$px1 + $dx}] [expr {$py1 + $dy}]]
-lassign $strip sx0 sy0 sx1 sy1
+set cb [cap CB $caps_x1 [expr {[lindex $cc 1] - 3.0 - [size CB l]}]]
 set cb_mid [expr {([lindex $cb 1] + [lindex $cb 3]) / 2.0}]
-line4 ngate $cb_mid [expr {($sx0 + $sx1) / 2.0 + $dx}]
+line4 ngate $cb_mid [lindex $cb 4]
 
 # CB's top plate (first) leaves below it
 set xplate [expr {([lindex $cb 0] + [lindex $cb 2]) / 2.0}]
@@ -462,14 +456,25 @@ proc resistor {name body x ytop_pad side} {
     return [list [lindex $first 0] [lindex $first $index] [lindex $last 0] [lindex $last $index]]
 }
 
-# RZ: miller end into CC's top plate, first end over CC to the spine
+# CZ, where the table has one, across RZ above CC: its bottom plate (miller) drops into CC's top plate
+set top [lindex $cc 3]
+if {[dict exists $sizes CZ]} {
+    set cz [cap CZ [expr {[lindex $cc 2] - 2.5}] [expr {$top + 2.5}]]
+    set xstrip [lindex $cz 4]
+    rect metal4 [expr {$xstrip - 0.25}] [expr {$top - 1.0}] [expr {$xstrip + 0.25}] [expr {[lindex $cz 1] + 1.0}]
+    set top [lindex $cz 3]
+    set xtop [expr {([lindex $cz 0] + [lindex $cz 2]) / 2.0}]
+    rect metal4 [expr {$xtop - 0.5}] [expr {$top - 1.0}] [expr {$xtop + 0.5}] [expr {$top + 1.7}]
+}
+
+# RZ: miller end into CC's top plate, first end over the caps to the spine
 set rz_x [expr {min([lindex $cc 0], [lindex $cb 0]) - 2.0}]
 set rz_top [expr {[lindex $cc 3] - 1.0}]
 lassign [resistor RZ npolyres $rz_x $rz_top top] mx my fx fy
 stack $mx $my
 rect metal4 [expr {$mx - 0.2}] [expr {$my - 0.3}] [expr {[lindex $cc 0] + 1.0}] [expr {$my + 0.3}]
 stack $fx $fy
-set yrz [expr {[lindex $cc 3] + 1.5}]
+set yrz [expr {$top + 1.5}]
 rect metal4 [expr {$fx - 0.2}] [expr {$fy - 0.2}] [expr {$fx + 0.2}] [expr {$yrz + 0.2}]
 line4 first $yrz $fx
 
