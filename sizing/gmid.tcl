@@ -14,9 +14,11 @@ namespace eval gmid {
     }
 
     # Design targets in SI units, areas in um2 and lengths in um. pair_vgs_max is the
-    # pair's Vgs at ss, -40 C that leaves the tail 0.125 V at a 0.7 V input, sigma_max is
-    # a third of the 4.7 mV three-sigma offset budget, and current_other covers the logic
-    # and the bias generator's own branch.
+    # pair's Vgs at ss, -40 C that leaves the tail 0.125 V at a 0.7 V input, sigma_max
+    # holds the offset sigma at the 1.06 mV of the first circuit (pair_sigma_share of it
+    # for the pair), and current_other covers the logic and the bias generator's own
+    # branch. The loop model's r_out is the output switch with R_s at ff and res low, its
+    # lowest, and c_out the switch's and the wiring's capacitance on the output.
     variable targets {
         vdd           1.8
         ibias         10e-6
@@ -32,7 +34,8 @@ namespace eval gmid {
         pair_va_min   3.0
         mirror_ratio  0.33
         mirror_va_min 12
-        sigma_max     1.57e-3
+        sigma_max     1.06e-3
+        pair_sigma_share 0.75
         stage2_l_min  0.5
         gain_min_db   62
         unit_gmid     18
@@ -55,6 +58,7 @@ namespace eval gmid {
         high_po_width 0.69
         ab_tau        80e-9
         cz_ratio      8
+        bus_follow_max 0.25
     }
 }
 
@@ -283,7 +287,7 @@ proc gmid::size {curves slow state} {
         if {![dict exists $curves $role]} { error "no sweep for the $role devices" }
         set $role [dict get $curves $role]
     }
-    foreach key {header_drop trim rz cz cb rb alpha gm2 zero} {
+    foreach key {header_drop trim rz cz cb rb cin alpha gm2 zero} {
         if {![dict exists $state $key]} { error "sizing state has no $key" }
     }
     set header_drop [dict get $state header_drop]
@@ -303,11 +307,12 @@ proc gmid::size {curves slow state} {
     set id1 [expr {$i_tail / 2}]
     set pair_l [length_for_va $pair nfet_01v8_lvt [in_at_vgs [curve $slow nfet_01v8_lvt 1] $pair_vgs_max] $pair_va_min]
     set pair_l [ceil_to $pair_l 0.05]
+    set pair_area [expr {max($pair_area_min, pow($avt_pair * sqrt(2) / ($pair_sigma_share * $sigma_max), 2))}]
     for {set step 0} {$step < 40} {incr step} {
         set in1 [in_at_vgs [nearest $slow nfet_01v8_lvt $pair_l] $pair_vgs_max]
         set pair_ratio [expr {$id1 / $in1}]
-        if {$pair_ratio * $pair_l * $pair_l < $pair_area_min} {
-            set pair_l [ceil_to [expr {sqrt($pair_area_min / $pair_ratio)}] 0.05]
+        if {$pair_ratio * $pair_l * $pair_l < $pair_area} {
+            set pair_l [ceil_to [expr {sqrt($pair_area / $pair_ratio)}] 0.05]
         }
         set pair_w [ceil_to [expr {$pair_ratio * $pair_l}] 0.5]
         set in1 [expr {$id1 * $pair_l / $pair_w}]
@@ -392,6 +397,8 @@ proc gmid::size {curves slow state} {
     set rb [dict get $state rb]
     set cz [dict get $state cz]
     set cz_side [mim_side $cz]
+    set cin [dict get $state cin]
+    set cin_side [mim_side $cin]
     set rz_l [round_to [expr {$rz / $poly_sheet}] 0.1]
     set cc_side [mim_side $cc]
     set cb_side [mim_side $cb]
@@ -403,7 +410,7 @@ proc gmid::size {curves slow state} {
         pair_w $pair_w pair_l $pair_l mirror_w $mirror_w mirror_l $mirror_l \
         stage2_w $w5 stage2_l $l5 unit_w $unit_w unit_l $unit_l \
         units_ref $units_ref units_tail $units_tail units_sink $units_sink \
-        cc_side $cc_side rz_l $rz_l cz $cz cz_side $cz_side cb_side $cb_side rb_l $rb_l \
+        cc_side $cc_side rz_l $rz_l cz $cz cz_side $cz_side cb_side $cb_side rb_l $rb_l cin $cin cin_side $cin_side \
         i_tail $i_tail i_sink $i_sink i_total $i_total i_max $i_max cc $cc cb $cb rb $rb rz $rz \
         gmid1 $gmid1 gm1 $gm1 va1 $va1 gmid3 $gmid3 va3 $va3 vsg3 $vsg3 vsg5 $vsg5 \
         gmid5 $gmid5 va5 $va5 va5_min $va5_min va_sink $va_sink gm5 $gm5 \
@@ -546,7 +553,11 @@ proc gmid::worst_margins {p loads} {
 proc gmid::compensate {p} {
     set t $gmid::targets
     set best {}
-    foreach alpha {0.3 0.4 0.5 0.6 0.7} {
+
+    # bus capacitor: the bus must not follow the tail by more than bus_follow_max
+    set cin [expr {max(0.1e-12, [dict get $p cgs1] * (1 / [dict get $t bus_follow_max] - 1) - [dict get $t c_bus])}]
+    dict set p cin [expr {[dict get $t c_bus] + $cin}]
+    foreach alpha {0.3 0.35 0.4 0.45 0.5} {
         set cb [expr {$alpha / (1 - $alpha) * [dict get $p cg6]}]
         set rb [expr {[dict get $t ab_tau] / ($cb + [dict get $p cg6])}]
         set gm2 [expr {[dict get $p gm5] + $alpha * [dict get $p gm6]}]
@@ -563,7 +574,7 @@ proc gmid::compensate {p} {
             if {$zero < $pole2 && $zero < [dict get $m unity]} continue
             if {[dict get $m crossings] != 1 || [dict get $m gm] < [dict get $t gm_margin_min]} continue
             if {$best eq "" || [dict get $m pm] > [dict get $best pm]} {
-                set best [dict merge $m [dict create alpha $alpha cb $cb rb $rb rz $rz cz $cz gm2 $gm2 zero $zero pole2 $pole2]]
+                set best [dict merge $m [dict create alpha $alpha cb $cb rb $rb rz $rz cz $cz cin $cin gm2 $gm2 zero $zero pole2 $pole2]]
             }
         }
     }
@@ -615,7 +626,7 @@ proc gmid::nearest {curves device l} {
 # Largest relative change between two size sets.
 proc gmid::change {old new} {
     set worst 0
-    foreach key {pair_w pair_l mirror_w mirror_l stage2_w stage2_l unit_w unit_l cc_side rz_l cz_side cb_side rb_l} {
+    foreach key {pair_w pair_l mirror_w mirror_l stage2_w stage2_l unit_w unit_l cc_side rz_l cz_side cb_side rb_l cin_side} {
         set a [dict get $old $key]
         set b [dict get $new $key]
         set worst [expr {max($worst, abs($b - $a) / max(abs($a), 1e-12))}]
