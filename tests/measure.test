@@ -131,6 +131,48 @@ test phase-margin-low {a loop below unity gives no figure} -body {
         [dict exists $result figures pm]
 } -result {1 0}
 
+# decoder levels
+test levels-worst-later {the larger miss on a later output} -body {
+    set result [run_case measure_levels]
+    list [llength [dict get $result errors]] [near [figure $result err] 0.10 1e-4]
+} -result {0 1}
+
+test levels-worst-first {the larger miss on an earlier output} -body {
+    set result [run_case measure_levels_swapped]
+    list [llength [dict get $result errors]] [near [figure $result err] 0.10 1e-4]
+} -result {0 1}
+
+test levels-crossed {on and on_b exchanged on the selected channel} -body {
+    set result [run_case measure_levels_crossed]
+    list [llength [dict get $result errors]] [near [figure $result err] 1.0 1e-4]
+} -result {0 1}
+
+test levels-missing {an output that is not there can never pass} -body {
+    set result [run_case measure_levels_missing]
+    list [expr {[llength [dict get $result errors]] > 0}] [expr {[figure $result err] >= 1e3}]
+} -result {1 1}
+
+# delay from a reference
+test delay-edges {10 ns after the rise and 20 ns after the fall, follower and inverter} -body {
+    set result [run_case measure_delay]
+    list [llength [dict get $result errors]] \
+        [near [figure $result same_rise] 10e-9 0.2e-9] \
+        [near [figure $result same_fall] 20e-9 0.2e-9] \
+        [near [figure $result inverted_rise] 10e-9 0.2e-9] \
+        [near [figure $result inverted_fall] 20e-9 0.2e-9]
+} -result {0 1 1 1 1}
+
+test delay-wrong-sense {an inverter measured as a follower gives no figure} -body {
+    set result [run_case measure_delay_wrong_sense]
+    list [expr {[llength [dict get $result errors]] > 0}] [dict exists $result figures rise]
+} -result {1 0}
+
+test delay-flat {a signal that never moves gives no figure} -body {
+    set result [run_case measure_delay_flat]
+    list [expr {[llength [dict get $result errors]] > 0}] \
+        [dict exists $result figures rise] [dict exists $result figures fall]
+} -result {1 0 0}
+
 test missing-deck {a missing case deck fails} -body {
     run_case measure_nothing_here
 } -returnCodes error -match glob -result {missing case deck*}
