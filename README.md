@@ -138,6 +138,7 @@ scan bench, which alone ran for 17 minutes in that run.
 | `make sizing` | reruns the gm/ID sizing, writes sizing/buffer_sizes.txt and xschem/dewprobe_buffer.sch |
 | `make switch-sweep` | Ron and off-leakage sweeps of the switches, results in doc/switch_sizing.rst |
 | `make logic-gates` | the logic testbench and reset test on the gate netlist |
+| `make crossings` | each block's shortest testbench at the crossings of the specification's ranges that the four corners miss, outside CI (about 30 min on 3 cores), results in doc/crossings.rst; `BLOCKS=buffer` reruns one block |
 
 ## Sign-off
 
@@ -162,4 +163,4 @@ failure ends in `SIGNOFF FAIL`.
 | sweeps/ | switch sizing sweeps |
 | benches/ | ngspice benches and the logic bench |
 | tests/ | own tests, test inputs (cases/) and planted faults (faults/) |
-| doc/ | design review, design failures, switch sizing |
+| doc/ | design review, design failures, switch sizing, crossings |
