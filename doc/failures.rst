@@ -170,3 +170,20 @@ The slew bench printed the pad's settled step but no row judged it, so a pad
 that followed only part of the 0.7 to 1.2 V step would still have given a
 slew figure, taken between 20 and 80 % of the smaller swing. The step is now
 the row slew_pad_step of signoff/dewprobe.toml, 0.49 to 0.51 V.
+
+Input leakage at fs, 1.62 V, 100 C
+----------------------------------
+
+``make crossings`` (run of 2026-12-25, schematic) ran the leakage testbench
+with fs devices and typical resistors and capacitors at 1.62 V and 100 C, a
+crossing of the specification's ranges that none of the four corners covers.
+It gave 1178 pA into the selected input at 1.2 V, against the 1000 pA limit of
+the input leakage row. Each of the seven open bus-side switches leaks 166 pA
+there while its off NMOS leaks 8.4 pA, so nearly all of it is the bus-side
+pfet_01v8_lvt, whose gate at vdd sits only 0.42 V above a 1.2 V bus. At
+1.98 V the same open switch leaks 9.5 pA. Exploratory runs on a copy of the
+T-switch netlist, with both PMOS 4 um wide and made longer, gave 395 pA at
+L = 0.4 um, 206 pA at 0.45 um and 144 pA at 0.5 um at that crossing. The
+largest Ron at ss, 1.62 V, -40 C with low res and cap then rose from 24.0 to
+28.8, 34.9 and 39.1 kOhm, against the 50 kOhm budget of the plan. The
+schematic is unchanged so far, and the miss is not mended yet.
