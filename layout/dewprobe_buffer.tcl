@@ -488,6 +488,16 @@ stack $bx $by
 rect metal4 [expr {$bx - 0.2}] [expr {$by + 0.2}] [expr {$bx + 0.2}] [expr {$yfirst - 3.0 - 0.2}]
 line4 ngate [expr {$yfirst - 3.0}] $bx
 
+# CIN, where the table has one: the bus capacitor from inp to vss, below the rest
+if {[dict exists $sizes CIN]} {
+    set cin [cap CIN $caps_x1 [expr {$yfirst - 5.5 - [size CIN l]}]]
+    line4 vss [expr {([lindex $cin 1] + [lindex $cin 3]) / 2.0}] [lindex $cin 4]
+    set xtop [expr {([lindex $cin 0] + [lindex $cin 2]) / 2.0}]
+    set yinp [expr {[lindex $cin 1] - 1.5}]
+    rect metal4 [expr {$xtop - 0.5}] [expr {[lindex $cin 1] + 1.0}] [expr {$xtop + 0.5}] [expr {$yinp - 0.2}]
+    line4 inp $yinp $xtop
+}
+
 # trunks, and the ports labelled on them
 dict for {net ys} $reach {
     set x [dict get $trunk_x $net]
