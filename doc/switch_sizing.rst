@@ -102,11 +102,15 @@ Its PMOS well sits on vdd because either side of the switch can be a volt above
 the other while it is open (a pad preset at vdd, a buffer still waking), and a
 well tied to one side would then be forward-biased.
 
-The pad resistor R_s is res_generic_po, 4 um wide and 10.8 um long. The kit's
+The pad resistor R_s is res_generic_po, 4 um wide and 27 um long. The kit's
 sheet resistance moves from 42 to 56 Ohm per square between res low and res
-high, and R_s also rises by about 13 % from -40 to 100 C. The length was chosen
-so that R_s stays above 100 Ohm at res low and -40 C while the switch and R_s
-together stay under 250 Ohm at ss, 1.62 V, -40 C, where the switch is worst.
+high, and R_s also rises by about 13 % from -40 to 100 C. R_s was first
+10.8 um long (108 Ohm at res low and -40 C, the switch and R_s under 250 Ohm
+at ss_cold). It was lengthened because the buffer's phase margin with 20 pF
+on the pad is set by how well R_s isolates the pad above the loop's crossing
+(see the design failures). R_s now stays above 250 Ohm at res low and -40 C,
+the switch alone stays under 120 Ohm and the switch with R_s under 500 Ohm,
+a pad time constant of 10 ns at 20 pF.
 The clamp is a gate-grounded nfet_01v8 and a gate-to-vdd pfet_01v8, each
 4/0.18 um in two fingers that share one drain on the node.
 
@@ -116,14 +120,16 @@ over 0.7 to 1.2 V:
 ==================  =========  ======  ====================
 Corner              Switch     R_s     Switch and R_s, worst
 ==================  =========  ======  ====================
-tt                  27.4       132.0   159.4
-ss_cold             83.6       144.5   228.1
-ss_hot              45.2       163.8   209.0
-ff_hot              15.4       122.6   138.0
+tt                  27.4       330.0   357.3
+ss_cold             83.6       361.3   444.9
+ss_hot              45.2       409.4   454.6
+ff_hot              15.3       306.6   321.9
 ==================  =========  ======  ====================
 
-Values are in Ohm, the switch column is its largest value over the input range,
-and the limit on the last column is 250 Ohm.
+Values are in Ohm, from ``make switch-sweep`` of 2026-12-25 on the
+schematics, the switch column is its largest value over the input range, and
+the limits are 120 Ohm for the switch, 250 Ohm at least for R_s and 500 Ohm
+for the last column.
 
 Crossings
 ---------
@@ -134,8 +140,8 @@ the four corners covers:
 ================  ===========================  ==========================================
 Crossing          Models                        Result
 ================  ===========================  ==========================================
-ss_cold_res_low   ss, 1.62 V, -40 C, res low   R_s 109.4 Ohm, switch and R_s 193.0 Ohm
-ff_cold_res_low   ff, 1.98 V, -40 C, res low   R_s 108.2 Ohm, the lowest R_s seen
+ss_cold_res_low   ss, 1.62 V, -40 C, res low   R_s 273.6 Ohm, switch and R_s 357.2 Ohm
+ff_cold_res_low   ff, 1.98 V, -40 C, res low   R_s 270.6 Ohm, the lowest R_s seen
 ff_hot_low_vdd    ff, 1.62 V, 100 C, res low   open switch 82.7 pA into its input
 ================  ===========================  ==========================================
 

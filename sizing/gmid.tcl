@@ -25,7 +25,7 @@ namespace eval gmid {
         power_max     0.8e-3
         current_other 20e-6
         tail_ratio    5
-        slew_internal 19e6
+        slew_internal 20.5e6
         slew_pad      14.5e6
         c_pad         20e-12
         c_out         1.1e-12
@@ -46,7 +46,7 @@ namespace eval gmid {
         pm_min        65
         gm_margin_min 10
         loads         {0 5e-12 10e-12 20e-12}
-        r_out         150
+        r_out         330
         r_in          30e3
         c_bus         0.2e-12
         avt_pair      5.46e-3
@@ -58,7 +58,7 @@ namespace eval gmid {
         high_po_width 0.69
         ab_tau        80e-9
         cz_ratio      8
-        bus_follow_max 0.25
+        loop_floor_max 1.6
     }
 }
 
@@ -287,7 +287,7 @@ proc gmid::size {curves slow state} {
         if {![dict exists $curves $role]} { error "no sweep for the $role devices" }
         set $role [dict get $curves $role]
     }
-    foreach key {header_drop trim rz cz cb rb cin alpha gm2 zero} {
+    foreach key {header_drop trim rz cz cb rb alpha gm2 zero} {
         if {![dict exists $state $key]} { error "sizing state has no $key" }
     }
     set header_drop [dict get $state header_drop]
@@ -397,8 +397,6 @@ proc gmid::size {curves slow state} {
     set rb [dict get $state rb]
     set cz [dict get $state cz]
     set cz_side [mim_side $cz]
-    set cin [dict get $state cin]
-    set cin_side [mim_side $cin]
     set rz_l [round_to [expr {$rz / $poly_sheet}] 0.1]
     set cc_side [mim_side $cc]
     set cb_side [mim_side $cb]
@@ -410,7 +408,7 @@ proc gmid::size {curves slow state} {
         pair_w $pair_w pair_l $pair_l mirror_w $mirror_w mirror_l $mirror_l \
         stage2_w $w5 stage2_l $l5 unit_w $unit_w unit_l $unit_l \
         units_ref $units_ref units_tail $units_tail units_sink $units_sink \
-        cc_side $cc_side rz_l $rz_l cz $cz cz_side $cz_side cb_side $cb_side rb_l $rb_l cin $cin cin_side $cin_side \
+        cc_side $cc_side rz_l $rz_l cz $cz cz_side $cz_side cb_side $cb_side rb_l $rb_l \
         i_tail $i_tail i_sink $i_sink i_total $i_total i_max $i_max cc $cc cb $cb rb $rb rz $rz \
         gmid1 $gmid1 gm1 $gm1 va1 $va1 gmid3 $gmid3 va3 $va3 vsg3 $vsg3 vsg5 $vsg5 \
         gmid5 $gmid5 va5 $va5 va5_min $va5_min va_sink $va_sink gm5 $gm5 \
@@ -554,10 +552,7 @@ proc gmid::compensate {p} {
     set t $gmid::targets
     set best {}
 
-    # bus capacitor: the bus must not follow the tail by more than bus_follow_max
-    set cin [expr {max(0.1e-12, [dict get $p cgs1] * (1 / [dict get $t bus_follow_max] - 1) - [dict get $t c_bus])}]
-    dict set p cin [expr {[dict get $t c_bus] + $cin}]
-    foreach alpha {0.3 0.35 0.4 0.45 0.5} {
+    foreach alpha {0.3 0.35 0.4} {
         set cb [expr {$alpha / (1 - $alpha) * [dict get $p cg6]}]
         set rb [expr {[dict get $t ab_tau] / ($cb + [dict get $p cg6])}]
         set gm2 [expr {[dict get $p gm5] + $alpha * [dict get $p gm6]}]
@@ -572,9 +567,13 @@ proc gmid::compensate {p} {
             set m [worst_margins $q [dict get $t loads]]
             set zero [expr {$rz > 1 / $gm2 ? 1 / (2 * acos(-1) * [dict get $p cc] * ($rz - 1 / $gm2)) : 1e30}]
             if {$zero < $pole2 && $zero < [dict get $m unity]} continue
+            # Above the zero the loop flattens at gm1 (Rz - 1/gm2) until poles the model
+            # leaves out turn it (the pad-open case of the loop bench); that level is held.
+            set floor [expr {[dict get $p gm1] * max(0, $rz - 1 / $gm2)}]
+            if {$floor > [dict get $t loop_floor_max]} continue
             if {[dict get $m crossings] != 1 || [dict get $m gm] < [dict get $t gm_margin_min]} continue
             if {$best eq "" || [dict get $m pm] > [dict get $best pm]} {
-                set best [dict merge $m [dict create alpha $alpha cb $cb rb $rb rz $rz cz $cz cin $cin gm2 $gm2 zero $zero pole2 $pole2]]
+                set best [dict merge $m [dict create alpha $alpha cb $cb rb $rb rz $rz cz $cz gm2 $gm2 zero $zero pole2 $pole2 floor $floor]]
             }
         }
     }
@@ -626,7 +625,7 @@ proc gmid::nearest {curves device l} {
 # Largest relative change between two size sets.
 proc gmid::change {old new} {
     set worst 0
-    foreach key {pair_w pair_l mirror_w mirror_l stage2_w stage2_l unit_w unit_l cc_side rz_l cz_side cb_side rb_l cin_side} {
+    foreach key {pair_w pair_l mirror_w mirror_l stage2_w stage2_l unit_w unit_l cc_side rz_l cz_side cb_side rb_l} {
         set a [dict get $old $key]
         set b [dict get $new $key]
         set worst [expr {max($worst, abs($b - $a) / max(abs($a), 1e-12))}]

@@ -250,11 +250,6 @@ proc gmid::schematic {sizes} {
     append text "T {[{*}[lambda_format $sizes] {nulling resistor %.0f Ohm: zero at %.0f MHz,\nat or above the second pole with 20 pF} rz 1 zero_model 1e-6]} -40 [expr {$py + 50}] 0 0 0.15 0.15 {}\n"
     append text "C {devices/lab_pin.sym} 0 [expr {$py - 30}] 0 1 {name=l[incr label] lab=first}\n"
     append text "C {devices/lab_pin.sym} 0 [expr {$py + 30}] 0 1 {name=l[incr label] lab=miller}\n"
-    set cin_side [dict get $sizes cin_side]
-    append text "C {sky130_fd_pr/cap_mim_m3_1.sym} -500 $py 0 0 {name=CIN model=cap_mim_m3_1 W=$cin_side L=$cin_side MF=1 spiceprefix=X}\n"
-    append text "T {[{*}[lambda_format $sizes] {bus capacitor %.2f pF: the bus, fed from 10 kOhm and\na switch, follows the tail through M1 by at most %.2f} cin 1e12 bus_follow_max 1]} -540 [expr {$py + 50}] 0 0 0.15 0.15 {}\n"
-    append text "C {devices/lab_pin.sym} -500 [expr {$py - 30}] 0 1 {name=l[incr label] lab=inp}\n"
-    append text "C {devices/lab_pin.sym} -500 [expr {$py + 30}] 0 1 {name=l[incr label] lab=vss}\n"
     set cz_side [dict get $sizes cz_side]
     append text "C {sky130_fd_pr/cap_mim_m3_1.sym} -250 $py 0 0 {name=CZ model=cap_mim_m3_1 W=$cz_side L=$cz_side MF=1 spiceprefix=X}\n"
     append text "T {[{*}[lambda_format $sizes] {nulling resistor bypass %.2f pF: shorts RZ\nabove %.0f times the crossing} cz 1e12 cz_ratio 1]} -290 [expr {$py + 50}] 0 0 0.15 0.15 {}\n"
@@ -436,14 +431,13 @@ proc gmid::table_text {sizes iterations report curves} {
     append text [format "%-8s %-17s %8.2f %8.2f\n" RZ res_generic_po 1 [dict get $sizes rz_l]]
     append text [format "%-8s %-17s %8.2f %8.2f\n" CC cap_mim_m3_1 [dict get $sizes cc_side] [dict get $sizes cc_side]]
     append text [format "%-8s %-17s %8.2f %8.2f\n" CZ cap_mim_m3_1 [dict get $sizes cz_side] [dict get $sizes cz_side]]
-    append text [format "%-8s %-17s %8.2f %8.2f\n" CIN cap_mim_m3_1 [dict get $sizes cin_side] [dict get $sizes cin_side]]
     append text [format "%-8s %-17s %8.2f %8.2f\n" RB res_high_po_0p69 0.69 [dict get $sizes rb_l]]
     append text [format "%-8s %-17s %8.2f %8.2f\n\n" CB cap_mim_m3_1 [dict get $sizes cb_side] [dict get $sizes cb_side]]
 
     append text "# expected figures\n"
     foreach {key unit scale} {i_tail uA 1e6 i_sink uA 1e6 i_total uA 1e6 i_max uA 1e6 cc pF 1e12
             gmid1 1/V 1 gm1 uS 1e6 va1 V 1 gmid3 1/V 1 va3 V 1 gmid5 1/V 1 va5 V 1 va5_min V 1 va_sink V 1 gm5 mS 1e3
-            alpha 1 1 gm2 mS 1e3 gain_db dB 1 pole1 Hz 1 gbw MHz 1e-6 rz Ohm 1 cz pF 1e12 cb pF 1e12 rb Ohm 1 cin pF 1e12
+            alpha 1 1 gm2 mS 1e3 gain_db dB 1 pole1 Hz 1 gbw MHz 1e-6 rz Ohm 1 cz pF 1e12 cb pF 1e12 rb Ohm 1
             unity_model MHz 1e-6 zero_model MHz 1e-6 pm_model deg 1 gm_model dB 1 balance mV 1e3 sigma_pair mV 1e3 sigma_load mV 1e3 sigma mV 1e3} {
         append text [format "%-11s %10.4g %s\n" $key [expr {[dict get $sizes $key] * $scale}] $unit]
     }
@@ -511,7 +505,7 @@ proc gmid::main {} {
     # The slow table is swept again at each iteration's ss, -40 C bias at a 0.7 V input,
     # where the pair's Vgs sets the tail's headroom.
     set slow_bias [dict get $bias pair]
-    set state [dict create header_drop 0.02 trim 0 rz 3000 cz 0.2e-12 cb 1e-12 rb 20e3 cin 0.3e-12 alpha 0.3 gm2 4e-3 zero 1e8]
+    set state [dict create header_drop 0.02 trim 0 rz 3000 cz 0.2e-12 cb 1e-12 rb 20e3 alpha 0.3 gm2 4e-3 zero 1e8]
     set sizes {}
     for {set iteration 1} {$iteration <= 10} {incr iteration} {
         set slow [dict get [sweep ss -40 {pair} slow$iteration [dict create pair $slow_bias]] pair]
@@ -537,7 +531,7 @@ proc gmid::main {} {
         if {$converged} break
         dict set state header_drop [expr {1.8 - [dict get $point vhead]}]
         dict set state trim [expr {[dict get $state trim] - $balance}]
-        foreach key {rz cz cb rb cin alpha gm2 zero} { dict set state $key [dict get $compensation $key] }
+        foreach key {rz cz cb rb alpha gm2 zero} { dict set state $key [dict get $compensation $key] }
     }
     if {$iteration > 10} { error "sizes still moving after 10 iterations" }
 

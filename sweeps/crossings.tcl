@@ -373,10 +373,11 @@ set checks {
     buffer slew "rise" "rising slew, 20 pF" V/us {row slew_rise} {cases {single $cases sr_rise_v_per_us}}
     buffer slew "fall" "falling slew, 20 pF" V/us {row slew_fall} {cases {single $cases sr_fall_v_per_us}}
     buffer slew "step" "settled pad step" V {row slew_pad_step} {cases {single $cases pad_step_v}}
-    outswitch outswitch_ron "total" "output switch and R_s, largest over 0.7 to 1.2 V" Ohm {plan {} 250} {cases {sweep_extreme $cases out_to_pad_ohm_ max}}
-    outswitch outswitch_ron "R_s" "R_s, smallest" Ohm {plan 100 {}} {cases {sweep_extreme $cases rs_ohm_ min}}
+    outswitch outswitch_ron "total" "output switch and R_s, largest over 0.7 to 1.2 V" Ohm {own {} 500} {cases {sweep_extreme $cases out_to_pad_ohm_ max}}
+    outswitch outswitch_ron "switch" "output switch, largest over 0.7 to 1.2 V" Ohm {own {} 120} {cases {sweep_extreme $cases switch_ohm_ max}}
+    outswitch outswitch_ron "R_s" "R_s, smallest" Ohm {own 250 {}} {cases {sweep_extreme $cases rs_ohm_ min}}
     outswitch outswitch_ron "switch min" "output switch, smallest" Ohm {own 1 {}} {cases {sweep_extreme $cases switch_ohm_ min}}
-    clamp clamp "R_s" "R_s, smallest over 0.7 to 1.2 V" Ohm {plan 100 {}} {cases {single $cases rs_min_ohm}}
+    clamp clamp "R_s" "R_s, smallest over 0.7 to 1.2 V" Ohm {own 250 {}} {cases {single $cases rs_min_ohm}}
     clamp clamp "leakage" "leakage of either device, node from vss to vdd" nA {plan {} 150} {cases {single $cases clamp_leak_na}}
     sequencer read "error" "largest pad error of three reads" mV {row read_corners} {cases {single $cases max_err_mv}}
 }

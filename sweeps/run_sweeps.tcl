@@ -142,11 +142,11 @@ proc summarise {results} {
         lappend rows [list $corner "closed switch, shunt and junctions" [format %.1f $value] pA [expr {$hot ? "<= 100" : "-"}] $verdict]
         set pad [dict get $results $corner outswitch_ron]
         lassign [extreme $pad switch_ohm_ max] value level
-        lappend rows [list $corner "output switch, largest (at $level V)" [format %.1f $value] Ohm - -]
+        lappend rows [list $corner "output switch, largest (at $level V)" [format %.1f $value] Ohm "<= 120" [check $value <= 120]]
         lassign [extreme $pad rs_ohm_ min] value level
-        lappend rows [list $corner "R_s" [format %.1f $value] Ohm ">= 100" [check $value >= 100]]
+        lappend rows [list $corner "R_s" [format %.1f $value] Ohm ">= 250" [check $value >= 250]]
         lassign [extreme $pad out_to_pad_ohm_ max] value level
-        lappend rows [list $corner "output switch and R_s, largest (at $level V)" [format %.1f $value] Ohm "<= 250" [check $value <= 250]]
+        lappend rows [list $corner "output switch and R_s, largest (at $level V)" [format %.1f $value] Ohm "<= 500" [check $value <= 500]]
         lassign [extreme $pad switch_ohm_ min] value level
         lappend rows [list $corner "output switch, smallest (at $level V)" [format %.1f $value] Ohm ">= 1" [check $value >= 1]]
     }

@@ -175,10 +175,10 @@ test fault-shunt-on {a shunt on the wrong phase is caught} -body {
     expr {"ff_hot closed switch, shunt and junctions" in $found && [llength [lsearch -all $found "*T-switch Ron, smallest*"]] == [llength $corners]}
 } -result 1
 
-test fault-narrow-outswitch {half-width output switch exceeds 250 Ohm with R_s} -body {
+test fault-narrow-outswitch {half-width output switch exceeds 120 Ohm at ss_cold} -body {
     set found [missed [sweep [patched_netlists outswitch_narrow.patch] 1]]
-    lsearch -all -inline $found "ss_cold*"
-} -match glob -result {{ss_cold output switch and R_s, largest*}}
+    llength [lsearch -all $found "ss_cold output switch, largest*"]
+} -result 1
 
 file delete -force [file dirname $netlists]
 

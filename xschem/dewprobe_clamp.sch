@@ -11,14 +11,16 @@ C {devices/iopin.sym} 60 260 0 0 {name=p3 lab=vdd}
 C {devices/iopin.sym} 60 290 0 0 {name=p4 lab=vss}
 C {sky130_fd_pr/res_generic_po.sym} 100 0 0 0 {name=R1
 W=4
-L=10.8
+L=27
 model=res_generic_po
 spiceprefix=X
 mult=1}
-T {R_s 132 Ohm at tt, 108 Ohm at res low and -40 C,
-164 Ohm at res high and 100 C. With the output switch
-at its worst (84 Ohm, ss, -40 C) the pad path stays
-under 230 Ohm. 4 um wide for the ESD current} 140 -40 0 0 0.15 0.15 {}
+T {R_s 330 Ohm at tt, about 270 Ohm at res low and -40 C:
+it isolates the pad's 5 to 20 pF from the buffer above
+the loop's crossing, which holds the phase margin at
+20 pF and res low. With the output switch at its worst
+the pad path stays under 500 Ohm (10 ns at 20 pF).
+4 um wide for the ESD current} 140 -40 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 100 -30 0 1 {name=l1 lab=pad}
 C {devices/lab_pin.sym} 100 30 0 1 {name=l2 lab=node}
 C {sky130_fd_pr/nfet_01v8.sym} 500 0 0 0 {name=M1
