@@ -180,7 +180,7 @@ test loop-gain-bus {a bus that follows the tail through Cgs takes the drive away
 } -result {1 1}
 
 # final targets
-set met [dict create va1 3.2 va3 12.4 va5 4.2 va5_min 3.8 gain_db 62.7 sigma 1.4e-3 gm3_gm1 0.33 \
+set met [dict create va1 3.2 va3 12.4 va5 4.2 va5_min 3.8 gain_db 62.7 sigma 1.0e-3 gm3_gm1 0.33 \
     i_total 430e-6 i_max 444e-6 balance 0.002 pm_model 70 gm_model 20]
 
 test targets-met {a point that meets every target passes} -body {
