@@ -12,14 +12,16 @@ run is drawn by running ``make layout`` again.
 .. figure:: dewprobe_buffer_layout.png
 
    The buffer as drawn from the sizes of the current table (``make
-   layout-png``, which writes this plot with KLayout from the GDS).
+   layout-png``, which writes this plot with KLayout from the GDS). The
+   transistor rows are on the right, the metal3 trunks in the middle, and the
+   capacitors and resistors on the left.
 
 Floorplan
 ---------
 
 The transistors stand in one column of rows, each row in its own tap ring.
 Left of the column runs a spine of vertical metal3 trunks, one per net, and
-left of the spine sit the two MIM capacitors and the two resistors. From the
+left of the spine sit the MIM capacitors and the two resistors. From the
 bottom, the rows are:
 
 =================  ===========================================  ==========================
@@ -36,7 +38,11 @@ sink (4 rows)      dummy, MSINK units, dummy                    p taps on vss
 =================  ===========================================  ==========================
 
 CC sits beside the second stage, with RZ on its left, so the Miller loop from
-first through RZ and CC to out stays short. CB and RB sit below them.
+first through RZ and CC to out stays short. CZ, the capacitor across RZ, sits
+just above CC, its bottom plate (miller) dropping straight into CC's top
+plate. CB and RB sit below CC, and the bus capacitor CIN (inp to vss) at the
+bottom of that column. CZ and CIN are drawn only when the sizing table lists
+them.
 
 The input pair is a common-centroid ABBA row. Each of M1 and M2 is split into
 two halves of nf/2 fingers, the two M1 halves at the ends and the two M2
@@ -74,65 +80,66 @@ a metal1 ring, tied to the vss or vdd trunk. The rings also keep every
 diffusion within the 15 um that the latch-up rule allows to the nearest
 tap, which Magic's full rules check on this cell alone.
 
-CC is drawn as one cap_mim_m3_1 of its full side. The device generator's
-dialog holds a side to 30 um, a check that the script does not call when it
-builds the cell, and both DRC decks pass the larger plate.
-Magic's extraction adds about 0.09 fF/um2 between the two plates of each MIM
-besides the device itself (a lone 20 x 20 um cap_mim_m3_1,
-extracted by Magic on its own, gave 35.8 fF), so
-the extracted netlist carries 113 fF from miller to out and 44 fF from first
-to ngate on top of CC and CB.
+CC is drawn as one cap_mim_m3_1 of its full side (34.5 um in the current
+table). The device generator's dialog holds a side to 30 um, a check that the
+script does not call when it builds the cell, and both DRC decks pass the
+larger plate. Magic's extraction adds about 0.09 fF/um2 between the two plates
+of each MIM besides the device itself (a lone 20 x 20 um cap_mim_m3_1,
+extracted by Magic on its own, gave 35.8 fF), so the extracted netlist
+carries 105 fF from miller to out and 34 fF from first to ngate on top of CC
+and CB.
 
 Results
 -------
 
-Figures from ``signoff run signoff/dewprobe_buffer.toml`` (run of 2026-12-25)
-on the layout drawn from the current sizing table.
+Figures from ``signoff run signoff/dewprobe_buffer.toml`` (run of 2026-12-25,
+after the buffer was re-derived) on the layout drawn from the current sizing
+table.
 
 ======================  ==================================================  ==================
 Item                    Result                                              From
 ======================  ==================================================  ==================
-area                    21 593 um2 (bounding box, 103.5 x 208.6 um)         layout
+area                    17 978 um2 (bounding box, 102.0 x 176.2 um)         layout
 DRC                     no violation in the kit's KLayout deck (one         layout
                         thread) or in Magic's full rules
-LVS                     19 devices and 7 ports match (netgen)               extracted layout
-wiring                  845.6 fF, capacitance only                          extracted layout
-phase_margin            63.9 deg worst (ff_hot, 20 pF), limit 55 deg        extracted layout
+LVS                     20 devices and 7 ports match (netgen)               extracted layout
+wiring                  747.8 fF, capacitance only                          extracted layout
+phase_margin            61.2 deg worst (ff_hot, 20 pF), limit 55 deg        extracted layout
 planted fault           layout_pair_crossed caught by LVS                   extracted layout
 ======================  ==================================================  ==================
 
 Density rules are not run on this cell, and neither are antenna rules.
 
-The largest wiring loads are on vss (397 fF), out (256 fF), vdd (230 fF),
-ngate (160 fF), first (132 fF) and miller (119 fF), most of them between the
+The largest wiring loads are on vss (366 fF), out (218 fF), vdd (197 fF),
+ngate (144 fF), miller (123 fF) and first (110 fF), most of them between the
 MIM plates and from the long metal2 and metal3 runs.
 
-Phase margin of the loop bench, the extracted buffer from the same run
-against the schematic (``signoff sim signoff/dewprobe_buffer.toml loop
---schematic``, same day). The switches and the clamp of the bench are
-schematic in both.
+Phase margin of the loop bench, worst over its inputs and output switch
+states, on the extracted buffer from the same run and on the schematic
+(``signoff sim signoff/dewprobe_buffer.toml loop --schematic``, same day).
+The switches and the clamp of the bench are schematic in both.
 
-========  ======  =========  ======  ========  =======  =========
-Corner    5 pF    5 pF       10 pF   10 pF     20 pF    20 pF
-          layout  schematic  layout  schematic layout   schematic
-========  ======  =========  ======  ========  =======  =========
-tt        71.0    70.3       70.2    71.0      70.5     72.1
-ss_cold   67.0    66.7       75.8    77.2      82.7     84.8
-ss_hot    67.4    66.6       71.4    72.4      76.0     77.9
-ff_hot    76.5    76.4       68.8    69.2      63.9     64.8
-========  ======  =========  ======  ========  =======  =========
+========  ======  =========  ======  =========  ======  =========
+Corner    5 pF    5 pF       10 pF   10 pF      20 pF   20 pF
+          layout  schematic  layout  schematic  layout  schematic
+========  ======  =========  ======  =========  ======  =========
+tt        74.0    74.4       71.1    71.9       70.7    71.8
+ss_cold   81.3    82.0       81.0    82.2       83.5    84.5
+ss_hot    79.0    79.6       77.5    78.6       77.3    78.6
+ff_hot    66.6    66.7       62.2    62.6       61.2    62.1
+========  ======  =========  ======  =========  ======  =========
 
-At tt with 10 pF the extracted loop has a loop gain of 60.9 dB and crosses
-unity at 35.7 MHz (``signoff sim signoff/dewprobe_buffer.toml loop --corner
-tt``).
+At tt with 10 pF the extracted loop has a loop gain of 59.7 dB, a gain margin
+of 14.4 dB and one unity crossing (``signoff sim
+signoff/dewprobe_buffer.toml loop --corner tt``).
 
 In the whole circuit's configuration every bench now simulates the extracted
 buffer. The slew bench at tt (``signoff sim signoff/dewprobe.toml slew
---corner tt``) gave 14.9 V/us rising and 15.3 V/us falling on the extracted
-buffer, against 15.3 and 16.7 V/us on the schematic (``--schematic``). The
-whole ``signoff run signoff/dewprobe.toml`` has not been run on the extracted
-buffer yet, so the figures of the README's results table are still the
-schematic's.
+--corner tt``) gave 13.3 V/us rising and 13.5 V/us falling at 1.8 V on the
+extracted buffer, against 13.8 and 14.4 V/us on the schematic
+(``--schematic``). The whole ``signoff run signoff/dewprobe.toml`` has not
+been run on the extracted buffer yet, so the whole-circuit figures in the
+README are still the schematic's.
 
 Planted fault
 -------------
