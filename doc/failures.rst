@@ -214,3 +214,94 @@ L = 0.4 um, 206 pA at 0.45 um and 144 pA at 0.5 um at that crossing. The
 largest Ron at ss, 1.62 V, -40 C with low res and cap then rose from 24.0 to
 28.8, 34.9 and 39.1 kOhm, against the 50 kOhm budget of the plan. The
 schematic is unchanged so far, and the miss is not mended yet.
+
+Class-A sink ran out of falling slew
+------------------------------------
+
+With the class-A second stage (a 246/0.5 um pfet_01v8_lvt against 70 sink
+units on nbias) the falling slew at 20 pF was 10.5 V/us at ff_hot and
+9.65 V/us at ff, 1.62 V, 100 C with res and cap high, while active power at
+tt stood at 0.775 mW. The ff_hot slew deck, run by hand with the second
+stage's and the sink's drain currents saved, showed the cause. During the
+falling edge the first-stage output rose only to 1.80 V against a header
+node of 1.977 V, because M4 goes into triode carrying the Miller capacitor's
+current, and at 0.17 to 0.2 V of Vsg the wide low-threshold PMOS still
+carried 65 to 112 uA of the 350 uA sink current. The sink's gate (ngate) is
+now coupled to the first-stage output through CB and held at nbias through
+RB, a class-AB sink whose rest current is the mirror's. On a falling edge the
+sink current rises well above its rest value, and on a rising edge it drops.
+The same deck then gave 14.6 V/us falling at ff_hot.
+
+Bus following the tail
+----------------------
+
+The sizing script's first loop model put the phase margin at 20 pF 18 deg
+above the loop bench (73.5 against 55 deg at tt). A probe of the bench's loop
+(magnitude and phase at 1 to 60 MHz) showed the missing lag below the
+crossing. The bus, fed from 10 kOhm and a switch, is no AC ground: it follows
+the tail through M1's gate capacitance and takes part of the pair's drive.
+The model now carries the bus (its source resistance, its wiring and the
+pair's Cgs), the output switch's capacitance and R_s at its lowest. The same
+effect ties the pair's area, set by the offset sigma, to the phase margin.
+
+Phase margin against gain margin
+--------------------------------
+
+The nulling zero was placed at half the unity-gain frequency, so above it the
+loop flattened near gm1 (Rz - 1/gm2) and the open output switch (the first
+600 ns of a wake) left a gain margin of 7.8 dB at tt and 5.0 dB at ss_cold in
+the new loop bench. A smaller Rz restored the gain margin but cost the 20 pF
+phase margin at ff_hot (48.7 deg with the zero far out). Three changes hold
+both. A capacitor CZ across RZ shorts it well above the crossing, which took
+the gain margin at ss_cold from 9.2 to 13.2 dB for 1.2 deg at ff_hot. R_s was
+lengthened from 10.8 to 27 um, so the pad is isolated from the buffer above
+the crossing, which took the ff_hot phase margin with 20 pF from 51.6 to
+62.0 deg (loop decks of ``signoff sim`` changed by hand, schematic). And the
+sizing script keeps the zero at or above the second pole with 20 pF and holds
+the level gm1 (Rz - 1/gm2) at most 1.6.
+
+Bus capacitor against slew
+--------------------------
+
+A bus capacitor that held the bus still against the tail (1.03 pF, sized for
+a follow ratio of 0.25) gave 4.6 deg more phase margin at ff_hot, but the
+bus then charged through 10 kOhm and the switch with a time constant near
+50 ns, and the slew bench at ss_cold gave 6.27 V/us falling and 8.86 V/us
+rising. The capacitor was dropped. The slew at the pad is bounded by the
+input's RC, so the bus must stay light.
+
+Coupled sink gate against rising slew
+-------------------------------------
+
+A coupling ratio of 0.7 (CB 4 pF) gave the most phase margin but cut the
+rising slew at ss_hot to 10.3 V/us, because CB loads the first-stage output
+that has to fall first. At 0.5 it was 12.0 V/us and at 0.3, with the internal
+slew raised from 19 to 20.5 V/us, 11.9 V/us with 62.1 deg at ff_hot and
+20 pF. The sizing script now tries ratios of 0.3 to 0.4 only.
+
+Sizing missed its own targets
+-----------------------------
+
+The sizing script swept the slow table that fixes the pair's width once, at a
+guessed Vsb of 0.3 V, where the simulated Vsb at a 0.7 V input is 0.13 V, and
+its final point missed the pair's VA target (3.23 V against 3.3 V) without
+stopping. It now sweeps the slow table again at every iteration's ss, -40 C
+bias (in half steps, because the pair's width and its source voltage pull on
+each other), rounds each length up until its VA target is met, and stops with
+an error naming every target missed at the final point. The first run of the
+new flow stopped on the mirror's VA (11.95 V against 12 V). A pair VA target
+of 3.3 V sat where VA hardly moves with L (3.23 V at 0.5 um, 3.28 V at
+0.75 um), so the pair's length flipped between iterations; the target is now
+3.0 V, met at the shortest length.
+
+Systematic offset from the pair's drains
+----------------------------------------
+
+Every read came out about 2.2 mV high at tt and 3.5 mV high at ff_hot. The
+first-stage output sat 0.18 V above the mirror node at ff_hot, and with the
+pair's VA of 3.2 V that drain difference alone makes about 2.9 mV of offset.
+The sizing script now sets the second stage's Vsg to the mirror's less the
+header's drop, trimmed by what the last operating point still shows, so the
+two drains sit within 0.5 mV of each other at tt. The offset sigma was held
+at 1.06 mV, which made the pair larger (148.5/0.7 um against 98.5/0.5 um at
+1.43 mV).

@@ -226,7 +226,7 @@ proc config_text {configuration limits own_benches} {
     set decks [dict create]
     foreach path [list $limits $configuration] {
         foreach {header text} [toml_tables [read_text $path]] {
-            if {$header in {{[models]} {[spice]} {[library]} {[[bench]]}}} {
+            if {$header in {{[models]} {[spice]} {[library]} {[[cell]]} {[[bench]]}}} {
                 lappend lines {} [string trimright $text]
                 incr kept [expr {$header eq {[library]}}]
             }
@@ -583,9 +583,10 @@ switching points of the decoder and of the sequencer's flip-flops and the
 dead band of a transmission gate. Only the CMOS blocks are run there: the
 switches, the decoder and the whole circuit with the sequencer.
 
-Each block's shortest testbench is run once at each of its crossings. All
-figures come from the schematic netlists with their estimated wire loads.
-Nothing here is extracted from a layout. Limits come from three places: the
+Each block's shortest testbench is run once at each of its crossings. The
+buffer is simulated from its extracted layout, as in the sign-off; the other
+cells come from their schematic netlists with their estimated wire loads.
+Limits come from three places: the
 rows of the sign-off configuration (named by row), the budgets of the plan
 (plan), and bounds of our own where a figure has neither (own).
 
@@ -593,8 +594,9 @@ A corner of the sign-off reaches four of these crossings by temperature and
 supply alone (ss_cold_1v98, ff_hot_1v62, ff_cold_1v98 and ff_cold_1v62).
 There the leakage, decoder and clamp testbenches are also rows of the
 sign-off configuration, which CI runs (the rows named crossing_*, which also
-take ss at 100 C and 1.98 V), and so is the read testbench at ss_cold_1v98
-and ff_hot_1v62. The other crossings are no corner of the sign-off, so a miss
+take ss at 100 C and 1.98 V), and the buffer's falling and rising slew at
+ff_hot_1v62 are rows too. The read testbench is not a row at those crossings,
+to keep CI within its time. The other crossings are no corner of the sign-off, so a miss
 there fails no CI check and must be carried in signoff/pending.
 
 Crossings
