@@ -158,3 +158,120 @@ Second review
        rise of en until ready rises.
      - logic bench reads move sel right after ready
      - 0 failures
+
+Review of the first circuit
+---------------------------
+
+The first circuit was met at every corner on the schematic, but its buffer
+had little room left, and the buffer was about to be drawn. Each finding
+below was shown by the run named with it. The class-AB sink changed the
+buffer's topology, so that change was reviewed again by a reviewer who had
+only the specification and the changed part of the plan; its findings are
+the last four rows. Figures from ``signoff sim`` runs of 2026-12-25, on the
+extracted buffer where the row says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 26 8 28 20 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Result now
+   * - Class-A output stage out of room
+     - falling slew 10.5 V/us at ff_hot and 9.65 V/us at ff, 1.62 V,
+       100 C, res and cap high; the second stage still carried 65 to
+       112 uA of the sink's 350 uA with the first stage at 1.80 V
+     - high
+     - class-AB sink: its gate coupled to the first-stage output by CB and
+       held at nbias by RB
+     - slew rows at every corner, slew_fall_ff_low_supply and
+       slew_rise_ff_low_supply, ``make crossings``
+     - at least 11.9 V/us falling and rising at the four corners
+       (schematic) and at every crossing (extracted)
+   * - Loop crossing set by parasitic poles
+     - zero at half the GBW: gain margin 7.8 dB at tt and 5.0 dB at
+       ss_cold with the output switch open
+     - high
+     - loop model in the sizing script (bus, mirror, C1, R_s), zero at or
+       above the second pole with 20 pF, CZ across RZ, R_s lengthened to
+       isolate the pad
+     - loop bench at 0.7, 0.95 and 1.2 V, switch open and closed, 5 to
+       20 pF; rows loop_gain_margin, loop_unity_crossings,
+       phase_margin_ff_cold
+     - extracted buffer: phase margin 61.2 deg or more, gain margin
+       12.4 dB or more, one crossing in every case
+   * - Sizing script did not iterate on the bias or stop on a miss
+     - slow table swept at Vsb 0.3 V against 0.13 V simulated; pair VA
+       3.23 V against its 3.3 V target, no stop
+     - medium
+     - slow table swept again at each iteration's bias, every L from a VA
+       target, a stop naming every target missed
+     - tests/sizing.test cases targets-missed-va, targets-missed-balance,
+       targets-missing
+     - ``make sizing`` converges in 7 iterations with every target met
+   * - Systematic offset used a third of the error budget
+     - reads 2.2 mV high at tt, the first-stage output 0.18 V above the
+       mirror node at ff_hot
+     - medium
+     - second stage's Vsg set to the mirror's less the header's drop, so
+       the pair's drains balance; offset sigma held at 1.06 mV
+     - error row and error_corners (30 samples at ss_cold and ff_hot)
+     - tt band -3.2 to 3.5 mV (was -0.6 to 5.4 mV), drains within
+       0.5 mV at tt (schematic)
+   * - Device comments were no reasons
+     - "size: sizing/buffer_sizes.txt" beside every device
+     - low
+     - the generator writes each device's gm/ID, current, VA or figure it
+       sets; no board attributes on any capacitor
+     - xschem/dewprobe_buffer.sch
+     - every device and passive carries its reason
+   * - ibias fed through a pad
+     - 10 pF on the pin charges to vdd in sleep and discharges into the
+       reference at each wake
+     - medium
+     - none needed: the wake is unchanged; the pin's assumptions stand in
+       the README's port table
+     - row wake_ibias_pad (10 pF on ibias)
+     - 0.831 us at tt against 0.832 us without (schematic buffer)
+   * - Shutdown order and floating bus
+     - bias_en and chan_en fell within 0.3 ns; the pin dipped more than
+       100 mV; the floating bus drifted with the last channel
+     - medium
+     - order out_en, chan_en, bias_en one cycle apart; MBUS holds the bus
+       at vss in sleep; the read bench prints the pin's excursions and
+       the charge of a read
+     - logic bench (806 shutdowns checked), read bench
+     - the dip (194 mV) came from the T-switch drive, not from the order;
+       see the break-before-make row of the design failures
+   * - CB costs phase margin at a 1.2 V input
+     - ss_cold, 5 pF, 1.2 V: 58.6 deg, with 83.7 deg without CB; the loop
+       bench ran 0.95 V only
+     - medium
+     - loop bench runs 0.7, 0.95 and 1.2 V; coupling ratio at most 0.4;
+       CB counted in C1 of the loop model
+     - loop bench at every corner
+     - ss_cold 81.0 deg or more on the extracted buffer
+   * - MBUS triples the charge a read takes
+     - 0.43 pC at 1.2 V against 0.12 pC with a floating bus re-read
+     - medium
+     - kept: a defined bus makes every read take the same charge, whatever
+       the last channel and the time since; the read bench prints the
+       charge
+     - read bench (read_charge_pc)
+     - printed at every corner
+   * - Wire estimates dropped before the layout
+     - buffer schematic simulated without wire loads
+     - low
+     - the buffer is drawn and every bench simulates its extracted netlist
+     - signoff/dewprobe.toml layout key
+     - extracted buffer in every bench
+   * - Sink gate capacitance from Cox W L
+     - RB (CB + Cg) came out at 37 ns against 80 ns, the coupling 0.31
+       against 0.25
+     - low
+     - Cg taken from the operating point in the sizing script
+     - ``make sizing``
+     - RB and CB sized from the simulated Cg

@@ -24,12 +24,19 @@ The input switches are series-shunt-series transmission gates of low-threshold
 devices, selected by a static CMOS decoder. The buffer is a two-stage Miller
 amplifier (nfet_01v8_lvt pair, pfet_01v8_lvt mirror and second stage, NMOS
 sink) sized by gm/ID with Early-voltage length selection in
-`sizing/gmid.tcl`. In sleep a standard-threshold header cuts the
-low-threshold second stage from vdd, because its leakage alone would exceed
-the sleep budget at ff_hot. Feedback is taken at the buffer output, ahead of the output
-switch, so the switch and R_s carry only the pad's leakage at DC. A secondary
-clamp of gate-grounded NMOS and PMOS sits behind the res_generic_po series
-resistor R_s. The sequencer (`rtl/dewprobe_sequencer.sv`) is synthesised onto
+`sizing/gmid.tcl`, which iterates on the simulated operating point and
+chooses the compensation from a loop model of the buffer with its bus and
+pad. The sink is class AB: its gate is coupled to the first-stage output by a
+capacitor and held at the bias line by a resistor, so a falling edge is not
+limited by the sink's rest current. The second stage's Vsg matches the
+mirror's, which balances the pair's drains and cancels the systematic offset.
+In sleep a standard-threshold header cuts the low-threshold second stage from
+vdd, because its leakage alone would exceed the sleep budget at ff_hot, and
+the bus is held at vss, so every read starts from the same charge. Feedback
+is taken at the buffer output, ahead of the output switch, so the switch and
+R_s carry only the pad's leakage at DC. R_s (330 Ohm, res_generic_po) also
+isolates the pad's capacitance from the buffer above the loop's crossing. A
+secondary clamp of gate-grounded NMOS and PMOS sits behind it. The sequencer (`rtl/dewprobe_sequencer.sv`) is synthesised onto
 sky130_fd_sc_hd and simulated as the kit's transistor netlists in every
 whole-circuit bench.
 
@@ -99,7 +106,7 @@ schematic's.
 | vdd, vss | supply | 1.62 to 1.98 V |
 | in0 to in7 | analog input | monitored nodes, 0.7 to 1.2 V, 10 kOhm source |
 | pad | analog output | test pad, 10 pF nominal, 5 to 20 pF |
-| ibias | analog input | 10 uA sourced into the pin by a PMOS source on vdd. The pin is opened in sleep. |
+| ibias | analog input | 10 uA sourced into the pin by a PMOS source on vdd. The pin sits at one NMOS Vgs while awake and is opened in sleep, so the source must comply up to vdd. Up to 10 pF on the pin, a bench source reached through a pad, charges to vdd in sleep and leaves the wake-up unchanged (row wake_ibias_pad). |
 | clk | input | 20 MHz, keeps running in sleep |
 | rst_n | input | asynchronous reset, active low |
 | en | input | read request, asynchronous. High wakes dewprobe and holds the read. |
