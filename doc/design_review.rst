@@ -59,7 +59,7 @@ First review
        stay on vdd, because a well on the input would hang its junction on
        the monitored node.
      - ``make switch-sweep``, wake and read benches with a 0.95 V input
-     - largest Ron 24.0 kOhm (0.75 V, ss_cold) against 50 kOhm
+     - largest Ron 27.9 kOhm (0.80 V, ss_cold) against 50 kOhm
    * - ibias pin shorted in sleep
      - the generator's 10 uA flows to vss through the sleeping pin
      - high

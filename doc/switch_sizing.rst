@@ -47,21 +47,23 @@ corner models as signoff loads them, gmin lowered to 1e-15 S so that gmin's
 =========  ======  =======  ======  ======
 Input V    tt      ss_cold  ss_hot  ff_hot
 =========  ======  =======  ======  ======
-0.70       9.5     23.3     13.1    6.5
-0.75       8.5     24.0     11.6    6.0
-0.80       7.6     20.8     10.3    5.6
-0.85       6.9     16.3     9.2     5.3
-0.90       6.3     12.5     8.3     5.0
-0.95       5.8     9.6      7.6     4.7
-1.00       5.3     7.7      6.8     4.4
-1.05       5.0     6.4      6.2     4.2
-1.10       4.6     5.4      5.7     4.0
-1.15       4.3     4.8      5.2     3.8
-1.20       4.0     4.3      4.8     3.7
+0.70       11.0    24.4     15.7    7.4   
+0.75       10.0    27.6     13.9    6.9   
+0.80       9.1     27.9     12.4    6.5   
+0.85       8.2     23.6     11.1    6.1   
+0.90       7.5     17.6     10.0    5.7   
+0.95       6.9     12.9     9.0     5.4   
+1.00       6.3     9.8      8.2     5.1   
+1.05       5.9     7.9      7.4     4.9   
+1.10       5.4     6.6      6.7     4.6   
+1.15       5.0     5.7      6.1     4.4   
+1.20       4.6     5.0      5.6     4.2   
 =========  ======  =======  ======  ======
 
 All values are in kOhm, for the whole T-switch from input to bus. The worst
-case is 24.0 kOhm at 0.75 V, ss_cold, against the 50 kOhm limit. In an
+case is 27.9 kOhm at 0.80 V, ss_cold, against the 50 kOhm limit. The bus-side
+PMOS is 0.45 um long against the input side's 0.35 um, because seven of them
+sit open on the bus and leaked 166 pA each at fs, 1.62 V, 100 C at 0.35 um. In an
 exploratory transient with a behavioural stand-in for the buffer and 240 fF for
 its input pair, the bus came within 1 mV of a 0.95 V input 33 ns (tt) and
 37 ns (ss_cold) after chan_en.
@@ -74,7 +76,7 @@ Figure (pA)                           ss_hot    ff_hot    Limit
 Off series NMOS, input side           10.1      36.8      60
 Off series NMOS, bus side             10.1      36.8      60
 Open switch, into its input           11.5      37.9
-Open switch, drawn from the bus       11.5      37.9
+Open switch, drawn from the bus       11.2      37.9
 Closed switch, shunt and junctions    9.6       15.9      100
 ===================================  ========  ========  ======
 

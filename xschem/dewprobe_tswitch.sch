@@ -85,7 +85,7 @@ C {devices/lab_pin.sym} 680 0 0 1 {name=l14 lab=on}
 C {devices/lab_pin.sym} 720 30 0 1 {name=l15 lab=mid}
 C {devices/lab_pin.sym} 720 0 0 1 {name=l16 lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 0 0 0 {name=M5
-L=0.35
+L=0.45
 W=4
 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -95,7 +95,9 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-T {as M2} 840 50 0 0 0.15 0.15 {}
+T {as M2, but L=0.45: seven of these sit
+open on the bus, and at fs, 1.62 V, 100 C
+each leaked 166 pA at L=0.35} 840 50 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 920 -30 0 1 {name=l17 lab=bus}
 C {devices/lab_pin.sym} 880 0 0 1 {name=l18 lab=on_b}
 C {devices/lab_pin.sym} 920 30 0 1 {name=l19 lab=mid}
