@@ -213,7 +213,10 @@ T-switch netlist, with both PMOS 4 um wide and made longer, gave 395 pA at
 L = 0.4 um, 206 pA at 0.45 um and 144 pA at 0.5 um at that crossing. The
 largest Ron at ss, 1.62 V, -40 C with low res and cap then rose from 24.0 to
 28.8, 34.9 and 39.1 kOhm, against the 50 kOhm budget of the plan. The
-schematic is unchanged so far, and the miss is not mended yet.
+bus-side PMOS (M5 of the T-switch) is now 0.45 um long and the input side
+stays at 0.35 um. ``make crossings BLOCKS='tswitch decoder'`` (run of
+2026-12-25, schematic) then gave 210 pA at that crossing, and ``make
+switch-sweep`` a largest Ron of 27.9 kOhm (0.80 V, ss_cold).
 
 Class-A sink ran out of falling slew
 ------------------------------------
