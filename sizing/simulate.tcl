@@ -165,7 +165,7 @@ proc gmid::device_note {role sizes} {
     set f [lambda_format $sizes]
     switch $role {
         inverter  { return "bias_en inverter: drives the header gate\n(about 0.9 pF) once a wake, minimum size" }
-        switch    { return "ibias switch, low threshold: a standard\ndevice drops 0.7 V at ss, -40 C. L 0.5 um\nkeeps its off leakage under 1 nA at ff, 100 C" }
+        switch    { return "ibias switch, low threshold: a standard\ndevice drops 0.7 V at ss, -40 C.\nL 0.5 um for its off leakage in sleep" }
         pulldown  { return "grounds nbias and, through RB, the sink gate\nin sleep; L 0.5 um for its off leakage" }
         pullup    { return "sleep pull-up of the second-stage gate,\nL 0.5 um for its off leakage while awake" }
         busreset  { return "holds the bus at vss in sleep, so every read\nstarts from the same charge. Minimum W, L 1 um:\nits off leakage adds to the selected input's" }
@@ -183,6 +183,7 @@ proc gmid::device_note {role sizes} {
 # A command that formats figures of 'sizes', each scaled: format-string key scale ...
 proc gmid::lambda_format {sizes} {
     list apply {{sizes pattern args} {
+        set pattern [string map [list "\\n" "\n"] $pattern]
         set values {}
         foreach {key scale} $args {
             if {[dict exists $sizes $key]} {
