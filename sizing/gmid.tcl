@@ -542,12 +542,14 @@ proc gmid::worst_margins {p loads} {
     return $worst
 }
 
-# Compensation from the small-signal parameters of an operating point: the coupling
+# Compensation from the small-signal parameters of an operating point. The coupling
 # ratio of the sink gate sets the second stage's transconductance above the Rb pole
-# (gm2 = gm5 + alpha gm6), and the nulling resistor is swept from 1/gm2, where the
-# right-half-plane zero is cancelled, upwards while the zero stays above the loop's
-# crossing or cancels the second pole at the largest pad. The pair of values with the largest worst-case phase margin whose gain
-# margin holds is taken; Rb then sets the sink gate's time constant.
+# (gm2 = gm5 + alpha gm6); it stays at 0.4 or below, because CB also loads the first
+# stage's output and slows the rising edge. The nulling resistor is swept from 1/gm2,
+# where the right-half-plane zero is cancelled, upwards while the zero stays above the
+# loop's crossing or at or above the second pole with the largest pad. The pair with
+# the largest worst-case phase margin whose gain margin holds is taken, and Rb then
+# sets the sink gate's time constant.
 proc gmid::compensate {p} {
     set t $gmid::targets
     set best {}
