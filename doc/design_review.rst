@@ -167,8 +167,8 @@ had little room left, and the buffer was about to be drawn. Each finding
 below was shown by the run named with it. The class-AB sink changed the
 buffer's topology, so that change was reviewed again by a reviewer who had
 only the specification and the changed part of the plan; its findings are
-the last four rows. Figures from ``signoff sim`` runs of 2026-12-25, on the
-extracted buffer where the row says so.
+the last four rows. Figures from the clean-clone CI run of 2026-12-25 on the
+extracted buffer, unless the row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -189,8 +189,8 @@ extracted buffer where the row says so.
        held at nbias by RB
      - slew rows at every corner, slew_fall_ff_low_supply and
        slew_rise_ff_low_supply, ``make crossings``
-     - at least 11.9 V/us falling and rising at the four corners
-       (schematic) and at every crossing (extracted)
+     - at least 11.5 V/us rising and 11.9 V/us falling at the four
+       corners, at least 11.5 V/us at every crossing (extracted buffer)
    * - Loop crossing set by parasitic poles
      - zero at half the GBW: gain margin 7.8 dB at tt and 5.0 dB at
        ss_cold with the output switch open
@@ -201,7 +201,7 @@ extracted buffer where the row says so.
      - loop bench at 0.7, 0.95 and 1.2 V, switch open and closed, 5 to
        20 pF; rows loop_gain_margin, loop_unity_crossings,
        phase_margin_ff_cold
-     - extracted buffer: phase margin 61.2 deg or more, gain margin
+     - extracted buffer: phase margin 61.0 deg or more, gain margin
        12.4 dB or more, one crossing in every case
    * - Sizing script did not iterate on the bias or stop on a miss
      - slow table swept at Vsb 0.3 V against 0.13 V simulated; pair VA
@@ -219,8 +219,9 @@ extracted buffer where the row says so.
      - second stage's Vsg set to the mirror's less the header's drop, so
        the pair's drains balance; offset sigma held at 1.06 mV
      - error row and error_corners (30 samples at ss_cold and ff_hot)
-     - tt band -3.2 to 3.5 mV (was -0.6 to 5.4 mV), drains within
-       0.5 mV at tt (schematic)
+     - tt band -3.64 to 3.26 mV (was -0.6 to 5.4 mV), -4.65 to 3.56 mV
+       over ss_cold and ff_hot (extracted buffer); drains within 0.5 mV
+       at tt (schematic, sizing script)
    * - Device comments were no reasons
      - "size: sizing/buffer_sizes.txt" beside every device
      - low
@@ -235,7 +236,8 @@ extracted buffer where the row says so.
      - none needed: the wake is unchanged; the pin's assumptions stand in
        the README's port table
      - row wake_ibias_pad (10 pF on ibias)
-     - 0.831 us at tt against 0.832 us without (schematic buffer)
+     - 0.833 us at tt and 0.840 us at ss_cold, against 0.847 us at tt
+       without (extracted buffer)
    * - Shutdown order and floating bus
      - bias_en and chan_en fell within 0.3 ns; the pin dipped more than
        100 mV; the floating bus drifted with the last channel
@@ -253,7 +255,7 @@ extracted buffer where the row says so.
      - loop bench runs 0.7, 0.95 and 1.2 V; coupling ratio at most 0.4;
        CB counted in C1 of the loop model
      - loop bench at every corner
-     - ss_cold 81.0 deg or more on the extracted buffer
+     - 81.0 deg or more at ss_cold on the extracted buffer
    * - MBUS triples the charge a read takes
      - 0.43 pC at 1.2 V against 0.12 pC with a floating bus re-read
      - medium

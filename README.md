@@ -42,62 +42,63 @@ whole-circuit bench.
 
 ## Results
 
-Figures from `signoff run signoff/dewprobe.toml` (run of 2026-12-25) on the
-schematic netlists with estimated wire loads, made before the buffer was
-drawn. The whole circuit has not been rerun on the extracted buffer yet. The
-buffer's layout and its own figures, among them the phase margin on its
-extracted netlist, are in doc/layout.rst. Corners are tt (1.8 V, 27 C),
-ss_cold (ss, 1.62 V, -40 C, res and cap high), ss_hot (ss, 1.62 V, 100 C,
-res and cap high) and ff_hot (ff, 1.98 V, 100 C, res and cap low).
+Figures from the clean-clone `.ci/run` of 2026-12-25 on commit 064e814
+(`signoff run` on both configurations). Every bench of
+`signoff/dewprobe.toml` simulates the buffer's extracted layout (capacitance
+only) with the other cells as schematic netlists with estimated wire loads;
+`signoff/dewprobe_buffer.toml` holds the phase margin on the extracted buffer
+alone, with DRC, LVS and extraction (see doc/layout.rst). Corners are tt
+(1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, res and cap high), ss_hot (ss,
+1.62 V, 100 C, res and cap high) and ff_hot (ff, 1.98 V, 100 C, res and cap
+low).
 
 | Row | Limit | Typical | Worst corner | Status | From |
 | --- | --- | --- | --- | --- | --- |
-| wake_up | at most 2 us | 0.862 us | 0.874 us (ss_hot) | met | schematic |
-| slew_rise | at least 10 V/us | 18.2 V/us | 16.4 V/us (ss_hot) | met | schematic |
-| slew_fall | at least 10 V/us | 11.5 V/us | 10.5 V/us (ff_hot) | met | schematic |
-| phase_margin | at least 55 deg, 5 to 20 pF | 72.1 deg at 20 pF | 61.7 deg (ff_hot, 20 pF) | met | schematic |
-| error | mean and 3 sigma within 10 mV | -0.6 to 5.4 mV | typical only (30 samples) | met | schematic |
-| sleep_current | at most 1000 nA | 74 nA | 560 nA (ff_hot) | met | schematic |
-| input_leakage | at most 1000 pA | 11 pA | 287 pA (ff_hot) | met | schematic |
-| active_power | at most 0.8 mW | 0.775 mW | typical only | met | schematic |
-| scan_typical | at most 10 mV | 2.22 mV | typical only | met | schematic |
-| read_corners | at most 10 mV | 2.22 mV | 3.83 mV (ff_hot) | met | schematic |
+| wake_up | at most 2 us | 0.847 us | 0.854 us (ff_hot) | met | extracted buffer |
+| slew_rise | at least 10 V/us | 13.3 V/us | 11.5 V/us (ss_hot) | met | extracted buffer |
+| slew_fall | at least 10 V/us | 13.5 V/us | 11.9 V/us (ss_hot) | met | extracted buffer |
+| phase_margin | at least 55 deg, 5 to 20 pF | 70.5 deg at 20 pF | 61.0 deg (ff_hot, 20 pF) | met | extracted buffer |
+| error | mean and 3 sigma within 10 mV | -3.64 to 3.26 mV | typical only (30 samples) | met | extracted buffer |
+| sleep_current | at most 1000 nA | 6.2 nA | 347 nA (ff_hot) | met | extracted buffer |
+| input_leakage | at most 1000 pA | 12.4 pA | 294 pA (ff_hot) | met | extracted buffer |
+| active_power | at most 0.8 mW | 0.765 mW | typical only | met | extracted buffer |
+| scan_typical | at most 10 mV | 0.17 mV | typical only | met | extracted buffer |
+| read_corners | at most 10 mV | 0.167 mV | 0.943 mV (ss_hot) | met | extracted buffer |
 | model_wake | within 15 % | none | none | pending (no model yet) | model |
 | logic_bench | 0 failed checks | 0 | no corner | met | RTL in Icarus |
 | logic_reset | 0 unknown outputs | 0 | no corner | met | RTL in Icarus |
 | flow_routed, flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast, flow_derate | no violation, no negative slack, derate at least 5 % | none | none | pending (no flow yet) | OpenROAD |
-| isolation (stretch) | at least 60 dB | 80.6 dB | 79.1 dB (ss_cold) | met | schematic |
+| isolation (stretch) | at least 60 dB | 80.0 dB | 78.0 dB (ss_cold) | met | extracted buffer |
 
 The project's own rows, from the same run:
 
 | Row | Limit | Figure | Status | From |
 | --- | --- | --- | --- | --- |
-| buffer_pair_headroom (ss, 1.62 V, -40 and 100 C) | at least 50 mV | 121 mV | met | schematic, sizing script |
-| buffer_tail_headroom (ss, 1.62 V, -40 and 100 C) | at least 50 mV | 85 mV | met | schematic, sizing script |
-| wake_ready_after_settle | at least 0 ns | 412 ns (ss_hot) | met | schematic |
-| leak_bus_follows | at most 5 mV | 0.004 mV (ff_hot) | met | schematic |
-| leak_buffer_follows | at most 50 mV | 3.8 mV (ff_hot) | met | schematic |
-| slew_pad_step | 0.49 to 0.51 V | 0.4996 V (ff_hot) | met | schematic |
-
-The sequencer's shutdown order was changed after that run. Of the benches
-that simulate the sequencer, only the read bench has run since, at tt
-(`signoff sim signoff/dewprobe.toml read --corner tt`, schematic), where the
-largest pad error was 2.223 mV as before. The logic rows were rerun and are
-met.
+| buffer_pair_headroom (ss, 1.62 V, -40 and 100 C) | at least 50 mV | 84.7 mV | met | schematic, sizing script |
+| buffer_tail_headroom (ss, 1.62 V, -40 and 100 C) | at least 50 mV | 79.3 mV | met | schematic, sizing script |
+| wake_ready_after_settle | at least 0 ns | 432 ns (ff_hot) | met | extracted buffer |
+| wake_ibias_pad (10 pF on ibias, tt and ss_cold) | at most 2 us | 0.840 us (ss_cold) | met | extracted buffer |
+| slew_pad_step | 0.49 to 0.51 V | 0.499 V (ss_cold) | met | extracted buffer |
+| slew_fall_ff_low_supply, slew_rise_ff_low_supply (ff, 1.62 V, 100 C) | at least 10 V/us | 13.8 and 13.6 V/us | met | extracted buffer |
+| loop_gain_margin (inputs 0.7 to 1.2 V, output switch open and closed) | at least 10 dB | 12.4 dB (ss_cold) | met | extracted buffer |
+| loop_unity_crossings | exactly 1 | 1 | met | extracted buffer |
+| phase_margin_ff_cold (ff, 1.98 V, -40 C, res and cap low) | at least 55 deg | 64.8 deg (20 pF) | met | extracted buffer |
+| error_corners (30 samples at ss_cold and ff_hot) | mean and 3 sigma within 10 mV | -4.65 mV (ss_cold) to 3.56 mV (ff_hot) | met | extracted buffer |
+| leak_bus_follows | at most 5 mV | 0.004 mV (ff_hot) | met | extracted buffer |
+| leak_buffer_follows | at most 50 mV | 0.87 mV (ss_hot) | met | extracted buffer |
+| crossing_input_leakage (ss_cold and ff_hot at -40 and 100 C, 1.62 and 1.98 V) | at most 1000 pA | 329 pA (ff, 1.62 V, 100 C) | met | extracted buffer |
+| crossing_decoder_level, crossing_decoder_delay | at least 90 %, at most 50 ns | 100 %, 4.68 ns | met | schematic |
+| crossing_clamp_rs, crossing_clamp_leakage | at least 250 Ohm, at most 150 nA | 271 Ohm, 6.0 nA | met | schematic |
 
 Rows marked pending are listed with their reason in `signoff/pending`, which
-`make test` prints. The list also holds the parts not built yet (the
-Verilog-A model, the OpenROAD flow, the fault that moves a model figure and
-the datasheet), two open figures and a find on the input switch. The figures
-are a falling slew of 9.65 V/us at a crossing of the ranges outside the four
-corners and a loop gain of 56 to 61 dB against the 70 dB of the buffer's
-budget. The find is a dip of 194 mV on the selected pin when its switch
-opens, from the read bench at tt (see Design failures, Shutdown spike on the
-watched pin). The wake-up and phase-margin rows are binding on extracted
-transistors. Every bench of `signoff/dewprobe.toml` now simulates the
-extracted buffer, and `signoff/dewprobe_buffer.toml` holds the phase margin
-on it (see doc/layout.rst). The wake-up figure above is still the
-schematic's.
+`make test` prints, with the parts not built yet (the Verilog-A model, the
+OpenROAD flow, the fault that moves a model figure and the datasheet), the
+buffer's DC gain against the 70 dB of the plan (52 to 60 dB, a budget and not
+a row) and a find on the input switch: the selected pin dips 192 mV when its
+switch opens, because the shunt closes about 1 ns before the input-side
+series NMOS opens (see doc/failures.rst). The crossings of the
+specification's ranges that the four corners miss are in doc/crossings.rst,
+every figure met.
 
 ## Ports
 
@@ -149,9 +150,11 @@ The tests, the pending list and the whole sign-off:
     make test
 
 `.ci/run` installs what is missing, builds from source and calls `make test`.
-Clean-clone runs have taken 16 to 24 minutes on 8 cores (23 minutes in the
-run of 2026-12-25 that made the figures above), most of it in the eight-read
-scan bench, which alone ran for 17 minutes in that run.
+The clean-clone run of 2026-12-25 that made the figures above took 39 minutes
+on 8 cores, two of which were busy with another simulation for most of it.
+That is over the 30 minutes that CI aims at. Most of it is the eight-read
+scan bench, one ngspice run of the whole circuit, which the extracted buffer
+and the longer read sequence made slower than before.
 
 | Target | What it does |
 | --- | --- |
