@@ -64,18 +64,7 @@ foreach pad_state 1 0
     source benches/measure/phase_margin.ctl
     let f_case = pm_unity_hz / 1e6
     echo "case pad $pad_state, input $level V: phase margin $&pm_deg deg at $&f_case MHz, gain margin $&pm_gm_db dB (found $&pm_gm_found), loop gain $&pm_gain_db dB, unity crossings $&pm_crossings"
-    if pm_deg < $pm_worst
-      set pm_worst = "$&pm_deg"
-    end
-    if pm_gm_db < $gm_worst
-      set gm_worst = "$&pm_gm_db"
-    end
-    if pm_gain_db < $gain_worst
-      set gain_worst = "$&pm_gain_db"
-    end
-    if pm_crossings > $crossings_worst
-      set crossings_worst = "$&pm_crossings"
-    end
+    source benches/measure/loop_worst.ctl
   end
 end
 

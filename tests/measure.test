@@ -179,6 +179,15 @@ test phase-margin-two-crossings {a loop that crosses unity three times gives no 
         [dict exists $result figures pm] [figure $result crossings]
 } -result {1 0 3}
 
+test loop-worst-orders {smallest margins and gain, largest crossing count, in both orders} -body {
+    set result [run_case measure_loop_worst]
+    list [llength [dict get $result errors]] \
+        [near [figure $result first_pm] 22.2 0.2] [near [figure $result second_pm] 22.2 0.2] \
+        [near [figure $result first_gm] 6.2 0.1] [near [figure $result second_gm] 6.2 0.1] \
+        [near [figure $result first_gain] 40.0 0.01] [near [figure $result second_gain] 40.0 0.01] \
+        [figure $result first_crossings] [figure $result second_crossings]
+} -result {0 1 1 1 1 1 1 1 1}
+
 test phase-margin-inverted {an inverted loop gives no figure} -body {
     set result [run_case measure_phase_margin_inverted]
     list [expr {[llength [dict get $result errors]] > 0}] \
