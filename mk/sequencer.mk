@@ -19,20 +19,25 @@ $(BUILD)/dewprobe_sequencer.spice: $(BUILD)/dewprobe_sequencer.v scripts/vlog2sp
 logic:
 	tclsh benches/logic.tcl
 
-# Testbench and reset test on the gate netlist, with the kit's functional cell models and
-# 0.1 ns unit delays
+# Testbench and reset test on a gate netlist ($(1)) in folder $(2), with the kit's functional
+# cell models and 0.1 ns unit delays
 SEQUENCER_CELL_MODELS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+
+define sequencer_gate_benches
+	@mkdir -p $(2)
+	sed 's/^module dewprobe_sequencer *(/module dewprobe_sequencer_gates(/' $(1) > $(2)/gates.v
+	grep -q '^module dewprobe_sequencer_gates(' $(2)/gates.v || { echo "no module dewprobe_sequencer in $(1)"; exit 1; }
+	for bench in dewprobe_sequencer_tb dewprobe_sequencer_reset_tb; do \
+	  iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#0.1 -s $$bench -o $(2)/$$bench.vvp \
+	    $(SEQUENCER_CELL_MODELS)/primitives.v $(SEQUENCER_CELL_MODELS)/sky130_fd_sc_hd.v \
+	    $(2)/gates.v tests/logic/gate_wrapper.sv tests/logic/dewprobe_core_model.sv \
+	    tests/logic/$$bench.sv && \
+	  vvp -n $(2)/$$bench.vvp > $(2)/$$bench.log || exit 1; \
+	  grep -E '^RESULT (failures|reset_unknowns) 0$$' $(2)/$$bench.log \
+	    || { tail -20 $(2)/$$bench.log; exit 1; }; \
+	done
+endef
 
 .PHONY: logic-gates
 logic-gates: $(BUILD)/dewprobe_sequencer.v
-	@mkdir -p $(BUILD)/logic_gates
-	sed 's/^module dewprobe_sequencer(/module dewprobe_sequencer_gates(/' $< > $(BUILD)/logic_gates/gates.v
-	for bench in dewprobe_sequencer_tb dewprobe_sequencer_reset_tb; do \
-	  iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#0.1 -s $$bench -o $(BUILD)/logic_gates/$$bench.vvp \
-	    $(SEQUENCER_CELL_MODELS)/primitives.v $(SEQUENCER_CELL_MODELS)/sky130_fd_sc_hd.v \
-	    $(BUILD)/logic_gates/gates.v tests/logic/gate_wrapper.sv tests/logic/dewprobe_core_model.sv \
-	    tests/logic/$$bench.sv && \
-	  vvp -n $(BUILD)/logic_gates/$$bench.vvp > $(BUILD)/logic_gates/$$bench.log || exit 1; \
-	  grep -E '^RESULT (failures|reset_unknowns) 0$$' $(BUILD)/logic_gates/$$bench.log \
-	    || { tail -20 $(BUILD)/logic_gates/$$bench.log; exit 1; }; \
-	done
+	$(call sequencer_gate_benches,$<,$(BUILD)/logic_gates)
