@@ -1,0 +1,4 @@
+# Derates as write_sdc writes them
+create_clock -name clk -period 50.0000 [get_ports {clk}]
+set_timing_derate -early 0,9500
+set_timing_derate -late 1.0500
