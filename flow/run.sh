@@ -19,6 +19,7 @@ for tool in openroad yosys klayout tclsh; do
     command -v "$tool" >/dev/null || fail "missing tool $tool"
 done
 [ -f "$FLOW_HOME/Makefile" ] || fail "no ORFS Makefile in $FLOW_HOME"
+/usr/bin/python3 -c 'import yaml' 2>/dev/null || fail "ORFS reads its defaults with /usr/bin/python3 and yaml"
 case "$work/" in
     "$(realpath -m "$FLOW_HOME")"/*) fail "work folder $work is inside $FLOW_HOME" ;;
 esac
