@@ -308,3 +308,15 @@ header's drop, trimmed by what the last operating point still shows, so the
 two drains sit within 0.5 mV of each other at tt. The offset sigma was held
 at 1.06 mV, which made the pair larger (148.5/0.7 um against 98.5/0.5 um at
 1.43 mV).
+
+Stock synthesis of the event flag
+---------------------------------
+
+The first run of the OpenROAD flow used its own Yosys synthesis of the RTL
+(slang front end, DEWPROBE_KIT_CELLS defined) and stopped at its final
+``check -assert``, because the event flag's asynchronous load was left as an
+unmapped ``$_ALDFFE_NPP_``. Our synthesis script legalises that load into a
+flip-flop with set and reset (dfbbn) before mapping, and the stock script has
+no step for it. ``flow/run.sh`` now writes our gate netlist into the work
+folder and hands it to ORFS as ``SYNTH_NETLIST_FILES``, so the flow starts
+from the same 77 cells that the transistor benches simulate.
