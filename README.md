@@ -67,7 +67,7 @@ low).
 | model_wake | within 15 % | none | none | pending (no model yet) | model |
 | logic_bench | 0 failed checks | 0 | no corner | met | RTL in Icarus |
 | logic_reset | 0 unknown outputs | 0 | no corner | met | RTL in Icarus |
-| flow_routed, flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast, flow_derate | no violation, no negative slack, derate at least 5 % | none | none | pending (no flow yet) | OpenROAD |
+| flow_routed, flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast, flow_derate | no violation, no negative slack, derate at least 5 % | slow and fast only | 0 violations, setup 10.844 ns (slow), hold 0.154 ns (fast), derate 5 % | met (signoff sim flow of 2026-12-26, see Sequencer through the OpenROAD flow) | OpenROAD, routed layout |
 | isolation (stretch) | at least 60 dB | 80.0 dB | 78.0 dB (ss_cold) | met | extracted buffer |
 
 The project's own rows, from the same run:
@@ -92,7 +92,7 @@ The project's own rows, from the same run:
 
 Rows marked pending are listed with their reason in `signoff/pending`, which
 `make test` prints, with the parts not built yet (the Verilog-A model, the
-OpenROAD flow, the fault that moves a model figure and the datasheet), the
+fault that moves a model figure and the datasheet), the
 buffer's DC gain against the 70 dB of the plan (52 to 60 dB, a budget and not
 a row) and a find on the input switch: the selected pin dips 192 mV when its
 switch opens, because the shunt closes about 1 ns before the input-side
@@ -137,8 +137,9 @@ raising en again.
 
 The project needs these tools on the path: `signoff` (the project's sign-off,
 see below), ngspice 45, xschem, Yosys with the slang front end, Icarus
-Verilog, Magic, netgen, KLayout, and tclsh with tcltest. The SKY130 PDK
-(sky130A) must be under `PDK_ROOT` (default `/opt/pdk`).
+Verilog, Magic, netgen, KLayout, OpenROAD, and tclsh with tcltest. The SKY130
+PDK (sky130A) must be under `PDK_ROOT` (default `/opt/pdk`), and the stock
+OpenROAD-flow-scripts flow under `FLOW_HOME` (default `/opt/orfs/flow`).
 
 A whole-circuit read at typical, which prints the pad's value in each of the
 three wake-up cases (`pad_caseN_v`) and the wake-up time (`t_wake_us`):
@@ -165,6 +166,8 @@ and the longer read sequence made slower than before.
 | `make sizing` | reruns the gm/ID sizing, writes sizing/buffer_sizes.txt and xschem/dewprobe_buffer.sch |
 | `make switch-sweep` | Ron and off-leakage sweeps of the switches, results in doc/switch_sizing.rst |
 | `make logic-gates` | the logic testbench and reset test on the gate netlist |
+| `make flow` | the sequencer through the stock OpenROAD flow in build/flow (about 1.5 min on 2 threads), prints the flow figures |
+| `make flow-gates` | the logic testbench and reset test on the flow's final netlist |
 | `make crossings` | each block's shortest testbench at the crossings of the specification's ranges that the four corners miss, outside CI (about 30 min on 3 cores), results in doc/crossings.rst; `BLOCKS=buffer` reruns one block |
 
 ## Sign-off
@@ -189,9 +192,10 @@ failure ends in `SIGNOFF FAIL`.
 | spice/ | dewprobe_core (hand-written, eight switches written out) and dewprobe (core and sequencer) |
 | rtl/ | the sequencer |
 | layout/ | Magic script of the buffer's layout |
-| synth/, scripts/ | Yosys script, the gate-netlist to SPICE converter, the layout plot script |
+| synth/, scripts/ | Yosys script, the gate-netlist to SPICE converter, the layout plot script, the flow report reader |
+| flow/ | the sequencer's ORFS configuration, SDC, per-corner report and run script |
 | sizing/ | gm/ID sizing script and its generated result table |
 | sweeps/ | switch sizing sweeps |
 | benches/ | ngspice benches and the logic bench |
 | tests/ | own tests, test inputs (cases/) and planted faults (faults/) |
-| doc/ | design review, design failures, switch sizing, crossings, buffer layout and its plot |
+| doc/ | design review, design failures, switch sizing, crossings, buffer layout and its plot, the OpenROAD flow |
