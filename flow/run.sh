@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# dewprobe_sequencer through the stock ORFS flow on sky130hd; prints the flow figures
+# dewprobe_sequencer through the stock ORFS flow on sky130hd, printing the flow figures
 set -euo pipefail
 cd "$(dirname "$0")/.."
 
