@@ -54,10 +54,11 @@ lappend lines "T {PMOS wells sit on vdd rather than on the signal. A well tied t
 would hang its well-to-substrate junction and capacitance on that input, and
 with the wells on vdd Ron still stays under 25 kOhm at ss, 1.62 V, -40 C
 (see Switch sizing).} 60 -340 0 0 0.2 0.2 {}"
-lappend lines "T {The shunt M3 closes only once on is low, gate_n is below the NOR3's trip and gate_p is above
-the high trip of M20 and M21, and the series gates close only once on_b is low and the shunt gate has fallen.
-gate_n and gate_p ramp together through current-limited drivers, so the charge that the NMOS and
-PMOS channels release into the watched pin largely cancels and leaves through 10 kOhm at a few uA.} 60 -260 0 0 0.2 0.2 {}"
+lappend lines "T {The shunt M3 closes only once on is low, gate_n is below the NOR3's trip and gate_p_low has fallen,
+and the long M24 then holds it off until gate_p is above 1.25 V. The series gates close only once on_b
+is low and the shunt gate has fallen below the NOR2's trip. gate_n and gate_p ramp through
+current-limited drivers, so the charge that the NMOS and PMOS channels release into the watched pin
+largely cancels and leaves through its 10 kOhm source a few uA at a time.} 60 -260 0 0 0.2 0.2 {}"
 
 # ports
 set y 600
@@ -80,7 +81,7 @@ wire_load C2 1300 0 mid 2f "wire estimate: mid,\nabout 15 um met1"
 # series command: NOR2 of on_b and the shunt gate, then its complement
 lappend lines "T {Drive, every device standard and at least 0.5 um long, so the eight drives leak under 1 nA in sleep at ff, 1.98 V, 100 C} 60 150 0 0 0.3 0.3 {}"
 device M6 pfet_01v8 100 250 0.42 0.5 on_b series_stack vdd vdd "NOR2 pull-up: series_on\nrises once on_b is low"
-device M7 pfet_01v8 300 250 0.42 0.5 shunt_gate series_on series_stack vdd "and the shunt gate has\nfallen below about 0.6 V"
+device M7 pfet_01v8 300 250 0.42 0.5 shunt_gate series_on series_stack vdd "and the shunt gate has\nfallen below about 0.7 V"
 device M8 nfet_01v8 500 250 0.42 0.5 on_b series_on vss vss "NOR2 pull-down: on_b\nopens the series gates first"
 device M9 nfet_01v8 700 250 0.42 0.5 shunt_gate series_on vss vss "minimum size, light load"
 device M10 pfet_01v8 900 250 0.42 0.5 series_on series_off vdd vdd "inverter for the gate_n\ndriver, one short delay"
@@ -88,22 +89,22 @@ device M11 nfet_01v8 1100 250 0.42 0.5 series_on series_off vss vss "as M10"
 
 # gate_n driver: short switch devices at the rails, long limiters at the output
 device M12 pfet_01v8 100 450 0.42 0.5 series_off gate_n_up vdd vdd "switch: short, so a small\nkick onto gate_n"
-device M13 pfet_01v8 300 450 0.42 8 vss gate_n gate_n_up vdd "turn-on limiter: gate_n rises over\nabout 10 ns at tt, which spreads the\nbus charge drawn from the pin"
+device M13 pfet_01v8 300 450 0.42 8 vss gate_n gate_n_up vdd "turn-on limiter: gate_n rises in\n18 ns (20 to 80 %) at tt, which spreads\nthe bus charge drawn from the pin"
 device M14 nfet_01v8 500 450 0.42 0.5 series_off gate_n_down vss vss "switch, as M12"
-device M15 nfet_01v8 700 450 0.42 4 vdd gate_n gate_n_down vss "turn-off limiter: gate_n falls at\nabout 0.35 V/ns at tt, matched to\nM17 so the channel charges cancel"
+device M15 nfet_01v8 700 450 0.42 4 vdd gate_n gate_n_down vss "turn-off limiter: gate_n falls in 2 ns;\nlonger, its own channel charge\nkicks gate_n up"
 
 # gate_p driver
 device M16 pfet_01v8 900 450 0.42 0.5 series_on gate_p_up vdd vdd "switch, as M12"
-device M17 pfet_01v8 1100 450 0.84 2 vss gate_p gate_p_up vdd "turn-off limiter: gate_p rises\nwhile gate_n falls, open in\n19 ns at ss, 1.62 V, -40 C"
+device M17 pfet_01v8 1100 450 0.84 2 vss gate_p gate_p_up vdd "turn-off limiter: gate_p rises in 6 ns,\nso both channels let go of their\ncharge over the same few ns"
 device M18 nfet_01v8 1300 450 0.42 0.5 series_on gate_p_down vss vss "switch, as M12"
-device M19 nfet_01v8 1500 450 0.42 8 vdd gate_p gate_p_down vss "turn-on limiter, as M13"
+device M19 nfet_01v8 1500 450 0.42 8 vdd gate_p gate_p_down vss "turn-on limiter: gate_p\nfalls in 5 ns at tt"
 
 # shunt: NOR3 of on, gate_n and the low-going copy of gate_p
-device M20 pfet_01v8 100 650 1 0.5 gate_p gate_p_low vdd vdd "high-trip inverter: gate_p_low\nfalls only near the top of gate_p"
-device M21 nfet_01v8 300 650 0.42 1 gate_p gate_p_low vss vss "weak pull-down sets the high trip"
-device M22 pfet_01v8 500 650 0.42 0.5 on shunt_stack1 vdd vdd "NOR3 pull-up: three in series\ntrip near 0.5 V, so gate_n is\nwell below the input by then"
+device M20 pfet_01v8 100 650 1 0.5 gate_p gate_p_low vdd vdd "gate_p_low follows gate_p\nwith a trip of 0.64 to 0.90 V"
+device M21 nfet_01v8 300 650 0.42 1 gate_p gate_p_low vss vss "weak pull-down keeps the\ntrip high for a standard PMOS"
+device M22 pfet_01v8 500 650 0.42 0.5 on shunt_stack1 vdd vdd "NOR3 pull-up: three in series\ntrip at 0.64 to 0.75 V, far\nbelow any input plus Vt"
 device M23 pfet_01v8 700 650 0.42 0.5 gate_n shunt_stack2 shunt_stack1 vdd "as M22"
-device M24 pfet_01v8 900 650 0.42 0.5 gate_p_low shunt_gate shunt_stack2 vdd "as M22"
+device M24 pfet_01v8 900 650 0.42 2 gate_p_low shunt_gate shunt_stack2 vdd "long: the shunt gate reaches\n0.4 V only once gate_p is\nabove 1.25 V (four corners)"
 device M25 nfet_01v8 1100 650 0.42 0.5 on shunt_gate vss vss "NOR3 pull-down: any input\nopens the shunt at once"
 device M26 nfet_01v8 1300 650 0.42 0.5 gate_n shunt_gate vss vss "as M25"
 device M27 nfet_01v8 1500 650 0.42 0.5 gate_p_low shunt_gate vss vss "as M25"
