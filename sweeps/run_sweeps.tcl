@@ -160,8 +160,8 @@ proc summarise {results} {
         set value [dict get $leak closed_pa]
         set verdict [expr {$hot ? [check $value <= 100] : "-"}]
         lappend rows [list $corner "closed switch, shunt and junctions" [format %.1f $value] pA [expr {$hot ? "<= 100" : "-"}] $verdict]
-        # The cell alone is held to the 50 mV of the read bench's shutdown row, and it must be
-        # open before bias_en falls, one 50 ns clock cycle after chan_en.
+        # The cell alone is held to two thirds of the read bench's 75 mV shutdown row, which also
+        # carries out_en's kick, and must be open before bias_en falls one 50 ns cycle after chan_en.
         set drive [dict get $results $corner tswitch_drive]
         lassign [worst $drive drive_off_mv_] value level
         set verdict [expr {abs($value) <= 50 ? "met" : "MISSED"}]
