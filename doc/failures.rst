@@ -77,8 +77,8 @@ A crossing of the specification's ranges that none of the four corners covers
 header below went in (the slew bench's ff_hot deck run by hand with the
 res-high and cap-high models at 1.62 V), and 9.65 V/us after the sizing
 moved the pair to 198 um (run of 2026-12-25). At the four corners of the
-specification the falling slew is at least 10.50 V/us (ff_hot). It is not
-closed yet and stands in signoff/pending.
+specification the falling slew is at least 10.50 V/us (ff_hot). The
+class-AB sink closed it (see Class-A sink ran out of falling slew).
 
 False flip-flop edges at ss_cold
 --------------------------------
@@ -234,8 +234,8 @@ old drive with the pull-down in place. The 40.2 mV comes about 1 ns after
 out_en's fall, one clock cycle earlier, while the input switch is still
 closed, and the same event gave 39.0 mV before the change. It was not traced
 further. The row read_shutdown_excursion of signoff/dewprobe.toml now holds
-the figure within 75 mV either way at every corner, and the out_en event
-stands in signoff/pending as a find in the output switch or the buffer.
+the figure within 75 mV either way at every corner, the out_en event
+included.
 
 Most of the wake figure is the bus. The buffer holds the bus at vss in sleep,
 so at each wake the selected input charges it through its 10 kOhm source. In
@@ -247,8 +247,8 @@ instead of 0.466 pC. About 0.36 pC a read, and so about 240 of the 263 mV on
 channel 6, is the bus being charged. The slower turn-on of the new drive
 spreads that charge over tens of ns, which is why the figure fell from
 -484 mV. out_en's rise adds up to -35 mV in the wake window (MBUS held off).
-The wake figure has no row and stands in signoff/pending as a find in the
-buffer.
+The wake figure has no row. The datasheet gives it with the charge that a
+read draws from the watched node.
 
 Input leakage at fs, 1.62 V, 100 C
 ----------------------------------

@@ -97,9 +97,8 @@ Rows marked pending are listed with their reason in `signoff/pending`, which
 `make test` prints, with the parts not built yet (the Verilog-A model, the
 OpenROAD flow, the fault that moves a model figure and the datasheet), the
 buffer's DC gain against the 70 dB of the plan (52 to 60 dB, a budget and not
-a row) and a find on the input switch: the selected pin dips 192 mV when its
-switch opens, because the shunt closes about 1 ns before the input-side
-series NMOS opens (see doc/failures.rst). The crossings of the
+a row). The input switches' break-before-make drive came after the run
+above (see Design failures, Shutdown spike on the watched pin). The crossings of the
 specification's ranges that the four corners miss are in doc/crossings.rst,
 every figure met.
 
