@@ -25,13 +25,16 @@ $(BUILD)/%.spice: xschem/%.sch xschem/%.sym
 
 include $(wildcard mk/*.mk)
 
-# own tests, then both sign-off configurations, the second also when the first fails
+# Own tests and the buffer's configuration run beside the whole-circuit configuration, whose
+# scan bench is the longest single run; their logs are printed once each has ended.
 test: all
-	tclsh tests/all.tcl
 	@echo "== signoff/pending"; cat signoff/pending
-	status=0; \
+	@status=0; \
+	tclsh tests/all.tcl > $(BUILD)/unit.log 2>&1 & unit=$$!; \
+	signoff run signoff/dewprobe_buffer.toml > $(BUILD)/signoff_buffer.log 2>&1 & buffer=$$!; \
 	signoff run signoff/dewprobe.toml || status=1; \
-	signoff run signoff/dewprobe_buffer.toml || status=1; \
+	wait $$unit || status=1; echo "== tests/all.tcl"; cat $(BUILD)/unit.log; \
+	wait $$buffer || status=1; echo "== signoff run signoff/dewprobe_buffer.toml"; cat $(BUILD)/signoff_buffer.log; \
 	exit $$status
 
 unit:

@@ -162,7 +162,7 @@ and the longer read sequence made slower than before.
 | Target | What it does |
 | --- | --- |
 | `make all` | netlists of the five leaf cells into build/, the sequencer's gate netlist and its SPICE subcircuit, the buffer's layout |
-| `make test` | own tests (tests/all.tcl), signoff/pending, then `signoff run` on both configurations |
+| `make test` | prints signoff/pending, then runs the own tests (tests/all.tcl) and `signoff run` of the buffer's configuration beside `signoff run` of the whole circuit's, and prints their logs |
 | `make layout` | the buffer's GDS in build/layout/ from layout/dewprobe_buffer.tcl and the sizing table |
 | `make layout-png` | the layout plot doc/dewprobe_buffer_layout.png (KLayout) |
 | `make sizing` | reruns the gm/ID sizing, writes sizing/buffer_sizes.txt and xschem/dewprobe_buffer.sch |
