@@ -372,3 +372,30 @@ flip-flop with set and reset (dfbbn) before mapping, and the stock script has
 no step for it. ``flow/run.sh`` now writes our gate netlist into the work
 folder and hands it to ORFS as ``SYNTH_NETLIST_FILES``, so the flow starts
 from the same 77 cells that the transistor benches simulate.
+
+DC gain against the plan's budget
+---------------------------------
+
+The plan gives the buffer at least 70 dB of DC gain, a budget that holds the
+gain error at 1.2 V to 0.4 mV. The sizing script aims at 62 dB, and the loop
+bench on the extracted buffer gives 59.7 dB at tt and 52.0 to 60.2 dB over
+the corners (signoff sim of 2026-12-25). At 52 dB the gain error at 1.2 V is
+about 3 mV, and the error row and its own rows at ss_cold and ff_hot are met
+over 30 samples. Three copies of ``sizing/gmid.tcl`` with the gain target
+raised to 70 dB were run on 2026-12-26, and each stopped on the phase margin
+of its loop model, which the script holds at 65 deg so that the extracted
+buffer keeps 55 deg at 20 pF:
+
+* gain target alone: the second stage grew to 344/1.35 um, and its gate
+  capacitance at the first-stage output brought the model's margin to
+  58.0 deg.
+* first stage instead (pair VA at least 6 V, mirror VA at least 24 V): the
+  pair went to 106/2.5 um, whose gate capacitance on the bus cost the margin
+  through the bus's lag, 48.6 deg.
+* sink instead (unit VA at least 15 V, lengths up to 4 um): the units went to
+  5/3.5 um and the second stage to 220/0.95 um, 50.9 deg.
+
+Each route to more gain lengthens a device whose capacitance sits on a node
+of the loop. A cascoded first stage would add gain without length, but at a
+1.2 V input and 1.62 V the pair has 85 mV of headroom against the 50 mV of
+its row, too little for a cascode. The budget stays open in signoff/pending.
