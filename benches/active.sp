@@ -22,10 +22,10 @@ vsel0 sel0_s 0 {vdd}
 vsel1 sel1_s 0 {vdd}
 vsel2 sel2_s 0 {vdd}
 
-* Step held to 0.5 ns. With no step limit, ngspice's default, the kit's flip-flops took false
-* or missed edges at ss_cold. reltol 1e-4 gave the same wake-up, read error and sleep current,
-* within 1 %, at 1.7 times the run time.
-.options reltol=1e-3
+* Step held to 0.5 ns and reltol to 1e-4. With ngspice's defaults the kit's flip-flops
+* took false edges or missed edges, and with the step held but reltol at 1e-3 the read
+* bench at tt counted falsely.
+.options reltol=1e-4
 .tran 1n 3u 0 0.5n
 
 .control

@@ -54,6 +54,12 @@ test settle-flat {a signal that never leaves the band gives no figure} -body {
         [dict exists $result figures settle_time]
 } -result {1 0}
 
+test settle-late {a last exit inside the final window gives no figure} -body {
+    set result [run_case measure_settle_late]
+    list [expr {[llength [dict get $result errors]] > 0}] \
+        [dict exists $result figures settle_time]
+} -result {1 0}
+
 test settle-missing {a missing band gives no figure} -body {
     set result [run_case measure_settle_missing]
     list [expr {[llength [dict get $result errors]] > 0}] \
