@@ -77,8 +77,8 @@ A crossing of the specification's ranges that none of the four corners covers
 header below went in (the slew bench's ff_hot deck run by hand with the
 res-high and cap-high models at 1.62 V), and 9.65 V/us after the sizing
 moved the pair to 198 um (run of 2026-12-25). At the four corners of the
-specification the falling slew is at least 10.50 V/us (ff_hot). The
-class-AB sink closed it (see Class-A sink ran out of falling slew).
+specification the falling slew is at least 10.50 V/us (ff_hot). It is not
+closed yet and stands in signoff/pending.
 
 False flip-flop edges at ss_cold
 --------------------------------
@@ -190,65 +190,13 @@ the switch opens.
 A trace of the first read (the same deck stopped at 2.6 us and run by hand
 with the benches' start-up lines) puts the dip 3 ns after chan_en falls, with
 bias_en still at 1.8 V. The decoder raises on_b first and on falls one
-inverter later, so for about 1 ns the T-switch's shunt device was on while the
-input-side series NMOS still conducted, and the pin was pulled towards vss
-through both. At turn-on the shunt and the series PMOS shared on_b and
-conducted together around mid-supply. In an exploratory run of the switch
-with its decoder and 300 fF of bus, the old drive gave -216 mV at turn-off
-(0.7 V, tt) and -126 mV at turn-on (1.2 V, bus at the input level).
-
-Each T-switch now drives its own gates break-before-make (see Switch sizing,
-Break-before-make drive). The shunt closes only once on is low and both series
-gates have opened, and the series gates close only once the shunt gate has
-fallen. The interlock alone, with plain inverters on the gates, still moved
-the pin by up to 141 mV at ff_hot in exploratory cell runs, because the series
-channels dumped their charge into the pin within a fraction of a ns. The gates
-are therefore ramped through current-limited drivers, NMOS and PMOS together.
-``make switch-sweep`` gives at most 18.0 mV at turn-off at the four corners and
-38.7 mV at the ff, 1.98 V, -40 C crossing, and the planted fault
-``tests/faults/tswitch_shunt_overlap.patch`` (shunt gate back on on_b) gives
--380 to -521 mV there.
-
-The read bench on the schematic, ``signoff sim signoff/dewprobe.toml read
---corner CORNER``, on the design just before the change (tt only) and after
-it:
-
-=========================  =========  =======  =======  =======  =======
-Figure                     tt before  tt       ss_cold  ss_hot   ff_hot
-=========================  =========  =======  =======  =======  =======
-shutdown_excursion_mv      -188.9     40.2     23.8     33.2     55.0
-wake_excursion_mv          -484.1     -263.4   -203.8   -232.0   -301.6
-read_charge_pc             0.471      0.466    0.482    0.471    0.454
-max_err_mv                 2.222      2.222    1.941    2.412    3.825
-=========================  =========  =======  =======  =======  =======
-
-The wake figure before the change is larger than the -101 mV above because the
-buffer now holds the bus at vss in sleep. With that pull-down held off, a read
-draws 0.109 pC, as in those earlier runs.
-
-The shutdown figure no longer comes from the input switch. A trace of the same
-deck at tt, run by hand with a trace written and the buffer's bus pull-down
-held off (it acts only after bias_en falls), keeps the pin within 17.3 mV
-between chan_en's fall and bias_en's fall, against -188.9 mV in a trace of the
-old drive with the pull-down in place. The 40.2 mV comes about 1 ns after
-out_en's fall, one clock cycle earlier, while the input switch is still
-closed, and the same event gave 39.0 mV before the change. It was not traced
-further. The row read_shutdown_excursion of signoff/dewprobe.toml now holds
-the figure within 75 mV either way at every corner, the out_en event
-included.
-
-Most of the wake figure is the bus. The buffer holds the bus at vss in sleep,
-so at each wake the selected input charges it through its 10 kOhm source. In
-hand-run copies of the deck at tt with the bus pull-down (MBUS) held off, the
-largest excursion between chan_en's rise and out_en's rise was -34, -22 and
--21 mV on channels 1, 4 and 6 (-34, -85 and -106 mV with the old drive),
-against -87, -143 and -263 mV with MBUS in place, and a read drew 0.109 pC
-instead of 0.466 pC. About 0.36 pC a read, and so about 240 of the 263 mV on
-channel 6, is the bus being charged. The slower turn-on of the new drive
-spreads that charge over tens of ns, which is why the figure fell from
--484 mV. out_en's rise adds up to -35 mV in the wake window (MBUS held off).
-The wake figure has no row. The datasheet gives it with the charge that a
-read draws from the watched node.
+inverter later, so for about 1 ns the T-switch's shunt device is on while the
+input-side series NMOS still conducts, and the pin is pulled towards vss
+through both. The fix belongs in the switch cell or its decoder, which must
+open both series devices before the shunt closes. Until then the dip stands
+in signoff/pending. The wake excursion of channel 6 was not traced. On
+channel 1 the trace shows the pin following the bus down by 36 mV about
+100 ns after the switch closed, while the buffer biases up.
 
 Input leakage at fs, 1.62 V, 100 C
 ----------------------------------

@@ -63,11 +63,10 @@ Input V    tt      ss_cold  ss_hot  ff_hot
 All values are in kOhm, for the whole T-switch from input to bus. The worst
 case is 27.9 kOhm at 0.80 V, ss_cold, against the 50 kOhm limit. The bus-side
 PMOS is 0.45 um long against the input side's 0.35 um, because seven of them
-sit open on the bus and leaked 166 pA each at fs, 1.62 V, 100 C at 0.35 um. An exploratory transient of the switch with its decoder and 330 fF of bus held at
-vss until chan_en rises, as the buffer holds it in sleep, run before the bus-side
-PMOS was lengthened, brought the bus within 1 mV of a 0.95 V input 61 ns (tt) and
-89 ns (ss_cold) after chan_en (44 and 57 ns with the old drive of the next
-section), well inside the 600 ns before out_en.
+sit open on the bus and leaked 166 pA each at fs, 1.62 V, 100 C at 0.35 um. In an
+exploratory transient with a behavioural stand-in for the buffer and 240 fF for
+its input pair, the bus came within 1 mV of a 0.95 V input 33 ns (tt) and
+37 ns (ss_cold) after chan_en.
 
 Leakage from the same run, with 1.2 V across:
 
@@ -83,106 +82,13 @@ Closed switch, shunt and junctions    9.6       15.9      100
 
 At tt every figure is below 1 pA, and at ss_cold below 0.1 pA.
 
-Break-before-make drive
-~~~~~~~~~~~~~~~~~~~~~~~
-
-The decoder gives each channel on and on_b, one inverter apart. With the
-series gates and the shunt driven straight from them, the shunt turned on
-about 1 ns before the input-side NMOS turned off and pulled the watched pin
-194 mV below its source (see Design failures, Shutdown spike on the watched
-pin). Each T-switch therefore drives its own gates from on and on_b:
-
-- The shunt gate comes from a NOR3 of on, gate_n and gate_p_low (gate_p
-  through an inverter). It rises only once on is low, gate_n is below the
-  NOR3's trip and gate_p_low has fallen, and its long last pull-up M24 keeps it
-  under 0.4 V until gate_p is above 1.25 V at the four corners, above the
-  highest input.
-- series_on comes from a NOR2 of on_b and the shunt gate, so the series gates
-  start to close only once on_b is low and the shunt gate has fallen below
-  about 0.7 V. When they begin to conduct, the shunt gate is below 10 mV.
-- gate_n and gate_p come from two current-limited inverters driven by
-  series_on and its complement.
-
-The ramps matter as much as the order. A series gate that moves while its
-channel conducts pushes the channel charge into the input, the middle node and
-the bus, and that charge can only leave through the 10 kOhm source. With plain
-inverters on the gates, exploratory cell runs with the decoder still moved the
-pin by up to 141 mV at ff_hot after the overlap had gone. The limiters stretch
-each edge to a few ns, and the NMOS and PMOS edges are timed so that their
-charges, of opposite sign, leave together. Each driver has a short switch
-device at the rail and the long limiter, gate on a rail, at the output. The
-other way round, the switch device's own charge reached the gate directly and
-the pin moved by up to 39 mV at ss_cold (exploratory). M15 is no longer than
-4 um because its own channel, formed when its source is pulled down, kicks
-gate_n up. At turn-on the limiters are 8 um long, which spreads over tens of ns
-the charge that the bus, held at vss by the buffer in sleep, draws through the
-pin.
-
-==========  ==============  =======  ======  ================================================
-Device      Model           W um     L um    Reason
-==========  ==============  =======  ======  ================================================
-M6 to M9    nfet/pfet_01v8  0.42     0.5     NOR2 of on_b and the shunt gate: series_on
-M10, M11    nfet/pfet_01v8  0.42     0.5     series_off for the gate_n driver
-M12, M14    nfet/pfet_01v8  0.42     0.5     gate_n driver switches, short for a small kick
-M13         pfet_01v8       0.42     8       gate_n rises in 18 ns (20 to 80 %) at tt
-M15         nfet_01v8       0.42     4       gate_n falls in 1.8 ns at tt
-M16, M18    nfet/pfet_01v8  0.42     0.5     gate_p driver switches
-M17         pfet_01v8       0.84     2       gate_p rises in 6.0 ns at tt, with gate_n's fall
-M19         nfet_01v8       0.42     8       gate_p falls in 4.6 ns at tt
-M20, M21    pfet/nfet_01v8  1, 0.42  0.5, 1  gate_p_low, trip 0.64 to 0.90 V over the corners
-M22, M23    pfet_01v8       0.42     0.5     NOR3 pull-up, trip 0.64 to 0.75 V
-M24         pfet_01v8       0.42     2       holds the shunt until gate_p is above 1.25 V
-M25 to M27  nfet_01v8       0.42     0.5     NOR3 pull-down: any input opens the shunt
-==========  ==============  =======  ======  ================================================
-
-Every drive device is standard and at least 0.5 um long. The 22 devices of a
-drive add about 0.09 nA in sleep at ff, 1.98 V, 100 C (an exploratory operating
-point of one open switch), and the schematic carries wire estimates of 2 fF on
-gate_n and gate_p and 1 fF on the shunt gate. The edge times and trip points
-above come from exploratory runs of the cell with its decoder and from DC
-sweeps of the gates alone.
-
-``make switch-sweep`` runs ``sweeps/tswitch_drive.sp``: the decoder selects
-channel 0, the input is fed through 10 kOhm at 0.70, 0.95 or 1.20 V, the bus is
-330 fF (about what the read bench's charge per read implies) and keeps its
-charge, and chan_en is low from 20 to 120 ns with 1 ns edges. It prints the
-pin's largest excursion from its source after each edge, with its sign, and
-the time from chan_en's fall to the shunt gate's rise through half the supply.
-The turn-off excursion is held to 50 mV, two thirds of the read bench's 75 mV
-shutdown row, which also carries the kick of out_en's fall, and the opening
-time to 50 ns, the clock cycle before bias_en falls. The turn-on figure is the switch's own charge with the bus already at
-the input level and has no limit.
-
-===============  ==============  =============================  ========
-Corner           Turn-off, mV    Turn-on with the bus held, mV  Open, ns
-===============  ==============  =============================  ========
-tt               -18.0 (0.70 V)  -42.8 (1.20 V)                 13.6
-ss_cold          17.3 (0.70 V)   -40.6 (1.20 V)                 22.1
-ss_hot           12.5 (0.70 V)   -32.9 (1.20 V)                 19.6
-ff_hot           17.0 (0.70 V)   -42.8 (1.20 V)                 10.1
-ss_cold_res_low  17.3 (0.70 V)   -40.6 (1.20 V)                 22.1
-ff_cold_res_low  -38.7 (0.70 V)  -56.3 (1.20 V)                 9.3
-ff_hot_low_vdd   12.7 (0.70 V)   -35.9 (1.20 V)                 15.9
-===============  ==============  =============================  ========
-
-The same deck with the old drive (the planted fault
-``tests/faults/tswitch_shunt_overlap.patch``, shunt gate on on_b) gives
--380 to -521 mV at turn-off over the four corners. The Ron and leakage tables
-above come from the same run as this one. Against the run before the drive
-went in, two Ron entries moved in the last digit (24.0 to 23.9 kOhm at 0.75 V,
-ss_cold, and 7.6 to 7.5 kOhm at 0.95 V, ss_hot) and the leakage figures not at
-all. The drive adds 176 devices to the whole circuit, and the whole-circuit
-benches slow down with them: the read bench ran for 8.7 min at tt (6.9 min
-before) and 10.2 min at ss_cold, both on a machine shared with other runs.
-
 Decoder
 -------
 
 The decoder is three select inverters and, for each channel, a NAND4 of chan_en
 and the three select lines followed by an inverter. The NAND4 output is on_b
 and the inverter output is on, so chan_en low forces every on_b high and every
-on low. on_b leads on by one inverter, and the T-switch's drive does not
-depend on that order. chan_en sits at the bottom of each NMOS stack. Every device is 0.5 um
+on low. chan_en sits at the bottom of each NMOS stack. Every device is 0.5 um
 long, which keeps the decoder's sleep current at about 0.2 nA at ff, 1.98 V,
 100 C (an exploratory operating point over all select codes), far inside its 30 nA
 share of the sleep budget. Speed does not matter here because out_en follows
@@ -273,9 +179,3 @@ iso_db (stretch)            80.7    79.3     80.4    81.0    60
 
 The worst input at ff_hot is the selected one at 1.2 V, which collects the
 leakage of the seven open bus-side switches and its own shunt.
-
-The table comes from an earlier run. On the design just before the
-break-before-make drive went in, ``signoff sim signoff/dewprobe.toml leak
---corner ff_hot`` gave 294.3 pA and ``... isolation --corner tt`` 80.9 dB, and
-the same two runs after it gave the same figures to 0.1 pA and 0.1 dB. The
-sleep bench at ff_hot gave 347.2 nA before and 347.9 nA after.

@@ -20,9 +20,6 @@ proc expected_figures {deck} {
         tswitch_leak {
             set names {open_input_pa open_input_nmos_pa open_bus_pa open_bus_nmos_pa closed_pa closed_shunt_pa}
         }
-        tswitch_drive {
-            foreach level {0.70 0.95 1.20} {lappend names drive_off_mv_$level drive_on_mv_$level drive_open_ns_$level}
-        }
         default {
             error "unknown deck $deck"
         }
@@ -73,23 +70,6 @@ proc extreme {figures prefix which} {
     return $best
 }
 
-# figure of largest magnitude, kept signed, among those that start with prefix, and its level
-proc worst {figures prefix} {
-    set best {}
-    dict for {name value} $figures {
-        if {![string match ${prefix}* $name]} {
-            continue
-        }
-        if {$best eq {} || abs($value) > abs([lindex $best 0])} {
-            set best [list $value [string range $name [string length $prefix] end]]
-        }
-    }
-    if {$best eq {}} {
-        error "no figure starts with $prefix"
-    }
-    return $best
-}
-
 proc run_deck {deck corner folder netlists} {
     global sweep_folder
     set run [file join $folder $corner $deck]
@@ -100,7 +80,7 @@ proc run_deck {deck corner folder netlists} {
 
     # gmin is lowered so that picoampere figures are not swamped by its 1 pA a volt
     set handle [open [file join $run cells.spice] w]
-    foreach cell {dewprobe_tswitch dewprobe_decoder dewprobe_outswitch dewprobe_clamp} {
+    foreach cell {dewprobe_tswitch dewprobe_outswitch dewprobe_clamp} {
         set netlist [file join $netlists $cell.spice]
         if {![file exists $netlist]} {
             error "no netlist $netlist"
@@ -160,16 +140,6 @@ proc summarise {results} {
         set value [dict get $leak closed_pa]
         set verdict [expr {$hot ? [check $value <= 100] : "-"}]
         lappend rows [list $corner "closed switch, shunt and junctions" [format %.1f $value] pA [expr {$hot ? "<= 100" : "-"}] $verdict]
-        # The cell alone is held to two thirds of the read bench's 75 mV shutdown row, which also
-        # carries out_en's kick, and must be open before bias_en falls one 50 ns cycle after chan_en.
-        set drive [dict get $results $corner tswitch_drive]
-        lassign [worst $drive drive_off_mv_] value level
-        set verdict [expr {abs($value) <= 50 ? "met" : "MISSED"}]
-        lappend rows [list $corner "T-switch pin at turn-off, worst (at $level V)" [format %.1f $value] mV "|x|<=50" $verdict]
-        lassign [worst $drive drive_on_mv_] value level
-        lappend rows [list $corner "T-switch pin at turn-on, bus held (at $level V)" [format %.1f $value] mV - -]
-        lassign [extreme $drive drive_open_ns_ max] value level
-        lappend rows [list $corner "T-switch open after chan_en (at $level V)" [format %.1f $value] ns "<= 50" [check $value <= 50]]
         set pad [dict get $results $corner outswitch_ron]
         lassign [extreme $pad switch_ohm_ max] value level
         lappend rows [list $corner "output switch, largest (at $level V)" [format %.1f $value] Ohm "<= 120" [check $value <= 120]]
@@ -208,7 +178,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     file mkdir $folder
     set results [dict create]
     foreach corner $corners {
-        foreach deck {tswitch_ron tswitch_leak tswitch_drive outswitch_ron} {
+        foreach deck {tswitch_ron tswitch_leak outswitch_ron} {
             dict set results $corner $deck [run_deck $deck $corner $folder $netlists]
         }
     }

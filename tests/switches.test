@@ -52,7 +52,7 @@ proc sweep {netlists {remove 0}} {
     set folder [temporary_folder]
     set results [dict create]
     foreach corner $corners {
-        foreach deck {tswitch_ron tswitch_leak tswitch_drive outswitch_ron} {
+        foreach deck {tswitch_ron tswitch_leak outswitch_ron} {
             dict set results $corner $deck [run_deck $deck $corner $folder $netlists]
         }
     }
@@ -85,15 +85,6 @@ test decoder-generated {the committed decoder schematic is its script's output} 
     exec tclsh [file join $folder dewprobe_decoder.tcl]
     set same [expr {[read_file [file join $folder dewprobe_decoder.sch]] eq [read_file [file join $root xschem dewprobe_decoder.sch]]
         && [read_file [file join $folder dewprobe_decoder.sym]] eq [read_file [file join $root xschem dewprobe_decoder.sym]]}]
-    file delete -force $folder
-    set same
-} -result 1
-
-test tswitch-generated {the committed T-switch schematic is its script's output} -body {
-    set folder [temporary_folder]
-    file copy [file join $root xschem dewprobe_tswitch.tcl] $folder
-    exec tclsh [file join $folder dewprobe_tswitch.tcl]
-    set same [expr {[read_file [file join $folder dewprobe_tswitch.sch]] eq [read_file [file join $root xschem dewprobe_tswitch.sch]]}]
     file delete -force $folder
     set same
 } -result 1
@@ -137,17 +128,6 @@ test extreme-orders {largest and smallest, whichever comes first} -body {
         [extreme {rs_ohm_0.70 120 rs_ohm_0.95 140} rs_ohm_ min]
 } -result {{9 0.95} {9 0.70} {120 0.95} {120 0.70}}
 
-test worst-orders {largest magnitude keeps its sign, whichever comes first} -body {
-    list [worst {drive_off_mv_0.70 -20 drive_off_mv_1.20 10} drive_off_mv_] \
-        [worst {drive_off_mv_0.70 10 drive_off_mv_1.20 -20} drive_off_mv_] \
-        [worst {drive_on_mv_0.70 -15 drive_on_mv_1.20 35} drive_on_mv_] \
-        [worst {drive_on_mv_0.70 35 drive_on_mv_1.20 -15} drive_on_mv_]
-} -result {{-20 0.70} {-20 1.20} {35 1.20} {35 0.70}}
-
-test worst-none {no matching figure fails} -body {
-    worst {drive_on_mv_0.70 1} drive_off_mv_
-} -returnCodes error -result {no figure starts with drive_off_mv_}
-
 test extreme-none {no matching figure fails} -body {
     extreme {rs_ohm_0.70 1} ron_kohm_ max
 } -returnCodes error -result {no figure starts with ron_kohm_}
@@ -172,24 +152,6 @@ test deck-leak-known {100 pA from the input side, 200 pA from the bus side} -bod
     list [near [dict get $figures open_input_pa] 100 1] [near [dict get $figures open_bus_pa] 200 1] \
         [near [dict get $figures closed_pa] 300 1] [expr {[dict get $figures open_input_nmos_pa] < 1}]
 } -result {1 1 1 1}
-
-# The stand-in draws -20 then +10 mV after on falls and -15 then +35 mV after it rises.
-test deck-drive-known {turn-off and turn-on windows are told apart, signs kept} -body {
-    set figures [run_deck tswitch_drive tt $folder $known]
-    list [near [dict get $figures drive_off_mv_0.95] -20.0 0.2] [near [dict get $figures drive_on_mv_0.95] 35.0 0.2] \
-        [near [dict get $figures drive_open_ns_0.95] 13.86 0.2]
-} -result {1 1 1}
-
-test deck-drive-stuck {a shunt gate that never rises gives no opening time and fails} -body {
-    set stuck [temporary_folder]
-    foreach path [glob [file join $known *.spice]] {
-        file copy $path $stuck
-    }
-    file copy -force [file join $known stuck_shunt.spice] [file join $stuck dewprobe_tswitch.spice]
-    set code [catch {run_deck tswitch_drive tt $folder $stuck} message]
-    file delete -force $stuck
-    list $code $message
-} -result {1 {figure drive_open_ns_0.70 missing}}
 
 test deck-no-netlist {a missing netlist fails} -body {
     run_deck tswitch_ron tt $folder [file join $folder nowhere]
@@ -217,11 +179,6 @@ test fault-narrow-outswitch {half-width output switch exceeds 120 Ohm at ss_cold
     set found [missed [sweep [patched_netlists outswitch_narrow.patch] 1]]
     llength [lsearch -all $found "ss_cold output switch, largest*"]
 } -result 1
-
-test fault-shunt-overlap {a shunt closed by on_b before the series devices open is caught} -body {
-    set found [missed [sweep [patched_netlists tswitch_shunt_overlap.patch] 1]]
-    llength [lsearch -all $found "* T-switch pin at turn-off*"]
-} -result [llength $corners]
 
 file delete -force [file dirname $netlists]
 

@@ -92,7 +92,7 @@ for {set k 0} {$k < 8} {incr k} {
     device M${k}IN nfet_01v8 [expr {$x + 600}] 400 $inverter_n $length on_b$k on$k vss vss
     if {$k == 0} {
         note $x 680 "NAND4 drives on_b: 1 um stack, 0.42 um pull-ups"
-        note [expr {$x + 540}] 450 "inverter drives on, two\n0.42 x 0.5 um gates of the switch drive"
+        note [expr {$x + 540}] 450 "inverter drives on,\ntwo 1 x 1 um switch gates"
     }
     wire_load CON$k [expr {$x + 750}] 250 on$k 10f "wire estimate: on$k,\nabout 100 um met2"
     wire_load CONB$k [expr {$x + 750}] 450 on_b$k 10f "wire estimate: on_b$k,\nabout 100 um met2"

@@ -21,10 +21,7 @@ in7 --10k-- T-switch 7 --+     +-(-)------------+                               
 ```
 
 The input switches are series-shunt-series transmission gates of low-threshold
-devices, selected by a static CMOS decoder. Each switch drives its own gates
-break-before-make: the shunt closes only after both series gates have opened
-and opens before they close, and the series gates ramp over a few ns so that
-their channel charge leaves the watched node slowly. The buffer is a two-stage Miller
+devices, selected by a static CMOS decoder. The buffer is a two-stage Miller
 amplifier (nfet_01v8_lvt pair, pfet_01v8_lvt mirror and second stage, NMOS
 sink) sized by gm/ID with Early-voltage length selection in
 `sizing/gmid.tcl`, which iterates on the simulated operating point and
@@ -97,8 +94,9 @@ Rows marked pending are listed with their reason in `signoff/pending`, which
 `make test` prints, with the parts not built yet (the Verilog-A model, the
 fault that moves a model figure and the datasheet), the
 buffer's DC gain against the 70 dB of the plan (52 to 60 dB, a budget and not
-a row). The input switches' break-before-make drive came after the run
-above (see Design failures, Shutdown spike on the watched pin). The crossings of the
+a row) and a find on the input switch: the selected pin dips 192 mV when its
+switch opens, because the shunt closes about 1 ns before the input-side
+series NMOS opens (see doc/failures.rst). The crossings of the
 specification's ranges that the four corners miss are in doc/crossings.rst,
 every figure met.
 
@@ -166,7 +164,7 @@ and the longer read sequence made slower than before.
 | `make layout` | the buffer's GDS in build/layout/ from layout/dewprobe_buffer.tcl and the sizing table |
 | `make layout-png` | the layout plot doc/dewprobe_buffer_layout.png (KLayout) |
 | `make sizing` | reruns the gm/ID sizing, writes sizing/buffer_sizes.txt and xschem/dewprobe_buffer.sch |
-| `make switch-sweep` | Ron, off-leakage and drive sweeps of the switches (pin excursion at each edge, time to open), results in doc/switch_sizing.rst |
+| `make switch-sweep` | Ron and off-leakage sweeps of the switches, results in doc/switch_sizing.rst |
 | `make logic-gates` | the logic testbench and reset test on the gate netlist |
 | `make flow` | the sequencer through the stock OpenROAD flow in build/flow (about 1.5 min on 2 threads), prints the flow figures |
 | `make flow-gates` | the logic testbench and reset test on the flow's final netlist |
@@ -190,7 +188,7 @@ failure ends in `SIGNOFF FAIL`.
 
 | Folder | Contents |
 | --- | --- |
-| xschem/ | leaf cells: dewprobe_tswitch and dewprobe_decoder (typed out by their Tcl scripts beside them), dewprobe_buffer (written by `make sizing`), dewprobe_outswitch, dewprobe_clamp |
+| xschem/ | leaf cells: dewprobe_tswitch, dewprobe_decoder, dewprobe_buffer (written by `make sizing`), dewprobe_outswitch, dewprobe_clamp |
 | spice/ | dewprobe_core (hand-written, eight switches written out) and dewprobe (core and sequencer) |
 | rtl/ | the sequencer |
 | layout/ | Magic script of the buffer's layout |
