@@ -77,8 +77,8 @@ A crossing of the specification's ranges that none of the four corners covers
 header below went in (the slew bench's ff_hot deck run by hand with the
 res-high and cap-high models at 1.62 V), and 9.65 V/us after the sizing
 moved the pair to 198 um (run of 2026-12-25). At the four corners of the
-specification the falling slew is at least 10.50 V/us (ff_hot). It is not
-closed yet and stands in signoff/pending.
+specification the falling slew is at least 10.50 V/us (ff_hot). The
+class-AB sink closed it (see Class-A sink ran out of falling slew).
 
 False flip-flop edges at ss_cold
 --------------------------------
@@ -194,7 +194,7 @@ inverter later, so for about 1 ns the T-switch's shunt device is on while the
 input-side series NMOS still conducts, and the pin is pulled towards vss
 through both. The fix belongs in the switch cell or its decoder, which must
 open both series devices before the shunt closes. Until then the dip stands
-in signoff/pending. The wake excursion of channel 6 was not traced. On
+in signoff/pending (see Break-before-make drive against simulation time). The wake excursion of channel 6 was not traced. On
 channel 1 the trace shows the pin following the bus down by 36 mV about
 100 ns after the switch closed, while the buffer biases up.
 
@@ -347,3 +347,24 @@ Each route to more gain lengthens a device whose capacitance sits on a node
 of the loop. A cascoded first stage would add gain without length, but at a
 1.2 V input and 1.62 V the pair has 85 mV of headroom against the 50 mV of
 its row, too little for a cascode. The budget stays open in signoff/pending.
+
+Break-before-make drive against simulation time
+-----------------------------------------------
+
+A break-before-make drive inside the T-switch was built and measured. The
+shunt gets its own gate from a NOR3 of on, gate_n and an inverted gate_p, and
+the series gates are ramped through long-channel current limiters, 22 devices
+more in each switch, with the ports unchanged. The interlock alone, with
+plain inverters on the gates, still moved the pin by up to 141 mV at ff_hot,
+because the series channels dumped their charge within a fraction of a ns.
+With the ramps, ``signoff sim signoff/dewprobe.toml read`` (2026-12-26,
+extracted buffer) gave a shutdown excursion of 44.8 mV at tt and 63.4 mV at
+ff_hot, most of it as out_en falls, against -192 mV with the present drive,
+and a wake excursion of -234 mV at tt, most of it the bus charged from vss.
+
+It is not in the product. One wake case at tt, run by hand with the benches'
+start-up lines and the same 45,400 Newton iterations, took 377 s of analysis
+with the new switch against 204 s without it, so every whole-circuit bench
+and the model bench would run about 1.85 times longer and CI would go well
+past its 30 minutes. The drive needs fewer or cheaper devices, for example a
+third decoder output per channel for the shunt, before it can go in.
