@@ -11,7 +11,7 @@ CELLS := dewprobe_tswitch dewprobe_decoder dewprobe_buffer dewprobe_outswitch de
 NETLISTS := $(CELLS:%=$(BUILD)/%.spice)
 
 .PHONY: all netlists test unit signoff clean
-all: netlists sequencer layout
+all: netlists sequencer layout model
 
 netlists: $(NETLISTS)
 

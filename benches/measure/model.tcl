@@ -1,0 +1,318 @@
+# Measurements of the model bench, on columns that ngspice's wrdata writes
+
+namespace eval model {}
+
+# Rows of a wrdata file as lists of numbers, each row exactly `width` numbers wide
+proc model::read_columns {path width} {
+    if {![file readable $path]} {
+        error "no data file $path"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set rows {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        if {[string trim $line] eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        set row [regexp -all -inline {\S+} $line]
+        if {[llength $row] != $width} {
+            error "$path line $number: [llength $row] columns, expected $width"
+        }
+        foreach value $row {
+            if {![string is double -strict $value] || [string match -nocase *nan* $value]
+                    || [string match -nocase *inf* $value]} {
+                error "$path line $number: '$value' is not a number"
+            }
+        }
+        lappend rows $row
+    }
+    if {[llength $rows] < 2} {
+        error "$path holds [llength $rows] rows"
+    }
+    return $rows
+}
+
+# One column of the rows
+proc model::column {rows index} {
+    set values {}
+    foreach row $rows {
+        lappend values [lindex $row $index]
+    }
+    return $values
+}
+
+# Time of the first crossing of `level` after `from`, rising or falling, linearly interpolated
+proc model::crossing {times values level from sense} {
+    if {$sense ni {rise fall}} {
+        error "sense must be rise or fall, not $sense"
+    }
+    set count [llength $times]
+    for {set i 1} {$i < $count} {incr i} {
+        set t0 [lindex $times [expr {$i - 1}]]
+        set t1 [lindex $times $i]
+        if {$t1 <= $from} {
+            continue
+        }
+        set v0 [lindex $values [expr {$i - 1}]]
+        set v1 [lindex $values $i]
+        if {($sense eq "rise" && $v0 < $level && $v1 >= $level)
+                || ($sense eq "fall" && $v0 > $level && $v1 <= $level)} {
+            set t [expr {$t0 + ($level - $v0) * ($t1 - $t0) / ($v1 - $v0)}]
+            if {$t >= $from} {
+                return $t
+            }
+        }
+    }
+    error "no $sense crossing of $level after $from"
+}
+
+# Time of the last upward crossing of `level` within from..to
+proc model::last_rise {times values level from to} {
+    set found ""
+    set count [llength $times]
+    for {set i 1} {$i < $count} {incr i} {
+        set t0 [lindex $times [expr {$i - 1}]]
+        set t1 [lindex $times $i]
+        if {$t1 <= $from || $t0 >= $to} {
+            continue
+        }
+        set v0 [lindex $values [expr {$i - 1}]]
+        set v1 [lindex $values $i]
+        if {$v0 < $level && $v1 >= $level} {
+            set t [expr {$t0 + ($level - $v0) * ($t1 - $t0) / ($v1 - $v0)}]
+            if {$t >= $from && $t <= $to} {
+                set found $t
+            }
+        }
+    }
+    if {$found eq ""} {
+        error "no rise through $level between $from and $to"
+    }
+    return $found
+}
+
+# Mean of a signal over from..to (trapezoids on the samples inside)
+proc model::average {times values from to} {
+    if {$to <= $from} {
+        error "empty window $from to $to"
+    }
+    if {$from < [lindex $times 0] || $to > [lindex $times end]} {
+        error "window $from to $to lies outside the run"
+    }
+    set area 0.0
+    set count [llength $times]
+    for {set i 1} {$i < $count} {incr i} {
+        set t0 [lindex $times [expr {$i - 1}]]
+        set t1 [lindex $times $i]
+        if {$t1 <= $from || $t0 >= $to || $t1 == $t0} {
+            continue
+        }
+        set v0 [lindex $values [expr {$i - 1}]]
+        set v1 [lindex $values $i]
+        set a [expr {max($t0, $from)}]
+        set b [expr {min($t1, $to)}]
+        set va [expr {$v0 + ($v1 - $v0) * ($a - $t0) / ($t1 - $t0)}]
+        set vb [expr {$v0 + ($v1 - $v0) * ($b - $t0) / ($t1 - $t0)}]
+        set area [expr {$area + 0.5 * ($va + $vb) * ($b - $a)}]
+    }
+    return [expr {$area / ($to - $from)}]
+}
+
+# 20 to 80 % slopes of a step up and back, in V/s, both positive. The settled
+# levels are the means over the 100 ns before each edge window starts.
+proc model::slopes {times values low_from high_from} {
+    set low [average $times $values $low_from [expr {$low_from + 100e-9}]]
+    set high [average $times $values $high_from [expr {$high_from + 100e-9}]]
+    set step [expr {$high - $low}]
+    if {$step <= 0} {
+        error "the high level [format %.4g $high] is not above the low level [format %.4g $low]"
+    }
+    set level20 [expr {$low + 0.2 * $step}]
+    set level80 [expr {$low + 0.8 * $step}]
+    set start [expr {$low_from + 100e-9}]
+    set rise20 [crossing $times $values $level20 $start rise]
+    set rise80 [crossing $times $values $level80 $start rise]
+    set start [expr {$high_from + 100e-9}]
+    set fall80 [crossing $times $values $level80 $start fall]
+    set fall20 [crossing $times $values $level20 $start fall]
+    return [dict create step $step \
+        rise [expr {0.6 * $step / ($rise80 - $rise20)}] \
+        fall [expr {0.6 * $step / ($fall20 - $fall80)}]]
+}
+
+# Start-up time constant: from the edge to the last rise through 63 % of the
+# final value before `to`, so a spike at the edge itself is passed over
+proc model::time_constant {times values edge final to} {
+    if {$final <= 0} {
+        error "final value $final is not positive"
+    }
+    set level [expr {(1 - exp(-1)) * $final}]
+    return [expr {[last_rise $times $values $level $edge $to] - $edge}]
+}
+
+# Row of an AC table at a frequency that the sweep holds (within 1 ppm)
+proc model::at_frequency {rows frequency} {
+    foreach row $rows {
+        if {abs([lindex $row 0] - $frequency) <= 1e-6 * $frequency} {
+            return $row
+        }
+    }
+    error "the sweep holds no point at $frequency Hz"
+}
+
+# complex arithmetic on {re im}
+proc model::cdiv {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    set d [expr {$br * $br + $bi * $bi}]
+    if {$d == 0} {
+        error "division by a complex zero"
+    }
+    return [list [expr {($ar * $br + $ai * $bi) / $d}] [expr {($ai * $br - $ar * $bi) / $d}]]
+}
+
+proc model::csub {a b} {
+    return [list [expr {[lindex $a 0] - [lindex $b 0]}] [expr {[lindex $a 1] - [lindex $b 1]}]]
+}
+
+proc model::cabs {a} {
+    return [expr {hypot([lindex $a 0], [lindex $a 1])}]
+}
+
+# Selected switch Ron and bus capacitance from one AC point: the source drives
+# the pin through r_source, the switch carries the pin current into the bus.
+proc model::switch_figures {source pin bus r_source frequency} {
+    set current [cdiv [csub $source $pin] [list $r_source 0.0]]
+    set ron [lindex [cdiv [csub $pin $bus] $current] 0]
+    set admittance [cdiv $current $bus]
+    set c_bus [expr {[lindex $admittance 1] / (2 * acos(-1) * $frequency)}]
+    if {$ron <= 0 || $c_bus <= 0} {
+        error "Ron [format %.4g $ron] Ohm and bus capacitance [format %.4g $c_bus] F must be positive"
+    }
+    return [list $ron $c_bus]
+}
+
+# Finite gain from the unity-gain transfer H = out/in at a low frequency: A = H / (1 - H)
+proc model::finite_gain {input output} {
+    set h [cdiv $output $input]
+    set gain [lindex [cdiv $h [csub {1.0 0.0} $h]] 0]
+    if {$gain <= 1} {
+        error "finite gain [format %.4g $gain] is not above 1"
+    }
+    return $gain
+}
+
+# -3 dB frequency of |out/in| against its value at the first point, log-interpolated
+proc model::corner_frequency {frequencies magnitudes} {
+    set reference [lindex $magnitudes 0]
+    if {$reference <= 0} {
+        error "zero transfer at the first point"
+    }
+    set level [expr {$reference / sqrt(2)}]
+    set count [llength $frequencies]
+    for {set i 1} {$i < $count} {incr i} {
+        set m0 [lindex $magnitudes [expr {$i - 1}]]
+        set m1 [lindex $magnitudes $i]
+        if {$m0 >= $level && $m1 < $level} {
+            set f0 [lindex $frequencies [expr {$i - 1}]]
+            set f1 [lindex $frequencies $i]
+            set share [expr {($m0 - $level) / ($m0 - $m1)}]
+            return [expr {exp(log($f0) + $share * (log($f1) - log($f0)))}]
+        }
+    }
+    error "the transfer never falls 3 dB"
+}
+
+# Series resistance into a capacitor load: (V_from - V_load) / (j w C V_load)
+proc model::series_resistance {from load capacitance frequency} {
+    set omega [expr {2 * acos(-1) * $frequency}]
+    set current [list [expr {-$omega * $capacitance * [lindex $load 1]}] \
+        [expr {$omega * $capacitance * [lindex $load 0]}]]
+    set resistance [lindex [cdiv [csub $from $load] $current] 0]
+    if {$resistance <= 0} {
+        error "series resistance [format %.4g $resistance] Ohm is not positive"
+    }
+    return $resistance
+}
+
+# Value of largest magnitude, sign kept
+proc model::worst_signed {values} {
+    if {[llength $values] == 0} {
+        error "no values"
+    }
+    set worst [lindex $values 0]
+    foreach value $values {
+        if {abs($value) > abs($worst)} {
+            set worst $value
+        }
+    }
+    return $worst
+}
+
+# Signed error of each case in %, model against transistors, and the case of largest magnitude
+proc model::wake_error {model transistor} {
+    if {[llength $model] != [llength $transistor] || [llength $model] == 0} {
+        error "[llength $model] model cases against [llength $transistor] transistor cases"
+    }
+    set errors {}
+    foreach m $model t $transistor {
+        if {![string is double -strict $m] || ![string is double -strict $t] || $t <= 0 || $m <= 0} {
+            error "wake-up times must be positive numbers: model $m, transistors $t"
+        }
+        lappend errors [expr {100.0 * ($m - $t) / $t}]
+    }
+    return [list $errors [worst_signed $errors]]
+}
+
+# Parameters from the AC table of model_blocks: frequency, then re and im of the
+# selected source, its pin, the bus, bufout and the pad
+proc model::ac_figures {rows r_source c_load} {
+    set row [at_frequency $rows 1e6]
+    lassign [switch_figures [lrange $row 1 2] [lrange $row 4 5] [lrange $row 7 8] $r_source 1e6] ron c_bus
+    set r_out [series_resistance [lrange $row 10 11] [lrange $row 13 14] $c_load 1e6]
+    set row [at_frequency $rows 10]
+    set gain [finite_gain [lrange $row 7 8] [lrange $row 10 11]]
+    set frequencies {}
+    set magnitudes {}
+    foreach row $rows {
+        lappend frequencies [lindex $row 0]
+        lappend magnitudes [expr {[cabs [lrange $row 10 11]] / [cabs [lrange $row 7 8]]}]
+    }
+    set f_cl [corner_frequency $frequencies $magnitudes]
+    return [dict create ron_in $ron c_bus $c_bus gain $gain f_cl $f_cl r_out $r_out]
+}
+
+# Parameters from the transient table of model_blocks: time, pad, time, supply current
+proc model::tran_figures {rows bias_edge out_edge read_current low_from high_from} {
+    set times [column $rows 0]
+    set tau [time_constant $times [column $rows 3] $bias_edge $read_current $out_edge]
+    set slopes [slopes $times [column $rows 1] $low_from $high_from]
+    return [dict create tau_bias $tau sr_rise [dict get $slopes rise] sr_fall [dict get $slopes fall]]
+}
+
+# Figures that ngspice printed as 'name = number'; each wanted name exactly once
+proc model::printed {text names} {
+    set found {}
+    foreach line [split $text \n] {
+        if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$} $line -> name value]} {
+            if {$name in $names} {
+                if {[dict exists $found $name]} {
+                    error "$name printed twice"
+                }
+                if {![string is double -strict $value] || [string match -nocase *nan* $value]} {
+                    error "$name = $value is not a number"
+                }
+                dict set found $name $value
+            }
+        }
+    }
+    foreach name $names {
+        if {![dict exists $found $name]} {
+            error "$name not printed"
+        }
+    }
+    return $found
+}

@@ -1,0 +1,344 @@
+#!/usr/bin/env tclsh
+# Model bench: parameters from the core alone, then the wake bench on the model and on the transistors
+
+set root [pwd]
+source [file join $root benches measure model.tcl]
+
+proc die {message} {
+    puts stderr "model: $message"
+    exit 1
+}
+
+foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        die "$name is not set; run this bench through signoff"
+    }
+}
+set header $::env(SIGNOFF_HEADER)
+set netlist $::env(SIGNOFF_NETLIST)
+set work $::env(SIGNOFF_DIR)
+set osdi [file join $root build dewprobe_core.osdi]
+foreach path [list $header $netlist $osdi benches/wake.sp benches/model_blocks.sp] {
+    if {![file readable $path]} {
+        die "missing $path (make model builds the OSDI file)"
+    }
+}
+
+# Deck text without its title, .include paths and sourced scripts made absolute
+proc deck_body {path} {
+    global root
+    set channel [open $path]
+    set lines [split [read $channel] \n]
+    close $channel
+    set folder [file dirname [file normalize $path]]
+    set body {}
+    foreach line [lrange $lines 1 end] {
+        if {[regexp {^\.include\s+(\S+)\s*$} $line -> file]} {
+            set line ".include [file normalize [file join $folder $file]]"
+        } elseif {[regexp {^(\s*source\s+)(\S+)\s*$} $line -> command file]} {
+            set line "$command[file normalize [file join $root $file]]"
+        }
+        lappend body $line
+    }
+    return [join $body \n]
+}
+
+# Runs one deck in the work folder; any error line or a non-zero exit stops the bench
+proc run_spice {name text} {
+    global work
+    set deck [file join $work $name.sp]
+    set log [file join $work $name.log]
+    set channel [open $deck w]
+    puts $channel $text
+    close $channel
+    set here [pwd]
+    cd $work
+    set start [clock milliseconds]
+    set failed [catch {exec ngspice -b $deck > $log 2>@1} detail]
+    set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
+    cd $here
+    set channel [open $log]
+    set output [read $channel]
+    close $channel
+    set errors [regexp -all -inline -line \
+        {^.*(?:\mError\M|\mERROR\M|error:|Fatal|FATAL|failed!|aborted|Timestep too small|no such vector|Unable to open).*$} $output]
+    if {$failed || [llength $errors] > 0} {
+        die "$name: [expr {$failed ? $detail : [lindex $errors 0]}]; see $log"
+    }
+    return [list $output $seconds]
+}
+
+# Wake bench with each case's wake-up time printed; the core as given by `core`
+proc wake_deck {title core extra} {
+    global root
+    set body [deck_body benches/wake.sp]
+    set include ".include [file normalize [file join $root spice dewprobe_core.spice]]"
+    if {[string first $include $body] < 0} {
+        die "benches/wake.sp no longer includes spice/dewprobe_core.spice"
+    }
+    set body [string map [list $include $core] $body]
+    set cases [regexp -all -inline -line {^set wake_(\d+) = } $body]
+    set numbers {}
+    foreach {match number} $cases {
+        lappend numbers $number
+    }
+    if {[llength $numbers] == 0} {
+        die "benches/wake.sp sets no wake_N"
+    }
+    set echoes {}
+    foreach number $numbers {
+        lappend echoes "echo \"case_wake_$number = \$wake_$number\""
+    }
+    set end [string last "\n.endc" $body]
+    if {$end < 0} {
+        die "benches/wake.sp has no .endc"
+    }
+    set body "[string range $body 0 $end][join $echoes \n]\n[string range $body [expr {$end + 1}] end]"
+    return [list "$title\n$extra\n$body" $numbers]
+}
+
+# Logical lines of a netlist file: continuations joined, comments and blank lines dropped
+proc logical_lines {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set lines {}
+    foreach line [split $text \n] {
+        if {[regexp {^\s*\*} $line] || [string trim $line] eq ""} {
+            continue
+        }
+        if {[string index $line 0] eq "+" && [llength $lines] > 0} {
+            lset lines end "[lindex $lines end] [string range $line 1 end]"
+        } else {
+            lappend lines $line
+        }
+    }
+    return $lines
+}
+
+# The line that defines element `name` (first word, any case), exactly one
+proc element {lines name} {
+    set found {}
+    foreach line $lines {
+        if {[string equal -nocase [lindex [regexp -all -inline {\S+} $line] 0] $name]} {
+            lappend found $line
+        }
+    }
+    if {[llength $found] != 1} {
+        die "[llength $found] lines define $name"
+    }
+    return [lindex $found 0]
+}
+
+# The wake bench's cases: each block of alterparam lines ahead of a run, as a dict
+proc wake_cases {lines} {
+    set cases {}
+    set current {}
+    foreach line $lines {
+        if {[regexp {^alterparam\s+(\w+)\s*=\s*(\S+)} $line -> name value]} {
+            dict set current $name $value
+        } elseif {[regexp {^run\s*$} $line]} {
+            if {[dict size $current] == 0} {
+                die "benches/wake.sp runs a case without alterparam lines"
+            }
+            lappend cases $current
+            set current {}
+        }
+    }
+    if {[llength $cases] == 0} {
+        die "benches/wake.sp holds no cases"
+    }
+    return $cases
+}
+
+# One value that every case of the wake bench sets alike, from a 'let NAME = VALUE' line
+proc wake_setting {lines name} {
+    set values {}
+    foreach line $lines {
+        if {[regexp "^let\\s+$name\\s*=\\s*(\\S+)\\s*\$" $line -> value]} {
+            lappend values $value
+        }
+    }
+    set values [lsort -unique $values]
+    if {[llength $values] != 1} {
+        die "benches/wake.sp sets $name to '[join $values {, }]'"
+    }
+    return [lindex $values 0]
+}
+
+# Case copy of a line: element and case nodes renamed, case parameters written in as numbers
+proc case_line {line number values nodes} {
+    regsub {^(\S+)} $line "\\1_c$number" line
+    foreach node $nodes {
+        regsub -all "(\\s)${node}(?=\\s|\$)" $line "\\1${node}_c$number" line
+    }
+    return [with_values $line $values]
+}
+
+proc with_values {line values} {
+    dict for {name value} $values {
+        regsub -all "\\m$name\\M" $line $value line
+    }
+    return $line
+}
+
+# Model cases of the wake bench in one run: one sequencer, a model core for each case.
+# The sequencer registers chan_sel on the edge that raises chan_en, so each core's chan_sel
+# is held at its case's channel and the selection is timed by chan_en alone.
+proc model_wake_deck {core_file} {
+    global root header osdi
+    set wake [logical_lines benches/wake.sp]
+    set harness [logical_lines benches/lib/harness.spice]
+    set top [logical_lines spice/dewprobe.spice]
+    set cases [wake_cases $wake]
+    set band [wake_setting $wake settle_band]
+    set window [wake_setting $wake settle_window]
+    set parameters [dict keys [lindex $cases 0]]
+    set first [lindex $cases 0]
+
+    set deck [list "dewprobe wake-up, core as its model, the wake bench's cases in one run" \
+        ".control" "pre_osdi $osdi" ".endc" ".include $header" \
+        ".include [file join $root build dewprobe_sequencer.spice]" \
+        ".include [file join $root benches lib ibias_gen.spice]" ".include $core_file"]
+
+    # shared: supplies, bias, clock, reset, request, the sequencer and its wires
+    foreach line [lrange $wake 1 end] {
+        if {[regexp -nocase {^\.(param|options|tran|model)\M} $line]} {
+            lappend deck $line
+        }
+    }
+    foreach name {vdd vref xgen rclk rrst ren rsel0 rsel1 rsel2 vclk vrst} {
+        lappend deck [element $harness $name]
+    }
+    foreach name {cbias ven vpre_ctl} {
+        lappend deck [element $wake $name]
+    }
+    foreach name {vsel0 vsel1 vsel2} {
+        lappend deck [with_values [element $wake $name] $first]
+    }
+    foreach name {xseq cw_bias cw_chan cw_sel0 cw_sel1 cw_sel2 cw_out} {
+        regsub -all {(\s)vss(?=\s|$)} [element $top $name] {\10} line
+        lappend deck $line
+    }
+
+    # each case: monitored nodes, pad preset and load, model core
+    set nodes {s0 s1 s2 s3 s4 s5 s6 s7 in0 in1 in2 in3 in4 in5 in6 in7 pre pad chan_sel0 chan_sel1 chan_sel2}
+    set number 0
+    foreach values $cases {
+        incr number
+        foreach name {vs0 vs1 vs2 vs3 vs4 vs5 vs6 vs7 vpre spre} {
+            lappend deck [case_line [element $wake $name] $number $values $nodes]
+        }
+        foreach name {rs0 rs1 rs2 rs3 rs4 rs5 rs6 rs7 cpad} {
+            lappend deck [case_line [element $harness $name] $number $values $nodes]
+        }
+        regsub -all {(\s)vss(?=\s|$)} [element $top xcore] {\10} line
+        lappend deck [case_line $line $number $values $nodes]
+        foreach bit {0 1 2} {
+            lappend deck "vcsel${bit}_c$number chan_sel${bit}_c$number 0 {[dict get $values sel${bit}v]*vdd}"
+        }
+    }
+
+    # settle time of each pad from the rise of en, as in the wake bench
+    lappend deck ".control" "save v(en) v(vdd)"
+    for {set i 1} {$i <= $number} {incr i} {
+        lappend deck "save v(pad_c$i)"
+    }
+    lappend deck "run" "let vhalf = mean(v(vdd)) / 2" "meas tran t_en when v(en)=\$&vhalf rise=1"
+    for {set i 1} {$i <= $number} {incr i} {
+        lappend deck "let settle_sig = v(pad_c$i)" "let settle_t0 = t_en" "let settle_band = $band" \
+            "let settle_window = $window" "source [file join $root benches measure settle.ctl]" \
+            "echo \"case_wake_$i = \$&settle_time\""
+    }
+    lappend deck ".endc" ".end"
+    set numbers {}
+    for {set i 1} {$i <= $number} {incr i} {
+        lappend numbers $i
+    }
+    return [list [join $deck \n] $numbers]
+}
+
+proc case_times {output numbers} {
+    set names {}
+    foreach number $numbers {
+        lappend names case_wake_$number
+    }
+    set figures [model::printed $output $names]
+    set times {}
+    foreach name $names {
+        lappend times [dict get $figures $name]
+    }
+    return $times
+}
+
+# block benches
+set text "dewprobe model parameters\n.include $header\n.include $netlist\n[deck_body benches/model_blocks.sp]"
+lassign [run_spice model_blocks $text] output blocks_seconds
+if {[catch {
+    set op [model::printed $output {offset_v read_current_a}]
+    set ac [model::read_columns [file join $work model_ac.txt] 15]
+    set tran [model::read_columns [file join $work model_tran.txt] 4]
+
+    set figures [model::ac_figures $ac 10e3 10e-12]
+    set figures [dict merge $figures [model::tran_figures $tran 20.625e-9 1020e-9 \
+        [dict get $op read_current_a] 1200e-9 1500e-9]]
+    dict with figures {}
+    set offset [dict get $op offset_v]
+} message]} {
+    die "model_blocks: $message"
+}
+
+# model core with these parameters
+set card [format {.model dewprobe_core_fit dewprobe_core ron_in=%.6g c_bus=%.6g offset=%.6g gain=%.6g
++ f_cl=%.6g sr_rise=%.6g sr_fall=%.6g tau_bias=%.6g r_out=%.6g c_load=10p} \
+    $ron_in $c_bus $offset $gain $f_cl $sr_rise $sr_fall $tau_bias $r_out]
+set core_file [file join $work model_core.spice]
+set channel [open $core_file w]
+puts $channel "* dewprobe_core as its Verilog-A model, parameters from model_blocks at this corner"
+puts $channel ".subckt dewprobe_core in0 in1 in2 in3 in4 in5 in6 in7 pad ibias bias_en chan_en"
+puts $channel "+ chan_sel0 chan_sel1 chan_sel2 out_en vdd vss"
+puts $channel "ncore in0 in1 in2 in3 in4 in5 in6 in7 pad ibias bias_en chan_en"
+puts $channel "+ chan_sel0 chan_sel1 chan_sel2 out_en vdd vss dewprobe_core_fit"
+puts $channel ".ends dewprobe_core"
+puts $channel $card
+close $channel
+
+# wake-up of the model under the sequencer's kit cells
+lassign [model_wake_deck $core_file] text numbers
+lassign [run_spice model_wake $text] output model_seconds
+if {[catch {set model_times [case_times $output $numbers]} message]} {
+    die "model_wake: $message"
+}
+
+# wake-up of the transistors, the same deck
+set core ".include [file normalize [file join $root spice dewprobe_core.spice]]"
+lassign [wake_deck "dewprobe wake-up, transistors" $core ".include $header\n.include $netlist"] \
+    text numbers
+lassign [run_spice transistor_wake $text] output transistor_seconds
+if {[catch {set transistor_times [case_times $output $numbers]} message]} {
+    die "transistor_wake: $message"
+}
+
+if {[catch {lassign [model::wake_error $model_times $transistor_times] errors worst} message]} {
+    die $message
+}
+
+# figures
+foreach number $numbers model $model_times transistor $transistor_times error $errors {
+    puts [format "case%d_model_wake_us = %.6g" $number [expr {$model * 1e6}]]
+    puts [format "case%d_transistor_wake_us = %.6g" $number [expr {$transistor * 1e6}]]
+    puts [format "case%d_wake_error_pct = %.6g" $number $error]
+}
+puts [format "wake_error_pct = %.6g" $worst]
+puts [format "ron_in_kohm = %.6g" [expr {$ron_in / 1e3}]]
+puts [format "c_bus_ff = %.6g" [expr {$c_bus * 1e15}]]
+puts [format "offset_mv = %.6g" [expr {$offset * 1e3}]]
+puts [format "gain_db = %.6g" [expr {20 * log10($gain)}]]
+puts [format "f_cl_mhz = %.6g" [expr {$f_cl / 1e6}]]
+puts [format "sr_rise_v_per_us = %.6g" [expr {$sr_rise / 1e6}]]
+puts [format "sr_fall_v_per_us = %.6g" [expr {$sr_fall / 1e6}]]
+puts [format "tau_bias_ns = %.6g" [expr {$tau_bias * 1e9}]]
+puts [format "r_out_ohm = %.6g" $r_out]
+puts [format "blocks_time_s = %.1f" $blocks_seconds]
+puts [format "model_wake_time_s = %.1f" $model_seconds]
+puts [format "transistor_wake_time_s = %.1f" $transistor_seconds]
