@@ -3,11 +3,7 @@
 
 set root [pwd]
 source [file join $root benches measure model.tcl]
-
-proc die {message} {
-    puts stderr "model: $message"
-    exit 1
-}
+source [file join $root benches lib model_runs.tcl]
 
 foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
     if {![info exists ::env($name)] || $::env($name) eq ""} {
@@ -22,50 +18,6 @@ foreach path [list $header $netlist $osdi benches/wake.sp benches/model_blocks.s
     if {![file readable $path]} {
         die "missing $path (make model builds the OSDI file)"
     }
-}
-
-# Deck text without its title, .include paths and sourced scripts made absolute
-proc deck_body {path} {
-    global root
-    set channel [open $path]
-    set lines [split [read $channel] \n]
-    close $channel
-    set folder [file dirname [file normalize $path]]
-    set body {}
-    foreach line [lrange $lines 1 end] {
-        if {[regexp {^\.include\s+(\S+)\s*$} $line -> file]} {
-            set line ".include [file normalize [file join $folder $file]]"
-        } elseif {[regexp {^(\s*source\s+)(\S+)\s*$} $line -> command file]} {
-            set line "$command[file normalize [file join $root $file]]"
-        }
-        lappend body $line
-    }
-    return [join $body \n]
-}
-
-# Runs one deck in the work folder; any error line or a non-zero exit stops the bench
-proc run_spice {name text} {
-    global work
-    set deck [file join $work $name.sp]
-    set log [file join $work $name.log]
-    set channel [open $deck w]
-    puts $channel $text
-    close $channel
-    set here [pwd]
-    cd $work
-    set start [clock milliseconds]
-    set failed [catch {exec ngspice -b $deck > $log 2>@1} detail]
-    set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
-    cd $here
-    set channel [open $log]
-    set output [read $channel]
-    close $channel
-    set errors [regexp -all -inline -line \
-        {^.*(?:\mError\M|\mERROR\M|error:|Fatal|FATAL|failed!|aborted|Timestep too small|no such vector|Unable to open).*$} $output]
-    if {$failed || [llength $errors] > 0} {
-        die "$name: [expr {$failed ? $detail : [lindex $errors 0]}]; see $log"
-    }
-    return [list $output $seconds]
 }
 
 # Wake bench with each case's wake-up time printed; the core as given by `core`
@@ -271,37 +223,11 @@ proc case_times {output numbers} {
     return $times
 }
 
-# block benches
-set text "dewprobe model parameters\n.include $header\n.include $netlist\n[deck_body benches/model_blocks.sp]"
-lassign [run_spice model_blocks $text] output blocks_seconds
-if {[catch {
-    set op [model::printed $output {offset_v read_current_a}]
-    set ac [model::read_columns [file join $work model_ac.txt] 15]
-    set tran [model::read_columns [file join $work model_tran.txt] 4]
-
-    set figures [model::ac_figures $ac 10e3 10e-12]
-    set figures [dict merge $figures [model::tran_figures $tran 20.625e-9 1020e-9 \
-        [dict get $op read_current_a] 1200e-9 1500e-9]]
-    dict with figures {}
-    set offset [dict get $op offset_v]
-} message]} {
-    die "model_blocks: $message"
-}
-
-# model core with these parameters
-set card [format {.model dewprobe_core_fit dewprobe_core ron_in=%.6g c_bus=%.6g offset=%.6g gain=%.6g
-+ f_cl=%.6g sr_rise=%.6g sr_fall=%.6g tau_bias=%.6g r_out=%.6g c_load=10p} \
-    $ron_in $c_bus $offset $gain $f_cl $sr_rise $sr_fall $tau_bias $r_out]
+# block runs
+set figures [block_parameters $header $netlist]
 set core_file [file join $work model_core.spice]
-set channel [open $core_file w]
-puts $channel "* dewprobe_core as its Verilog-A model, parameters from model_blocks at this corner"
-puts $channel ".subckt dewprobe_core in0 in1 in2 in3 in4 in5 in6 in7 pad ibias bias_en chan_en"
-puts $channel "+ chan_sel0 chan_sel1 chan_sel2 out_en vdd vss"
-puts $channel "ncore in0 in1 in2 in3 in4 in5 in6 in7 pad ibias bias_en chan_en"
-puts $channel "+ chan_sel0 chan_sel1 chan_sel2 out_en vdd vss dewprobe_core_fit"
-puts $channel ".ends dewprobe_core"
-puts $channel $card
-close $channel
+write_core $core_file $figures
+dict with figures {}
 
 # wake-up of the model under the sequencer's kit cells
 lassign [model_wake_deck $core_file] text numbers
@@ -339,6 +265,6 @@ puts [format "sr_rise_v_per_us = %.6g" [expr {$sr_rise / 1e6}]]
 puts [format "sr_fall_v_per_us = %.6g" [expr {$sr_fall / 1e6}]]
 puts [format "tau_bias_ns = %.6g" [expr {$tau_bias * 1e9}]]
 puts [format "r_out_ohm = %.6g" $r_out]
-puts [format "blocks_time_s = %.1f" $blocks_seconds]
+puts [format "blocks_time_s = %.1f" $seconds]
 puts [format "model_wake_time_s = %.1f" $model_seconds]
 puts [format "transistor_wake_time_s = %.1f" $transistor_seconds]

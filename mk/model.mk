@@ -11,3 +11,8 @@ $(MODEL_OSDI): model/dewprobe_core.va
 
 model-test:
 	tclsh tests/model.test
+
+# 64 reads on the model at tt, outside CI; the buffer's extraction comes from signoff
+model-scan: all
+	signoff extract signoff/dewprobe_buffer.toml
+	tclsh benches/model_scan.tcl

@@ -30,6 +30,7 @@ module dewprobe_core(in0, in1, in2, in3, in4, in5, in6, in7, pad, ibias, bias_en
     // fixed, not fitted; c_c only scales the first stage's current
     parameter real c_c = 2.4e-12 from (0:inf);
     parameter real gm_out = 0.02 from (0:inf);
+    parameter real c_out = 200e-15 from (0:inf);
     parameter real i_peak = 5e-3 from (0:inf);
     parameter real i_floor = 1e-6 from (0:inf);
     parameter real v_clamp = 0.05 from (0:inf);
@@ -96,6 +97,7 @@ module dewprobe_core(in0, in1, in2, in3, in4, in5, in6, in7, pad, ibias, bias_en
         drive = gm_out * V(integ, bufout);
         sense = 0.5 * (1 + tanh(drive / i_floor));
         I(vss, bufout) <+ sense * i_source * tanh(drive / i_source) + (1 - sense) * i_sink * tanh(drive / i_sink);
+        I(bufout, vss) <+ c_out * ddt(V(bufout, vss));
 
         // Cc held within v_clamp of the output, so a limited sink winds up no further
         I(integ, bufout) <+ g_clamp * (V(integ, bufout) - v_clamp * tanh(V(integ, bufout) / v_clamp));

@@ -89,6 +89,26 @@ test ac-gain-inverted {an inverting transfer has no finite gain above 1} -body {
     model::finite_gain {1.0 0.0} {-0.999 0.0}
 } -returnCodes error -match glob -result {finite gain * is not above 1}
 
+# settle time of a read in the scan
+test settle-known {last entry into a 2 mV band after a 10 V/us ramp to 1.2 V} -body {
+    set rows [model::read_columns [case model_step.dat] 4]
+    lassign [model::settle_time [model::column $rows 0] [model::column $rows 1] 1300e-9 1600e-9 2e-3 100e-9] \
+        time final
+    list [near $time [expr {1e-9 + 0.498 / 10e6}] 0.01] [near $final 1.2 1e-6]
+} -result {1 1}
+
+test settle-fall {the same on the 5 V/us fall to 0.7 V} -body {
+    set rows [model::read_columns [case model_step.dat] 4]
+    lassign [model::settle_time [model::column $rows 0] [model::column $rows 1] 1600e-9 1900e-9 2e-3 100e-9] \
+        time final
+    list [near $time [expr {1e-9 + 0.498 / 5e6}] 0.01] [near $final 0.7 1e-6]
+} -result {1 1}
+
+test settle-flat {a signal that stays in the band fails} -body {
+    set rows [model::read_columns [case model_step.dat] 4]
+    model::settle_time [model::column $rows 0] [model::column $rows 1] 1000e-9 1290e-9 2e-3 100e-9
+} -returnCodes error -match glob -result {the signal never leaves the band after *}
+
 # comparison and worst case
 proc rounded {result} {
     lassign $result errors worst

@@ -316,3 +316,26 @@ proc model::printed {text names} {
     }
     return $found
 }
+
+# Settle time from t0: last exit from a band around the mean of the window that ends at `end`
+proc model::settle_time {times values t0 end band window} {
+    set final [average $times $values [expr {$end - $window}] $end]
+    set exit ""
+    set count [llength $times]
+    for {set i 1} {$i < $count} {incr i} {
+        set ta [lindex $times [expr {$i - 1}]]
+        set tb [lindex $times $i]
+        if {$tb <= $t0 || $ta >= $end} {
+            continue
+        }
+        set ea [expr {abs([lindex $values [expr {$i - 1}]] - $final)}]
+        set eb [expr {abs([lindex $values $i] - $final)}]
+        if {$ea > $band && $eb <= $band} {
+            set exit [expr {$ta + ($ea - $band) * ($tb - $ta) / ($ea - $eb)}]
+        }
+    }
+    if {$exit eq "" || $exit < $t0} {
+        error "the signal never leaves the band after $t0"
+    }
+    return [list [expr {$exit - $t0}] $final]
+}

@@ -1,0 +1,87 @@
+# Runs of the model bench that make model-scan shares: decks, ngspice, block parameters, model card
+
+proc die {message} {
+    puts stderr "model: $message"
+    exit 1
+}
+
+# Deck text without its title, .include paths and sourced scripts made absolute
+proc deck_body {path} {
+    global root
+    set channel [open $path]
+    set lines [split [read $channel] \n]
+    close $channel
+    set folder [file dirname [file normalize $path]]
+    set body {}
+    foreach line [lrange $lines 1 end] {
+        if {[regexp {^\.include\s+(\S+)\s*$} $line -> file]} {
+            set line ".include [file normalize [file join $folder $file]]"
+        } elseif {[regexp {^(\s*source\s+)(\S+)\s*$} $line -> command file]} {
+            set line "$command[file normalize [file join $root $file]]"
+        }
+        lappend body $line
+    }
+    return [join $body \n]
+}
+
+# Runs one deck in the work folder; any error line or a non-zero exit stops the bench
+proc run_spice {name text} {
+    global work
+    set deck [file join $work $name.sp]
+    set log [file join $work $name.log]
+    set channel [open $deck w]
+    puts $channel $text
+    close $channel
+    set here [pwd]
+    cd $work
+    set start [clock milliseconds]
+    set failed [catch {exec ngspice -b $deck > $log 2>@1} detail]
+    set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
+    cd $here
+    set channel [open $log]
+    set output [read $channel]
+    close $channel
+    set errors [regexp -all -inline -line \
+        {^.*(?:\mError\M|\mERROR\M|error:|Fatal|FATAL|failed!|aborted|Timestep too small|no such vector|Unable to open).*$} $output]
+    if {$failed || [llength $errors] > 0} {
+        die "$name: [expr {$failed ? $detail : [lindex $errors 0]}]; see $log"
+    }
+    return [list $output $seconds]
+}
+
+# Block runs on the core alone (benches/model_blocks.sp); returns the model's parameters.
+# The edge times and level windows are those of that deck.
+proc block_parameters {header netlist} {
+    global work
+    set text "dewprobe model parameters\n.include $header\n.include $netlist\n[deck_body benches/model_blocks.sp]"
+    lassign [run_spice model_blocks $text] output seconds
+    if {[catch {
+        set op [model::printed $output {offset_v read_current_a}]
+        set ac [model::read_columns [file join $work model_ac.txt] 15]
+        set tran [model::read_columns [file join $work model_tran.txt] 4]
+        set figures [model::ac_figures $ac 10e3 10e-12]
+        set figures [dict merge $figures [model::tran_figures $tran 20.625e-9 1020e-9 \
+            [dict get $op read_current_a] 1200e-9 1500e-9]]
+        dict set figures offset [dict get $op offset_v]
+        dict set figures seconds $seconds
+    } message]} {
+        die "model_blocks: $message"
+    }
+    return $figures
+}
+
+# dewprobe_core as its Verilog-A model with these parameters, written to `path`
+proc write_core {path figures} {
+    dict with figures {}
+    set channel [open $path w]
+    puts $channel "* dewprobe_core as its Verilog-A model, parameters from model_blocks"
+    puts $channel ".subckt dewprobe_core in0 in1 in2 in3 in4 in5 in6 in7 pad ibias bias_en chan_en"
+    puts $channel "+ chan_sel0 chan_sel1 chan_sel2 out_en vdd vss"
+    puts $channel "ncore in0 in1 in2 in3 in4 in5 in6 in7 pad ibias bias_en chan_en"
+    puts $channel "+ chan_sel0 chan_sel1 chan_sel2 out_en vdd vss dewprobe_core_fit"
+    puts $channel ".ends dewprobe_core"
+    puts $channel [format {.model dewprobe_core_fit dewprobe_core ron_in=%.6g c_bus=%.6g offset=%.6g gain=%.6g
++ f_cl=%.6g sr_rise=%.6g sr_fall=%.6g tau_bias=%.6g r_out=%.6g c_load=10p} \
+        $ron_in $c_bus $offset $gain $f_cl $sr_rise $sr_fall $tau_bias $r_out]
+    close $channel
+}
