@@ -200,7 +200,14 @@ proc model_wake_deck {core_file} {
     for {set i 1} {$i <= $number} {incr i} {
         lappend deck "let settle_sig = v(pad_c$i)" "let settle_t0 = t_en" "let settle_band = $band" \
             "let settle_window = $window" "source [file join $root benches measure settle.ctl]" \
-            "echo \"case_wake_$i = \$&settle_time\""
+            "echo \"case_wake_$i = \$&settle_time\"" \
+            "unlet pad_start" "meas tran pad_start find v(pad_c$i) at=\$&t_en"
+        if {[dict get [lindex $cases [expr {$i - 1}]] pad_high]} {
+            lappend deck "if pad_start < mean(v(vdd)) - 0.2"
+        } else {
+            lappend deck "if pad_start > 0.2"
+        }
+        lappend deck "echo \"model case $i starts with the pad at \$&pad_start V\"" "quit 2" "end"
     }
     lappend deck ".endc" ".end"
     set numbers {}
