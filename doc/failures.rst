@@ -308,3 +308,31 @@ header's drop, trimmed by what the last operating point still shows, so the
 two drains sit within 0.5 mV of each other at tt. The offset sigma was held
 at 1.06 mV, which made the pair larger (148.5/0.7 um against 98.5/0.5 um at
 1.43 mV).
+
+Model's sleep pull-down held by the bias level
+----------------------------------------------
+
+The first model drained Cc and its output to vss through a conductance scaled
+by one less the bias level. That level follows bias_en with the 444 ns time
+constant of the supply current at tt, so the pull-down still drew about
+12 uA from the first stage long after the wake, and the first stage needed
+about 22 mV of input to supply it. In the first model run at tt the pad of
+case 1 came within 2 mV only 2.12 us after en, against 0.83 us on the
+transistors. The pull-down now follows bias_en's own level, as the header and
+the first stage's pull-up do in the buffer.
+
+Model's operating point in sleep
+--------------------------------
+
+With a 1 nA floor under the second stage's current limits, the limits were
+only nanovolts wide in sleep, and ngspice's dynamic gmin stepping failed on
+the model's wake deck (the operating point then converged by true gmin
+stepping). The floor is now 1 uA, and the deck converges at once.
+
+Model's output at a fast out_en edge
+------------------------------------
+
+In ``make model-scan`` the digital bridge closes out_en in 0.3 ns, and the
+model's buffer output, which then had no capacitance, stopped ngspice with
+"Timestep too small" at the first out_en edge. The output now carries
+200 fF, about the bufout wire and the drains of the core.

@@ -136,8 +136,9 @@ raising en again.
 ## Running it
 
 The project needs these tools on the path: `signoff` (the project's sign-off,
-see below), ngspice 45, xschem, Yosys with the slang front end, Icarus
-Verilog, Magic, netgen, KLayout, and tclsh with tcltest. The SKY130 PDK
+see below), ngspice 45 with its Icarus Verilog co-simulation libraries,
+OpenVAF, xschem, Yosys with the slang front end, Icarus Verilog, Magic,
+netgen, KLayout, and tclsh with tcltest. The SKY130 PDK
 (sky130A) must be under `PDK_ROOT` (default `/opt/pdk`).
 
 A whole-circuit read at typical, which prints the pad's value in each of the
@@ -158,7 +159,9 @@ and the longer read sequence made slower than before.
 
 | Target | What it does |
 | --- | --- |
-| `make all` | netlists of the five leaf cells into build/, the sequencer's gate netlist and its SPICE subcircuit, the buffer's layout |
+| `make all` | netlists of the five leaf cells into build/, the sequencer's gate netlist and its SPICE subcircuit, the buffer's layout, the core's Verilog-A model |
+| `make model` | the core's Verilog-A model compiled by OpenVAF into build/dewprobe_core.osdi |
+| `make model-scan` | 64 reads on the model at tt with the sequencer in Icarus, outside CI (under a minute), result in doc/model.rst |
 | `make test` | own tests (tests/all.tcl), signoff/pending, then `signoff run` on both configurations |
 | `make layout` | the buffer's GDS in build/layout/ from layout/dewprobe_buffer.tcl and the sizing table |
 | `make layout-png` | the layout plot doc/dewprobe_buffer_layout.png (KLayout) |
@@ -189,9 +192,10 @@ failure ends in `SIGNOFF FAIL`.
 | spice/ | dewprobe_core (hand-written, eight switches written out) and dewprobe (core and sequencer) |
 | rtl/ | the sequencer |
 | layout/ | Magic script of the buffer's layout |
+| model/ | Verilog-A model of dewprobe_core |
 | synth/, scripts/ | Yosys script, the gate-netlist to SPICE converter, the layout plot script |
 | sizing/ | gm/ID sizing script and its generated result table |
 | sweeps/ | switch sizing sweeps |
-| benches/ | ngspice benches and the logic bench |
+| benches/ | ngspice benches, the logic bench and the model bench |
 | tests/ | own tests, test inputs (cases/) and planted faults (faults/) |
-| doc/ | design review, design failures, switch sizing, crossings, buffer layout and its plot |
+| doc/ | design review, design failures, switch sizing, crossings, buffer layout and its plot, the model |
