@@ -20,15 +20,9 @@ foreach path [list $header $netlist $osdi benches/wake.sp benches/model_blocks.s
     }
 }
 
-# Wake bench with each case's wake-up time printed; the core as given by `core`
-proc wake_deck {title core extra} {
-    global root
+# The wake bench itself, with each case's wake-up time printed
+proc wake_deck {title extra} {
     set body [deck_body benches/wake.sp]
-    set include ".include [file normalize [file join $root spice dewprobe_core.spice]]"
-    if {[string first $include $body] < 0} {
-        die "benches/wake.sp no longer includes spice/dewprobe_core.spice"
-    }
-    set body [string map [list $include $core] $body]
     set cases [regexp -all -inline -line {^set wake_(\d+) = } $body]
     set numbers {}
     foreach {match number} $cases {
@@ -244,9 +238,7 @@ if {[catch {set model_times [case_times $output $numbers]} message]} {
 }
 
 # wake-up of the transistors, the same deck
-set core ".include [file normalize [file join $root spice dewprobe_core.spice]]"
-lassign [wake_deck "dewprobe wake-up, transistors" $core ".include $header\n.include $netlist"] \
-    text numbers
+lassign [wake_deck "dewprobe wake-up, transistors" ".include $header\n.include $netlist"] text numbers
 lassign [run_spice transistor_wake $text] output transistor_seconds
 if {[catch {set transistor_times [case_times $output $numbers]} message]} {
     die "transistor_wake: $message"
