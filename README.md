@@ -64,7 +64,7 @@ low).
 | active_power | at most 0.8 mW | 0.765 mW | typical only | met | extracted buffer |
 | scan_typical | at most 10 mV | 0.17 mV | typical only | met | extracted buffer |
 | read_corners | at most 10 mV | 0.167 mV | 0.943 mV (ss_hot) | met | extracted buffer |
-| model_wake | within 15 % | none | none | pending (no model yet) | model |
+| model_wake | within 15 % | -3.9 % | typical only | met (model bench runs of 2026-12-26, doc/model.rst) | model against extracted buffer |
 | logic_bench | 0 failed checks | 0 | no corner | met | RTL in Icarus |
 | logic_reset | 0 unknown outputs | 0 | no corner | met | RTL in Icarus |
 | flow_routed, flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast, flow_derate | no violation, no negative slack, derate at least 5 % | none | none | pending (no flow yet) | OpenROAD |
@@ -89,10 +89,12 @@ The project's own rows, from the same run:
 | crossing_input_leakage (ss_cold and ff_hot at -40 and 100 C, 1.62 and 1.98 V) | at most 1000 pA | 329 pA (ff, 1.62 V, 100 C) | met | extracted buffer |
 | crossing_decoder_level, crossing_decoder_delay | at least 90 %, at most 50 ns | 100 %, 4.68 ns | met | schematic |
 | crossing_clamp_rs, crossing_clamp_leakage | at least 250 Ohm, at most 150 nA | 271 Ohm, 6.0 nA | met | schematic |
+| model_wake_corners (model bench runs of 2026-12-26) | within 15 % | -5.0 % (ff_hot) | met | model against extracted buffer |
+| model_slew_rise (model bench run of 2026-12-26, tt) | at least 10 V/us | 15.5 V/us | met | extracted buffer |
 
 Rows marked pending are listed with their reason in `signoff/pending`, which
-`make test` prints, with the parts not built yet (the Verilog-A model, the
-OpenROAD flow, the fault that moves a model figure and the datasheet), the
+`make test` prints, with the parts not built yet (the OpenROAD flow and the
+datasheet), the
 buffer's DC gain against the 70 dB of the plan (52 to 60 dB, a budget and not
 a row) and a find on the input switch: the selected pin dips 192 mV when its
 switch opens, because the shunt closes about 1 ns before the input-side
@@ -155,7 +157,11 @@ The clean-clone run of 2026-12-25 that made the figures above took 39 minutes
 on 8 cores, two of which were busy with another simulation for most of it.
 That is over the 30 minutes that CI aims at. Most of it is the eight-read
 scan bench, one ngspice run of the whole circuit, which the extracted buffer
-and the longer read sequence made slower than before.
+and the longer read sequence made slower than before. The model bench came
+later and is not in that run. It takes 12 to 16 minutes at each corner on one
+core (1.30 to 1.36 times the wake bench, whose three cases it reruns), and
+its planted fault one more run at tt, so CI will take longer still; no
+clean-clone run with it has been made yet.
 
 | Target | What it does |
 | --- | --- |
