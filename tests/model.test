@@ -4,6 +4,7 @@ package require tcltest
 namespace import ::tcltest::*
 
 source benches/measure/model.tcl
+source benches/lib/model_runs.tcl
 
 proc case {name} {
     return [file join tests cases $name]
@@ -148,6 +149,41 @@ test printed-garbled {a figure that is no number fails} -body {
 test printed-twice {a figure printed twice fails} -body {
     model::printed "case_wake_1 = 1\ncase_wake_1 = 2\n" {case_wake_1}
 } -returnCodes error -result {case_wake_1 printed twice}
+
+# the model's wake cases, read from the wake bench
+test wake-cases {three cases from benches/wake.sp, in order} -body {
+    set cases [wake_cases [logical_lines benches/wake.sp]]
+    list [llength $cases] [lmap case $cases {dict get $case vin_sel}] [lmap case $cases {dict get $case pad_high}] \
+        [lmap case $cases {list [dict get $case sel0v] [dict get $case sel1v] [dict get $case sel2v]}]
+} -result {3 {1.2 0.95 0.7} {0 0 1} {{1 1 0} {0 1 1} {0 0 0}}}
+
+test wake-cases-none {a deck without cases fails} -body {
+    wake_cases {{alterparam vin_sel=1.2}}
+} -returnCodes error -result {the wake deck holds no cases}
+
+test wake-cases-empty-run {a run without alterparam lines fails} -body {
+    wake_cases {run}
+} -returnCodes error -result {the wake deck runs a case without alterparam lines}
+
+test wake-setting {the settle band and window of benches/wake.sp} -body {
+    set lines [logical_lines benches/wake.sp]
+    list [wake_setting $lines settle_band] [wake_setting $lines settle_window]
+} -result {2m 200n}
+
+test wake-setting-unequal {cases with unequal bands fail, in both orders} -body {
+    list [catch {wake_setting {{let settle_band = 2m} {let settle_band = 3m}} settle_band} one] $one \
+        [catch {wake_setting {{let settle_band = 3m} {let settle_band = 2m}} settle_band} two] $two
+} -result {1 {the wake deck sets settle_band to '2m, 3m'} 1 {the wake deck sets settle_band to '2m, 3m'}}
+
+test case-line {element and nodes renamed, parameters written in} -body {
+    list [case_line {vs3 s3 0 {ternary_fcn(sel0v==1 && sel1v==1, vin_sel, 0.90)}} 2 {vin_sel 1.2 sel0v 1 sel1v 0} {s3}] \
+        [case_line {spre pre pad pre_ctl 0 precharge} 3 {} {pre pad}]
+} -result {{vs3_c2 s3_c2 0 {ternary_fcn(1==1 && 0==1, 1.2, 0.90)}} {spre_c3 pre_c3 pad_c3 pre_ctl 0 precharge}}
+
+test element-count {an element defined twice or not at all fails} -body {
+    list [catch {element {{vs0 a 0 1} {VS0 b 0 2}} vs0} one] $one [catch {element {{vs1 a 0 1}} vs0} two] $two \
+        [element {{vs1 a 0 1} {vs0 b 0 2}} vs0]
+} -result {1 {2 lines define vs0} 1 {0 lines define vs0} {vs0 b 0 2}}
 
 # the bench outside signoff
 test bench-no-signoff {the bench fails without signoff's header and netlist} -body {

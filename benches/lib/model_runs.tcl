@@ -1,4 +1,4 @@
-# Runs of the model bench that make model-scan shares: decks, ngspice, block parameters, model card
+# Runs of the model bench, shared with make model-scan: decks, ngspice, block parameters, model card
 
 proc die {message} {
     puts stderr "model: $message"
@@ -84,4 +84,89 @@ proc write_core {path figures} {
 + f_cl=%.6g sr_rise=%.6g sr_fall=%.6g tau_bias=%.6g r_out=%.6g c_load=10p} \
         $ron_in $c_bus $offset $gain $f_cl $sr_rise $sr_fall $tau_bias $r_out]
     close $channel
+}
+
+# Logical lines of a netlist file: continuations joined, comments and blank lines dropped
+proc logical_lines {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set lines {}
+    foreach line [split $text \n] {
+        if {[regexp {^\s*\*} $line] || [string trim $line] eq ""} {
+            continue
+        }
+        if {[string index $line 0] eq "+" && [llength $lines] > 0} {
+            lset lines end "[lindex $lines end] [string range $line 1 end]"
+        } else {
+            lappend lines $line
+        }
+    }
+    return $lines
+}
+
+# The line that defines element `name` (first word, any case), exactly one
+proc element {lines name} {
+    set found {}
+    foreach line $lines {
+        if {[string equal -nocase [lindex [regexp -all -inline {\S+} $line] 0] $name]} {
+            lappend found $line
+        }
+    }
+    if {[llength $found] != 1} {
+        error "[llength $found] lines define $name"
+    }
+    return [lindex $found 0]
+}
+
+# The wake bench's cases: each block of alterparam lines ahead of a run, as a dict
+proc wake_cases {lines} {
+    set cases {}
+    set current {}
+    foreach line $lines {
+        if {[regexp {^alterparam\s+(\w+)\s*=\s*(\S+)} $line -> name value]} {
+            dict set current $name $value
+        } elseif {[regexp {^run\s*$} $line]} {
+            if {[dict size $current] == 0} {
+                error "the wake deck runs a case without alterparam lines"
+            }
+            lappend cases $current
+            set current {}
+        }
+    }
+    if {[llength $cases] == 0} {
+        error "the wake deck holds no cases"
+    }
+    return $cases
+}
+
+# One value that every case of the wake bench sets alike, from a 'let NAME = VALUE' line
+proc wake_setting {lines name} {
+    set values {}
+    foreach line $lines {
+        if {[regexp "^let\\s+$name\\s*=\\s*(\\S+)\\s*\$" $line -> value]} {
+            lappend values $value
+        }
+    }
+    set values [lsort -unique $values]
+    if {[llength $values] != 1} {
+        error "the wake deck sets $name to '[join $values {, }]'"
+    }
+    return [lindex $values 0]
+}
+
+# Case copy of a line: element and case nodes renamed, case parameters written in as numbers
+proc case_line {line number values nodes} {
+    regsub {^(\S+)} $line "\\1_c$number" line
+    foreach node $nodes {
+        regsub -all "(\\s)${node}(?=\\s|\$)" $line "\\1${node}_c$number" line
+    }
+    return [with_values $line $values]
+}
+
+proc with_values {line values} {
+    dict for {name value} $values {
+        regsub -all "\\m$name\\M" $line $value line
+    }
+    return $line
 }
