@@ -172,14 +172,15 @@ least 10 V/us. With the patch applied to a copy of commit d896d3b and built,
 7.87 V/us at tt and failed the row, where the clean tree gives 15.50 V/us.
 The same run gave f_cl 18.8 MHz and model.wake_error_pct 3.4 %, so the model
 still follows the transistors with the fault in. ``signoff run --only
-faults`` was started as well and stopped, because without the whole sign-off
-beside it, it first runs every row of the configuration on a clean copy.
+faults`` was started as well and stopped, because without the rest of the
+sign-off in the same run it first reruns every row of the configuration on
+the clean tree, which takes hours on the three cores that were free.
 
 Long scan
 ---------
 
-``make model-scan`` reads the eight channels 64 times (channel k mod 8 on read
-k) at levels drawn from a fixed seed over 0.7 to 1.2 V, every 2.2 us with en
+``make model-scan`` reads the eight channels 64 times (read n on channel
+(n - 1) mod 8) at levels drawn from a fixed seed over 0.7 to 1.2 V, every 2.2 us with en
 high for 1.8 us as in the scan bench, on the model at tt. The parameters come
 from ``model_blocks`` on the extracted buffer (``signoff extract``), with the
 kit's tt models loaded by ``.lib``. The sequencer runs as its gate netlist in
