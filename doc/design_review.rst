@@ -277,3 +277,70 @@ extracted buffer, unless the row names another run.
      - Cg taken from the operating point in the sizing script
      - ``make sizing``
      - RB and CB sized from the simulated Cg
+
+Review of the model, the flow and the release
+---------------------------------------------
+
+The Verilog-A model, the OpenROAD flow and the last changes to the benches
+were reviewed against the specification before the release run. Figures
+from the runs named in each row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 26 8 28 20 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Result now
+   * - Looser tolerance lets the sequencer count falsely
+     - reltol 1e-3 with the 0.5 ns step: in the read bench at tt bias_en
+       rose alone and ready never rose (``signoff sim`` of 2026-12-26)
+     - high
+     - every whole-circuit bench holds reltol 1e-4 with the 0.5 ns step
+     - wake, read, sleep, active and scan benches, model bench
+     - read bench at every corner in the sign-off run
+   * - A short wake run can judge an unsettled pad
+     - with the run ending 1.66 us after en, a pad still slewing in the
+       last 200 ns would set its own final value and pass
+     - high
+     - the settle measurement leaves no figure when the last exit from
+       the band falls inside the final window
+     - tests/measure.test (settle-late)
+     - a wake-up beyond about 1.45 us fails the bench
+   * - Routed netlist differs from the simulated one
+     - the flow removes clock_buffer and builds its own clock tree from
+       clock_gate; the ngspice benches simulate the Yosys netlist
+     - medium
+     - the flow's final netlist runs the logic testbench and reset test
+       with the kit's cell models
+     - ``make flow-gates``, inside the flow bench
+     - 0 failures, 0 unknown outputs (doc/flow.rst)
+   * - No clock-gating check on the AND gate
+     - OpenSTA infers no gating check behind the generated clock, so a
+       late enable at clock_gate would not show as negative slack
+     - medium
+     - not fixed; every input of clock_enable changes while clk is low,
+       except the event flag, whose runt in sleep moves no flip-flop
+       (RTL comment); the logic bench runs short and late en pulses
+     - logic bench, flow bench
+     - open, argued in the RTL and not checked by a tool
+   * - Model bias constant longer than the buffer's start
+     - tau_bias from the supply current (444 ns at tt) while the buffer
+       follows its input about 260 ns after bias_en
+     - low
+     - kept: out_en comes 600 ns after bias_en, so the model's wake-up
+       does not see it
+     - model bench at every corner (model_wake, model_wake_corners)
+     - within 5 % of the transistors at every corner (doc/model.rst)
+   * - Shutdown dip on the watched pin
+     - 192 mV below the source about 3 ns after chan_en falls (read
+       bench, tt)
+     - medium
+     - break-before-make drive built and measured (44.8 mV at tt,
+       63.4 mV at ff_hot) but not in, because each whole-circuit run took
+       1.85 times longer
+     - read bench (shutdown_excursion_mv)
+     - open in signoff/pending
