@@ -140,6 +140,44 @@ test disturb-short {a window past the end of the simulation gives no worst figur
         [dict exists $result figures charge_worst]
 } -result {1 0 0 0}
 
+# energy of reads
+test energy-reads {0.90 and 1.08 nJ above a 180 uW floor, the larger second} -body {
+    set result [run_case measure_energy]
+    list [llength [dict get $result errors]] \
+        [near [figure $result floor] 180e-6 0.5e-6] \
+        [near [figure $result first_energy] 0.90e-9 0.005e-9] \
+        [near [figure $result second_energy] 1.08e-9 0.005e-9] \
+        [near [figure $result worst_energy] 1.08e-9 0.005e-9]
+} -result {0 1 1 1 1}
+
+test energy-swapped {the larger read first} -body {
+    set result [run_case measure_energy_swapped]
+    list [llength [dict get $result errors]] \
+        [near [figure $result first_energy] 1.08e-9 0.005e-9] \
+        [near [figure $result second_energy] 0.90e-9 0.005e-9] \
+        [near [figure $result worst_energy] 1.08e-9 0.005e-9]
+} -result {0 1 1 1}
+
+test energy-short {a window past the end of the simulation gives no figure} -body {
+    set result [run_case measure_energy_short]
+    list [expr {[llength [dict get $result errors]] > 0}] [dict exists $result figures worst_energy]
+} -result {1 0}
+
+test energy-overlap {a window into the next read gives no figure} -body {
+    set result [run_case measure_energy_overlap]
+    list [expr {[llength [dict get $result errors]] > 0}] [dict exists $result figures worst_energy]
+} -result {1 0}
+
+test energy-open {a read whose en never falls gives no figure} -body {
+    set result [run_case measure_energy_open]
+    list [expr {[llength [dict get $result errors]] > 0}] [dict exists $result figures worst_energy]
+} -result {1 0}
+
+test energy-floor-in-read {a sleep stretch inside a read gives no figure} -body {
+    set result [run_case measure_energy_floor]
+    list [expr {[llength [dict get $result errors]] > 0}] [dict exists $result figures worst_energy]
+} -result {1 0}
+
 # slope of a step
 test slope-edges {10 V/us up and 5 V/us down} -body {
     set result [run_case measure_slope]
