@@ -28,16 +28,16 @@ vsel0 sel0_s 0 pwl(0 {vdd} 2.36u {vdd} 2.36125u 0)
 vsel1 sel1_s 0 pwl(0 0 4.59u 0 4.59125u {vdd})
 vsel2 sel2_s 0 pwl(0 0 2.36u 0 2.36125u {vdd})
 
-* Step held to 0.5 ns. With no step limit, ngspice's default, the kit's flip-flops took false
-* or missed edges at ss_cold. reltol 1e-4 gave the same wake-up, read error and sleep current,
-* within 1 %, at 1.7 times the run time.
-.options reltol=1e-3
+* Step held to 0.5 ns and reltol to 1e-4. With no step limit the kit's flip-flops took false or
+* missed edges at ss_cold, and with reltol 1e-3 the sequencer took a false count in the first
+* read at tt, whose ready then never rose.
+.options reltol=1e-4
 * The run goes on to 1.06 us after the last fall of en, for the shutdown window of the third read.
 .tran 1n 7.6u 0 0.5n
 
 .control
 save v(pad) v(ready) v(vdd) v(s0) v(s1) v(s2) v(s3) v(s4) v(s5) v(s6) v(s7)
-save v(en) v(in1) v(in4) v(in6)
+save v(en) v(in1) v(in4) v(in6) i(vdd) v(xdut.bias_en) v(xdut.chan_en) v(xdut.out_en)
 run
 compose reads_channels values 1 4 6
 let reads_delay = 150n
@@ -56,6 +56,35 @@ let read_charge_pc = disturb_charge_worst * 1e12
 echo "wake_excursion_mv = $&wake_excursion_mv"
 echo "shutdown_excursion_mv = $&shutdown_excursion_mv"
 echo "read_charge_pc = $&read_charge_pc"
+
+* energy of a read from vdd, from the rise of en to 350 ns after its fall, when the sequencer
+* is idle again, above the floor of the last 12 clock cycles of sleep
+let energy_count = 3
+let energy_current = -i(vdd)
+let energy_window = 350n
+let energy_floor_from = 7u
+let energy_floor_to = 7.6u
+source benches/measure/energy.ctl
+let read_energy_nj = energy_worst * 1e9
+echo "read_energy_nj = $&read_energy_nj"
+
+* first read's waveforms at 1 ns for the datasheet
+set wr_singlescale
+set wr_vecnames
+linearize v(en) v(xdut.bias_en) v(xdut.chan_en) v(xdut.out_en) v(ready) v(pad) v(in1) i(vdd)
+set read_plot = $curplot
+setplot new
+let time = {$read_plot}.time[250,2600]
+setscale time
+let en = {$read_plot}.v(en)[250,2600]
+let bias_en = {$read_plot}.v(xdut.bias_en)[250,2600]
+let chan_en = {$read_plot}.v(xdut.chan_en)[250,2600]
+let out_en = {$read_plot}.v(xdut.out_en)[250,2600]
+let ready = {$read_plot}.v(ready)[250,2600]
+let pad = {$read_plot}.v(pad)[250,2600]
+let in1 = {$read_plot}.v(in1)[250,2600]
+let idd = -{$read_plot}.i(vdd)[250,2600]
+wrdata read_timing.txt en bias_en chan_en out_en ready pad in1 idd
 .endc
 
 .end
