@@ -57,6 +57,11 @@ let err_high = 1e3 * error[length(error) - 1]
 echo "err_mv = $&err"
 echo "err_low_mv = $&err_low"
 echo "err_high_mv = $&err_high"
+
+* error against input for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata error.txt error
 .endc
 
 .end

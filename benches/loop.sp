@@ -49,6 +49,8 @@ set pm_worst = 1000
 set gm_worst = 1000
 set crossings_worst = 0
 set gain_worst = 1000
+set wr_singlescale
+set wr_vecnames
 
 * inputs across the range, pad connected and open (the first 600 ns of a wake)
 foreach pad_state 1 0
@@ -62,6 +64,7 @@ foreach pad_state 1 0
     ac dec 50 1k 1g
     let pm_loop = -v(bufout) / v(inn)
     source benches/measure/phase_margin.ctl
+    wrdata loop_pad{$pad_state}_in{$level}.txt pm_loop_db pm_loop_deg
     let f_case = pm_unity_hz / 1e6
     echo "case pad $pad_state, input $level V: phase margin $&pm_deg deg at $&f_case MHz, gain margin $&pm_gm_db dB (found $&pm_gm_found), loop gain $&pm_gain_db dB, unity crossings $&pm_crossings"
     source benches/measure/loop_worst.ctl

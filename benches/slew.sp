@@ -48,7 +48,7 @@ cpad pad 0 20p
 .tran 0.5n 3.5u
 
 .control
-save v(pad)
+save v(pad) v(s2)
 run
 
 * 20 to 80 % of the settled step, both edges
@@ -61,6 +61,18 @@ let sr_fall = slope_fall / 1e6
 echo "sr_rise_v_per_us = $&sr_rise"
 echo "sr_fall_v_per_us = $&sr_fall"
 echo "pad_step_v = $&slope_step"
+
+* both steps at 0.5 ns for the datasheet
+set wr_singlescale
+set wr_vecnames
+linearize v(pad) v(s2)
+set slew_plot = $curplot
+setplot new
+let time = {$slew_plot}.time[2800,6000]
+setscale time
+let pad = {$slew_plot}.v(pad)[2800,6000]
+let source = {$slew_plot}.v(s2)[2800,6000]
+wrdata slew_steps.txt pad source
 .endc
 
 .end

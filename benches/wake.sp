@@ -44,6 +44,8 @@ spre pre pad pre_ctl 0 precharge
 
 .control
 save v(pad) v(ready) v(en) v(vdd)
+set wr_singlescale
+set wr_vecnames
 
 * case 1: channel 3 at 1.2 V, pad from 0 V
 * alterparam takes one parameter a line, and ignores the rest of a line.
@@ -75,6 +77,16 @@ if pad_start > 0.2
 end
 echo "pad_case1_v = $&settle_final"
 
+* pad and ready at 1 ns for the datasheet
+linearize v(pad) v(ready)
+set wake_plot = $curplot
+setplot new
+let time = {$wake_plot}.time[300,2600]
+setscale time
+let pad = {$wake_plot}.v(pad)[300,2600]
+let ready = {$wake_plot}.v(ready)[300,2600]
+wrdata wake_case1.txt pad ready
+
 * case 2: channel 6 at 0.95 V, pad from 0 V
 alterparam vin_sel=0.95
 alterparam pad_high=0
@@ -104,6 +116,16 @@ if pad_start > 0.2
 end
 echo "pad_case2_v = $&settle_final"
 
+* pad and ready at 1 ns for the datasheet
+linearize v(pad) v(ready)
+set wake_plot = $curplot
+setplot new
+let time = {$wake_plot}.time[300,2600]
+setscale time
+let pad = {$wake_plot}.v(pad)[300,2600]
+let ready = {$wake_plot}.v(ready)[300,2600]
+wrdata wake_case2.txt pad ready
+
 * case 3: channel 0 at 0.7 V, pad from vdd
 alterparam vin_sel=0.7
 alterparam pad_high=1
@@ -132,6 +154,16 @@ if pad_start < mean(v(vdd)) - 0.2
   quit 2
 end
 echo "pad_case3_v = $&settle_final"
+
+* pad and ready at 1 ns for the datasheet
+linearize v(pad) v(ready)
+set wake_plot = $curplot
+setplot new
+let time = {$wake_plot}.time[300,2600]
+setscale time
+let pad = {$wake_plot}.v(pad)[300,2600]
+let ready = {$wake_plot}.v(ready)[300,2600]
+wrdata wake_case3.txt pad ready
 
 * worst case
 * Values are placed one by one, because compose reads '1 -2' as one expression.
