@@ -1,0 +1,691 @@
+#!/usr/bin/env python3
+"""Datasheet tables of dewprobe from a sign-off run and, for later benches, signoff sim runs."""
+
+import argparse
+import csv
+import hashlib
+import json
+import math
+import os
+import re
+import statistics
+import subprocess
+import sys
+import tomllib
+from datetime import datetime, timezone
+
+CONFIGS = ["signoff/dewprobe.toml", "signoff/dewprobe_buffer.toml"]
+VALUE_HEADER = ["row", "where", "value", "unit", "netlist"]
+READS_PER_MS = [1, 10, 100]
+
+# Command benches and what they simulate; a bench missing here stops the script.
+COMMAND_SOURCES = {
+    "logic": "RTL",
+    "headroom": "schematic",
+    "model": "model",
+    "flow": "OpenROAD layout",
+}
+
+
+class DatasheetError(Exception):
+    pass
+
+
+def fail(message):
+    raise DatasheetError(message)
+
+
+# Where a run's sources are read from
+
+class GitTree:
+    def __init__(self, root, commit):
+        self.root = root
+        self.commit = commit
+
+    def read(self, path):
+        result = subprocess.run(["git", "-C", self.root, "show", f"{self.commit}:{path}"],
+                                capture_output=True)
+        if result.returncode != 0:
+            return None
+        return result.stdout
+
+
+class FolderTree:
+    def __init__(self, folder):
+        self.folder = folder
+
+    def read(self, path):
+        full = os.path.join(self.folder, path)
+        if not os.path.isfile(full):
+            return None
+        with open(full, "rb") as handle:
+            return handle.read()
+
+
+def git(folder, *arguments):
+    result = subprocess.run(["git", "-C", folder, *arguments], capture_output=True, text=True)
+    if result.returncode != 0:
+        fail(f"git {' '.join(arguments)} in {folder}: {result.stderr.strip()}")
+    return result.stdout.strip()
+
+
+# Configuration of a run, as it stood at the run's commit
+
+def load_toml(tree, path):
+    data = tree.read(path)
+    if data is None:
+        fail(f"{path} is not in the run's sources")
+    try:
+        return tomllib.loads(data.decode())
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        fail(f"{path}: {error}")
+
+
+def load_config(tree, path):
+    config = load_toml(tree, path)
+    included = config.get("include", [])
+    if isinstance(included, str):
+        included = [included]
+    merged = {"corner": [], "spec": [], "bench": [], "cell": []}
+    for part in [config] + [load_toml(tree, name) for name in included]:
+        for key in merged:
+            merged[key].extend(part.get(key, []))
+    merged["specs"] = {spec["name"]: spec for spec in merged["spec"]}
+    merged["benches"] = {bench["name"]: bench for bench in merged["bench"]}
+    merged["corner_names"] = [corner["name"] for corner in merged["corner"]]
+    if not merged["corner_names"]:
+        fail(f"{path} names no corner")
+    return merged
+
+
+# Run folders
+
+def read_report(folder):
+    path = os.path.join(folder, "report.json")
+    if not os.path.isfile(path):
+        fail(f"no report {path}")
+    try:
+        with open(path) as handle:
+            report = json.load(handle)
+        items = report["checks"]["spec"]["items"]
+        report["inputs"], report["verdict"]
+    except (json.JSONDecodeError, KeyError, TypeError) as error:
+        fail(f"{path} is not a sign-off report: {error}")
+    return report, items
+
+
+def read_values(folder, corner_names):
+    path = os.path.join(folder, "spec", "values.csv")
+    if not os.path.isfile(path):
+        fail(f"no values file {path}")
+    with open(path, newline="") as handle:
+        reader = csv.reader(handle)
+        header = next(reader, None)
+        if header != VALUE_HEADER:
+            fail(f"{path}: header {header}, not {VALUE_HEADER}")
+        values = []
+        for number, fields in enumerate(reader, start=2):
+            if len(fields) != len(VALUE_HEADER):
+                fail(f"{path} line {number}: {len(fields)} fields")
+            row, where, text, unit, netlist = fields
+            try:
+                value = float(text)
+            except ValueError:
+                fail(f"{path} line {number}: value '{text}' is not a number")
+            if not math.isfinite(value):
+                fail(f"{path} line {number}: value {text}")
+            corner, condition = split_where(where, corner_names, f"{path} line {number}")
+            values.append({"row": row, "corner": corner, "condition": condition,
+                           "value": value, "unit": unit, "netlist": netlist})
+    if not values:
+        fail(f"{path} holds no figures")
+    return values
+
+
+def split_where(where, corner_names, place):
+    match = re.match(r"^([A-Za-z0-9_]+)(.*)$", where)
+    if not match or match.group(1) not in corner_names:
+        fail(f"{place}: '{where}' starts with no corner of the configuration")
+    return match.group(1), match.group(2).strip(" ,")
+
+
+def verify_inputs(tree, label, inputs):
+    checked = 0
+    for name, digest in sorted(inputs.items()):
+        path = os.path.normpath(name)
+        if path.startswith("build" + os.sep):
+            continue
+        data = tree.read(path)
+        if data is None:
+            fail(f"{label}: input {path} is not in {tree_name(tree)}")
+        if hashlib.sha256(data).hexdigest() != digest:
+            fail(f"{label}: input {path} differs from {tree_name(tree)}, so the run was not made from it")
+        checked += 1
+    if checked == 0:
+        fail(f"{label}: the report lists no source input to check the commit by")
+    return checked
+
+
+def tree_name(tree):
+    if isinstance(tree, GitTree):
+        return f"commit {tree.commit[:7]}"
+    return tree.folder
+
+
+def file_date(path):
+    stamp = datetime.fromtimestamp(os.path.getmtime(path), tz=timezone.utc)
+    return stamp.strftime("%Y-%m-%d")
+
+
+class SignoffRun:
+    """A folder of `signoff run` reports, one subfolder per configuration."""
+
+    def __init__(self, folder, configs, commit=None, date=None, tree_folder=None):
+        self.folder = folder
+        self.label = "A"
+        if tree_folder:
+            if not commit or not date:
+                fail("a run read against a source folder needs its commit and date given")
+            self.tree = FolderTree(tree_folder)
+            self.commit = commit
+        else:
+            root = git(folder, "rev-parse", "--show-toplevel")
+            self.commit = git(root, "rev-parse", "--verify", (commit or "HEAD") + "^{commit}")
+            self.tree = GitTree(root, self.commit)
+        self.configs = {}
+        for path in configs:
+            name = os.path.splitext(os.path.basename(path))[0]
+            config_folder = os.path.join(folder, name)
+            config = load_config(self.tree, path)
+            report, items = read_report(config_folder)
+            verify_inputs(self.tree, f"run {config_folder}", report["inputs"])
+            values = read_values(config_folder, config["corner_names"])
+            self.configs[name] = {"path": path, "config": config, "report": report,
+                                  "items": items, "values": values, "folder": config_folder}
+        first = os.path.join(folder, next(iter(self.configs)), ".signoff")
+        if date:
+            self.date = date
+        elif os.path.exists(first):
+            self.date = file_date(first)
+        else:
+            fail(f"no start mark {first}; give the run's date")
+
+    def describe(self):
+        verdicts = ", ".join(f"{name} {entry['report']['verdict']}"
+                             for name, entry in self.configs.items())
+        configs = " and ".join(entry["path"] for entry in self.configs.values())
+        return f"sign-off run (``signoff run`` on {configs}; verdicts {verdicts})"
+
+    def spec_folder(self):
+        return os.path.join(self.folder, "dewprobe", "spec")
+
+
+class SimRun:
+    """A `signoff sim` folder with the run.txt stamp that make datasheet-figures writes."""
+
+    def __init__(self, folder, label):
+        self.folder = folder
+        self.label = label
+        stamp = os.path.join(folder, "run.txt")
+        if not os.path.isfile(stamp):
+            fail(f"no stamp {stamp}; make datasheet-figures writes it")
+        fields = {}
+        with open(stamp) as handle:
+            for line in handle:
+                key, _, text = line.strip().partition(" ")
+                fields[key] = text.strip()
+        for key in ("commit", "date", "command"):
+            if not fields.get(key):
+                fail(f"{stamp}: no {key}")
+        self.commit = fields["commit"]
+        self.date = fields["date"]
+        self.command = fields["command"]
+
+    def describe(self):
+        return f"``{self.command}``"
+
+    def spec_folder(self):
+        return os.path.join(self.folder, "spec")
+
+
+# Bench logs
+
+def log_figure(path, name):
+    """One printed figure of a run log; None when the log or the figure is missing."""
+    if not os.path.isfile(path):
+        return None
+    found = []
+    with open(path, errors="replace") as handle:
+        for line in handle:
+            match = re.match(r"^([a-z_][a-z0-9_]*) = (.*)$", line.strip())
+            if match and match.group(1) == name:
+                found.append(match.group(2).strip())
+    if not found:
+        return None
+    if len(found) > 1:
+        fail(f"{path}: {name} printed {len(found)} times")
+    try:
+        value = float(found[0])
+    except ValueError:
+        fail(f"{path}: {name} = '{found[0]}' is not a number")
+    if not math.isfinite(value):
+        fail(f"{path}: {name} = {found[0]}")
+    return value
+
+
+def bench_source(spec_folder, bench, config):
+    """What a bench simulated: the command bench's kind, or what its runs' cells were."""
+    definition = config["benches"].get(bench)
+    if definition is None:
+        fail(f"no bench {bench} in the configuration")
+    if "command" in definition:
+        if bench not in COMMAND_SOURCES:
+            fail(f"command bench {bench} has no entry in COMMAND_SOURCES")
+        return COMMAND_SOURCES[bench]
+    return cells_source(os.path.join(spec_folder, bench))
+
+
+def cells_source(folder):
+    """Extracted or schematic, from the cells that signoff handed to a bench's runs."""
+    extracted = set()
+    cells = 0
+    if os.path.isdir(folder):
+        for point in sorted(os.listdir(folder)):
+            path = os.path.join(folder, point, "cells.spice")
+            if not os.path.isfile(path):
+                continue
+            with open(path, errors="replace") as handle:
+                for line in handle:
+                    if line.startswith("* The cells"):
+                        continue
+                    match = re.match(r"^\* (\S+?)(, extracted by \S+)?$", line.strip())
+                    if match:
+                        cells += 1
+                        if match.group(2):
+                            extracted.add(match.group(1))
+    if cells == 0:
+        fail(f"no cells in the runs of {folder}")
+    if extracted:
+        return "extracted " + ", ".join(sorted(name.replace("dewprobe_", "") for name in extracted))
+    return "schematic"
+
+
+# Formatting
+
+def number(value):
+    if value == 0:
+        return "0"
+    if abs(value) >= 1000:
+        return f"{value:.0f}"
+    return f"{value:.4g}"
+
+
+def limit_text(spec):
+    low, high = spec.get("min"), spec.get("max")
+    if low is not None and high is not None:
+        text = f"{number(low)} to {number(high)}" if low != high else f"exactly {number(low)}"
+    elif low is not None:
+        text = f"at least {number(low)}"
+    elif high is not None:
+        text = f"at most {number(high)}"
+    else:
+        text = "none"
+    if spec.get("statistic"):
+        text += f" ({spec['statistic']}, {spec.get('samples', '?')} samples)"
+    return text
+
+
+def cell(text):
+    text = str(text).replace("|", "/").replace("*", "\\*").replace("`", "'")
+    return text if text else "\\"
+
+
+def list_table(header, rows, widths=None):
+    lines = [".. list-table::", "   :header-rows: 1"]
+    if widths:
+        lines.append("   :widths: " + " ".join(str(width) for width in widths))
+    lines.append("")
+    for row in [header] + rows:
+        for index, entry in enumerate(row):
+            lines.append(("   * - " if index == 0 else "     - ") + entry)
+    lines.append("")
+    return lines
+
+
+def span(values):
+    low, high = min(values), max(values)
+    return number(low) if low == high else f"{number(low)} to {number(high)}"
+
+
+# Electrical table
+
+def row_status(item, spec):
+    status = item["status"]
+    if status == "pass":
+        text = "met"
+    elif item.get("pending"):
+        text = "pending: " + item["pending"]
+    else:
+        text = "missed: " + item.get("text", "")
+    if spec.get("stretch"):
+        text += " (stretch)"
+    return text
+
+
+def electrical_rows(run):
+    """One entry for each row and condition of every configuration, in report order."""
+    entries = []
+    notes = []
+    for name, entry in run.configs.items():
+        config = entry["config"]
+        corners = config["corner_names"]
+        for item in entry["items"]:
+            spec = config["specs"].get(item["name"])
+            if spec is None:
+                notes.append(f"{name}: the spec check's item ``{item['name']}`` ({item['status']}: "
+                             f"{item.get('text', '')})")
+                continue
+            values = [value for value in entry["values"] if value["row"] == spec["name"]]
+            status = row_status(item, spec)
+            if not values:
+                if item["status"] == "pass":
+                    fail(f"{name}: row {spec['name']} passed with no figure in values.csv")
+                entries.append({"config": name, "spec": spec, "condition": "", "by_corner": {},
+                                "status": status, "source": "not in yet", "corners": corners})
+                continue
+            bench = spec["figure"].split(".")[0]
+            source = bench_source(os.path.join(entry["folder"], "spec"), bench, config)
+            units = {value["unit"] for value in values}
+            if spec.get("unit", "") not in units or len(units) > 1:
+                fail(f"{name}: row {spec['name']} has units {sorted(units)} against "
+                     f"'{spec.get('unit', '')}'")
+            conditions = []
+            for value in values:
+                if value["condition"] not in conditions:
+                    conditions.append(value["condition"])
+            for condition in conditions:
+                by_corner = {}
+                for value in values:
+                    if value["condition"] == condition:
+                        by_corner.setdefault(value["corner"], []).append(value["value"])
+                entries.append({"config": name, "spec": spec, "condition": condition,
+                                "by_corner": by_corner, "status": status, "source": source,
+                                "corners": corners})
+    return entries, notes
+
+
+def extreme(by_corner, corners, pick):
+    """The smallest or largest figure and the first corner, in corner order, that gives it."""
+    candidates = [(pick(by_corner[corner]), corner) for corner in corners if corner in by_corner]
+    value = pick(candidate[0] for candidate in candidates)
+    return next(candidate for candidate in candidates if candidate[0] == value)
+
+
+def electrical_table(run, entries):
+    rows = []
+    for entry in entries:
+        spec = entry["spec"]
+        label = f"``{spec['name']}``: {cell(spec.get('about', ''))}"
+        condition = cell(entry["condition"])
+        if not entry["by_corner"]:
+            rows.append([label, condition, cell(limit_text(spec)), "\\", "\\", "\\",
+                         cell(spec.get("unit", "")), entry["source"], run.label,
+                         cell(entry["status"])])
+            continue
+        low = extreme(entry["by_corner"], entry["corners"], min)
+        high = extreme(entry["by_corner"], entry["corners"], max)
+        typical = entry["by_corner"].get("tt")
+        rows.append([label, condition, cell(limit_text(spec)),
+                     f"{number(low[0])} ({low[1]})",
+                     span(typical) if typical else "not run at tt",
+                     f"{number(high[0])} ({high[1]})",
+                     cell(spec.get("unit", "")), entry["source"], run.label,
+                     cell(entry["status"])])
+    return list_table(["Row", "Condition", "Limit", "Minimum", "Typical (tt)", "Maximum", "Unit",
+                       "Netlist", "Run", "Status"], rows, [30, 10, 10, 9, 8, 9, 5, 8, 4, 12])
+
+
+def corner_table(run, entries):
+    corners = entries[0]["corners"]
+    rows = []
+    for entry in entries:
+        if not entry["by_corner"]:
+            continue
+        spec = entry["spec"]
+        row = [f"``{spec['name']}``", cell(entry["condition"])]
+        for corner in corners:
+            values = entry["by_corner"].get(corner)
+            row.append(span(values) if values else "\\")
+        row += [cell(spec.get("unit", "")), run.label]
+        rows.append(row)
+    return list_table(["Row", "Condition"] + corners + ["Unit", "Run"], rows)
+
+
+def fewer_corners(entries):
+    lines = []
+    seen = set()
+    for entry in entries:
+        spec = entry["spec"]
+        if "corners" in spec and spec["name"] not in seen:
+            seen.add(spec["name"])
+            lines.append(f"- ``{spec['name']}``, {', '.join(spec['corners'])} only: "
+                         f"{cell(spec.get('reason', 'no reason given'))}")
+    return lines
+
+
+def layout_checks(run):
+    rows = []
+    for name, entry in run.configs.items():
+        checks = entry["report"]["checks"]
+        for check in ("drc", "lvs", "pex"):
+            if check not in checks:
+                continue
+            for item in checks[check]["items"]:
+                rows.append([check.upper() if check != "pex" else "extraction", item["name"],
+                             item["status"], cell(item.get("text", "")), run.label])
+            for figure, data in checks[check].get("figures", {}).items():
+                rows.append([check.upper() if check != "pex" else "extraction", figure, "figure",
+                             number(data["value"]), run.label])
+    if not rows:
+        return []
+    return list_table(["Check", "Cell or figure", "Status", "Result", "Run"], rows)
+
+
+def runs_table(runs):
+    rows = [[run.label, run.describe(), f"``{run.commit[:7]}``", run.date] for run in runs]
+    return list_table(["Run", "What was run", "Commit", "Date"], rows, [5, 70, 10, 15])
+
+
+# Figures beyond the rows
+
+def per_corner(run, bench, figure, corners):
+    """The figure at each corner from one run; None when the run lacks it at any corner."""
+    found = {}
+    for corner in corners:
+        value = log_figure(os.path.join(run.spec_folder(), bench, corner, "run.log"), figure)
+        if value is None:
+            return None
+        found[corner] = value
+    return found
+
+
+def samples(run, bench, figure, corner):
+    folder = os.path.join(run.spec_folder(), bench)
+    if not os.path.isdir(folder):
+        return None
+    points = [point for point in os.listdir(folder)
+              if re.fullmatch(re.escape(corner) + r"_sample_\d+", point)]
+    if not points:
+        return None
+    values = []
+    for point in sorted(points, key=lambda point: int(point.rsplit("_", 1)[1])):
+        value = log_figure(os.path.join(folder, point, "run.log"), figure)
+        if value is None:
+            fail(f"{os.path.join(folder, point, 'run.log')}: no {figure}")
+        values.append(value)
+    if len(values) < 2:
+        fail(f"{folder}: {len(values)} sample at {corner}")
+    return values
+
+
+def first_run(runs, fetch, what):
+    for run in runs:
+        result = fetch(run)
+        if result is not None:
+            return run, result
+    fail(f"no run holds {what}; give a later run with --figures")
+
+
+def worst_corner(found, key):
+    corner = max(found, key=lambda name: (key(found[name]), name))
+    return corner, found[corner]
+
+
+class FigureTable:
+    def __init__(self, config):
+        self.rows = []
+        self.config = config
+
+    def add(self, what, condition, run, found, unit, pick, bench):
+        typical = found.get("tt")
+        if typical is None:
+            fail(f"{what}: no value at tt in run {run.label}")
+        corner, worst = worst_corner(found, pick)
+        source = bench_source(run.spec_folder(), bench, self.config)
+        self.rows.append([what, condition, number(typical), f"{number(worst)} ({corner})", unit,
+                          source, run.label])
+
+
+def further_figures(runs, config):
+    corners = config["corner_names"]
+    vdd = {corner["name"]: float(corner["vdd"]) for corner in config["corner"]}
+    table = FigureTable(config)
+    lines = []
+
+    run, charge = first_run(runs, lambda run: per_corner(run, "read", "read_charge_pc", corners),
+                            "read_charge_pc of the read bench at every corner")
+    table.add("Charge drawn from the watched node by one read",
+              "read bench, largest magnitude of three reads", run, charge, "pC", abs, "read")
+
+    run, energy = first_run(runs, lambda run: per_corner(run, "read", "read_energy_nj", corners),
+                            "read_energy_nj of the read bench at every corner")
+    table.add("Energy of one read from vdd, above the sleep floor",
+              "read bench, largest of three reads", run, energy, "nJ", abs, "read")
+
+    def sleep_and_energy(run):
+        sleep = per_corner(run, "sleep", "idd_na", corners)
+        energy = per_corner(run, "read", "read_energy_nj", corners)
+        return None if sleep is None or energy is None else (sleep, energy)
+
+    run, (sleep, energy) = first_run(runs, sleep_and_energy,
+                                     "idd_na of the sleep bench and read_energy_nj at every corner")
+    table.add("Sleep current", "sleep bench", run, sleep, "nA", abs, "sleep")
+    for reads in READS_PER_MS:
+        average = {corner: sleep[corner] * 1e-3 + reads * energy[corner] / vdd[corner]
+                   for corner in corners}
+        table.add(f"Average supply current, {reads} read{'s' if reads > 1 else ''} per ms",
+                  "from the sleep current and the energy of a read", run, average, "uA", abs,
+                  "read")
+    lines += list_table(["Figure", "Condition", "Typical (tt)", "Worst", "Unit", "Netlist", "Run"],
+                        table.rows, [30, 25, 10, 12, 5, 10, 4])
+
+    # error over mismatch at the corners with samples
+    def error_samples(run):
+        found = {}
+        for corner in corners:
+            largest = samples(run, "error", "err_mv", corner)
+            if largest is None:
+                continue
+            found[corner] = {"err_low_mv": samples(run, "error", "err_low_mv", corner),
+                             "err_high_mv": samples(run, "error", "err_high_mv", corner),
+                             "err_mv": largest}
+        return found if "tt" in found else None
+
+    run, errors = first_run(runs, error_samples, "error bench samples at tt")
+
+    def bounds(values):
+        mean = statistics.mean(values)
+        sigma = statistics.stdev(values)
+        return mean, sigma, mean - 3 * sigma, mean + 3 * sigma
+
+    worst = max(errors, key=lambda corner: (max(abs(bound) for bound in
+                                                bounds(errors[corner]["err_mv"])[2:]), corner))
+    source = bench_source(run.spec_folder(), "error", config)
+    rows = []
+    for corner in dict.fromkeys(["tt", worst]):
+        for figure, label in (("err_low_mv", "0.7 V"), ("err_high_mv", "1.2 V"),
+                              ("err_mv", "largest over 0.7 to 1.2 V")):
+            values = errors[corner][figure]
+            mean, sigma, low, high = bounds(values)
+            rows.append([label, corner, str(len(values)), number(mean), number(sigma), number(low),
+                         number(high), source, run.label])
+    lines += ["Input-to-pad error over mismatch (mV), at tt and at the corner of the largest "
+              f"three-sigma bound among those run with samples ({', '.join(errors)}):", ""]
+    lines += list_table(["Input", "Corner", "Samples", "Mean", "Sigma", "Mean - 3 sigma",
+                         "Mean + 3 sigma", "Netlist", "Run"], rows)
+    return lines
+
+
+# Output
+
+def header(command, source_note):
+    return [f".. Generated by scripts/datasheet_table.py ({command}) from {source_note}.",
+            "   Do not edit; rerun the command.", ""]
+
+
+def build(arguments):
+    signoff_run = SignoffRun(arguments.run, arguments.configs, arguments.commit, arguments.date,
+                             arguments.tree)
+    runs = [signoff_run]
+    for index, folder in enumerate(arguments.figures):
+        runs.append(SimRun(folder, chr(ord("B") + index)))
+    source_note = ", ".join(run.folder for run in runs)
+
+    entries, notes = electrical_rows(signoff_run)
+    table = header(arguments.command, source_note)
+    table += runs_table(runs)
+    table += list(electrical_table(signoff_run, entries))
+    extra = fewer_corners(entries)
+    if extra:
+        table += ["Rows run at fewer corners:", ""] + extra + [""]
+    if notes:
+        table += ["Other items of the spec check:", ""] + [f"- {note}" for note in notes] + [""]
+    table += ["Every row at every corner:", ""] + corner_table(signoff_run, entries)
+    checks = layout_checks(signoff_run)
+    if checks:
+        table += ["Layout checks of the drawn buffer:", ""] + checks
+
+    main_config = next(iter(signoff_run.configs.values()))["config"]
+    figures = header(arguments.command, source_note)
+    figures += runs_table(runs)
+    figures += further_figures(runs, main_config)
+    return "\n".join(table).rstrip() + "\n", "\n".join(figures).rstrip() + "\n"
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--run", required=True, help="sign-off run: build/signoff of a clone")
+    parser.add_argument("--figures", action="append", default=[],
+                        help="signoff sim folder for figures the sign-off run lacks")
+    parser.add_argument("--configs", nargs="+", default=CONFIGS)
+    parser.add_argument("--commit", help="the run's commit (default: HEAD of its clone)")
+    parser.add_argument("--date", help="the run's date (default: its start mark)")
+    parser.add_argument("--tree", help="read sources from this folder instead of git")
+    parser.add_argument("--command", default="scripts/datasheet_table.py")
+    parser.add_argument("--table", required=True, help="output: electrical table")
+    parser.add_argument("--further", required=True, help="output: figures beyond the rows")
+    arguments = parser.parse_args()
+    try:
+        table, figures = build(arguments)
+    except DatasheetError as error:
+        print(f"datasheet_table: {error}", file=sys.stderr)
+        return 1
+    for path, text in ((arguments.table, table), (arguments.further, figures)):
+        with open(path, "w") as handle:
+            handle.write(text)
+        print(f"wrote {path}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,2 @@
+datasheet test: stands in for the loop bench
+.end

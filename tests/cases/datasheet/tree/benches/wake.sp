@@ -1,0 +1,2 @@
+datasheet test: stands in for the wake bench
+.end

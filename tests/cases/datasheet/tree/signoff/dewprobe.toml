@@ -1,0 +1,79 @@
+# datasheet test: benches and own rows
+include = "signoff/dewprobe.limits.toml"
+
+[library]
+cells = ["dewprobe_decoder", "dewprobe_buffer"]
+schematic = "build/{cell}.spice"
+
+[[cell]]
+name = "dewprobe_buffer"
+layout = "build/layout/dewprobe_buffer.gds"
+
+[[bench]]
+name = "wake"
+deck = "benches/wake.sp"
+
+[[bench]]
+name = "read"
+deck = "benches/read.sp"
+
+[[bench]]
+name = "sleep"
+deck = "benches/sleep.sp"
+
+[[bench]]
+name = "error"
+deck = "benches/error.sp"
+
+[[bench]]
+name = "decoder"
+deck = "benches/decoder.sp"
+
+[[bench]]
+name = "logic"
+command = "tclsh benches/logic.tcl"
+no_corners = "RTL"
+
+[[spec]]
+name = "sleep_current"
+figure = "sleep.idd_na"
+min = 0
+max = 1000
+unit = "nA"
+about = "Sleep current"
+
+[[spec]]
+name = "decoder_delay"
+figure = "decoder.delay_ns"
+max = 50
+unit = "ns"
+at = {vdd = [1.6, 2.0]}
+about = "Decoder delay"
+
+[[spec]]
+name = "error"
+figure = "error.err_mv"
+min = -10
+max = 10
+unit = "mV"
+samples = 3
+statistic = "3sigma"
+corners = ["tt"]
+reason = "mismatch at typical"
+about = "Input-to-pad error"
+
+[[spec]]
+name = "logic_bench"
+figure = "logic.failures"
+max = 0
+corners = ["tt"]
+reason = "RTL in Icarus"
+about = "Sequencer bench, failed checks"
+
+[[spec]]
+name = "isolation"
+figure = "decoder.iso_db"
+min = 60
+unit = "dB"
+stretch = true
+about = "Isolation"
