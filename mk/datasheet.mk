@@ -10,9 +10,20 @@ PLOT_BENCHES := wake read slew loop error
 
 .PHONY: datasheet-table datasheet-figures plots datasheet-test
 
-# Runs are stamped with HEAD, so they start from a committed tree.
-define require_clean_tree
+# what a signoff sim run reads, directly or through make all
+DATASHEET_SOURCES := benches spice signoff rtl synth xschem layout sizing scripts/vlog2spice.tcl Makefile mk
+
+# A run is stamped with the commit it started from, so it starts from a committed tree, and its
+# sources must still be that commit's when it ends.
+define start_run
 	@test -z "$$(git status --porcelain)" || { echo "commit or stash first: the run is stamped with HEAD"; exit 1; }
+	@mkdir -p build/datasheet && git rev-parse HEAD > $(1).commit
+endef
+
+define stamp_run
+	@test -z "$$(git status --porcelain -- $(DATASHEET_SOURCES))" && git diff --quiet $$(cat $(1).commit) HEAD -- $(DATASHEET_SOURCES) \
+	  || { echo "the run's sources changed while it ran; no stamp"; exit 1; }
+	{ echo "commit $$(cat $(1).commit)"; echo "date $$(date -u +%Y-%m-%d)"; echo "command $(2)"; } > $(1)/run.txt
 endef
 
 # RUN: build/signoff of a sign-off run (a clean clone's CI run). FIGURES: a datasheet-figures run
@@ -24,20 +35,18 @@ datasheet-table:
 	  --table doc/datasheet_table.rst --further doc/datasheet_figures.rst
 
 # read and sleep benches at every corner, about 40 min on 2 cores
+FIGURES_COMMAND = signoff sim signoff/dewprobe.toml read sleep -j $(DATASHEET_CORES)
 datasheet-figures: all
-	$(require_clean_tree)
-	signoff sim signoff/dewprobe.toml read sleep -j $(DATASHEET_CORES) --out $(DATASHEET_FIGURES)
-	$(require_clean_tree)
-	{ echo "commit $$(git rev-parse HEAD)"; echo "date $$(date -u +%Y-%m-%d)"; \
-	  echo "command signoff sim signoff/dewprobe.toml read sleep -j $(DATASHEET_CORES)"; } > $(DATASHEET_FIGURES)/run.txt
+	$(call start_run,$(DATASHEET_FIGURES))
+	$(FIGURES_COMMAND) --out $(DATASHEET_FIGURES)
+	$(call stamp_run,$(DATASHEET_FIGURES),$(FIGURES_COMMAND))
 
 # fresh runs at tt of the plotted benches, about 20 min on 2 cores, then the PNGs in doc/
+PLOTS_COMMAND = signoff sim signoff/dewprobe.toml $(PLOT_BENCHES) --corner tt -j $(DATASHEET_CORES)
 plots: all
-	$(require_clean_tree)
-	signoff sim signoff/dewprobe.toml $(PLOT_BENCHES) --corner tt -j $(DATASHEET_CORES) --out $(DATASHEET_PLOTS)
-	$(require_clean_tree)
-	{ echo "commit $$(git rev-parse HEAD)"; echo "date $$(date -u +%Y-%m-%d)"; \
-	  echo "command signoff sim signoff/dewprobe.toml $(PLOT_BENCHES) --corner tt -j $(DATASHEET_CORES)"; } > $(DATASHEET_PLOTS)/run.txt
+	$(call start_run,$(DATASHEET_PLOTS))
+	$(PLOTS_COMMAND) --out $(DATASHEET_PLOTS)
+	$(call stamp_run,$(DATASHEET_PLOTS),$(PLOTS_COMMAND))
 	$(PLOT_PYTHON) scripts/datasheet_plots.py --run $(DATASHEET_PLOTS) --output doc
 
 datasheet-test:
