@@ -491,6 +491,19 @@ def layout_checks(run):
     return list_table(["Check", "Cell or figure", "Status", "Result", "Run"], rows)
 
 
+def corners_table(run):
+    config = next(iter(run.configs.values()))["config"]
+    rows = []
+    for corner in config["corner"]:
+        passives = corner.get("res", "typical")
+        if corner.get("cap", passives) != passives:
+            passives = f"res {corner.get('res', 'typical')}, cap {corner.get('cap', 'typical')}"
+        rows.append([corner["name"], corner["process"], number(float(corner["vdd"])),
+                     number(float(corner["temp"])), passives])
+    return list_table(["Corner", "Process", "vdd (V)", "Temperature (C)",
+                       "Resistors and capacitors"], rows)
+
+
 def runs_table(runs):
     rows = [[run.label, run.describe(), f"``{run.commit[:7]}``", run.date] for run in runs]
     return list_table(["Run", "What was run", "Commit", "Date"], rows, [5, 70, 10, 15])
@@ -644,6 +657,7 @@ def build(arguments):
     entries, notes = electrical_rows(signoff_run)
     table = header(arguments.command, source_note)
     table += runs_table(runs)
+    table += ["Corners of the run:", ""] + corners_table(signoff_run)
     table += list(electrical_table(signoff_run, entries))
     extra = fewer_corners(entries)
     if extra:
