@@ -117,13 +117,14 @@ every figure met.
 ## Operation
 
 A rising en sets an asynchronous request flag, which opens the clock gate and
-passes through a two-stage synchroniser. The sequencer then raises bias_en and
-chan_en together and takes the channel from sel. After 12 clock cycles
-(SETTLE_CYCLES) it closes the output switch with out_en, and 10 cycles later
-(PAD_CYCLES) it raises ready. At 20 MHz, ready rises about 1.3 us after en.
+passes through a two-stage synchroniser. At the third falling edge of clk the
+sequencer raises bias_en and chan_en together and takes the channel from sel.
+SETTLE_CYCLES + 1 (13) cycles later it closes the output switch with out_en,
+and PAD_CYCLES (10) cycles after that it raises ready. At 20 MHz, ready rises
+1.25 to 1.30 us after en.
 
 A fall of en ends the read, however short the gap. ready drops at once,
-out_en drops at the next clock edge, chan_en one cycle later and bias_en one
+out_en drops at the third falling edge of clk, chan_en one cycle later and bias_en one
 cycle after that, so the selected input switch is open before the buffer
 powers down. The clock gate closes once the sequencer is idle. When en falls
 before out_en has risen, chan_en falls at the edge that would have dropped
@@ -137,8 +138,15 @@ raising en again.
 
 The project needs these tools on the path: `signoff` (the project's sign-off,
 see below), ngspice 45, xschem, Yosys with the slang front end, Icarus
-Verilog, Magic, netgen, KLayout, and tclsh with tcltest. The SKY130 PDK
-(sky130A) must be under `PDK_ROOT` (default `/opt/pdk`).
+Verilog, Magic, netgen, KLayout, tclsh with tcltest, and python3 (3.11 or
+later) for the datasheet's table script and its tests. `make plots` also
+needs the distribution's python3-matplotlib, which it calls as
+/usr/bin/python3. The SKY130 PDK (sky130A) must be under `PDK_ROOT` (default
+`/opt/pdk`).
+
+The datasheet is doc/datasheet.rst: pins, operating conditions, the read's
+timing, the electrical table of every row at every corner, the charge, energy
+and average current of a read, and the main curves.
 
 A whole-circuit read at typical, which prints the pad's value in each of the
 three wake-up cases (`pad_caseN_v`) and the wake-up time (`t_wake_us`):
@@ -162,6 +170,9 @@ and the longer read sequence made slower than before.
 | `make test` | own tests (tests/all.tcl), signoff/pending, then `signoff run` on both configurations |
 | `make layout` | the buffer's GDS in build/layout/ from layout/dewprobe_buffer.tcl and the sizing table |
 | `make layout-png` | the layout plot doc/dewprobe_buffer_layout.png (KLayout) |
+| `make datasheet-table RUN=CLONE/build/signoff` | the datasheet's electrical table and figures beyond the rows (doc/datasheet_table.rst, doc/datasheet_figures.rst) from a sign-off run; `FIGURES=build/datasheet/figures` adds a `make datasheet-figures` run for figures that the sign-off run predates |
+| `make datasheet-figures` | read and sleep benches at every corner on a committed tree, stamped with its commit (about 40 min on 2 cores) |
+| `make plots` | fresh runs at tt of the wake, read, slew, loop and error benches, then the datasheet's PNG plots and doc/datasheet_timing.rst, doc/datasheet_plots.rst (about 20 min on 2 cores, needs python3-matplotlib) |
 | `make sizing` | reruns the gm/ID sizing, writes sizing/buffer_sizes.txt and xschem/dewprobe_buffer.sch |
 | `make switch-sweep` | Ron and off-leakage sweeps of the switches, results in doc/switch_sizing.rst |
 | `make logic-gates` | the logic testbench and reset test on the gate netlist |
@@ -189,9 +200,9 @@ failure ends in `SIGNOFF FAIL`.
 | spice/ | dewprobe_core (hand-written, eight switches written out) and dewprobe (core and sequencer) |
 | rtl/ | the sequencer |
 | layout/ | Magic script of the buffer's layout |
-| synth/, scripts/ | Yosys script, the gate-netlist to SPICE converter, the layout plot script |
+| synth/, scripts/ | Yosys script, the gate-netlist to SPICE converter, the layout plot script, the datasheet's table and plot scripts |
 | sizing/ | gm/ID sizing script and its generated result table |
 | sweeps/ | switch sizing sweeps |
 | benches/ | ngspice benches and the logic bench |
 | tests/ | own tests, test inputs (cases/) and planted faults (faults/) |
-| doc/ | design review, design failures, switch sizing, crossings, buffer layout and its plot |
+| doc/ | datasheet with its generated tables and plots, design review, design failures, switch sizing, crossings, buffer layout and its plot |
