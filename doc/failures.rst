@@ -95,6 +95,15 @@ below went in, the read bench at ss_cold missed edges again at 0.5 ns and was
 clean at 0.1 ns and at 0.5 ns with a reltol of 1e-4, so the benches now hold
 both.
 
+Later the whole-circuit benches went back to a reltol of 1e-3 to save CI time.
+The read bench at tt then failed its row: in the first read bias_en rose
+alone 186 ns after en, fell 400 ns later, and chan_en and out_en followed
+late, so ready never rose while en was high (``signoff sim`` of the read
+bench at tt, 2026-12-26, on that commit and again with the datasheet's
+measurements added). With a reltol of 1e-4 the same deck gave the sequence
+of the RTL and a pad error of 0.167 mV, so the read bench holds 1e-4 again.
+The wake and active benches at tt gave their usual figures at 1e-3.
+
 Wake bench starting cases
 -------------------------
 
