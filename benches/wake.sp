@@ -77,15 +77,16 @@ if pad_start > 0.2
 end
 echo "pad_case1_v = $&settle_final"
 
-* pad and ready at 1 ns for the datasheet
-linearize v(pad) v(ready)
+* pad, en and ready at 1 ns for the datasheet
+linearize v(pad) v(en) v(ready)
 set wake_plot = $curplot
 setplot new
 let time = {$wake_plot}.time[300,2600]
 setscale time
 let pad = {$wake_plot}.v(pad)[300,2600]
+let en = {$wake_plot}.v(en)[300,2600]
 let ready = {$wake_plot}.v(ready)[300,2600]
-wrdata wake_case1.txt pad ready
+wrdata wake_case1.txt pad en ready
 
 * case 2: channel 6 at 0.95 V, pad from 0 V
 alterparam vin_sel=0.95
@@ -116,15 +117,16 @@ if pad_start > 0.2
 end
 echo "pad_case2_v = $&settle_final"
 
-* pad and ready at 1 ns for the datasheet
-linearize v(pad) v(ready)
+* pad, en and ready at 1 ns for the datasheet
+linearize v(pad) v(en) v(ready)
 set wake_plot = $curplot
 setplot new
 let time = {$wake_plot}.time[300,2600]
 setscale time
 let pad = {$wake_plot}.v(pad)[300,2600]
+let en = {$wake_plot}.v(en)[300,2600]
 let ready = {$wake_plot}.v(ready)[300,2600]
-wrdata wake_case2.txt pad ready
+wrdata wake_case2.txt pad en ready
 
 * case 3: channel 0 at 0.7 V, pad from vdd
 alterparam vin_sel=0.7
@@ -155,15 +157,16 @@ if pad_start < mean(v(vdd)) - 0.2
 end
 echo "pad_case3_v = $&settle_final"
 
-* pad and ready at 1 ns for the datasheet
-linearize v(pad) v(ready)
+* pad, en and ready at 1 ns for the datasheet
+linearize v(pad) v(en) v(ready)
 set wake_plot = $curplot
 setplot new
 let time = {$wake_plot}.time[300,2600]
 setscale time
 let pad = {$wake_plot}.v(pad)[300,2600]
+let en = {$wake_plot}.v(en)[300,2600]
 let ready = {$wake_plot}.v(ready)[300,2600]
-wrdata wake_case3.txt pad ready
+wrdata wake_case3.txt pad en ready
 
 * worst case
 * Values are placed one by one, because compose reads '1 -2' as one expression.

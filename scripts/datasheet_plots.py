@@ -101,20 +101,22 @@ def wake_plot(run, out, stamp, netlist):
     figure, (whole, near) = plt.subplots(2, 1, figsize=(6.4, 5.0), sharex=True)
     for case, label in ((1, "1.2 V, pad from 0 V"), (2, "0.95 V, pad from 0 V"),
                         (3, "0.7 V, pad from vdd")):
-        time, pad, ready = read_data(os.path.join(run, "wake", "tt", f"wake_case{case}.txt"),
-                                     ["time", "pad", "ready"])
+        time, pad, ready, en = read_data(
+            os.path.join(run, "wake", "tt", f"wake_case{case}.txt"), ["time", "pad", "ready", "en"])
         microseconds = [value * 1e6 for value in time]
         final = statistics.mean(pad[-200:])
         whole.plot(microseconds, pad, label=label)
         near.plot(microseconds, [(value - final) * 1e3 for value in pad])
-        rise = edge(time, ready, max(ready) / 2, 1, 0)
-        if rise is not None:
-            near.axvline(rise * 1e6, color="0.6", linewidth=0.8, linestyle=":")
+        for signal, style in ((en, "--"), (ready, ":")):
+            rise = edge(time, signal, max(signal) / 2, 1, 0)
+            if rise is None:
+                fail(f"wake case {case}: no rise of {'en' if signal is en else 'ready'}")
+            near.axvline(rise * 1e6, color="0.5", linewidth=0.8, linestyle=style)
     near.axhspan(-2, 2, color="0.85")
     near.set_ylim(-10, 10)
     whole.set_ylabel("pad (V)")
     near.set_ylabel("pad - final (mV)")
-    near.set_xlabel("time (us); en rises at 0.34 us, dotted lines: ready")
+    near.set_xlabel("time (us); dashed: en rises, dotted: ready rises")
     whole.legend(fontsize=8)
     whole.set_title("Pad during a wake, 10 pF, three starting cases")
     footer(figure, stamp, netlist)
