@@ -320,6 +320,22 @@ def number(value):
     return f"{value:.4g}"
 
 
+def figure_text(value, spec):
+    """A figure to four digits, or to six where four would round it onto a limit."""
+    text = number(value)
+    limits = [spec[key] for key in ("min", "max") if key in spec]
+    if float(text) in limits and value not in limits:
+        text = f"{value:.6g}"
+    return text
+
+
+def figure_span(values, spec):
+    low, high = min(values), max(values)
+    if low == high:
+        return figure_text(low, spec)
+    return f"{figure_text(low, spec)} to {figure_text(high, spec)}"
+
+
 def limit_text(spec):
     low, high = spec.get("min"), spec.get("max")
     if low is not None and high is not None:
@@ -350,11 +366,6 @@ def list_table(header, rows, widths=None):
             lines.append(("   * - " if index == 0 else "     - ") + entry)
     lines.append("")
     return lines
-
-
-def span(values):
-    low, high = min(values), max(values)
-    return number(low) if low == high else f"{number(low)} to {number(high)}"
 
 
 # Electrical table
@@ -421,11 +432,18 @@ def extreme(by_corner, corners, pick):
     return next(candidate for candidate in candidates if candidate[0] == value)
 
 
+def row_name(run, entry):
+    """A row's name, led by its configuration after the first one."""
+    if entry["config"] == next(iter(run.configs)):
+        return entry["spec"]["name"]
+    return f"{entry['config']}: {entry['spec']['name']}"
+
+
 def electrical_table(run, entries):
     rows = []
     for entry in entries:
         spec = entry["spec"]
-        label = f"``{spec['name']}``: {cell(spec.get('about', ''))}"
+        label = f"``{row_name(run, entry)}``: {cell(spec.get('about', ''))}"
         condition = cell(entry["condition"])
         if not entry["by_corner"]:
             rows.append([label, condition, cell(limit_text(spec)), "\\", "\\", "\\",
@@ -436,9 +454,9 @@ def electrical_table(run, entries):
         high = extreme(entry["by_corner"], entry["corners"], max)
         typical = entry["by_corner"].get("tt")
         rows.append([label, condition, cell(limit_text(spec)),
-                     f"{number(low[0])} ({low[1]})",
-                     span(typical) if typical else "not run at tt",
-                     f"{number(high[0])} ({high[1]})",
+                     f"{figure_text(low[0], spec)} ({low[1]})",
+                     figure_span(typical, spec) if typical else "not run at tt",
+                     f"{figure_text(high[0], spec)} ({high[1]})",
                      cell(spec.get("unit", "")), entry["source"], run.label,
                      cell(entry["status"])])
     return list_table(["Row", "Condition", "Limit", "Minimum", "Typical (tt)", "Maximum", "Unit",
@@ -452,23 +470,23 @@ def corner_table(run, entries):
         if not entry["by_corner"]:
             continue
         spec = entry["spec"]
-        row = [f"``{spec['name']}``", cell(entry["condition"])]
+        row = [f"``{row_name(run, entry)}``", cell(entry["condition"])]
         for corner in corners:
             values = entry["by_corner"].get(corner)
-            row.append(span(values) if values else "\\")
+            row.append(figure_span(values, spec) if values else "\\")
         row += [cell(spec.get("unit", "")), run.label]
         rows.append(row)
     return list_table(["Row", "Condition"] + corners + ["Unit", "Run"], rows)
 
 
-def fewer_corners(entries):
+def fewer_corners(run, entries):
     lines = []
     seen = set()
     for entry in entries:
         spec = entry["spec"]
-        if "corners" in spec and spec["name"] not in seen:
-            seen.add(spec["name"])
-            lines.append(f"- ``{spec['name']}``, {', '.join(spec['corners'])} only: "
+        if "corners" in spec and row_name(run, entry) not in seen:
+            seen.add(row_name(run, entry))
+            lines.append(f"- ``{row_name(run, entry)}``, {', '.join(spec['corners'])} only: "
                          f"{cell(spec.get('reason', 'no reason given'))}")
     return lines
 
@@ -659,7 +677,7 @@ def build(arguments):
     table += runs_table(runs)
     table += ["Corners of the run:", ""] + corners_table(signoff_run)
     table += list(electrical_table(signoff_run, entries))
-    extra = fewer_corners(entries)
+    extra = fewer_corners(run=signoff_run, entries=entries)
     if extra:
         table += ["Rows run at fewer corners:", ""] + extra + [""]
     if notes:

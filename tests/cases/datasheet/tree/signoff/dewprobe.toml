@@ -71,6 +71,14 @@ reason = "RTL in Icarus"
 about = "Sequencer bench, failed checks"
 
 [[spec]]
+name = "decoder_level"
+figure = "decoder.level_pct"
+min = 90
+max = 100
+unit = "%"
+about = "Decoder output level"
+
+[[spec]]
 name = "isolation"
 figure = "decoder.iso_db"
 min = 60
