@@ -92,7 +92,7 @@ The project's own rows, from the same run:
 
 Rows marked pending are listed with their reason in `signoff/pending`, which
 `make test` prints, with the parts not built yet (the Verilog-A model, the
-OpenROAD flow, the fault that moves a model figure and the datasheet), the
+OpenROAD flow and the fault that moves a model figure), the
 buffer's DC gain against the 70 dB of the plan (52 to 60 dB, a budget and not
 a row) and a find on the input switch: the selected pin dips 192 mV when its
 switch opens, because the shunt closes about 1 ns before the input-side
