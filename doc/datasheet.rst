@@ -191,8 +191,9 @@ Figures beyond the rows
 These figures tell a user how much a read disturbs the watched node and what
 a read costs. They are printed by benches that CI runs at every corner, and
 the generator takes them from the same sign-off run as the table where that
-run holds them. A run made before a bench printed its figure is followed by
-a ``make datasheet-figures`` run, named B.
+run holds them. Where the sign-off run predates a bench's figure, the figure
+comes from a later ``make datasheet-figures`` run, named B in the runs
+table.
 
 The charge is drawn through the selected input's 10 kOhm from the rise of en
 to 1 us after its fall, mostly to charge the bus from vss. The energy of a
