@@ -41,13 +41,15 @@ datasheet-figures: all
 	$(FIGURES_COMMAND) --out $(DATASHEET_FIGURES)
 	$(call stamp_run,$(DATASHEET_FIGURES),$(FIGURES_COMMAND))
 
-# fresh runs at tt of the plotted benches, about 20 min on 2 cores, then the PNGs in doc/
+# fresh runs at tt of the plotted benches, about 20 min on 2 cores, then the PNGs in doc/ and the
+# layout plot
 PLOTS_COMMAND = signoff sim signoff/dewprobe.toml $(PLOT_BENCHES) --corner tt -j $(DATASHEET_CORES)
 plots: all
 	$(call start_run,$(DATASHEET_PLOTS))
 	$(PLOTS_COMMAND) --out $(DATASHEET_PLOTS)
 	$(call stamp_run,$(DATASHEET_PLOTS),$(PLOTS_COMMAND))
 	$(PLOT_PYTHON) scripts/datasheet_plots.py --run $(DATASHEET_PLOTS) --output doc
+	$(MAKE) layout-png
 
 datasheet-test:
 	tclsh tests/datasheet.test

@@ -172,7 +172,7 @@ and the longer read sequence made slower than before.
 | `make layout-png` | the layout plot doc/dewprobe_buffer_layout.png (KLayout) |
 | `make datasheet-table RUN=CLONE/build/signoff` | the datasheet's electrical table and figures beyond the rows (doc/datasheet_table.rst, doc/datasheet_figures.rst) from a sign-off run; `FIGURES=build/datasheet/figures` adds a `make datasheet-figures` run for figures that the sign-off run predates |
 | `make datasheet-figures` | read and sleep benches at every corner on a committed tree, stamped with its commit (about 40 min on 2 cores) |
-| `make plots` | fresh runs at tt of the wake, read, slew, loop and error benches, then the datasheet's PNG plots and doc/datasheet_timing.rst, doc/datasheet_plots.rst (about 20 min on 2 cores, needs python3-matplotlib) |
+| `make plots` | fresh runs at tt of the wake, read, slew, loop and error benches, then the datasheet's PNG plots and doc/datasheet_timing.rst, doc/datasheet_plots.rst, and the layout plot (about 20 min on 2 cores, needs python3-matplotlib) |
 | `make sizing` | reruns the gm/ID sizing, writes sizing/buffer_sizes.txt and xschem/dewprobe_buffer.sch |
 | `make switch-sweep` | Ron and off-leakage sweeps of the switches, results in doc/switch_sizing.rst |
 | `make logic-gates` | the logic testbench and reset test on the gate netlist |
