@@ -93,8 +93,7 @@ The project's own rows, from the same run:
 | model_slew_rise (model bench run of 2026-12-26, tt) | at least 10 V/us | 15.5 V/us | met | extracted buffer |
 
 Rows marked pending are listed with their reason in `signoff/pending`, which
-`make test` prints, with the parts not built yet (the datasheet), the
-buffer's DC gain against the 70 dB of the plan (52 to 60 dB, a budget and not
+`make test` prints, with the buffer's DC gain against the 70 dB of the plan (52 to 60 dB, a budget and not
 a row) and a find on the input switch: the selected pin dips 192 mV when its
 switch opens, because the shunt closes about 1 ns before the input-side
 series NMOS opens (see doc/failures.rst). The crossings of the
@@ -118,13 +117,14 @@ every figure met.
 ## Operation
 
 A rising en sets an asynchronous request flag, which opens the clock gate and
-passes through a two-stage synchroniser. The sequencer then raises bias_en and
-chan_en together and takes the channel from sel. After 12 clock cycles
-(SETTLE_CYCLES) it closes the output switch with out_en, and 10 cycles later
-(PAD_CYCLES) it raises ready. At 20 MHz, ready rises about 1.3 us after en.
+passes through a two-stage synchroniser. At the third falling edge of clk the
+sequencer raises bias_en and chan_en together and takes the channel from sel.
+SETTLE_CYCLES + 1 (13) cycles later it closes the output switch with out_en,
+and PAD_CYCLES (10) cycles after that it raises ready. At 20 MHz, ready rises
+1.25 to 1.30 us after en.
 
 A fall of en ends the read, however short the gap. ready drops at once,
-out_en drops at the next clock edge, chan_en one cycle later and bias_en one
+out_en drops at the third falling edge of clk, chan_en one cycle later and bias_en one
 cycle after that, so the selected input switch is open before the buffer
 powers down. The clock gate closes once the sequencer is idle. When en falls
 before out_en has risen, chan_en falls at the edge that would have dropped
@@ -139,9 +139,15 @@ raising en again.
 The project needs these tools on the path: `signoff` (the project's sign-off,
 see below), ngspice 45 with its Icarus Verilog co-simulation libraries,
 OpenVAF, xschem, Yosys with the slang front end, Icarus Verilog, Magic,
-netgen, KLayout, OpenROAD, and tclsh with tcltest. The SKY130 PDK (sky130A)
-must be under `PDK_ROOT` (default `/opt/pdk`), and the stock
-OpenROAD-flow-scripts flow under `FLOW_HOME` (default `/opt/orfs/flow`).
+netgen, KLayout, OpenROAD, tclsh with tcltest, and python3 (3.11 or later)
+for the datasheet's table script and its tests. `make plots` also needs the
+distribution's python3-matplotlib, which it calls as /usr/bin/python3. The
+SKY130 PDK (sky130A) must be under `PDK_ROOT` (default `/opt/pdk`), and the
+stock OpenROAD-flow-scripts flow under `FLOW_HOME` (default `/opt/orfs/flow`).
+
+The datasheet is doc/datasheet.rst: pins, operating conditions, the read's
+timing, the electrical table of every row at every corner, the charge, energy
+and average current of a read, and the main curves.
 
 A whole-circuit read at typical, which prints the pad's value in each of the
 three wake-up cases (`pad_caseN_v`) and the wake-up time (`t_wake_us`):
@@ -171,6 +177,9 @@ clean-clone run with it has been made yet.
 | `make test` | prints signoff/pending, then runs the own tests (tests/all.tcl) and `signoff run` of the buffer's configuration beside `signoff run` of the whole circuit's, and prints their logs |
 | `make layout` | the buffer's GDS in build/layout/ from layout/dewprobe_buffer.tcl and the sizing table |
 | `make layout-png` | the layout plot doc/dewprobe_buffer_layout.png (KLayout) |
+| `make datasheet-table RUN=CLONE/build/signoff` | the datasheet's electrical table and figures beyond the rows (doc/datasheet_table.rst, doc/datasheet_figures.rst) from a sign-off run; `FIGURES=build/datasheet/figures` adds a `make datasheet-figures` run for figures that the sign-off run predates |
+| `make datasheet-figures` | read and sleep benches at every corner on a committed tree, stamped with its commit (about 40 min on 2 cores) |
+| `make plots` | fresh runs at tt of the wake, read, slew, loop and error benches, then the datasheet's PNG plots and doc/datasheet_timing.rst, doc/datasheet_plots.rst, and the layout plot (about 20 min on 2 cores, needs python3-matplotlib) |
 | `make sizing` | reruns the gm/ID sizing, writes sizing/buffer_sizes.txt and xschem/dewprobe_buffer.sch |
 | `make switch-sweep` | Ron and off-leakage sweeps of the switches, results in doc/switch_sizing.rst |
 | `make logic-gates` | the logic testbench and reset test on the gate netlist |
@@ -201,10 +210,10 @@ failure ends in `SIGNOFF FAIL`.
 | rtl/ | the sequencer |
 | layout/ | Magic script of the buffer's layout |
 | model/ | Verilog-A model of dewprobe_core |
-| synth/, scripts/ | Yosys script, the gate-netlist to SPICE converter, the layout plot script, the flow report reader |
+| synth/, scripts/ | Yosys script, the gate-netlist to SPICE converter, the layout plot script, the flow report reader, the datasheet's table and plot scripts |
 | flow/ | the sequencer's ORFS configuration, SDC, per-corner report and run script |
 | sizing/ | gm/ID sizing script and its generated result table |
 | sweeps/ | switch sizing sweeps |
 | benches/ | ngspice benches, the logic bench and the model bench |
 | tests/ | own tests, test inputs (cases/) and planted faults (faults/) |
-| doc/ | design review, design failures, switch sizing, crossings, buffer layout and its plot, the OpenROAD flow, the model |
+| doc/ | datasheet with its generated tables and plots, design review, design failures, switch sizing, crossings, buffer layout and its plot, the OpenROAD flow, the model |
