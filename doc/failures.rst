@@ -101,8 +101,9 @@ alone 186 ns after en, fell 400 ns later, and chan_en and out_en followed
 late, so ready never rose while en was high (``signoff sim`` of the read
 bench at tt, 2026-12-26, on that commit and again with the datasheet's
 measurements added). With a reltol of 1e-4 the same deck gave the sequence
-of the RTL and a pad error of 0.167 mV, so the read bench holds 1e-4 again.
-The wake and active benches at tt gave their usual figures at 1e-3.
+of the RTL and a pad error of 0.167 mV. The wake and active benches at tt
+had given their usual figures at 1e-3, but a false count can come in any of
+them, so every whole-circuit bench and the model bench hold 1e-4 again.
 
 Wake bench starting cases
 -------------------------
