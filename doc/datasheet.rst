@@ -178,10 +178,12 @@ its runs:
   "schematic", while the cells of their runs show the extracted buffer.
 - schematic: every cell from its schematic.
 - RTL: the sequencer's SystemVerilog in Icarus.
-- model and OpenROAD layout: the Verilog-A model bench and the sequencer's
-  flow. Neither is in yet, so their rows (``model_wake`` and the six
-  ``flow_`` rows) stand as not in yet with their reasons from the pending
-  list, and fill in from the first sign-off run that holds their benches.
+- model: the model bench, which takes the Verilog-A model's parameters from
+  the extracted buffer at the same corner and compares the model's wake-up
+  with the transistors' (see the Verilog-A model document).
+- OpenROAD layout: the sequencer's routed layout from the stock flow, with
+  slack and violations read from the flow's own reports (see the flow
+  document).
 
 .. include:: datasheet_table.rst
 
