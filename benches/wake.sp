@@ -83,11 +83,11 @@ echo "pad_case1_v = $&settle_final"
 linearize v(pad) v(en) v(ready)
 set wake_plot = $curplot
 setplot new
-let time = {$wake_plot}.time[300,2600]
+let time = {$wake_plot}.time[300,2000]
 setscale time
-let pad = {$wake_plot}.v(pad)[300,2600]
-let en = {$wake_plot}.v(en)[300,2600]
-let ready = {$wake_plot}.v(ready)[300,2600]
+let pad = {$wake_plot}.v(pad)[300,2000]
+let en = {$wake_plot}.v(en)[300,2000]
+let ready = {$wake_plot}.v(ready)[300,2000]
 wrdata wake_case1.txt pad en ready
 
 * case 2: channel 6 at 0.95 V, pad from 0 V
@@ -123,11 +123,11 @@ echo "pad_case2_v = $&settle_final"
 linearize v(pad) v(en) v(ready)
 set wake_plot = $curplot
 setplot new
-let time = {$wake_plot}.time[300,2600]
+let time = {$wake_plot}.time[300,2000]
 setscale time
-let pad = {$wake_plot}.v(pad)[300,2600]
-let en = {$wake_plot}.v(en)[300,2600]
-let ready = {$wake_plot}.v(ready)[300,2600]
+let pad = {$wake_plot}.v(pad)[300,2000]
+let en = {$wake_plot}.v(en)[300,2000]
+let ready = {$wake_plot}.v(ready)[300,2000]
 wrdata wake_case2.txt pad en ready
 
 * case 3: channel 0 at 0.7 V, pad from vdd
@@ -163,11 +163,11 @@ echo "pad_case3_v = $&settle_final"
 linearize v(pad) v(en) v(ready)
 set wake_plot = $curplot
 setplot new
-let time = {$wake_plot}.time[300,2600]
+let time = {$wake_plot}.time[300,2000]
 setscale time
-let pad = {$wake_plot}.v(pad)[300,2600]
-let en = {$wake_plot}.v(en)[300,2600]
-let ready = {$wake_plot}.v(ready)[300,2600]
+let pad = {$wake_plot}.v(pad)[300,2000]
+let en = {$wake_plot}.v(en)[300,2000]
+let ready = {$wake_plot}.v(ready)[300,2000]
 wrdata wake_case3.txt pad en ready
 
 * worst case
