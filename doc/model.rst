@@ -164,17 +164,16 @@ Planted fault
 
 ``tests/faults/buffer_tail_half.patch`` draws the tail with 5 of its 10 units.
 The benches see it through the extracted layout, so its build is ``make
-netlists layout model``. It is caught by the row ``model_slew_rise``, which
-holds the model's sr_rise at typical to the specification's slew rate of at
-least 10 V/us. With the patch applied to a copy of commit d896d3b and built,
-``signoff run signoff/dewprobe.toml --only =spec --items=model_slew_rise``
-(the run that signoff's fault check makes on its copy) gave sr_rise
-7.87 V/us at tt and failed the row, where the clean tree gives 15.50 V/us.
-The same run gave f_cl 18.8 MHz and model.wake_error_pct 3.4 %, so the model
-still follows the transistors with the fault in. ``signoff run --only
-faults`` was started as well and stopped, because without the rest of the
-sign-off in the same run it first reruns every row of the configuration on
-the clean tree, which takes hours on the three cores that were free.
+netlists layout``. It is caught by the row ``model_slew_rise``, which holds
+the model's sr_rise at every corner to the specification's slew rate of at
+least 10 V/us. The row reads the figure from ``model_params``
+(``benches/model_params.tcl``), a command bench that makes the model bench's
+block runs alone in about 10 s, so that the fault reruns seconds rather than
+the model bench's wake-up runs. With the patch applied to a copy of commit
+d896d3b and built, the model bench gave sr_rise 7.87 V/us at tt, where the
+clean tree gives 15.50 V/us, and f_cl 18.8 MHz with model.wake_error_pct
+3.4 %, so the model still follows the transistors with the fault in. The
+sign-off's own fault check is the run named in the README.
 
 Long scan
 ---------
