@@ -406,3 +406,24 @@ In ``make model-scan`` the digital bridge closes out_en in 0.3 ns, and the
 model's buffer output, which then had no capacitance, stopped ngspice with
 "Timestep too small" at the first out_en edge. The output now carries
 200 fF, about the bufout wire and the drains of the core.
+
+CI time over 30 minutes
+-----------------------
+
+The clean-clone ``.ci/run`` of 2026-12-26 on commit 0a81e27 took 42 minutes on
+8 cores, against the 30 minutes that CI aims at. Its benches took 12,870 s of
+CPU in all (27 minutes of 8 cores), of which the whole-circuit benches, with
+the sequencer as the kit's transistor netlists at a 0.5 ns step and reltol
+1e-4, took 9,350 s (read 3,157 s, wake 2,484 s, model 1,927 s, sleep 1,725 s)
+and the 30-sample error rows 1,194 s. The scan bench, one ngspice run of 1,664 s,
+started 7 minutes in, when signoff reached its row, and ended last. The
+planted tail fault then reran the model bench for another 7 minutes.
+
+Three changes were tried. A reltol of 1e-3 took 42 % off each whole-circuit
+run but let the sequencer count falsely (False flip-flop edges at ss_cold).
+The wake bench now ends 1.66 us after en instead of 2.96 us, the scan's reads
+come every 1.85 us instead of 2.2 us, and the own tests and the buffer's
+configuration run beside the whole circuit's sign-off. The tail fault's row
+reads a bench of the model's block runs alone (about 10 s). The cost of the
+scan is in its eight wakes, whose clock edges set the step, so the scan alone
+stays near 28 minutes on a loaded machine, and CI stays over its aim.
