@@ -5,20 +5,8 @@ set root [pwd]
 source [file join $root benches measure model.tcl]
 source [file join $root benches lib model_runs.tcl]
 
-foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} {
-        die "$name is not set; run this bench through signoff"
-    }
-}
-set header $::env(SIGNOFF_HEADER)
-set netlist $::env(SIGNOFF_NETLIST)
-set work $::env(SIGNOFF_DIR)
 set osdi [file join $root build dewprobe_core.osdi]
-foreach path [list $header $netlist $osdi benches/wake.sp benches/model_blocks.sp] {
-    if {![file readable $path]} {
-        die "missing $path (make model builds the OSDI file)"
-    }
-}
+bench_inputs [list $osdi benches/wake.sp benches/model_blocks.sp]
 
 # The wake bench itself, with each case's wake-up time printed
 proc wake_deck {title extra} {
@@ -170,15 +158,6 @@ foreach number $numbers model $model_times transistor $transistor_times error $e
     puts [format "case%d_wake_error_pct = %.6g" $number $error]
 }
 puts [format "wake_error_pct = %.6g" $worst]
-puts [format "ron_in_kohm = %.6g" [expr {$ron_in / 1e3}]]
-puts [format "c_bus_ff = %.6g" [expr {$c_bus * 1e15}]]
-puts [format "offset_mv = %.6g" [expr {$offset * 1e3}]]
-puts [format "gain_db = %.6g" [expr {20 * log10($gain)}]]
-puts [format "f_cl_mhz = %.6g" [expr {$f_cl / 1e6}]]
-puts [format "sr_rise_v_per_us = %.6g" [expr {$sr_rise / 1e6}]]
-puts [format "sr_fall_v_per_us = %.6g" [expr {$sr_fall / 1e6}]]
-puts [format "tau_bias_ns = %.6g" [expr {$tau_bias * 1e9}]]
-puts [format "r_out_ohm = %.6g" $r_out]
-puts [format "blocks_time_s = %.1f" $seconds]
+print_parameters $figures
 puts [format "model_wake_time_s = %.1f" $model_seconds]
 puts [format "transistor_wake_time_s = %.1f" $transistor_seconds]

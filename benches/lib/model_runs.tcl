@@ -5,6 +5,40 @@ proc die {message} {
     exit 1
 }
 
+# signoff's header, netlist and run folder into header, netlist and work; every file in
+# `paths` must be readable
+proc bench_inputs {paths} {
+    global header netlist work
+    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
+        if {![info exists ::env($name)] || $::env($name) eq ""} {
+            die "$name is not set; run this bench through signoff"
+        }
+    }
+    set header $::env(SIGNOFF_HEADER)
+    set netlist $::env(SIGNOFF_NETLIST)
+    set work $::env(SIGNOFF_DIR)
+    foreach path [concat [list $header $netlist] $paths] {
+        if {![file readable $path]} {
+            die "missing $path (make model builds the OSDI file)"
+        }
+    }
+}
+
+# The block runs' parameters as bench figures
+proc print_parameters {figures} {
+    dict with figures {}
+    puts [format "ron_in_kohm = %.6g" [expr {$ron_in / 1e3}]]
+    puts [format "c_bus_ff = %.6g" [expr {$c_bus * 1e15}]]
+    puts [format "offset_mv = %.6g" [expr {$offset * 1e3}]]
+    puts [format "gain_db = %.6g" [expr {20 * log10($gain)}]]
+    puts [format "f_cl_mhz = %.6g" [expr {$f_cl / 1e6}]]
+    puts [format "sr_rise_v_per_us = %.6g" [expr {$sr_rise / 1e6}]]
+    puts [format "sr_fall_v_per_us = %.6g" [expr {$sr_fall / 1e6}]]
+    puts [format "tau_bias_ns = %.6g" [expr {$tau_bias * 1e9}]]
+    puts [format "r_out_ohm = %.6g" $r_out]
+    puts [format "blocks_time_s = %.1f" $seconds]
+}
+
 # Deck text without its title, .include paths and sourced scripts made absolute
 proc deck_body {path} {
     global root
