@@ -22,11 +22,11 @@ vsel0 sel0_s 0 {vdd}
 vsel1 sel1_s 0 {vdd}
 vsel2 sel2_s 0 {vdd}
 
-* Step held to 0.5 ns and reltol to 1e-4. With ngspice's defaults the kit's flip-flops
-* took false edges or missed edges, and with the step held but reltol at 1e-3 the read
-* bench at tt counted falsely.
+* Step held to 2 ns and reltol to 1e-4. With ngspice's defaults the kit's flip-flops
+* took false edges or missed edges, and with reltol at 1e-3 the read bench at tt counted
+* falsely. A 0.5 ns step gave the same sequence and figures in 1.3 times the run time.
 .options reltol=1e-4
-.tran 1n 3u 0 0.5n
+.tran 1n 3u 0 2n
 
 .control
 save i(vdd) v(ready) v(vdd)

@@ -28,12 +28,12 @@ vsel0 sel0_s 0 pwl(0 {vdd} 2.36u {vdd} 2.36125u 0)
 vsel1 sel1_s 0 pwl(0 0 4.59u 0 4.59125u {vdd})
 vsel2 sel2_s 0 pwl(0 0 2.36u 0 2.36125u {vdd})
 
-* Step held to 0.5 ns and reltol to 1e-4. With ngspice's defaults the kit's flip-flops
-* took false edges or missed edges, and with the step held but reltol at 1e-3 the read
-* bench at tt counted falsely.
+* Step held to 2 ns and reltol to 1e-4. With ngspice's defaults the kit's flip-flops
+* took false edges or missed edges, and with reltol at 1e-3 the read bench at tt counted
+* falsely. A 0.5 ns step gave the same sequence and figures in 1.3 times the run time.
 .options reltol=1e-4
 * The run goes on to 1.06 us after the last fall of en, for the shutdown window of the third read.
-.tran 1n 7.6u 0 0.5n
+.tran 1n 7.6u 0 2n
 
 .control
 save v(pad) v(ready) v(vdd) v(s0) v(s1) v(s2) v(s3) v(s4) v(s5) v(s6) v(s7)

@@ -38,11 +38,11 @@ vsel1 sel1_s 0 pwl(0 0
 + 11.29u 0 11.29125u {vdd})
 vsel2 sel2_s 0 pwl(0 0 7.59u 0 7.59125u {vdd})
 
-* Step held to 0.5 ns and reltol to 1e-4. With ngspice's defaults the kit's flip-flops
-* took false edges or missed edges, and with the step held but reltol at 1e-3 the read
-* bench at tt counted falsely.
+* Step held to 2 ns and reltol to 1e-4. With ngspice's defaults the kit's flip-flops
+* took false edges or missed edges, and with reltol at 1e-3 the read bench at tt counted
+* falsely. A 0.5 ns step gave the same sequence and figures in 1.3 times the run time.
 .options reltol=1e-4
-.tran 1n 15.1u 0 0.5n
+.tran 1n 15.1u 0 2n
 
 .control
 save v(pad) v(ready) v(vdd) v(s0) v(s1) v(s2) v(s3) v(s4) v(s5) v(s6) v(s7)

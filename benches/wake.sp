@@ -36,13 +36,13 @@ vpre_ctl pre_ctl 0 pwl(0 1 100n 1 101n 0)
 spre pre pad pre_ctl 0 precharge
 .model precharge sw vt=0.5 vh=0.1 ron=10 roff=1e12
 
-* Step held to 0.5 ns and reltol to 1e-4. With ngspice's defaults the kit's flip-flops
-* took false edges or missed edges, and with the step held but reltol at 1e-3 the read
-* bench at tt counted falsely.
+* Step held to 2 ns and reltol to 1e-4. With ngspice's defaults the kit's flip-flops
+* took false edges or missed edges, and with reltol at 1e-3 the read bench at tt counted
+* falsely. A 0.5 ns step gave the same sequence and figures in 1.3 times the run time.
 .options reltol=1e-4
 * The run ends 1.66 us after en. The final value is the mean of the last 200 ns, and a pad
 * still outside the band then leaves no figure, so a wake beyond about 1.45 us fails here.
-.tran 1n 2.0u 0 0.5n
+.tran 1n 2.0u 0 2n
 
 .control
 save v(pad) v(ready) v(en) v(vdd)

@@ -299,7 +299,7 @@ from the runs named in each row.
      - reltol 1e-3 with the 0.5 ns step: in the read bench at tt bias_en
        rose alone and ready never rose (``signoff sim`` of 2026-12-26)
      - high
-     - every whole-circuit bench holds reltol 1e-4 with the 0.5 ns step
+     - every whole-circuit bench holds reltol 1e-4 with a 2 ns step ceiling
      - wake, read, sleep, active and scan benches, model bench
      - read bench at every corner in the sign-off run
    * - A short wake run can judge an unsettled pad

@@ -412,12 +412,16 @@ CI time over 30 minutes
 
 The clean-clone ``.ci/run`` of 2026-12-26 on commit 0a81e27 took 42 minutes on
 8 cores, against the 30 minutes that CI aims at. Its benches took 12,870 s of
-CPU in all (27 minutes of 8 cores), of which the whole-circuit benches, with
-the sequencer as the kit's transistor netlists at a 0.5 ns step and reltol
-1e-4, took 9,350 s (read 3,157 s, wake 2,484 s, model 1,927 s, sleep 1,725 s)
-and the 30-sample error rows 1,194 s. The scan bench, one ngspice run of 1,664 s,
-started 7 minutes in, when signoff reached its row, and ended last. The
-planted tail fault then reran the model bench for another 7 minutes.
+CPU in all (27 minutes of 8 cores). The whole-circuit benches, with the
+sequencer as the kit's transistor netlists at a 0.5 ns step and reltol 1e-4,
+took 11,280 s of it (read 3,157 s, wake 2,484 s, model 1,927 s, sleep
+1,725 s, scan 1,664 s, active 323 s) and the 30-sample error rows 1,194 s.
+The scan bench, one ngspice run, started 7 minutes in, when signoff reached
+its row, and ended last. The planted tail fault then reran the model bench
+for another 7 minutes. The next clean-clone run, on commit f1e63e8 with
+``make plots`` and a model bench run beside it, stopped the scan at signoff's
+30-minute time-out after 40 minutes in all, so the scan bench now has a
+time-out of its own.
 
 Three changes were tried. A reltol of 1e-3 took 42 % off each whole-circuit
 run but let the sequencer count falsely (False flip-flop edges at ss_cold).
@@ -427,3 +431,17 @@ configuration run beside the whole circuit's sign-off. The tail fault's row
 reads a bench of the model's block runs alone (about 10 s). The cost of the
 scan is in its eight wakes, whose clock edges set the step, so the scan alone
 stays near 28 minutes on a loaded machine, and CI stays over its aim.
+
+A fourth change raised the step ceiling of the whole-circuit benches from
+0.5 ns to 2 ns, with reltol kept at 1e-4. Run side by side on 8 loaded cores
+(``signoff sim`` of 2026-12-26 on commit 128eac3 and on the same commit with
+the new ceiling), the read bench gave the same ready times, the same pad
+error (0.167 mV at tt, 0.84 mV at ss_cold) and read energies within 0.1 %,
+in 401 s against 516 s at tt and 345 s against 486 s at ss_cold; the wake
+bench at ss_cold gave wake-ups within 0.1 ns in 211 s against 268 s. Only the
+sharp dip of the selected pin at shutdown moved, -197 mV against -190 mV at
+tt, as its peak is sampled differently. The sleep deck alone at tt ran in 135 s
+against 230 s. A ceiling of 5 or 10 ns saved little more, as most steps are
+taken at the clock edges, and bypass, abstol 1e-10, vntol 1e-5 and reltol
+1e-3 with trtol 0.7 each changed the read deck's 82,000 Newton iterations by
+under 5 %.

@@ -92,13 +92,17 @@ The project's own rows, from the same run:
 | model_wake_corners (model bench runs of 2026-12-26) | within 15 % | -5.0 % (ff_hot) | met | model against extracted buffer |
 | model_slew_rise (model bench run of 2026-12-26, tt) | at least 10 V/us | 15.5 V/us | met | extracted buffer |
 
-Rows marked pending are listed with their reason in `signoff/pending`, which
-`make test` prints, with the buffer's DC gain against the 70 dB of the plan (52 to 60 dB, a budget and not
-a row) and a find on the input switch: the selected pin dips 192 mV when its
-switch opens, because the shunt closes about 1 ns before the input-side
-series NMOS opens (see doc/failures.rst). The crossings of the
-specification's ranges that the four corners miss are in doc/crossings.rst,
-every figure met.
+The pending list, `signoff/pending`, which `make test` prints, holds no
+row of the specification. It holds three items of the project's own: the
+buffer's DC gain against the 70 dB of the plan (52 to 60 dB, a budget and
+not a row, out of reach after three recorded attempts), the selected pin's
+192 mV dip when its input switch opens (a break-before-make drive was built
+and measured, but made every whole-circuit run 1.85 times longer), and CI's
+time over its 30-minute aim (see doc/failures.rst for all three). The
+crossings of the specification's ranges that the four corners miss are in
+doc/crossings.rst, every figure met. The datasheet, doc/datasheet.rst, gives
+every row at every corner from the same run, with the charge, energy and
+average current of a read.
 
 ## Ports
 
@@ -159,15 +163,12 @@ The tests, the pending list and the whole sign-off:
     make test
 
 `.ci/run` installs what is missing, builds from source and calls `make test`.
-The clean-clone run of 2026-12-25 that made the figures above took 39 minutes
-on 8 cores, two of which were busy with another simulation for most of it.
-That is over the 30 minutes that CI aims at. Most of it is the eight-read
-scan bench, one ngspice run of the whole circuit, which the extracted buffer
-and the longer read sequence made slower than before. The model bench came
-later and is not in that run. It takes 12 to 16 minutes at each corner on one
-core (1.30 to 1.36 times the wake bench, whose three cases it reruns), and
-its planted fault one more run at tt, so CI will take longer still; no
-clean-clone run with it has been made yet.
+The clean-clone run that made the figures above took CI_MINUTES minutes on 8
+cores, over the 30 minutes that CI aims at. Most of the machine's time goes
+to the whole-circuit benches, which simulate the sequencer as the kit's
+transistor netlists at a 0.5 ns step, and the longest single run is the
+eight-read scan bench, about 28 minutes on a loaded machine (see Design
+failures, CI time over 30 minutes).
 
 | Target | What it does |
 | --- | --- |
