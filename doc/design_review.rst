@@ -302,6 +302,17 @@ from the runs named in each row.
      - every whole-circuit bench holds reltol 1e-4 with a 2 ns step ceiling
      - wake, read, sleep, active and scan benches, model bench
      - read bench at every corner in the sign-off run
+   * - A longer step could let the flip-flops take false edges
+     - the whole-circuit benches' step ceiling raised from 0.5 ns to 2 ns
+       to bring CI within its time
+     - high
+     - reltol kept at 1e-4; the two ceilings run side by side on the
+       read bench (tt, ss_cold) and the wake bench (ss_cold)
+     - ``signoff sim`` of 2026-12-26 on commit 128eac3 with each ceiling;
+       the sign-off run of commit 11f4d6b at every corner
+     - same ready times and pad errors, wake-ups within 0.1 ns; every
+       whole-circuit row met (Design failures, CI time over the plan's
+       budget)
    * - A short wake run can judge an unsettled pad
      - with the run ending 1.66 us after en, a pad still slewing in the
        last 200 ns would set its own final value and pass
@@ -336,8 +347,8 @@ from the runs named in each row.
      - model bench at every corner (model_wake, model_wake_corners)
      - within 5 % of the transistors at every corner (doc/model.rst)
    * - Shutdown dip on the watched pin
-     - 192 mV below the source about 3 ns after chan_en falls (read
-       bench, tt)
+     - 197 mV (tt) and 239 mV (ff_hot) below the source about 3 ns after
+       chan_en falls (read bench, clean-clone CI run on commit 11f4d6b)
      - medium
      - break-before-make drive built and measured (44.8 mV at tt,
        63.4 mV at ff_hot) but not in, because each whole-circuit run took

@@ -407,8 +407,8 @@ model's buffer output, which then had no capacitance, stopped ngspice with
 "Timestep too small" at the first out_en edge. The output now carries
 200 fF, about the bufout wire and the drains of the core.
 
-CI time over 30 minutes
------------------------
+CI time over the plan's budget
+------------------------------
 
 The clean-clone ``.ci/run`` of 2026-12-26 on commit 0a81e27 took 42 minutes on
 8 cores, against the 30 minutes that CI aims at. Its benches took 12,870 s of
@@ -420,8 +420,9 @@ The scan bench, one ngspice run, started 7 minutes in, when signoff reached
 its row, and ended last. The planted tail fault then reran the model bench
 for another 7 minutes. The next clean-clone run, on commit f1e63e8 with
 ``make plots`` and a model bench run beside it, stopped the scan at signoff's
-30-minute time-out after 40 minutes in all, so the scan bench now has a
-time-out of its own.
+30-minute time-out after 40 minutes in all, so the scan bench was given a
+time-out of 50 minutes of its own, dropped again once the 2 ns step ceiling
+below brought its run to 12 minutes.
 
 Three changes were tried. A reltol of 1e-3 took 42 % off each whole-circuit
 run but let the sequencer count falsely (False flip-flop edges at ss_cold).
@@ -445,3 +446,12 @@ against 230 s. A ceiling of 5 or 10 ns saved little more, as most steps are
 taken at the clock edges, and bypass, abstol 1e-10, vntol 1e-5 and reltol
 1e-3 with trtol 0.7 each changed the read deck's 82,000 Newton iterations by
 under 5 %.
+
+The clean-clone ``.ci/run`` of 2026-12-26 on commit 11f4d6b, with the 2 ns
+ceiling and the tail fault reading the model's block runs alone, took 944 s
+(16 minutes) on 8 cores with an empty HOME, within CI's 30 minutes. Its
+sign-off benches ran about 6,000 s in all (100 CPU minutes, within the
+plan's 150): read 1,277 s, wake 1,093 s, model 894 s, sleep 558 s, active
+115 s. The scan bench, one ngspice run of 725 s (12 minutes) on the loaded
+machine, is still over the plan's 10 minutes for a single run, and stays on
+the pending list.

@@ -42,8 +42,8 @@ whole-circuit bench.
 
 ## Results
 
-Figures from the clean-clone `.ci/run` of 2026-12-25 on commit 064e814
-(`signoff run` on both configurations). Every bench of
+Figures from the clean-clone `.ci/run` of 2026-12-26 on commit 11f4d6b
+(`signoff run` on both configurations, each ending in SIGNOFF PASS). Every bench of
 `signoff/dewprobe.toml` simulates the buffer's extracted layout (capacitance
 only) with the other cells as schematic netlists with estimated wire loads;
 `signoff/dewprobe_buffer.toml` holds the phase margin on the extracted buffer
@@ -54,20 +54,20 @@ low).
 
 | Row | Limit | Typical | Worst corner | Status | From |
 | --- | --- | --- | --- | --- | --- |
-| wake_up | at most 2 us | 0.847 us | 0.854 us (ff_hot) | met | extracted buffer |
+| wake_up | at most 2 us | 0.848 us | 0.854 us (ff_hot) | met | extracted buffer |
 | slew_rise | at least 10 V/us | 13.3 V/us | 11.5 V/us (ss_hot) | met | extracted buffer |
 | slew_fall | at least 10 V/us | 13.5 V/us | 11.9 V/us (ss_hot) | met | extracted buffer |
 | phase_margin | at least 55 deg, 5 to 20 pF | 70.5 deg at 20 pF | 61.0 deg (ff_hot, 20 pF) | met | extracted buffer |
 | error | mean and 3 sigma within 10 mV | -3.64 to 3.26 mV | typical only (30 samples) | met | extracted buffer |
-| sleep_current | at most 1000 nA | 6.2 nA | 347 nA (ff_hot) | met | extracted buffer |
+| sleep_current | at most 1000 nA | 6.4 nA | 347 nA (ff_hot) | met | extracted buffer |
 | input_leakage | at most 1000 pA | 12.4 pA | 294 pA (ff_hot) | met | extracted buffer |
 | active_power | at most 0.8 mW | 0.765 mW | typical only | met | extracted buffer |
-| scan_typical | at most 10 mV | 0.17 mV | typical only | met | extracted buffer |
+| scan_typical | at most 10 mV | 0.169 mV | typical only | met | extracted buffer |
 | read_corners | at most 10 mV | 0.167 mV | 0.943 mV (ss_hot) | met | extracted buffer |
-| model_wake | within 15 % | -3.9 % | typical only | met (model bench runs of 2026-12-26, doc/model.rst) | model against extracted buffer |
+| model_wake | within 15 % | -4.0 % | typical only | met | model against extracted buffer |
 | logic_bench | 0 failed checks | 0 | no corner | met | RTL in Icarus |
 | logic_reset | 0 unknown outputs | 0 | no corner | met | RTL in Icarus |
-| flow_routed, flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast, flow_derate | no violation, no negative slack, derate at least 5 % | slow and fast only | 0 violations, setup 10.844 ns (slow), hold 0.154 ns (fast), derate 5 % | met (signoff sim flow of 2026-12-26, see Sequencer through the OpenROAD flow) | OpenROAD, routed layout |
+| flow_routed, flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast, flow_derate | no violation, no negative slack, derate at least 5 % | slow and fast only | 0 violations, setup 10.844 ns (slow), hold 0.154 ns (fast), derate 5 % | met | OpenROAD, routed layout |
 | isolation (stretch) | at least 60 dB | 80.0 dB | 78.0 dB (ss_cold) | met | extracted buffer |
 
 The project's own rows, from the same run:
@@ -87,18 +87,20 @@ The project's own rows, from the same run:
 | leak_bus_follows | at most 5 mV | 0.004 mV (ff_hot) | met | extracted buffer |
 | leak_buffer_follows | at most 50 mV | 0.87 mV (ss_hot) | met | extracted buffer |
 | crossing_input_leakage (ss_cold and ff_hot at -40 and 100 C, 1.62 and 1.98 V) | at most 1000 pA | 329 pA (ff, 1.62 V, 100 C) | met | extracted buffer |
+| crossing_leak_bus_follows (same crossings) | at most 5 mV | 0.005 mV (ff, 1.62 V, 100 C) | met | extracted buffer |
 | crossing_decoder_level, crossing_decoder_delay | at least 90 %, at most 50 ns | 100 %, 4.68 ns | met | schematic |
 | crossing_clamp_rs, crossing_clamp_leakage | at least 250 Ohm, at most 150 nA | 271 Ohm, 6.0 nA | met | schematic |
-| model_wake_corners (model bench runs of 2026-12-26) | within 15 % | -5.0 % (ff_hot) | met | model against extracted buffer |
-| model_slew_rise (model bench run of 2026-12-26, tt) | at least 10 V/us | 15.5 V/us | met | extracted buffer |
+| model_wake_corners | within 15 % | -5.0 % (ff_hot) | met | model against extracted buffer |
+| model_slew_rise (model bench's block runs, every corner) | at least 10 V/us | 13.9 V/us (ss_hot), 15.5 V/us at tt | met | extracted buffer |
 
 The pending list, `signoff/pending`, which `make test` prints, holds no
 row of the specification. It holds three items of the project's own: the
 buffer's DC gain against the 70 dB of the plan (52 to 60 dB, a budget and
 not a row, out of reach after three recorded attempts), the selected pin's
-192 mV dip when its input switch opens (a break-before-make drive was built
-and measured, but made every whole-circuit run 1.85 times longer), and CI's
-time over its 30-minute aim (see doc/failures.rst for all three). The
+dip of 197 mV at tt and 239 mV at ff_hot when its input switch opens (a
+break-before-make drive was built and measured, but made every
+whole-circuit run 1.85 times longer), and the scan bench's single run of
+12 minutes against the plan's 10 (see doc/failures.rst for all three). The
 crossings of the specification's ranges that the four corners miss are in
 doc/crossings.rst, every figure met. The datasheet, doc/datasheet.rst, gives
 every row at every corner from the same run, with the charge, energy and
@@ -163,12 +165,13 @@ The tests, the pending list and the whole sign-off:
     make test
 
 `.ci/run` installs what is missing, builds from source and calls `make test`.
-The clean-clone run that made the figures above took CI_MINUTES minutes on 8
-cores, over the 30 minutes that CI aims at. Most of the machine's time goes
-to the whole-circuit benches, which simulate the sequencer as the kit's
-transistor netlists at a 0.5 ns step, and the longest single run is the
-eight-read scan bench, about 28 minutes on a loaded machine (see Design
-failures, CI time over 30 minutes).
+The clean-clone run that made the figures above took 16 minutes on 8 cores
+with an empty HOME, within the 30 minutes that CI aims at. Most of the
+machine's time goes to the whole-circuit benches, which simulate the
+sequencer as the kit's transistor netlists at a 2 ns step ceiling. The
+longest single run is the eight-read scan bench, 12 minutes on the loaded
+machine, over the plan's 10 minutes for one run (see Design failures, CI
+time over the plan's budget).
 
 | Target | What it does |
 | --- | --- |
@@ -198,9 +201,14 @@ copy to see that it is caught. The other patches in `tests/faults/` are
 applied by the project's own tests. `signoff/dewprobe_buffer.toml` signs off
 the drawn buffer alone: DRC, LVS, its extracted netlist, the phase margin on
 that netlist, and the layout fault. Only a last line of `SIGNOFF PASS` is
-signed off. While rows
-stand in `signoff/pending` the last line is `SIGNOFF OPEN`, and any other
-failure ends in `SIGNOFF FAIL`.
+signed off. A failure listed in `signoff/pending` ends in `SIGNOFF OPEN`,
+and any other failure in `SIGNOFF FAIL`. The pending list now holds only
+the project's own items, which signoff does not judge, and the clean-clone
+run above ended in `SIGNOFF PASS` on both configurations.
+`signoff run --release` on the same commit (11f4d6b, 2026-12-26) ended in
+`SIGNOFF PASS dewprobe: 3 passed; not applicable: logic, liberty, arcs,
+reference, rebuilt, goals` and `SIGNOFF PASS dewprobe_buffer: 6 passed; not
+applicable: lef, rebuilt, goals`.
 
 ## Files
 
