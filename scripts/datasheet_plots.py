@@ -13,7 +13,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from datasheet_table import DatasheetError, cells_source, fail, list_table  # noqa: E402
+from datasheet_table import DatasheetError, cells_source, fail, list_table, read_stamp  # noqa: E402
 
 # harness clock, 20 MHz
 CLOCK_PERIOD = 50e-9
@@ -47,21 +47,6 @@ def read_data(path, columns):
     if len(data[names[0]]) < 10:
         fail(f"{path}: {len(data[names[0]])} points")
     return [data[name] for name in columns]
-
-
-def read_stamp(folder):
-    path = os.path.join(folder, "run.txt")
-    if not os.path.isfile(path):
-        fail(f"no stamp {path}; make plots writes it")
-    fields = {}
-    with open(path) as handle:
-        for line in handle:
-            key, _, text = line.strip().partition(" ")
-            fields[key] = text.strip()
-    for key in ("commit", "date", "command"):
-        if not fields.get(key):
-            fail(f"{path}: no {key}")
-    return fields
 
 
 def crossings(times, values, level):
@@ -276,7 +261,7 @@ def main():
     parser.add_argument("--output", required=True, help="folder for the PNGs and includes")
     arguments = parser.parse_args()
     try:
-        stamp = read_stamp(arguments.run)
+        stamp = read_stamp(arguments.run, "make plots")
         spec = os.path.join(arguments.run, "spec")
         netlists = {bench: cells_source(os.path.join(spec, bench))
                     for bench in ("wake", "read", "slew", "loop", "error")}

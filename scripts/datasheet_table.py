@@ -221,23 +221,29 @@ class SignoffRun:
         return os.path.join(self.folder, "dewprobe", "spec")
 
 
+def read_stamp(folder, maker):
+    """The commit, date and command of a run folder's run.txt, which maker writes."""
+    path = os.path.join(folder, "run.txt")
+    if not os.path.isfile(path):
+        fail(f"no stamp {path}; {maker} writes it")
+    fields = {}
+    with open(path) as handle:
+        for line in handle:
+            key, _, text = line.strip().partition(" ")
+            fields[key] = text.strip()
+    for key in ("commit", "date", "command"):
+        if not fields.get(key):
+            fail(f"{path}: no {key}")
+    return fields
+
+
 class SimRun:
     """A `signoff sim` folder with the run.txt stamp that make datasheet-figures writes."""
 
     def __init__(self, folder, label):
         self.folder = folder
         self.label = label
-        stamp = os.path.join(folder, "run.txt")
-        if not os.path.isfile(stamp):
-            fail(f"no stamp {stamp}; make datasheet-figures writes it")
-        fields = {}
-        with open(stamp) as handle:
-            for line in handle:
-                key, _, text = line.strip().partition(" ")
-                fields[key] = text.strip()
-        for key in ("commit", "date", "command"):
-            if not fields.get(key):
-                fail(f"{stamp}: no {key}")
+        fields = read_stamp(folder, "make datasheet-figures")
         self.commit = fields["commit"]
         self.date = fields["date"]
         self.command = fields["command"]
