@@ -30,7 +30,9 @@ vsel2 sel2_s 0 pwl(0 0 2.36u 0 2.36125u {vdd})
 
 * Step held to 2 ns and reltol to 1e-4. With ngspice's defaults the kit's flip-flops
 * took false edges or missed edges, and with reltol at 1e-3 the read bench at tt counted
-* falsely. A 0.5 ns step gave the same sequence and figures in 1.3 times the run time.
+* falsely. Against a 0.5 ns step, the read, wake and sleep decks gave the same sequence and
+* figures within 0.1 %, but for the sleep current (3 %) and the pin's 1 ns shutdown dip
+* (4 % at tt, 15 % at ss_cold).
 .options reltol=1e-4
 * The run goes on to 1.06 us after the last fall of en, for the shutdown window of the third read.
 .tran 1n 7.6u 0 2n

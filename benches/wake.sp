@@ -38,7 +38,9 @@ spre pre pad pre_ctl 0 precharge
 
 * Step held to 2 ns and reltol to 1e-4. With ngspice's defaults the kit's flip-flops
 * took false edges or missed edges, and with reltol at 1e-3 the read bench at tt counted
-* falsely. A 0.5 ns step gave the same sequence and figures in 1.3 times the run time.
+* falsely. Against a 0.5 ns step, the read, wake and sleep decks gave the same sequence and
+* figures within 0.1 %, but for the sleep current (3 %) and the pin's 1 ns shutdown dip
+* (4 % at tt, 15 % at ss_cold).
 .options reltol=1e-4
 * The run ends 1.66 us after en. The final value is the mean of the last 200 ns, and a pad
 * still outside the band then leaves no figure, so a wake beyond about 1.45 us fails here.

@@ -439,10 +439,14 @@ A fourth change raised the step ceiling of the whole-circuit benches from
 the new ceiling), the read bench gave the same ready times, the same pad
 error (0.167 mV at tt, 0.84 mV at ss_cold) and read energies within 0.1 %,
 in 401 s against 516 s at tt and 345 s against 486 s at ss_cold; the wake
-bench at ss_cold gave wake-ups within 0.1 ns in 211 s against 268 s. Only the
-sharp dip of the selected pin at shutdown moved, -197 mV against -190 mV at
-tt, as its peak is sampled differently. The sleep deck alone at tt ran in 135 s
-against 230 s. A ceiling of 5 or 10 ns saved little more, as most steps are
+bench at ss_cold gave wake-ups within 0.1 ns in 211 s against 268 s. Of the
+read bench's figures only the selected pin's dip at shutdown, a peak about
+1 ns wide, moved: -197 mV against -190 mV at tt and -138 mV against -121 mV
+at ss_cold. The sleep deck alone at tt ran in 135 s
+against 230 s and gave 6.38 nA against 6.18 nA (3 %, far inside the
+1000 nA limit). The active and scan decks were not run with both ceilings;
+the sign-off run below gave 0.765 mW and 0.169 mV, the figures of the earlier
+runs at 0.5 ns. A ceiling of 5 or 10 ns saved little more, as most steps are
 taken at the clock edges, and bypass, abstol 1e-10, vntol 1e-5 and reltol
 1e-3 with trtol 0.7 each changed the read deck's 82,000 Newton iterations by
 under 5 %.
