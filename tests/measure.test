@@ -286,6 +286,37 @@ test delay-flat {a signal that never moves gives no figure} -body {
         [dict exists $result figures rise] [dict exists $result figures fall]
 } -result {1 0 0}
 
+# supply current at an edge against its settled value
+test share-before-edge {400 uA in the cycle before the rise against 500 uA settled} -body {
+    set result [run_case measure_share]
+    list [llength [dict get $result errors]] \
+        [near [figure $result before] 400e-6 0.5e-6] \
+        [near [figure $result settled] 500e-6 0.5e-6] \
+        [near [figure $result pct] 80.0 0.1]
+} -result {0 1 1 1}
+
+test share-over-settled {a cycle above the settled level gives more than 100 %} -body {
+    set result [run_case measure_share_high]
+    list [llength [dict get $result errors]] [near [figure $result pct] 110.0 0.1]
+} -result {0 1}
+
+foreach {name about} {
+    sign {a current of the wrong sign}
+    no_edge {an edge that never rises}
+    early {an edge before one whole cycle}
+    cut {a settled stretch past the end of the run}
+    partial {a settled stretch of part cycles}
+    before_edge {a settled stretch before the edge}
+    no_period {a missing clock period}
+} {
+    test share-$name "$about gives no figure" -body {
+        set result [run_case measure_share_$name]
+        list [expr {[llength [dict get $result errors]] > 0}] \
+            [dict exists $result figures before] [dict exists $result figures settled] \
+            [dict exists $result figures pct]
+    } -result {1 0 0 0}
+}
+
 test missing-deck {a missing case deck fails} -body {
     run_case measure_nothing_here
 } -returnCodes error -match glob -result {missing case deck*}
