@@ -32,4 +32,5 @@ rsel1 sel1_s sel1 200
 rsel2 sel2_s sel2 200
 
 * pad
-cpad pad 0 10p
+.param cpad=10p
+cpad pad 0 {cpad}
