@@ -31,7 +31,7 @@ vsel2 sel2_s 0 {vdd}
 .tran 1n 3u 0 2n
 
 .control
-save i(vdd) v(ready) v(vdd)
+save i(vdd) v(ready) v(vdd) v(xdut.out_en)
 run
 
 * 20 whole clock cycles from two cycles after ready
@@ -44,6 +44,20 @@ meas tran idd_avg avg i(vdd) from=$&t_from to=$&t_to
 meas tran vdd_avg avg v(vdd) from=$&t_from to=$&t_to
 let p_mw = -idd_avg * vdd_avg * 1e3
 echo "p_mw = $&p_mw"
+
+* supply current in the last clock cycle before out_en, against the settled read
+let share_sig = -i(vdd)
+let share_edge = v(xdut.out_en)
+let share_level = vhalf
+let share_period = 50n
+let share_from = t_from
+let share_to = t_to
+source benches/measure/share.ctl
+let idd_out_en_ua = share_before * 1e6
+let idd_settled_ua = share_settled * 1e6
+echo "idd_out_en_ua = $&idd_out_en_ua"
+echo "idd_settled_ua = $&idd_settled_ua"
+echo "idd_out_en_pct = $&share_pct"
 .endc
 
 .end
