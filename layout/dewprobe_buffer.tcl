@@ -33,7 +33,7 @@ proc read_sizes {path} {
         dict set sizes $name [dict create model $model w $w l $l nf $nf mult $mult]
     }
     close $chan
-    foreach name {MINP MINN MSW MOFF MREF MTAIL M1 M2 M3 M4 MHEAD M5 MSINK MUP MBUS RZ CC RB CB} {
+    foreach name {MINP MINN MSW MOFF MREF MTAIL M1 M2 M3 M4 MHEAD M5 MSINK MUP MBUS MPRE MDIS MFAST RZ CC RB CB CX} {
         if {![dict exists $sizes $name]} {
             error "$path has no size for $name"
         }
@@ -134,7 +134,7 @@ set channel {
 }
 
 # spine of net trunks (metal3) left of the transistor column
-set trunk_order {vss inp inn tail mirror first nbias ibias bias_en bias_en_b ngate out vhead vdd}
+set trunk_order {vss inp inn tail mirror first nbias ibias bias_en bias_en_b fast ngate out vhead vdd}
 set trunk_pitch 1.2
 set trunk_width 0.6
 set spine_x0 0.0
@@ -295,15 +295,16 @@ drc off
 load dewprobe_buffer -force
 set rows {}
 
-# small nMOS: ibias switch, nbias pulldown, bus hold, inverter
+# small nMOS: ibias switch, start-up switch, nbias pulldown, bus hold, inverter, start-up discharge
 set small_n {}
 foreach {name drain source gate} {
-    MSW ibias nbias bias_en  MOFF nbias vss bias_en_b  MBUS inp vss bias_en_b  MINN bias_en_b vss bias_en
+    MSW ibias nbias bias_en  MFAST nbias ngate fast  MOFF nbias vss bias_en_b  MBUS inp vss bias_en_b
+    MINN bias_en_b vss bias_en  MDIS fast vss nbias
 } {
     lassign [fingers $name] width count
     lappend small_n [seg [size $name model] $width [size $name l] $count $gate $drain $source]
 }
-set y [row $small_n {ibias nbias inp bias_en_b vss} {bias_en bias_en_b} p 0.0]
+set y [row $small_n {ibias nbias ngate inp bias_en_b fast vss} {bias_en fast bias_en_b nbias} p 0.0]
 
 # tail and reference units on nbias, reference in the middle
 lassign [fingers MTAIL] width count
@@ -356,13 +357,13 @@ set mirror [list \
     [seg $model $width $length 1 vdd vdd vdd]]
 set y [row $mirror {mirror first vdd} {mirror vdd} n [expr {$y + 2.0}]]
 
-# small pMOS: pull-up of first, inverter
+# small pMOS: pull-up of first, inverter, start-up precharge
 set small_p {}
-foreach {name drain source gate} {MUP first vdd bias_en  MINP bias_en_b vdd bias_en} {
+foreach {name drain source gate} {MUP first vdd bias_en  MINP bias_en_b vdd bias_en  MPRE fast vdd bias_en} {
     lassign [fingers $name] width count
     lappend small_p [seg [size $name model] $width [size $name l] $count $gate $drain $source]
 }
-set y [row $small_p {first bias_en_b vdd} {bias_en} n [expr {$y + 0.5}]]
+set y [row $small_p {first bias_en_b fast vdd} {bias_en} n [expr {$y + 0.5}]]
 
 # second stage
 lassign [fingers M5] width count
@@ -488,9 +489,17 @@ stack $bx $by
 rect metal4 [expr {$bx - 0.2}] [expr {$by + 0.2}] [expr {$bx + 0.2}] [expr {$yfirst - 3.0 - 0.2}]
 line4 ngate [expr {$yfirst - 3.0}] $bx
 
+# CX below the rest: bottom plate on vss, top plate on fast
+set cx [cap CX $caps_x1 [expr {$yfirst - 5.5 - [size CX l]}]]
+line4 vss [expr {([lindex $cx 1] + [lindex $cx 3]) / 2.0}] [lindex $cx 4]
+set xtop [expr {([lindex $cx 0] + [lindex $cx 2]) / 2.0}]
+set yfast [expr {[lindex $cx 1] - 1.5}]
+rect metal4 [expr {$xtop - 0.5}] [expr {[lindex $cx 1] + 1.0}] [expr {$xtop + 0.5}] [expr {$yfast - 0.2}]
+line4 fast $yfast $xtop
+
 # CIN, where the table has one: the bus capacitor from inp to vss, below the rest
 if {[dict exists $sizes CIN]} {
-    set cin [cap CIN $caps_x1 [expr {$yfirst - 5.5 - [size CIN l]}]]
+    set cin [cap CIN $caps_x1 [expr {$yfast - 4.0 - [size CIN l]}]]
     line4 vss [expr {([lindex $cin 1] + [lindex $cin 3]) / 2.0}] [lindex $cin 4]
     set xtop [expr {([lindex $cin 0] + [lindex $cin 2]) / 2.0}]
     set yinp [expr {[lindex $cin 1] - 1.5}]

@@ -19,29 +19,39 @@ namespace eval gmid {
     # for the pair), and current_other covers the logic and the bias generator's own
     # branch. The loop model's r_out is the output switch with R_s at ff and res low, its
     # lowest, and c_out the switch's and the wiring's capacitance on the output.
+    #
+    # power_max is 0.6 mW rather than the specification's 0.8 mW, so that a bias 10 % high at
+    # ff and 1.98 V still stays inside it. The sink rests at its falling-edge current over
+    # sink_boost, because CB lifts its gate on a falling edge (class AB). The mirror runs
+    # at mirror_gmid, high for a mirror load, because its Vsg sets the pair's drains, and at
+    # sf, 1.62 V, -40 C a 1.2 V input leaves the pair no room under a mirror at gm/ID 8; the
+    # larger mirror still holds the load's share of the offset. unit_gmid puts the tail
+    # near weak inversion for its Vdsat at a 0.7 V input. fast_time is the start-up window
+    # in which MFAST shorts RB, fast_swing the fall of its gate from vdd to its turn-off.
     variable targets {
         vdd           1.8
         ibias         10e-6
-        power_max     0.8e-3
+        power_max     0.6e-3
         current_other 20e-6
         tail_ratio    5
         slew_internal 20.5e6
         slew_pad      14.5e6
+        sink_boost    2
         c_pad         20e-12
         c_out         1.1e-12
-        pair_vgs_max  0.575
+        pair_vgs_max  0.62
         pair_area_min 33
         pair_va_min   3.0
-        mirror_ratio  0.33
+        mirror_gmid   10.5
         mirror_va_min 12
-        sigma_max     1.06e-3
+        sigma_max     1.3e-3
         pair_sigma_share 0.75
         stage2_l_min  0.5
         gain_min_db   62
-        unit_gmid     18
-        unit_va_min   10
-        unit_w_max    5
-        mirror_ratio_max 0.4
+        unit_gmid     21
+        unit_va_min   6
+        unit_w_max    12
+        mirror_ratio_max 0.55
         balance_max   0.01
         pm_min        65
         gm_margin_min 10
@@ -59,6 +69,8 @@ namespace eval gmid {
         ab_tau        80e-9
         cz_ratio      8
         loop_floor_max 1.6
+        fast_time     300e-9
+        fast_swing    0.75
     }
 }
 
@@ -296,7 +308,8 @@ proc gmid::size {curves slow state} {
     # currents and Cc
     set i_tail [expr {$tail_ratio * $ibias}]
     set cc [expr {$i_tail / $slew_internal}]
-    set i_sink [ceil_to [current_min $slew_pad [expr {$c_pad + $cc + $c_out}]] [expr {$ibias / 2}]]
+    set i_peak [current_min $slew_pad [expr {$c_pad + $cc + $c_out}]]
+    set i_sink [ceil_to [expr {$i_peak / $sink_boost}] [expr {$ibias / 2}]]
     set i_max [current_max $power_max $vdd]
     set i_total [expr {$ibias + $i_tail + $i_sink + $current_other}]
     if {$i_total > $i_max} {
@@ -325,8 +338,9 @@ proc gmid::size {curves slow state} {
     set gm1 [expr {$gmid1 * $id1}]
     set gbw [expr {$gm1 / (2 * $pi * $cc)}]
 
-    # mirror: gm3 = mirror_ratio gm1, area from what the pair leaves of the offset budget
-    set gmid3 [expr {$mirror_ratio * $gmid1}]
+    # mirror: gm/ID from the pair's room at sf, area from what the pair leaves of the offset budget
+    set gmid3 $mirror_gmid
+    set mirror_ratio [expr {$gmid3 / $gmid1}]
     set sigma_pair [expr {$avt_pair * sqrt(2) / sqrt($pair_w * $pair_l)}]
     if {$sigma_pair >= $sigma_max} { error "pair alone exceeds the offset budget" }
     set mirror_area [expr {pow($avt_load * sqrt(2) * $mirror_ratio, 2) / ($sigma_max ** 2 - $sigma_pair ** 2)}]
@@ -359,6 +373,12 @@ proc gmid::size {curves slow state} {
     set units_ref [expr {int(round($ibias / $unit_current))}]
     set units_tail [expr {int(round($i_tail / $unit_current))}]
     set units_sink [expr {int(round($i_sink / $unit_current))}]
+
+    # Start-up window: MDIS, one narrow device of the unit's length on nbias, discharges CX
+    # from vdd once the bias is up, and MFAST shorts RB until CX has fallen by fast_swing.
+    set fast_w 0.5
+    set i_fast [expr {$unit_current * $fast_w / $unit_w}]
+    set cx [expr {$i_fast * $fast_time / $fast_swing}]
 
     # Second stage. Its Vsg is the mirror's less the header's drop, so that the pair's
     # drains sit at one voltage and the mirror adds no systematic offset ('trim' is what
@@ -400,6 +420,7 @@ proc gmid::size {curves slow state} {
     set rz_l [round_to [expr {$rz / $poly_sheet}] 0.1]
     set cc_side [mim_side $cc]
     set cb_side [mim_side $cb]
+    set cx_side [mim_side $cx]
     set rb_l [round_to [expr {$rb / $high_po_sheet * $high_po_width}] 0.1]
 
     return [dict create \
@@ -409,7 +430,8 @@ proc gmid::size {curves slow state} {
         stage2_w $w5 stage2_l $l5 unit_w $unit_w unit_l $unit_l \
         units_ref $units_ref units_tail $units_tail units_sink $units_sink \
         cc_side $cc_side rz_l $rz_l cz $cz cz_side $cz_side cb_side $cb_side rb_l $rb_l \
-        i_tail $i_tail i_sink $i_sink i_total $i_total i_max $i_max cc $cc cb $cb rb $rb rz $rz \
+        fast_w $fast_w i_fast $i_fast cx $cx cx_side $cx_side \
+        i_tail $i_tail i_peak $i_peak i_sink $i_sink i_total $i_total i_max $i_max cc $cc cb $cb rb $rb rz $rz \
         gmid1 $gmid1 gm1 $gm1 va1 $va1 gmid3 $gmid3 va3 $va3 vsg3 $vsg3 vsg5 $vsg5 \
         gmid5 $gmid5 va5 $va5 va5_min $va5_min va_sink $va_sink gm5 $gm5 \
         gain_db $gain_db pole1 $pole1 gbw $gbw \
@@ -544,31 +566,33 @@ proc gmid::worst_margins {p loads} {
 
 # Compensation from the small-signal parameters of an operating point. The coupling
 # ratio of the sink gate sets the second stage's transconductance above the Rb pole
-# (gm2 = gm5 + alpha gm6); it stays at 0.4 or below, because CB also loads the first
-# stage's output and slows the rising edge. The nulling resistor is swept from 1/gm2,
-# where the right-half-plane zero is cancelled, upwards while the zero stays above the
-# loop's crossing or at or above the second pole with the largest pad. The pair with
-# the largest worst-case phase margin whose gain margin holds is taken, and Rb then
-# sets the sink gate's time constant.
+# (gm2 = gm5 + alpha gm6). It is 0.45 or more, so that a falling edge lifts the sink to
+# about sink_boost times its rest current, and 0.5 or less, because CB also loads the
+# first stage's output and slows the rising edge. The nulling resistor is swept from 1/gm2,
+# where the right-half-plane zero is cancelled, upwards in half steps while the level
+# gm1 (Rz - 1/gm2) above the zero stays within loop_floor_max. The pair with the
+# largest worst-case phase margin whose gain margin holds is taken, and Rb then sets
+# the sink gate's time constant. The zero may sit below the second pole with the
+# largest pad: the loop bench holds its gain margin at every corner with the level
+# bounded, and the model's margin at tt is far from the bench's at ff_hot.
 proc gmid::compensate {p} {
     set t $gmid::targets
     set best {}
 
-    foreach alpha {0.3 0.35 0.4} {
+    foreach alpha {0.45 0.5} {
         set cb [expr {$alpha / (1 - $alpha) * [dict get $p cg6]}]
         set rb [expr {[dict get $t ab_tau] / ($cb + [dict get $p cg6])}]
         set gm2 [expr {[dict get $p gm5] + $alpha * [dict get $p gm6]}]
         # second pole with the largest pad on the output, whose R_o is short at that frequency
         set pole2 [expr {$gm2 / (2 * acos(-1) * ([dict get $p c2] + [tcl::mathfunc::max {*}[dict get $t loads]]))}]
-        foreach factor {1.0 1.5 2.0 3.0 4.0 5.0 6.0 7.0 8.0 9.0 10.0 12.0} {
-            set rz [expr {$factor / $gm2}]
+        for {set step 2} {$step <= 24} {incr step} {
+            set rz [expr {$step / 2.0 / $gm2}]
             # Cz bypasses Rz well above the crossing, so the loop keeps falling there
             # instead of settling on the level gm1 Rz that parasitic poles turn round.
             set cz [expr {1 / (2 * acos(-1) * [dict get $t cz_ratio] * [dict get $p gm1] / (2 * acos(-1) * [dict get $p cc]) * $rz)}]
             set q [dict merge $p [dict create cb $cb rb $rb rz $rz cz $cz]]
             set m [worst_margins $q [dict get $t loads]]
             set zero [expr {$rz > 1 / $gm2 ? 1 / (2 * acos(-1) * [dict get $p cc] * ($rz - 1 / $gm2)) : 1e30}]
-            if {$zero < $pole2 && $zero < [dict get $m unity]} continue
             # Above the zero the loop flattens at gm1 (Rz - 1/gm2) until poles the model
             # leaves out turn it (the pad-open case of the loop bench); that level is held.
             set floor [expr {[dict get $p gm1] * max(0, $rz - 1 / $gm2)}]
@@ -627,7 +651,7 @@ proc gmid::nearest {curves device l} {
 # Largest relative change between two size sets.
 proc gmid::change {old new} {
     set worst 0
-    foreach key {pair_w pair_l mirror_w mirror_l stage2_w stage2_l unit_w unit_l cc_side rz_l cz_side cb_side rb_l} {
+    foreach key {pair_w pair_l mirror_w mirror_l stage2_w stage2_l unit_w unit_l cc_side rz_l cz_side cb_side rb_l cx_side} {
         set a [dict get $old $key]
         set b [dict get $new $key]
         set worst [expr {max($worst, abs($b - $a) / max(abs($a), 1e-12))}]

@@ -29,6 +29,9 @@ namespace eval gmid {
         MSINK unit_sink ngate   out       vss   vss
         MUP   pullup   bias_en  first     vdd   vdd
         MBUS  busreset bias_en_b inp      vss   vss
+        MPRE  fastpre  bias_en  fast      vdd   vdd
+        MDIS  fastdis  nbias    fast      vss   vss
+        MFAST fastswitch fast   nbias     ngate vss
     }
 }
 
@@ -140,6 +143,9 @@ proc gmid::device_size {sizes role} {
         pulldown  { return {W 2 L 0.5 nf 1 mult 1} }
         pullup    { return {W 1 L 0.5 nf 1 mult 1} }
         busreset  { return {W 0.5 L 1 nf 1 mult 1} }
+        fastpre   { return {W 1 L 0.5 nf 1 mult 1} }
+        fastdis   { return [list W [dict get $sizes fast_w] L [dict get $sizes unit_l] nf 1 mult 1] }
+        fastswitch { return {W 1 L 0.15 nf 1 mult 1} }
         header    { return {W 200 L 0.5 nf 40 mult 1} }
         pair      { return [list W [dict get $sizes pair_w] L [dict get $sizes pair_l] nf 4 mult 1] }
         mirror    { return [list W [dict get $sizes mirror_w] L [dict get $sizes mirror_l] nf 2 mult 1] }
@@ -153,8 +159,9 @@ proc gmid::device_size {sizes role} {
 proc gmid::device_model {name role} {
     switch $role {
         inverter { return [expr {$name eq "MINP" ? "pfet_01v8" : "nfet_01v8"}] }
-        switch { return nfet_01v8_lvt }
-        pulldown - unit_ref - unit_tail - unit_sink - busreset { return nfet_01v8 }
+        switch - fastswitch { return nfet_01v8_lvt }
+        pulldown - unit_ref - unit_tail - unit_sink - busreset - fastdis { return nfet_01v8 }
+        fastpre { return pfet_01v8 }
         pair { return nfet_01v8_lvt }
         mirror - stage2 { return pfet_01v8_lvt }
         pullup - header { return pfet_01v8 }
@@ -174,8 +181,11 @@ proc gmid::device_note {role sizes} {
         mirror    { return [{*}$f {mirror load: gm/ID %.1f, gm3/gm1 %.2f, L for VA %.1f V,\narea for sigma %.2f mV of the load} gmid3 1 gm3_gm1 1 va3 1 sigma_load 1e3] }
         stage2    { return [{*}$f {second stage: Vsg %.0f mV (the mirror's less the header),\nso the pair's drains balance; gm/ID %.1f at %.0f uA,\nL for VA %.2f V of the %.0f dB gain target} vsg5 1e3 gmid5 1 i_sink 1e6 va5_min 1 gain_min_db 1] }
         unit_ref  { return [{*}$f {reference, %d units of ibias/2 (gm/ID %.0f, L for VA %.0f V)} units_ref 1 unit_gmid 1 va_sink 1] }
-        unit_tail { return [{*}$f {tail, %d units of ibias/2: %.0f uA for the internal slew} units_tail 1 i_tail 1e6] }
-        unit_sink { return [{*}$f {sink, %d units of ibias/2: %.0f uA at rest for the pad's slew;\nits gate follows the first stage through CB (class AB)} units_sink 1 i_sink 1e6] }
+        unit_tail { return [{*}$f {tail, %d units of ibias/2: %.0f uA for the internal slew;\nunits near weak inversion for the tail's Vdsat at 0.7 V} units_tail 1 i_tail 1e6] }
+        unit_sink { return [{*}$f {sink, %d units of ibias/2: %.0f uA at rest, 1/%.0f of the\n%.0f uA that the pad's falling slew needs; its gate\nfollows the first stage through CB (class AB)} units_sink 1 i_sink 1e6 sink_boost 1 i_peak 1e6] }
+        fastpre   { return "start-up window: holds MFAST's gate at vdd in sleep,\nL 0.5 um for its off leakage while awake" }
+        fastdis   { return [{*}$f {start-up window: %.2f uA from nbias (the unit's L)\ndischarges CX once the bias is up} i_fast 1e6] }
+        fastswitch { return "start-up window: shorts RB while its gate falls,\nso the sink gate follows nbias at the wake.\nLow threshold, on at 1.62 V; minimum size\nfor little charge on ngate as it opens" }
     }
     error "no note for role $role"
 }
@@ -248,7 +258,7 @@ proc gmid::schematic {sizes} {
     set py [expr {250 * ($row / 5 + 1)}]
     set rz_l [dict get $sizes rz_l]
     append text "C {sky130_fd_pr/res_generic_po.sym} 0 $py 0 0 {name=RZ\nW=1\nL=$rz_l\nmodel=res_generic_po\nspiceprefix=X\nmult=1}\n"
-    append text "T {[{*}[lambda_format $sizes] {nulling resistor %.0f Ohm: zero at %.0f MHz,\nat or above the second pole with 20 pF} rz 1 zero_model 1e-6]} -40 [expr {$py + 50}] 0 0 0.15 0.15 {}\n"
+    append text "T {[{*}[lambda_format $sizes] {nulling resistor %.0f Ohm: zero at %.0f MHz, the largest\nRz whose level gm1 (Rz - 1/gm2) stays within %.1f} rz 1 zero_model 1e-6 loop_floor_max 1]} -40 [expr {$py + 50}] 0 0 0.15 0.15 {}\n"
     append text "C {devices/lab_pin.sym} 0 [expr {$py - 30}] 0 1 {name=l[incr label] lab=first}\n"
     append text "C {devices/lab_pin.sym} 0 [expr {$py + 30}] 0 1 {name=l[incr label] lab=miller}\n"
     set cz_side [dict get $sizes cz_side]
@@ -265,7 +275,7 @@ proc gmid::schematic {sizes} {
     # class-AB coupling of the sink gate
     set rb_l [dict get $sizes rb_l]
     append text "C {sky130_fd_pr/res_high_po_0p69.sym} 500 $py 0 0 {name=RB\nL=$rb_l\nmodel=res_high_po_0p69\nspiceprefix=X\nmult=1}\n"
-    append text "T {[{*}[lambda_format $sizes] {sink gate bias %.0f kOhm: RB (CB + sink gate)\nof %.0f ns settles within the wake's 600 ns} rb 1e-3 ab_tau 1e9]} 460 [expr {$py + 50}] 0 0 0.15 0.15 {}\n"
+    append text "T {[{*}[lambda_format $sizes] {sink gate bias %.0f kOhm: RB (CB + sink gate)\nof %.0f ns holds the class-AB lift through a falling edge;\nMFAST shorts it at the wake} rb 1e-3 ab_tau 1e9]} 460 [expr {$py + 50}] 0 0 0.15 0.15 {}\n"
     append text "C {devices/lab_pin.sym} 500 [expr {$py - 30}] 0 1 {name=l[incr label] lab=nbias}\n"
     append text "C {devices/lab_pin.sym} 500 [expr {$py + 30}] 0 1 {name=l[incr label] lab=ngate}\n"
     append text "C {devices/lab_pin.sym} 480 $py 0 0 {name=l[incr label] lab=vss}\n"
@@ -274,6 +284,13 @@ proc gmid::schematic {sizes} {
     append text "T {[{*}[lambda_format $sizes] {sink gate coupling %.2f pF: ratio %.2f onto the sink\ngate, gm2 %.1f mS above the RB pole} cb 1e12 alpha 1 gm2 1e3]} 710 [expr {$py + 50}] 0 0 0.15 0.15 {}\n"
     append text "C {devices/lab_pin.sym} 750 [expr {$py - 30}] 0 1 {name=l[incr label] lab=first}\n"
     append text "C {devices/lab_pin.sym} 750 [expr {$py + 30}] 0 1 {name=l[incr label] lab=ngate}\n"
+
+    # start-up window capacitor
+    set cx_side [dict get $sizes cx_side]
+    append text "C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 $py 0 0 {name=CX model=cap_mim_m3_1 W=$cx_side L=$cx_side MF=1 spiceprefix=X}\n"
+    append text "T {[{*}[lambda_format $sizes] {start-up window %.0f fF: MDIS takes it down\nby %.2f V in about %.0f ns, then MFAST opens} cx 1e15 fast_swing 1 fast_time 1e9]} 960 [expr {$py + 50}] 0 0 0.15 0.15 {}\n"
+    append text "C {devices/lab_pin.sym} 1000 [expr {$py - 30}] 0 1 {name=l[incr label] lab=fast}\n"
+    append text "C {devices/lab_pin.sym} 1000 [expr {$py + 30}] 0 1 {name=l[incr label] lab=vss}\n"
     incr py 250
 
     return $text
@@ -363,38 +380,45 @@ proc gmid::bias_from {point} {
     return $next
 }
 
-# headroom at the slow corners
+# headroom at every process corner
 
+# Operating points at 1.62 V, -40 and 100 C, at each process corner: the pair's room at
+# the top of the input range is least with fast nMOS under slow pMOS (sf), the tail's at
+# the bottom with slow nMOS (ss, fs).
 proc gmid::headroom {netlist} {
     set points {}
-    foreach temp {-40 100} {
-        dict set points $temp high [operating_point $netlist ss $temp 1.62 1.2 ss${temp}_high]
-        dict set points $temp low [operating_point $netlist ss $temp 1.62 0.7 ss${temp}_low]
+    foreach process {tt ss ff sf fs} {
+        foreach temp {-40 100} {
+            dict set points "$process $temp" high [operating_point $netlist $process $temp 1.62 1.2 ${process}${temp}_high]
+            dict set points "$process $temp" low [operating_point $netlist $process $temp 1.62 0.7 ${process}${temp}_low]
+        }
     }
     return [headroom_from $points]
 }
 
-# Headroom from operating points at each temperature: the pair's smaller Vds - Vdsat at a
-# 1.2 V input and the tail's at 0.7 V, each required to be 50 mV or more.
+# Headroom from operating points, keyed by "process temperature": the pair's smaller
+# Vds - Vdsat at a 1.2 V input and the tail's at 0.7 V, each required to be 50 mV or more.
 proc gmid::headroom_from {points} {
     set report {}
     set failures {}
-    dict for {temp pair_of} $points {
+    dict for {corner pair_of} $points {
+        lassign $corner process temp
+        set where "$process, 1.62 V, $temp C"
         foreach key {high low} {
-            if {![dict exists $pair_of $key]} { error "headroom: no $key-input point at $temp C" }
+            if {![dict exists $pair_of $key]} { error "headroom: no $key-input point at $where" }
         }
         set high [dict get $pair_of high]
         set low [dict get $pair_of low]
         foreach {point name} [list $high M1 $high M2 $low MTAIL] {
             foreach quantity {vds vdsat} {
-                if {![dict exists $point $name $quantity]} { error "headroom: no $quantity of $name at $temp C" }
+                if {![dict exists $point $name $quantity]} { error "headroom: no $quantity of $name at $where" }
             }
         }
         set pair [expr {min([dict get $high M1 vds] - [dict get $high M1 vdsat], [dict get $high M2 vds] - [dict get $high M2 vdsat])}]
         set tail [expr {[dict get $low MTAIL vds] - [dict get $low MTAIL vdsat]}]
-        lappend report [list $temp $pair $tail]
-        if {$pair < 0.05} { lappend failures [format "pair Vds - Vdsat %.0f mV at ss, 1.62 V, %s C, 1.2 V input" [expr {1e3 * $pair}] $temp] }
-        if {$tail < 0.05} { lappend failures [format "tail Vds - Vdsat %.0f mV at ss, 1.62 V, %s C, 0.7 V input" [expr {1e3 * $tail}] $temp] }
+        lappend report [list $corner $pair $tail]
+        if {$pair < 0.05} { lappend failures [format "pair Vds - Vdsat %.0f mV at %s, 1.2 V input" [expr {1e3 * $pair}] $where] }
+        if {$tail < 0.05} { lappend failures [format "tail Vds - Vdsat %.0f mV at %s, 0.7 V input" [expr {1e3 * $tail}] $where] }
     }
     if {[llength $report] == 0} { error "headroom: no operating points" }
     return [list $report $failures]
@@ -409,8 +433,9 @@ proc gmid::check_headroom {} {
     file mkdir $work
     lassign [headroom $netlist] report failures
     foreach entry $report {
-        lassign $entry temp pair tail
-        puts [format "ss, 1.62 V, %s C: pair %.1f mV, tail %.1f mV" $temp [expr {1e3 * $pair}] [expr {1e3 * $tail}]]
+        lassign $entry corner pair tail
+        lassign $corner process temp
+        puts [format "%s, 1.62 V, %s C: pair %.1f mV, tail %.1f mV" $process $temp [expr {1e3 * $pair}] [expr {1e3 * $tail}]]
     }
     set point [operating_point $netlist ss -40 1.62 1.2 ss-40_header]
     puts [format "header drop at ss, 1.62 V, -40 C, 1.2 V input: %.1f mV" [expr {1e3 * abs([dict get $point MHEAD vds])}]]
@@ -422,7 +447,7 @@ proc gmid::check_headroom {} {
 
 proc gmid::table_text {sizes iterations report curves} {
     set text "# dewprobe_buffer sizes, generated by sizing/gmid.tcl (make sizing); do not edit\n"
-    append text "# tt, 27 C tables at the final operating point; headroom at ss, 1.62 V\n\n"
+    append text "# tt, 27 C tables at the final operating point; headroom at every process corner, 1.62 V\n\n"
     append text [format "%-8s %-17s %8s %8s %5s %5s\n" device model W_um L_um nf mult]
     foreach {name role gate drain source body} $gmid::devices {
         set size [device_size $sizes $role]
@@ -433,10 +458,11 @@ proc gmid::table_text {sizes iterations report curves} {
     append text [format "%-8s %-17s %8.2f %8.2f\n" CC cap_mim_m3_1 [dict get $sizes cc_side] [dict get $sizes cc_side]]
     append text [format "%-8s %-17s %8.2f %8.2f\n" CZ cap_mim_m3_1 [dict get $sizes cz_side] [dict get $sizes cz_side]]
     append text [format "%-8s %-17s %8.2f %8.2f\n" RB res_high_po_0p69 0.69 [dict get $sizes rb_l]]
-    append text [format "%-8s %-17s %8.2f %8.2f\n\n" CB cap_mim_m3_1 [dict get $sizes cb_side] [dict get $sizes cb_side]]
+    append text [format "%-8s %-17s %8.2f %8.2f\n" CB cap_mim_m3_1 [dict get $sizes cb_side] [dict get $sizes cb_side]]
+    append text [format "%-8s %-17s %8.2f %8.2f\n\n" CX cap_mim_m3_1 [dict get $sizes cx_side] [dict get $sizes cx_side]]
 
     append text "# expected figures\n"
-    foreach {key unit scale} {i_tail uA 1e6 i_sink uA 1e6 i_total uA 1e6 i_max uA 1e6 cc pF 1e12
+    foreach {key unit scale} {i_tail uA 1e6 i_peak uA 1e6 i_sink uA 1e6 i_total uA 1e6 i_max uA 1e6 cc pF 1e12 i_fast uA 1e6 cx fF 1e15
             gmid1 1/V 1 gm1 uS 1e6 va1 V 1 gmid3 1/V 1 va3 V 1 gmid5 1/V 1 va5 V 1 va5_min V 1 va_sink V 1 gm5 mS 1e3
             alpha 1 1 gm2 mS 1e3 gain_db dB 1 pole1 Hz 1 gbw MHz 1e-6 rz Ohm 1 cz pF 1e12 cb pF 1e12 rb Ohm 1
             unity_model MHz 1e-6 zero_model MHz 1e-6 pm_model deg 1 gm_model dB 1 balance mV 1e3 sigma_pair mV 1e3 sigma_load mV 1e3 sigma mV 1e3} {
@@ -444,10 +470,11 @@ proc gmid::table_text {sizes iterations report curves} {
     }
     append text [format "%-11s %10.4g\n" gm3_gm1 [expr {[dict get $sizes gmid3] / [dict get $sizes gmid1]}]]
 
-    append text "\n# headroom at ss, 1.62 V: temp, pair Vds-Vdsat at 1.2 V, tail Vds-Vdsat at 0.7 V (mV)\n"
+    append text "\n# headroom at 1.62 V: process, temp, pair Vds-Vdsat at 1.2 V, tail Vds-Vdsat at 0.7 V (mV)\n"
     foreach entry $report {
-        lassign $entry temp pair tail
-        append text [format "headroom %5s C %6.0f %6.0f\n" $temp [expr {1e3 * $pair}] [expr {1e3 * $tail}]]
+        lassign $entry corner pair tail
+        lassign $corner process temp
+        append text [format "headroom %s %5s C %6.0f %6.0f\n" $process $temp [expr {1e3 * $pair}] [expr {1e3 * $tail}]]
     }
 
     append text "\n# gm/ID against ID/(W/L) (A per square), tt, 27 C\n"

@@ -102,26 +102,33 @@ proc point {m1 m2 tail} {
 }
 
 test headroom-known {pair 150 mV from the smaller side, tail 100 mV} -body {
-    lassign [gmid::headroom_from [dict create -40 [point {0.5 0.3} {0.45 0.3} {0.2 0.1}]]] report failures
+    lassign [gmid::headroom_from [dict create {ss -40} [point {0.5 0.3} {0.45 0.3} {0.2 0.1}]]] report failures
     lassign [lindex $report 0] temp pair tail
     list [near $pair 0.15 1e-6] [near $tail 0.1 1e-6] [llength $failures]
 } -result {1 1 0}
 
 test headroom-swapped {the smaller pair side is found in either order} -body {
-    lassign [gmid::headroom_from [dict create -40 [point {0.45 0.3} {0.5 0.3} {0.2 0.1}]]] report failures
+    lassign [gmid::headroom_from [dict create {ss -40} [point {0.45 0.3} {0.5 0.3} {0.2 0.1}]]] report failures
     near [lindex $report 0 1] 0.15 1e-6
 } -result 1
 
-test headroom-short {40 mV on the pair at 100 C is a failure} -body {
-    lassign [gmid::headroom_from [dict create -40 [point {0.5 0.3} {0.5 0.3} {0.2 0.1}] \
-        100 [point {0.34 0.3} {0.5 0.3} {0.2 0.1}]]] report failures
-    list [llength $failures] [string match "pair Vds - Vdsat 40 mV*100 C*" [lindex $failures 0]]
+test headroom-short {40 mV on the pair at sf, 100 C is a failure} -body {
+    lassign [gmid::headroom_from [dict create {ss -40} [point {0.5 0.3} {0.5 0.3} {0.2 0.1}] \
+        {sf 100} [point {0.34 0.3} {0.5 0.3} {0.2 0.1}]]] report failures
+    list [llength $failures] [string match "pair Vds - Vdsat 40 mV at sf, 1.62 V, 100 C*" [lindex $failures 0]]
 } -result {1 1}
+
+test headroom-short-tail {30 mV on the tail at fs, -40 C is a failure, the pair's corner is not} -body {
+    lassign [gmid::headroom_from [dict create {sf -40} [point {0.5 0.3} {0.5 0.3} {0.2 0.1}] \
+        {fs -40} [point {0.5 0.3} {0.5 0.3} {0.13 0.1}]]] report failures
+    list [llength $failures] [string match "tail Vds - Vdsat 30 mV at fs, 1.62 V, -40 C*" [lindex $failures 0]] \
+        [lindex $report 1 0]
+} -result {1 1 {fs -40}}
 
 test headroom-missing {a point without the tail stops} -body {
     set incomplete [dict create high [dict get [point {0.5 0.3} {0.5 0.3} {0.2 0.1}] high] low {}]
-    gmid::headroom_from [dict create -40 $incomplete]
-} -returnCodes error -result {headroom: no vds of MTAIL at -40 C}
+    gmid::headroom_from [dict create {ss -40} $incomplete]
+} -returnCodes error -result {headroom: no vds of MTAIL at ss, 1.62 V, -40 C}
 
 
 # loop model and its margins
