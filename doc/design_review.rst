@@ -355,3 +355,78 @@ from the runs named in each row.
        1.85 times longer
      - read bench (shutdown_excursion_mv)
      - open in signoff/pending
+
+Review of the drawn buffer
+--------------------------
+
+The signed-off design (both configurations, four corners) was read again as
+a designer would, with short core runs on the schematic buffer and runs held
+back from the sign-off on the extracted one. Five findings came out. The
+first three break a row or a claim, the last two the product's purpose. The
+review changed no limit; it added the corner sf_cold (sf, 1.62 V, -40 C).
+Figures in the last column are from the runs named there, on the extracted
+buffer.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 26 8 28 20 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Result now
+   * - Pair out of room at the skewed corner
+     - sf, 1.62 V, -40 C, 1.2 V input: the first stage's output about 40 mV
+       above the tail, loop gain 31.7 dB, error over 30 samples down to
+       -10.14 mV
+     - high
+     - sf_cold is a locked corner; mirror at gm/ID 10.5, tail units near
+       weak inversion, pair at a larger Vgs, sink at half its current; the
+       sizing script checks headroom at every process corner, -40 and 100 C
+     - rows buffer_pair_headroom and buffer_tail_headroom (every process
+       corner), error and error_corners at sf_cold over 30 samples
+     - pair 82 mV at sf, -40 C, tail 79 mV at fs, -40 C (``make sizing``);
+       error at sf_cold -4.45 to 4.27 mV (``signoff sim`` on commit 5311e75)
+   * - Class-A rest current in the class-AB sink
+     - 345 of 425 uA in the sink; 0.765 mW against 0.8 mW, so a bias 5 %
+       high fails the power row
+     - high
+     - rest current from the slew equations, the falling edge's current
+       over 2, with CB carrying the peaks at a coupling of 0.45 to 0.5
+     - rows active_power_corners, active_power_rest (0.6 mW at tt) and
+       active_power_bias_high (bias 10 % high)
+     - 0.462 mW at tt, 0.516 mW at ff_hot, 0.507 mW at tt with the bias
+       10 % high (``signoff sim`` on commit 5311e75)
+   * - Bias still settling when the pad is connected
+     - sink gate charging through RB into CB and its own gate capacitance:
+       supply current at out_en 76 to 84 % of final; the 0.7 V wake case
+       creeps inside the 2 mV band
+     - medium
+     - start-up window: MFAST shorts RB from the wake until CX is
+       discharged by a current from nbias, about 300 ns at tt
+     - rows active_bias_settled (at least 98 %, every corner),
+       wake_pad_20p and wake_ready_after_settle_20p
+     - 99.35 to 101.55 % (``signoff sim`` on commit 5311e75); 20 pF wake
+       0.862 us at sf_cold
+   * - The model's wake comparison cannot fail
+     - the 15 % band is about 125 ns of a wake that is mostly shared
+       sequencer cycles; after out_en the model was -62 to +41 % off, and
+       its sink limit gave 8.4 V/us into 20 pF against 13.5
+     - medium
+     - compare the analog intervals, bias_en to bufout and out_en to pad;
+       fit the sink from a 20 pF fall
+     - model rows for both intervals at every corner and at 5, 10 and 20 pF
+     - see doc/model.rst
+   * - Every read kicks the watched pin
+     - bus held at vss in sleep: -489 mV (tt) and -519 mV (ff_hot) at wake,
+       0.49 pC a read; shunt overlapping the series NMOS at shutdown: -197
+       to -239 mV; pad charge coupling back at out_en: +128 mV
+     - high
+     - bus precharge near mid-range with the buffer awake,
+       break-before-make by clock cycles, soft closing of the input and
+       output switches
+     - core bench at a 0.1 ns step: charge at most 0.1 pC, every excursion
+       within 50 mV, at every corner
+     - not built yet; open in signoff/pending

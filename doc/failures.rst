@@ -357,6 +357,10 @@ Each route to more gain lengthens a device whose capacitance sits on a node
 of the loop. A cascoded first stage would add gain without length, but at a
 1.2 V input and 1.62 V the pair has 85 mV of headroom against the 50 mV of
 its row, too little for a cascode. The budget stays open in signoff/pending.
+After the re-sizing for sf_cold (Input pair out of room at sf), the loop
+bench on the extracted buffer gives 60.7 dB at tt and 53.9 (sf_cold) to
+60.1 dB over the corners (``signoff sim`` of 2026-12-26 on commit 5311e75);
+the sizing script's own target stays at 62 dB.
 
 Break-before-make drive against simulation time
 -----------------------------------------------
@@ -459,3 +463,87 @@ plan's 150): read 1,277 s, wake 1,093 s, model 894 s, sleep 558 s, active
 115 s. The scan bench, one ngspice run of 725 s (12 minutes) on the loaded
 machine, is still over the plan's 10 minutes for a single run, and stays on
 the pending list.
+
+Input pair out of room at sf
+----------------------------
+
+The sizing script checked the buffer's headroom at ss only. At sf, 1.62 V,
+-40 C with a 1.2 V input the pair's Vds - Vdsat was -8 mV on the schematic
+(the script's operating point), the loop gain fell to 31.7 dB and the error
+over 30 samples reached -10.14 mV (``signoff sim signoff/dewprobe.toml error
+--corner sf_cold`` of 2026-12-26 on commit 3bf8b47, against the 10 mV of the
+error row). The pair's drains sit one mirror Vsg below vdd, and through the
+balance of the drains one second-stage Vsg and the header's drop below it.
+With the mirror at a gm/ID of 7.8 that Vsg was 0.93 V at sf and -40 C, while
+the fast pair's sources sit high at a 1.2 V input.
+
+A wider mirror alone moved nothing, because the second stage sets the first
+stage's output in the closed loop. Three changes together gave the room. The
+mirror now runs at a gm/ID of 10.5 (69/1.85 um), which takes about 70 mV off
+its Vsg at sf; the second stage follows it through the balance, and with the
+sink at half its old current (below) the header drops 9 mV instead of 22 mV.
+The tail, reference and sink units moved from 5/1 um to 11.5/0.5 um, near
+weak inversion, so the tail's Vdsat fell from 73 to 46 mV and the pair could
+take a larger Vgs (0.62 V at ss, -40 C, a 0.7 V input). The headroom check now
+runs at tt, ss, ff, sf and fs, -40 and 100 C, and stops the script below
+50 mV. ``make sizing`` gives 82 mV for the pair at sf, -40 C and 79 mV for the
+tail at fs, -40 C, and the error at sf_cold over 30 samples is -4.45 to
+4.27 mV (``signoff sim`` of 2026-12-26 on commit 5311e75, extracted buffer).
+
+A larger mirror costs its pole, and a pair held at the old offset sigma kept
+a long gate on the bus. The script's offset target went from 1.06 to 1.3 mV,
+3.9 mV at three sigma against the plan's 4.7 mV for mismatch. The pair then
+shrank from 95.6 to 65.6 um2 each and the loop model's margin rose from 66.0 to
+70.2 deg at the same currents.
+
+Sink at its class-A rest current
+--------------------------------
+
+After the class-AB sink went in, the sink still rested at the 345 uA that a
+class-A sink needs for the falling slew, so 425 uA of a settled read were
+drawn at tt and the active bench gave 0.765 mW, with 0.849 mW at ff_hot and
+0.839 mW at tt with the bias 10 % high (``signoff sim`` of 2026-12-26 on
+commit c20f7d0, extracted buffer). The sizing script now rests the sink at
+the falling edge's current over a boost of 2 (175 uA) and couples the sink
+gate to the first stage with a ratio of 0.45 to 0.5, so CB carries the
+peaks. The active bench gives 0.462 mW at tt, 0.516 mW at ff_hot and
+0.507 mW at tt with the bias 10 % high, and the falling slew at 20 pF is
+11.95 V/us or more at every corner (``signoff sim`` of 2026-12-26 on commit
+5311e75, extracted buffer).
+
+Sink gate still settling at out_en
+----------------------------------
+
+With CB coupling the first stage onto the sink gate, RB charges the gate
+against CB and the gate's own capacitance, and the loop multiplies CB by
+about 1 + gm6/gm5 while the sink's current builds up, because the first
+stage must move by gm6/gm5 per volt on the gate. The supply current in the
+last clock cycle before out_en was 78.6 % (ss_cold) to 93.4 % (ff_hot) of
+the settled read's (active bench, commit c20f7d0). A shorter RB (30 ns
+against the 80 ns of the design, coupling ratio 0.4) settled a core run to
+97.2 % at ss_hot 550 ns after bias_en, but its class-AB lift then died
+within the falling edge, and the falling slew at ff_hot came to 10.0 V/us
+(schematic, exploration decks of 2026-12-26). The gate's time constant and
+the falling slew pull against each other, so the buffer now has a start-up
+window: MFAST shorts RB from the wake until CX, charged to vdd in sleep, has
+been discharged by MDIS, a narrow device on nbias, by about 0.75 V (about
+300 ns at tt). RB itself is back at 80 ns. The active bench gives 99.35 %
+(ss_cold) to 101.55 % (sf_cold) at the five corners (commit 5311e75,
+extracted buffer); the figures above 100 % come from the counter's switching
+in the cycle before out_en, which the settled window lacks.
+
+Nulling zero held above the second pole
+---------------------------------------
+
+The sizing script kept the nulling zero at or above the second pole with
+20 pF, a rule brought in with the level gm1 (Rz - 1/gm2) to hold the gain
+margin. With the new sizes this held Rz near 2.6 kOhm, and the extracted
+loop gave 57.2 to 59.0 deg at ff_hot with 20 pF, while the model's margin and
+the loop bench's both rose with Rz up to the level's bound: at ff_hot on the
+schematic 59.8 deg at 54.4 um of RZ, 62.8 deg at 64 um and 64.3 deg at 70 um,
+with the gain margin at 13.0 and 13.7 dB (exploration decks of 2026-12-26).
+The script now drops the zero rule, sweeps Rz in half steps of 1/gm2 and
+keeps the level within 1.6. The extracted buffer gives 63.9 deg at ff_hot
+with 20 pF and a gain margin of 12.5 dB at ss_cold with 5 pF (``signoff run
+signoff/dewprobe_buffer.toml`` and ``signoff sim signoff/dewprobe.toml
+loop`` of 2026-12-26 on commit 5311e75).

@@ -27,22 +27,22 @@ bottom, the rows are:
 =================  ===========================================  ==========================
 Row                Devices, left to right                       Ring
 =================  ===========================================  ==========================
-small nMOS         MSW, MOFF, MBUS, MINN                        p taps on vss
+small nMOS         MSW, MFAST, MOFF, MBUS, MINN, MDIS           p taps on vss
 tail               dummy, MTAIL, MREF, MTAIL, dummy             p taps on vss
 input pair         dummy, M1, M2, M2, M1, dummy                 p taps on vss
 mirror load        dummy, M3 M4 M4 M3 in one diffusion, dummy   n taps on vdd, in nwell
-small pMOS         MUP, MINP                                    n taps on vdd, in nwell
+small pMOS         MUP, MINP, MPRE                              n taps on vdd, in nwell
 second stage       M5                                           n taps on vdd, in nwell
 header             MHEAD                                        n taps on vdd, in nwell
-sink (4 rows)      dummy, MSINK units, dummy                    p taps on vss
+sink (2 rows)      dummy, MSINK units, dummy                    p taps on vss
 =================  ===========================================  ==========================
 
 CC sits beside the second stage, with RZ on its left, so the Miller loop from
 first through RZ and CC to out stays short. CZ, the capacitor across RZ, sits
 just above CC, its bottom plate (miller) dropping straight into CC's top
-plate. CB and RB sit below CC, and the bus capacitor CIN (inp to vss) at the
-bottom of that column. CZ and CIN are drawn only when the sizing table lists
-them.
+plate. CB and RB sit below CC, then CX, the start-up window's capacitor
+(fast to vss), and the bus capacitor CIN (inp to vss) at the bottom of that
+column. CZ and CIN are drawn only when the sizing table lists them.
 
 The input pair is a common-centroid ABBA row. Each of M1 and M2 is split into
 two halves of nf/2 fingers, the two M1 halves at the ends and the two M2
@@ -86,60 +86,54 @@ script does not call when it builds the cell, and both DRC decks pass the
 larger plate. Magic's extraction adds about 0.09 fF/um2 between the two plates
 of each MIM besides the device itself (a lone 20 x 20 um cap_mim_m3_1,
 extracted by Magic on its own, gave 35.8 fF), so the extracted netlist
-carries 105 fF from miller to out and 34 fF from first to ngate on top of CC
-and CB.
+carries about 107 fF from miller to out and 40 fF from first to ngate on top
+of CC and CB.
 
 Results
 -------
 
-Figures from ``signoff run signoff/dewprobe_buffer.toml`` (run of 2026-12-25,
-after the buffer was re-derived) on the layout drawn from the current sizing
-table.
+Figures from ``signoff run signoff/dewprobe_buffer.toml`` (run of 2026-12-26
+on commit 5311e75, the buffer re-sized for every process corner) on the
+layout drawn from the current sizing table.
 
 ======================  ==================================================  ==================
 Item                    Result                                              From
 ======================  ==================================================  ==================
-area                    17 978 um2 (bounding box, 102.0 x 176.2 um)         layout
+area                    19 303 um2 (bounding box, 109.3 x 176.0 um)         layout
 DRC                     no violation in the kit's KLayout deck (one         layout
-                        thread) or in Magic's full rules
-LVS                     20 devices and 7 ports match (netgen)               extracted layout
-wiring                  747.8 fF, capacitance only                          extracted layout
-phase_margin            61.2 deg worst (ff_hot, 20 pF), limit 55 deg        extracted layout
+                        thread)
+LVS                     24 devices and 7 ports match (netgen)               extracted layout
+wiring                  809.4 fF, capacitance only                          extracted layout
+phase_margin            63.9 deg worst (ff_hot, 20 pF), limit 55 deg        extracted layout
 planted fault           layout_pair_crossed caught by LVS                   extracted layout
 ======================  ==================================================  ==================
 
 Density rules are not run on this cell, and neither are antenna rules.
 
-The largest wiring loads are on vss (366 fF), out (218 fF), vdd (197 fF),
-ngate (144 fF), miller (123 fF) and first (110 fF), most of them between the
+The largest wiring loads are on vss (415 fF), vdd (258 fF), out (218 fF),
+ngate (126 fF), miller (120 fF) and first (110 fF), most of them between the
 MIM plates and from the long metal2 and metal3 runs.
 
 Phase margin of the loop bench, worst over its inputs and output switch
 states, on the extracted buffer from the same run and on the schematic
-(``signoff sim signoff/dewprobe_buffer.toml loop --schematic``, same day).
+(``signoff sim signoff/dewprobe_buffer.toml loop --schematic``, same commit).
 The switches and the clamp of the bench are schematic in both.
 
 ========  ======  =========  ======  =========  ======  =========
 Corner    5 pF    5 pF       10 pF   10 pF      20 pF   20 pF
           layout  schematic  layout  schematic  layout  schematic
 ========  ======  =========  ======  =========  ======  =========
-tt        74.0    74.4       71.1    71.9       70.7    71.8
-ss_cold   81.3    82.0       81.0    82.2       83.5    84.5
-ss_hot    79.0    79.6       77.5    78.6       77.3    78.6
-ff_hot    66.6    66.7       62.2    62.6       61.2    62.1
+tt        71.9    72.4       72.6    73.5       73.5    74.7
+ss_cold   70.7    71.4       76.7    78.0       84.5    85.9
+ss_hot    70.8    71.4       75.2    76.5       79.4    80.8
+ff_hot    68.2    68.4       64.4    64.9       63.9    64.9
+sf_cold   77.2    77.9       78.2    79.3       77.8    78.8
 ========  ======  =========  ======  =========  ======  =========
 
-At tt with 10 pF the extracted loop has a loop gain of 59.7 dB, a gain margin
-of 14.4 dB and one unity crossing (``signoff sim
-signoff/dewprobe_buffer.toml loop --corner tt``).
-
-In the whole circuit's configuration every bench now simulates the extracted
-buffer. The slew bench at tt (``signoff sim signoff/dewprobe.toml slew
---corner tt``) gave 13.3 V/us rising and 13.5 V/us falling at 1.8 V on the
-extracted buffer, against 13.8 and 14.4 V/us on the schematic
-(``--schematic``). The whole ``signoff run signoff/dewprobe.toml`` has not
-been run on the extracted buffer yet, so the whole-circuit figures in the
-README are still the schematic's.
+At tt with 10 pF the extracted loop has a loop gain of 61.6 dB, a gain margin
+of 23.3 dB with the pad connected and one unity crossing (``signoff run
+signoff/dewprobe_buffer.toml``, same run). Every bench of the whole circuit's
+configuration simulates the extracted buffer.
 
 Planted fault
 -------------
