@@ -33,7 +33,7 @@ proc read_sizes {path} {
         dict set sizes $name [dict create model $model w $w l $l nf $nf mult $mult]
     }
     close $chan
-    foreach name {MINP MINN MSW MOFF MREF MTAIL M1 M2 M3 M4 MHEAD M5 MSINK MUP MBUS MPRE MDIS MFAST RZ CC RB CB CX} {
+    foreach name {MINP MINN MSW MOFF MREF MTAIL M1 M2 M3 M4 MHEAD M5 MSINK MUP MBUS MPRE MDIS MI1P MI1N MI2P MI2N MFAST RZ CC RB CB CX} {
         if {![dict exists $sizes $name]} {
             error "$path has no size for $name"
         }
@@ -134,7 +134,9 @@ set channel {
 }
 
 # spine of net trunks (metal3) left of the transistor column
-set trunk_order {vss inp inn tail mirror first nbias ibias bias_en bias_en_b fast ngate out vhead vdd}
+# The start-up window's nets swing rail to rail, so their trunks sit at the far end, away
+# from ngate, which a few fF of coupling from fastg moves by millivolts.
+set trunk_order {vss inp inn tail mirror first nbias ibias ngate out vhead vdd bias_en bias_en_b fast fastb fastg}
 set trunk_pitch 1.2
 set trunk_width 0.6
 set spine_x0 0.0
@@ -295,16 +297,16 @@ drc off
 load dewprobe_buffer -force
 set rows {}
 
-# small nMOS: ibias switch, start-up switch, nbias pulldown, bus hold, inverter, start-up discharge
+# small nMOS: ibias switch, start-up switch, nbias pulldown, bus hold, inverters, start-up discharge
 set small_n {}
 foreach {name drain source gate} {
-    MSW ibias nbias bias_en  MFAST nbias ngate fast  MOFF nbias vss bias_en_b  MBUS inp vss bias_en_b
-    MINN bias_en_b vss bias_en  MDIS fast vss nbias
+    MSW ibias nbias bias_en  MFAST nbias ngate fastg  MOFF nbias vss bias_en_b  MBUS inp vss bias_en_b
+    MINN bias_en_b vss bias_en  MI1N fastb vss fast  MI2N fastg vss fastb  MDIS fast vss nbias
 } {
     lassign [fingers $name] width count
     lappend small_n [seg [size $name model] $width [size $name l] $count $gate $drain $source]
 }
-set y [row $small_n {ibias nbias ngate inp bias_en_b fast vss} {bias_en fast bias_en_b nbias} p 0.0]
+set y [row $small_n {ibias nbias ngate inp bias_en_b fastb fastg fast vss} {bias_en fastg bias_en_b fast fastb nbias} p 0.0]
 
 # tail and reference units on nbias, reference in the middle
 lassign [fingers MTAIL] width count
@@ -357,13 +359,15 @@ set mirror [list \
     [seg $model $width $length 1 vdd vdd vdd]]
 set y [row $mirror {mirror first vdd} {mirror vdd} n [expr {$y + 2.0}]]
 
-# small pMOS: pull-up of first, inverter, start-up precharge
+# small pMOS: pull-up of first, inverters, start-up precharge
 set small_p {}
-foreach {name drain source gate} {MUP first vdd bias_en  MINP bias_en_b vdd bias_en  MPRE fast vdd bias_en} {
+foreach {name drain source gate} {
+    MUP first vdd bias_en  MINP bias_en_b vdd bias_en  MPRE fast vdd bias_en  MI1P fastb vdd fast  MI2P fastg vdd fastb
+} {
     lassign [fingers $name] width count
     lappend small_p [seg [size $name model] $width [size $name l] $count $gate $drain $source]
 }
-set y [row $small_p {first bias_en_b fast vdd} {bias_en} n [expr {$y + 0.5}]]
+set y [row $small_p {first bias_en_b fast fastb fastg vdd} {bias_en fast fastb} n [expr {$y + 0.5}]]
 
 # second stage
 lassign [fingers M5] width count

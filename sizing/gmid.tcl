@@ -26,8 +26,9 @@ namespace eval gmid {
     # at mirror_gmid, high for a mirror load, because its Vsg sets the pair's drains, and at
     # sf, 1.62 V, -40 C a 1.2 V input leaves the pair no room under a mirror at gm/ID 8; the
     # larger mirror still holds the load's share of the offset. unit_gmid puts the tail
-    # near weak inversion for its Vdsat at a 0.7 V input. fast_time is the start-up window
-    # in which MFAST shorts RB, fast_swing the fall of its gate from vdd to its turn-off.
+    # near weak inversion for its Vdsat at a 0.7 V input. fast_time is the start-up window's
+    # ramp, in which MFAST shorts RB, and fast_swing the fall of CX from vdd to the threshold
+    # of the inverter that ends the window (at tt).
     variable targets {
         vdd           1.8
         ibias         10e-6
@@ -69,8 +70,8 @@ namespace eval gmid {
         ab_tau        80e-9
         cz_ratio      8
         loop_floor_max 1.6
-        fast_time     300e-9
-        fast_swing    0.75
+        fast_time     220e-9
+        fast_swing    0.95
     }
 }
 
@@ -374,10 +375,11 @@ proc gmid::size {curves slow state} {
     set units_tail [expr {int(round($i_tail / $unit_current))}]
     set units_sink [expr {int(round($i_sink / $unit_current))}]
 
-    # Start-up window: MDIS, one narrow device of the unit's length on nbias, discharges CX
-    # from vdd once the bias is up, and MFAST shorts RB until CX has fallen by fast_swing.
-    set fast_w 0.5
-    set i_fast [expr {$unit_current * $fast_w / $unit_w}]
+    # Start-up window: MDIS, one unit on nbias, discharges CX from vdd once the bias is up,
+    # and MFAST shorts RB until CX has fallen through the threshold of an inverter pair. A
+    # whole unit keeps the ramp's current the mirror's at every corner.
+    set fast_w $unit_w
+    set i_fast $unit_current
     set cx [expr {$i_fast * $fast_time / $fast_swing}]
 
     # Second stage. Its Vsg is the mirror's less the header's drop, so that the pair's

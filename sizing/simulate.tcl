@@ -31,7 +31,11 @@ namespace eval gmid {
         MBUS  busreset bias_en_b inp      vss   vss
         MPRE  fastpre  bias_en  fast      vdd   vdd
         MDIS  fastdis  nbias    fast      vss   vss
-        MFAST fastswitch fast   nbias     ngate vss
+        MI1P  fastinvp fast     fastb     vdd   vdd
+        MI1N  fastinvn fast     fastb     vss   vss
+        MI2P  fastdrvp fastb    fastg     vdd   vdd
+        MI2N  fastdrvn fastb    fastg     vss   vss
+        MFAST fastswitch fastg  nbias     ngate vss
     }
 }
 
@@ -145,7 +149,11 @@ proc gmid::device_size {sizes role} {
         busreset  { return {W 0.5 L 1 nf 1 mult 1} }
         fastpre   { return {W 1 L 0.5 nf 1 mult 1} }
         fastdis   { return [list W [dict get $sizes fast_w] L [dict get $sizes unit_l] nf 1 mult 1] }
-        fastswitch { return {W 1 L 0.15 nf 1 mult 1} }
+        fastinvp  { return {W 1 L 1 nf 1 mult 1} }
+        fastinvn  { return {W 0.42 L 1 nf 1 mult 1} }
+        fastdrvp  { return {W 1 L 0.15 nf 1 mult 1} }
+        fastdrvn  { return {W 0.42 L 2 nf 1 mult 1} }
+        fastswitch { return {W 4 L 0.15 nf 1 mult 1} }
         header    { return {W 200 L 0.5 nf 40 mult 1} }
         pair      { return [list W [dict get $sizes pair_w] L [dict get $sizes pair_l] nf 4 mult 1] }
         mirror    { return [list W [dict get $sizes mirror_w] L [dict get $sizes mirror_l] nf 2 mult 1] }
@@ -159,9 +167,10 @@ proc gmid::device_size {sizes role} {
 proc gmid::device_model {name role} {
     switch $role {
         inverter { return [expr {$name eq "MINP" ? "pfet_01v8" : "nfet_01v8"}] }
-        switch - fastswitch { return nfet_01v8_lvt }
-        pulldown - unit_ref - unit_tail - unit_sink - busreset - fastdis { return nfet_01v8 }
-        fastpre { return pfet_01v8 }
+        switch - fastswitch - fastinvn { return nfet_01v8_lvt }
+        pulldown - unit_ref - unit_tail - unit_sink - busreset - fastdis - fastdrvn { return nfet_01v8 }
+        fastpre - fastdrvp { return pfet_01v8 }
+        fastinvp { return pfet_01v8_lvt }
         pair { return nfet_01v8_lvt }
         mirror - stage2 { return pfet_01v8_lvt }
         pullup - header { return pfet_01v8 }
@@ -184,8 +193,11 @@ proc gmid::device_note {role sizes} {
         unit_tail { return [{*}$f {tail, %d units of ibias/2: %.0f uA for the internal slew;\nunits near weak inversion for the tail's Vdsat at 0.7 V} units_tail 1 i_tail 1e6] }
         unit_sink { return [{*}$f {sink, %d units of ibias/2: %.0f uA at rest, 1/%.0f of the\n%.0f uA that the pad's falling slew needs; its gate\nfollows the first stage through CB (class AB)} units_sink 1 i_sink 1e6 sink_boost 1 i_peak 1e6] }
         fastpre   { return "start-up window: holds MFAST's gate at vdd in sleep,\nL 0.5 um for its off leakage while awake" }
-        fastdis   { return [{*}$f {start-up window: %.2f uA from nbias (the unit's L)\ndischarges CX once the bias is up} i_fast 1e6] }
-        fastswitch { return "start-up window: shorts RB while its gate falls,\nso the sink gate follows nbias at the wake.\nLow threshold, on at 1.62 V; minimum size\nfor little charge on ngate as it opens" }
+        fastdis   { return [{*}$f {start-up window: one unit, %.0f uA from nbias,\ndischarges CX once the bias is up} i_fast 1e6] }
+        fastinvp - fastinvn { return "start-up window: inverter on the CX ramp. Low threshold\ndevices, because a standard pfet_01v8 at ss, -40 C moves\nits threshold down to 0.45 V; L 1 um for their leakage in\nsleep and their crossing current" }
+        fastdrvp { return "start-up window: drives MFAST's gate up at once" }
+        fastdrvn { return "start-up window: L 2 um lets MFAST's gate fall over\nabout 20 ns, so its channel charge drains to nbias" }
+        fastswitch { return "start-up window: shorts RB, so the sink gate follows\nnbias at the wake. Low threshold, so its gate at\nvdd drives it well on at 1.62 V; 4 um for a few kOhm\nagainst RB, small for its charge on ngate" }
     }
     error "no note for role $role"
 }
@@ -288,7 +300,7 @@ proc gmid::schematic {sizes} {
     # start-up window capacitor
     set cx_side [dict get $sizes cx_side]
     append text "C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 $py 0 0 {name=CX model=cap_mim_m3_1 W=$cx_side L=$cx_side MF=1 spiceprefix=X}\n"
-    append text "T {[{*}[lambda_format $sizes] {start-up window %.0f fF: MDIS takes it down\nby %.2f V in about %.0f ns, then MFAST opens} cx 1e15 fast_swing 1 fast_time 1e9]} 960 [expr {$py + 50}] 0 0 0.15 0.15 {}\n"
+    append text "T {[{*}[lambda_format $sizes] {start-up window %.2f pF: MDIS takes it down\nby %.2f V in about %.0f ns, then MFAST opens} cx 1e12 fast_swing 1 fast_time 1e9]} 960 [expr {$py + 50}] 0 0 0.15 0.15 {}\n"
     append text "C {devices/lab_pin.sym} 1000 [expr {$py - 30}] 0 1 {name=l[incr label] lab=fast}\n"
     append text "C {devices/lab_pin.sym} 1000 [expr {$py + 30}] 0 1 {name=l[incr label] lab=vss}\n"
     incr py 250
@@ -462,7 +474,7 @@ proc gmid::table_text {sizes iterations report curves} {
     append text [format "%-8s %-17s %8.2f %8.2f\n\n" CX cap_mim_m3_1 [dict get $sizes cx_side] [dict get $sizes cx_side]]
 
     append text "# expected figures\n"
-    foreach {key unit scale} {i_tail uA 1e6 i_peak uA 1e6 i_sink uA 1e6 i_total uA 1e6 i_max uA 1e6 cc pF 1e12 i_fast uA 1e6 cx fF 1e15
+    foreach {key unit scale} {i_tail uA 1e6 i_peak uA 1e6 i_sink uA 1e6 i_total uA 1e6 i_max uA 1e6 cc pF 1e12 i_fast uA 1e6 cx pF 1e12
             gmid1 1/V 1 gm1 uS 1e6 va1 V 1 gmid3 1/V 1 va3 V 1 gmid5 1/V 1 va5 V 1 va5_min V 1 va_sink V 1 gm5 mS 1e3
             alpha 1 1 gm2 mS 1e3 gain_db dB 1 pole1 Hz 1 gbw MHz 1e-6 rz Ohm 1 cz pF 1e12 cb pF 1e12 rb Ohm 1
             unity_model MHz 1e-6 zero_model MHz 1e-6 pm_model deg 1 gm_model dB 1 balance mV 1e3 sigma_pair mV 1e3 sigma_load mV 1e3 sigma mV 1e3} {

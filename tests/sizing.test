@@ -125,6 +125,30 @@ test headroom-short-tail {30 mV on the tail at fs, -40 C is a failure, the pair'
         [lindex $report 1 0]
 } -result {1 1 {fs -40}}
 
+# The operating points of the headroom check, stubbed: the pair is short only at sf, -40 C
+# and the tail only at fs, -40 C.
+proc stub_point {netlist process temp vdd vin tag} {
+    lappend ::headroom_calls [list $process $temp $vdd $vin]
+    set pair [expr {$process eq "sf" && $temp == -40 ? 0.33 : 0.5}]
+    set tail [expr {$process eq "fs" && $temp == -40 ? 0.14 : 0.2}]
+    dict create M1 [dict create vds $pair vdsat 0.3] M2 [dict create vds 0.5 vdsat 0.3] \
+        MTAIL [dict create vds $tail vdsat 0.1]
+}
+
+test headroom-every-corner {the check runs tt, ss, ff, sf and fs at -40 and 100 C and finds sf's pair and fs's tail} -setup {
+    set ::headroom_calls {}
+    rename gmid::operating_point real_operating_point
+    interp alias {} gmid::operating_point {} stub_point
+} -body {
+    lassign [gmid::headroom netlist.spice] report failures
+    set corners [lsort -unique [lmap call $::headroom_calls {lrange $call 0 1}]]
+    list [llength $::headroom_calls] [llength $corners] [llength $report] \
+        [lsort -unique [lmap call $::headroom_calls {lindex $call 2}]] $failures
+} -cleanup {
+    interp alias {} gmid::operating_point {}
+    rename real_operating_point gmid::operating_point
+} -result {20 10 10 1.62 {{pair Vds - Vdsat 30 mV at sf, 1.62 V, -40 C, 1.2 V input} {tail Vds - Vdsat 40 mV at fs, 1.62 V, -40 C, 0.7 V input}}}
+
 test headroom-missing {a point without the tail stops} -body {
     set incomplete [dict create high [dict get [point {0.5 0.3} {0.5 0.3} {0.2 0.1}] high] low {}]
     gmid::headroom_from [dict create {ss -40} $incomplete]
