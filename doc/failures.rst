@@ -526,11 +526,38 @@ within the falling edge, and the falling slew at ff_hot came to 10.0 V/us
 (schematic, exploration decks of 2026-12-26). The gate's time constant and
 the falling slew pull against each other, so the buffer now has a start-up
 window: MFAST shorts RB from the wake until CX, charged to vdd in sleep, has
-been discharged by MDIS, a narrow device on nbias, by about 0.75 V (about
-300 ns at tt). RB itself is back at 80 ns. The active bench gives 99.35 %
-(ss_cold) to 101.55 % (sf_cold) at the five corners (commit 5311e75,
-extracted buffer); the figures above 100 % come from the counter's switching
-in the cycle before out_en, which the settled window lacks.
+been discharged through the threshold of an inverter pair by MDIS, a device
+on nbias. RB itself stays at 80 ns.
+
+The window took three tries to time across the corners. The core start-up
+bench (``benches/startup.sp``, its row startup_bias_settled) gave these:
+
+* MDIS as a 0.5/0.5 um device with MFAST's gate on the ramp itself: 96.45 %
+  at ss_cold on the extracted buffer, and 98.2 % at sf_cold on the schematic
+  with the settled window moved 1.2 us later. The narrow device took about
+  three times its share of the unit's current at sf, and MFAST's turn-off
+  level, ngate plus its threshold, sits 0.3 V below vdd at ss_cold and
+  1.0 V at ff_hot, so the window ended at 350 ns at sf_cold, before the loop
+  had settled.
+* MDIS as one whole unit into 1.2 to 1.5 pF, an inverter pair of standard
+  devices driving MFAST rail to rail: 99.2 to 99.4 % on the schematic but
+  94.98 (sf_cold) to 98.34 % extracted, and 95.63 to 97.93 % with a wider
+  first PMOS. The pfet_01v8 at ss, -40 C moved the first inverter's
+  threshold down to 0.45 V, so the window ended 30 ns before out_en there,
+  and 8.1 fF between the fastg and ngate trunks of the layout stepped ngate
+  down by 3.4 mV as the window closed.
+* The same with the first inverter of low-threshold devices (1/1 and
+  0.42/1 um), a 0.42/2 um pull-down that lets MFAST's gate fall over about
+  20 ns, CX at 1.16 pF, and the window's trunks moved to the far end of the
+  spine: 99.31 to 99.61 % at the five corners on the extracted buffer, the
+  window closing 333 (ff_hot) to 467 ns (ss_cold) after bias_en and ngate
+  within 0.33 mV of nbias at out_en (``signoff sim`` of 2026-12-26 on
+  commit afc46a2). This is the design now.
+
+The planted fault ``tests/faults/buffer_window_short.patch`` draws CX at a
+tenth of its area, and the core bench then gives 78.0 % (ss_cold) to 98.4 %
+(ff_hot) on the schematic. The sleep current at ff_hot rose from 347 to
+358 nA with the window's devices.
 
 Nulling zero held above the second pole
 ---------------------------------------

@@ -27,11 +27,12 @@ bottom, the rows are:
 =================  ===========================================  ==========================
 Row                Devices, left to right                       Ring
 =================  ===========================================  ==========================
-small nMOS         MSW, MFAST, MOFF, MBUS, MINN, MDIS           p taps on vss
+small nMOS         MSW, MFAST, MOFF, MBUS, MINN, MI1N, MI2N,    p taps on vss
+                   MDIS
 tail               dummy, MTAIL, MREF, MTAIL, dummy             p taps on vss
 input pair         dummy, M1, M2, M2, M1, dummy                 p taps on vss
 mirror load        dummy, M3 M4 M4 M3 in one diffusion, dummy   n taps on vdd, in nwell
-small pMOS         MUP, MINP, MPRE                              n taps on vdd, in nwell
+small pMOS         MUP, MINP, MPRE, MI1P, MI2P                  n taps on vdd, in nwell
 second stage       M5                                           n taps on vdd, in nwell
 header             MHEAD                                        n taps on vdd, in nwell
 sink (2 rows)      dummy, MSINK units, dummy                    p taps on vss
@@ -70,7 +71,11 @@ Every row is wired the same way. The devices are drawn with their poly
 contacts at the bottom only, so each source and drain strip runs up on metal1
 to a horizontal metal2 line of its net above the row, and each gate runs down
 on metal1 to a metal2 line below the row. The lines run left, over the ring,
-to their trunk on the spine, where a via2 joins them. The capacitors and
+to their trunk on the spine, where a via2 joins them. The start-up window's
+nets (fast, fastb, fastg), which swing rail to rail, have their trunks at the
+far end of the spine with the other logic nets, because the trunk of fastg
+beside ngate's put 8.1 fF between them and stepped ngate by 3.4 mV as the
+window closed. The capacitors and
 resistors reach the spine on metal4 lines, which pass over the other trunks
 to their own. Port labels (inp, inn, out, ibias, bias_en, vdd, vss) sit on the
 metal3 trunks in the top cell.
@@ -93,17 +98,17 @@ Results
 -------
 
 Figures from ``signoff run signoff/dewprobe_buffer.toml`` (run of 2026-12-26
-on commit 5311e75, the buffer re-sized for every process corner) on the
+on commit afc46a2, the buffer re-sized for every process corner) on the
 layout drawn from the current sizing table.
 
 ======================  ==================================================  ==================
 Item                    Result                                              From
 ======================  ==================================================  ==================
-area                    19 303 um2 (bounding box, 109.3 x 176.0 um)         layout
+area                    21 282 um2 (bounding box, 111.7 x 189.9 um)         layout
 DRC                     no violation in the kit's KLayout deck (one         layout
                         thread)
-LVS                     24 devices and 7 ports match (netgen)               extracted layout
-wiring                  809.4 fF, capacitance only                          extracted layout
+LVS                     28 devices and 7 ports match (netgen)               extracted layout
+wiring                  935.6 fF, capacitance only                          extracted layout
 phase_margin            63.9 deg worst (ff_hot, 20 pF), limit 55 deg        extracted layout
 planted fault           layout_pair_crossed caught by LVS                   extracted layout
 ======================  ==================================================  ==================
@@ -124,10 +129,10 @@ Corner    5 pF    5 pF       10 pF   10 pF      20 pF   20 pF
           layout  schematic  layout  schematic  layout  schematic
 ========  ======  =========  ======  =========  ======  =========
 tt        71.9    72.4       72.6    73.5       73.5    74.7
-ss_cold   70.7    71.4       76.7    78.0       84.5    85.9
-ss_hot    70.8    71.4       75.2    76.5       79.4    80.8
-ff_hot    68.2    68.4       64.4    64.9       63.9    64.9
-sf_cold   77.2    77.9       78.2    79.3       77.8    78.8
+ss_cold   70.7    71.4       76.8    78.0       84.5    85.9
+ss_hot    70.9    71.4       75.2    76.5       79.4    80.8
+ff_hot    68.2    68.4       64.4    64.9       63.9    64.8
+sf_cold   77.3    77.9       78.2    79.3       77.8    78.7
 ========  ======  =========  ======  =========  ======  =========
 
 At tt with 10 pF the extracted loop has a loop gain of 61.6 dB, a gain margin
