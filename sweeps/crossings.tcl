@@ -16,7 +16,6 @@ set crossings {
     ff_hot_rc_high       ff 1.98 100 high
     ss_cold_rc_low       ss 1.62 -40 low
     ss_hot_rc_low        ss 1.62 100 low
-    sf_cold_1v62         sf 1.62 -40 typ
     sf_cold_1v98         sf 1.98 -40 typ
     sf_hot_1v62          sf 1.62 100 typ
     sf_hot_1v98          sf 1.98 100 typ
@@ -50,7 +49,7 @@ proc crossing_names {group} {
 set blocks {
     tswitch   {{tswitch_ron tswitch_leak leak} all}
     decoder   {decoder                    all}
-    buffer    {{loop slew}                paired}
+    buffer    {{loop slew}                all}
     outswitch {outswitch_ron              all}
     clamp     {clamp                      paired}
     sequencer {read                       sequencer}
@@ -182,6 +181,75 @@ proc row_at {rows name key} {
         error "row $name: garbled list of $key"
     }
     return $values
+}
+
+# Corners of the sign-off
+
+# the [[corner]] tables of a limits file as name process vdd temp passives; passives
+# are typ, low or high where res and cap go together, and both named where they don't
+proc locked_corners {path} {
+    set corners {}
+    foreach {header text} [toml_tables [read_text $path]] {
+        if {$header ne {[[corner]]}} {
+            continue
+        }
+        set corner [dict create res typ cap typ]
+        foreach line [split $text \n] {
+            if {[regexp {^\s*(\w+)\s*=\s*(.*?)\s*$} $line -> key value]} {
+                dict set corner $key [string trim $value \"]
+            }
+        }
+        foreach key {name process vdd temp} {
+            if {![dict exists $corner $key]} {
+                error "a corner of $path has no $key"
+            }
+        }
+        set name [dict get $corner name]
+        foreach key {vdd temp} {
+            if {![string is double -strict [dict get $corner $key]]} {
+                error "corner $name: $key is not a number: [dict get $corner $key]"
+            }
+        }
+        set passives [dict get $corner res]
+        if {[dict get $corner cap] ne $passives} {
+            set passives "res $passives, cap [dict get $corner cap]"
+        }
+        lappend corners $name [dict get $corner process] [dict get $corner vdd] [dict get $corner temp] $passives
+    }
+    if {$corners eq {}} {
+        error "no corner in $path"
+    }
+    return $corners
+}
+
+# crossings that are a corner of the sign-off under another name
+proc corner_clashes {crossings corners} {
+    set clashes {}
+    foreach {name process vdd temp passives} $crossings {
+        foreach {corner corner_process corner_vdd corner_temp corner_passives} $corners {
+            if {$process eq $corner_process && $vdd == $corner_vdd && $temp == $corner_temp
+                    && $passives eq $corner_passives} {
+                lappend clashes "$name is the corner $corner"
+            }
+        }
+    }
+    return $clashes
+}
+
+# The commit that a run is made on. Changes to tracked files are named, apart from
+# the record and document that the script writes itself.
+proc run_commit {folder} {
+    if {[catch {exec git -C $folder rev-parse --short=7 HEAD 2>@1} commit]} {
+        error "no commit to name in the record: $commit"
+    }
+    if {[catch {exec git -C $folder status --porcelain --untracked-files=no -- . \
+            :(exclude)doc/crossings.rst :(exclude)doc/crossings.tsv 2>@1} changed]} {
+        error "no state of the worktree to name in the record: $changed"
+    }
+    if {$changed ne {}} {
+        return "commit $commit with local changes"
+    }
+    return "commit $commit"
 }
 
 # Generated configuration
@@ -563,41 +631,53 @@ proc document {rows} {
 Crossings of the specification's ranges
 =======================================
 
-dewprobe is signed off at four corners, each of which pairs a process with
+dewprobe is signed off at five corners. Four of them pair a process with
 the supply and passive corner that were expected to make it worst: tt at
 1.8 V and 27 C, slow devices at 1.62 V with high resistors and capacitors at
 -40 C (ss_cold) and 100 C (ss_hot), and fast devices at 1.98 V and 100 C
-with low resistors and capacitors (ff_hot). A crossing is any other
-combination inside the specification's ranges (1.62 to 1.98 V, -40 to 100 C,
-process tt, ss, ff, sf or fs, resistors and capacitors low or high together).
+with low resistors and capacitors (ff_hot). The fifth, sf_cold, is fast NMOS
+with slow PMOS at 1.62 V and -40 C with typical resistors and capacitors.
+There the buffer's input pair is fast and its mirror load slow, so the
+mirror's larger gate-source voltage pulls the pair's drains down while the
+pair's smaller one lifts its common source. At a 1.2 V input the pair has
+the least room of any corner, and the buffer drawn before the re-sizing for
+sf_cold left saturation there. sf_cold is therefore a corner of the sign-off
+rather than a crossing. A crossing is any other combination inside the
+specification's ranges (1.62 to 1.98 V, -40 to 100 C, process tt, ss, ff, sf
+or fs, resistors and capacitors low or high together).
 
-The four corners assume that everything moves the same way, which does not
-hold for every block. A fast device at low supply and high temperature leaks
-most with the least gate drive, so the off PMOS of an open switch leaks as
-much as its NMOS. High passives against fast devices, and low ones against
-slow devices, move R_s, the Miller capacitor and the wire loads away from the
+The corners assume that everything moves the same way, which does not hold
+for every block. A fast device at low supply and high temperature leaks most
+with the least gate drive, so the off PMOS of an open switch leaks as much
+as its NMOS. High passives against fast devices, and low ones against slow
+devices, move R_s, the Miller capacitor and the wire loads away from the
 device speed that the corners pair them with. Slow devices at 1.98 V and
 -40 C run the bias and the switches at a supply that the slow corners never
 see. sf and fs move the NMOS and PMOS thresholds apart, which shifts the
-switching points of the decoder and of the sequencer's flip-flops and the
-dead band of a transmission gate. Only the CMOS blocks are run there: the
-switches, the decoder and the whole circuit with the sequencer.
+switching points of the decoder and of the sequencer's flip-flops, the dead
+band of a transmission gate and the headroom of the buffer's NMOS pair under
+its PMOS mirror. Every block but the clamp is run there. The clamp's two
+devices are each at a slow or fast extreme that the paired crossings already
+reach, and its R_s is at typical, so it runs at the paired crossings only.
 
 Each block's shortest testbench is run once at each of its crossings. The
-buffer is simulated from its extracted layout, as in the sign-off; the other
-cells come from their schematic netlists with their estimated wire loads.
-Limits come from three places: the
-rows of the sign-off configuration (named by row), the budgets of the plan
-(plan), and bounds of our own where a figure has neither (own).
+buffer is simulated from its extracted layout, as in the sign-off, both in
+its own testbenches and in the whole circuit of the read testbench. The
+other cells come from their schematic netlists with their estimated wire
+loads. Limits come from three places: the rows of the sign-off configuration
+(named by row), the budgets of the plan (plan), and bounds of our own where a
+figure has neither (own).
 
-A corner of the sign-off reaches four of these crossings by temperature and
-supply alone (ss_cold_1v98, ff_hot_1v62, ff_cold_1v98 and ff_cold_1v62).
+The corners ss_cold and ff_hot reach four of these crossings by temperature
+and supply alone (ss_cold_1v98, ff_hot_1v62, ff_cold_1v98 and ff_cold_1v62).
 There the leakage, decoder and clamp testbenches are also rows of the
 sign-off configuration, which CI runs (the rows named crossing_*, which also
-take ss at 100 C and 1.98 V), and the buffer's falling and rising slew at
-ff_hot_1v62 are rows too. The read testbench is not a row at those crossings,
-to keep CI within its time. The other crossings are no corner of the sign-off, so a miss
-there fails no CI check and must be carried in signoff/pending.
+take ss at 100 C and 1.98 V), and so are the buffer's rising and falling
+slew at ff_hot_1v62 and its phase margin at ff_cold_1v98. sf_cold reaches
+three more in the same way (sf_cold_1v98, sf_hot_1v62 and sf_hot_1v98), but
+no row of the sign-off is run there. The read testbench is not a row at any
+crossing, to keep CI within its time. Elsewhere a miss at a crossing fails
+no CI check and must be carried in signoff/pending.
 
 Crossings
 ---------
@@ -638,7 +718,7 @@ held to one 50 ns clock cycle, because the bus is budgeted to charge in the
 settle phase that starts with chan_en.
 
 The buffer runs the loop testbench with 5, 10 and 20 pF, as the phase-margin
-row does, and the slew testbench. ``benches/clamp.sp`` takes R_s over the
+row does, and the slew testbench (0.7 to 1.2 V and back into 20 pF). ``benches/clamp.sp`` takes R_s over the
 pad's range and the larger leakage of the two clamp devices with the node
 anywhere from vss to vdd. That leakage is held to the 150 nA that the plan's
 sleep budget gives the analog blocks. The sequencer runs the read testbench
@@ -718,7 +798,7 @@ garbled figure) is marked failed, with its reason in the list of misses.
 # Main
 
 proc main {arguments} {
-    global root blocks bench_table slots
+    global root blocks bench_table slots crossings
     set options [dict create -blocks [dict keys $blocks] -command "tclsh sweeps/crossings.tcl"]
     foreach {key value} $arguments {
         if {![dict exists $options $key]} {
@@ -739,12 +819,19 @@ proc main {arguments} {
     fconfigure stdout -buffering line
     set record doc/crossings.tsv
 
+    # a crossing that is also a corner would be run twice and judged apart from the sign-off
+    set clashes [corner_clashes $crossings [locked_corners signoff/dewprobe.limits.toml]]
+    if {$clashes ne {}} {
+        error "crossings that are corners of the sign-off: [join $clashes {; }]"
+    }
+
     # none: the document again from the record, nothing run
     if {$chosen eq "none"} {
         write_text doc/crossings.rst [document [read_record $record]]
         return 0
     }
     set started [clock seconds]
+    set commit [run_commit $root]
     set work build/crossings
     file delete -force [file join $work runs]
     file mkdir [file join $work benches] [file join $work runs]
@@ -800,7 +887,7 @@ proc main {arguments} {
         dict set results [dict get $job bench] [dict get $job crossing] $outcome
     }
     set minutes [format %.1f [expr {([clock seconds] - $started) / 60.0}]]
-    set stamp "[clock format $started -format %Y-%m-%d -gmt 1], [dict get $options -command], $minutes min"
+    set stamp "[clock format $started -format %Y-%m-%d -gmt 1], [dict get $options -command], $commit, $minutes min"
     set new {}
     foreach block $chosen {
         foreach crossing [crossing_names [lindex [dict get $blocks $block] 1]] {
@@ -810,7 +897,18 @@ proc main {arguments} {
         }
     }
 
-    set rows [merge_rows [read_record $record] $new $chosen]
+    set old [read_record $record]
+    set names [lmap {name process vdd temp passives} $crossings {set name}]
+    set gone {}
+    foreach row $old {
+        if {[lindex $row 1] ni $names && [lindex $row 1] ni $gone} {
+            lappend gone [lindex $row 1]
+        }
+    }
+    if {$gone ne {}} {
+        puts "rows of crossings no longer listed leave the record: [join $gone {, }]"
+    }
+    set rows [merge_rows $old $new $chosen]
     write_record $record $rows
     write_text doc/crossings.rst [document $rows]
 

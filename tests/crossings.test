@@ -108,6 +108,80 @@ test rows-locked {the sign-off rows that the checks name exist with their limits
     lsort -unique $found
 } -result 2
 
+# crossings and corners
+test crossing-groups {every block's crossings: the buffer at all sixteen, the clamp at the paired nine} -body {
+    list [llength [crossing_names all]] [expr {"sf_cold_1v62" in [crossing_names all]}] \
+        [expr {[crossing_names [lindex [dict get $blocks buffer] 1]] eq [crossing_names all]}] \
+        [llength [crossing_names [lindex [dict get $blocks clamp] 1]]] \
+        [lsearch -all -inline -regexp [crossing_names paired] {^(sf|fs)_}] \
+        [crossing_names sequencer]
+} -result {16 0 1 9 {} {ss_cold_1v98 ff_hot_1v62 ff_hot_1v62_rc_high sf_cold_1v98 sf_hot_1v62 sf_hot_1v98 fs_cold_1v62 fs_cold_1v98 fs_hot_1v62 fs_hot_1v98}}
+
+test crossing-group-unknown {an unknown group fails} -body {
+    crossing_names skewed
+} -returnCodes error -result {unknown crossing group skewed}
+
+test corners-locked {the locked corners with their passives} -body {
+    set corners [locked_corners [file join $root signoff dewprobe.limits.toml]]
+    list [lmap {name process vdd temp passives} $corners {set name}] [lrange $corners end-4 end] [lrange $corners 5 9]
+} -result {{tt ss_cold ss_hot ff_hot sf_cold} {sf_cold sf 1.62 -40 typ} {ss_cold ss 1.62 -40 high}}
+
+test corners-no-clash {no crossing is a corner of the sign-off} -body {
+    corner_clashes $crossings [locked_corners [file join $root signoff dewprobe.limits.toml]]
+} -result {}
+
+test corners-clash {a crossing equal to a corner is found, by value and whichever list it heads} -body {
+    set corners {sf_cold sf 1.62 -40 typ ss_cold ss 1.62 -40 high}
+    set near {sf_rc_high sf 1.62 -40 high sf_warm sf 1.62 27 typ sf_1v98 sf 1.98 -40 typ fs_cold fs 1.62 -40 typ}
+    list [corner_clashes [concat {old sf 1.620 -40.0 typ} $near] $corners] \
+        [corner_clashes [concat $near {old sf 1.620 -40.0 typ}] [lrange $corners 5 end]] \
+        [corner_clashes $near $corners] \
+        [corner_clashes {a ss 1.62 -40 high b sf 1.62 -40 typ} [concat [lrange $corners 5 end] [lrange $corners 0 4]]]
+} -result {{{old is the corner sf_cold}} {} {} {{a is the corner ss_cold} {b is the corner sf_cold}}}
+
+test corners-split-passives {res and cap apart are kept apart} -body {
+    set folder [temporary_folder]
+    write_text [file join $folder split.toml] "\[\[corner\]\]\nname = \"odd\"\nprocess = \"ss\"\nvdd = 1.62\ntemp = 100\nres = \"high\"\ncap = \"low\"\n"
+    set corners [locked_corners [file join $folder split.toml]]
+    file delete -force $folder
+    list $corners [corner_clashes {ss_hot_rc_low ss 1.62 100 low ss_hot ss 1.62 100 high} $corners]
+} -result {{odd ss 1.62 100 {res high, cap low}} {}}
+
+test corners-garbled {a corner without its process, with a supply that is no number, or no corner at all fails} -body {
+    set folder [temporary_folder]
+    write_text [file join $folder no_process.toml] "\[\[corner\]\]\nname = \"a\"\nvdd = 1.62\ntemp = -40\n"
+    write_text [file join $folder word.toml] "\[\[corner\]\]\nname = \"a\"\nprocess = \"sf\"\nvdd = \"low\"\ntemp = -40\n"
+    write_text [file join $folder none.toml] "kind = \"models\"\n\n\[\[spec\]\]\nname = \"a\"\nmax = 1\n"
+    set messages {}
+    foreach name {no_process word none} {
+        catch {locked_corners [file join $folder $name.toml]} message
+        lappend messages [string map [list $folder/ {}] $message]
+    }
+    file delete -force $folder
+    set messages
+} -result {{a corner of no_process.toml has no process} {corner a: vdd is not a number: low} {no corner in none.toml}}
+
+# commit of a run
+test run-commit {a clean worktree, the record changed, another file changed, and no repository} -body {
+    set folder [temporary_folder]
+    set git [list git -C $folder -c user.name=crossings-test -c user.email=crossings-test@invalid -c init.defaultBranch=main]
+    exec {*}$git init -q
+    write_text [file join $folder doc crossings.tsv] "record\n"
+    write_text [file join $folder cell.spice] "* cell\n"
+    exec {*}$git add -A
+    exec {*}$git commit -q -m first
+    set commit [exec git -C $folder rev-parse --short=7 HEAD]
+    set clean [expr {[run_commit $folder] eq "commit $commit"}]
+    write_text [file join $folder doc crossings.tsv] "record changed\n"
+    set record [expr {[run_commit $folder] eq "commit $commit"}]
+    write_text [file join $folder cell.spice] "* cell changed\n"
+    set changed [expr {[run_commit $folder] eq "commit $commit with local changes"}]
+    file delete -force [file join $folder .git]
+    set code [catch {run_commit $folder} message]
+    file delete -force $folder
+    list $clean $record $changed $code [string match "no commit to name*" $message]
+} -result {1 1 1 1 1}
+
 # judging
 test judge-bounds {limits are inclusive, both sides} -body {
     list [judge 10 10 {}] [judge 9.99 10 {}] [judge 1000 {} 1000] [judge 1000.1 {} 1000] \
@@ -219,7 +293,7 @@ test config-crossings {the generated configuration has every crossing and no row
     list [regexp -all -line {^\[\[corner\]\]$} $text] [regexp -all -line {^\[\[spec\]\]|^\[\[fault\]\]|^include} $text] \
         [regexp -all -line {^name = "decoder"$} $text] [regexp -all -line {^name = "tswitch_ron"$} $text] \
         [regexp -line {^kit = "sky130"$} $text]
-} -result {17 0 1 1 1}
+} -result {16 0 1 1 1}
 
 test config-bench-clash {an own bench that the configuration has with another deck fails} -body {
     config_text [file join $root signoff dewprobe.toml] [file join $root signoff dewprobe.limits.toml] {slew benches/other.sp}
