@@ -6,7 +6,7 @@ CROSSING_COMMAND := make crossings$(if $(filter command line,$(origin BLOCKS)), 
 
 .PHONY: crossings crossings-test
 
-# About 27 min on 3 cores, most of it in the eleven whole-circuit reads.
+# About 25 min on 3 cores, most of it in the ten whole-circuit reads.
 # BLOCKS=buffer reruns one block and keeps the others' rows; BLOCKS=none only rewrites the document.
 crossings: all
 	tclsh sweeps/crossings.tcl -blocks "$(BLOCKS)" -command "$(CROSSING_COMMAND)"

@@ -717,12 +717,13 @@ edges of chan_en. Every output must reach 90 % of its swing, and the delay is
 held to one 50 ns clock cycle, because the bus is budgeted to charge in the
 settle phase that starts with chan_en.
 
-The buffer runs the loop testbench with 5, 10 and 20 pF, as the phase-margin
-row does, and the slew testbench (0.7 to 1.2 V and back into 20 pF). ``benches/clamp.sp`` takes R_s over the
-pad's range and the larger leakage of the two clamp devices with the node
-anywhere from vss to vdd. That leakage is held to the 150 nA that the plan's
-sleep budget gives the analog blocks. The sequencer runs the read testbench
-of the whole circuit (three reads on three channels).
+The buffer runs the loop testbench with 5, 10 and 20 pF, as the
+phase-margin row does, and the slew testbench (0.7 to 1.2 V and back into
+20 pF). ``benches/clamp.sp`` takes R_s over the pad's range and the larger
+leakage of the two clamp devices with the node anywhere from vss to vdd.
+That leakage is held to the 150 nA that the plan's sleep budget gives the
+analog blocks. The sequencer runs the read testbench of the whole circuit
+(three reads on three channels).
 
 Results
 -------
@@ -730,6 +731,9 @@ Results
 Values are given to four figures. A value that misses its limit is marked
 missed, and a run that gave no figure (a crash, a time-out or a missing or
 garbled figure) is marked failed, with its reason in the list of misses.
+Each block's rows are replaced only when that block is run again, so every
+table names the run that made it, with its commit where the run recorded
+one.
 
 }
     set misses {}
