@@ -26,10 +26,17 @@ amplifier (nfet_01v8_lvt pair, pfet_01v8_lvt mirror and second stage, NMOS
 sink) sized by gm/ID with Early-voltage length selection in
 `sizing/gmid.tcl`, which iterates on the simulated operating point and
 chooses the compensation from a loop model of the buffer with its bus and
-pad. The sink is class AB: its gate is coupled to the first-stage output by a
-capacitor and held at the bias line by a resistor, so a falling edge is not
-limited by the sink's rest current. The second stage's Vsg matches the
-mirror's, which balances the pair's drains and cancels the systematic offset.
+pad. Its headroom is checked at every process corner (tt, ss, ff, sf and fs)
+at 1.62 V, -40 and 100 C; the pair has least room at sf with a 1.2 V input,
+so the mirror runs at a gm/ID of 10.5 and the tail's units near weak
+inversion. The sink is class AB: its gate is coupled to the first-stage
+output by a capacitor and held at the bias line by a resistor, so it rests at
+half the current that a falling edge into 20 pF needs (175 uA) and the
+capacitor carries the peaks. A start-up window shorts that resistor at each
+wake, until a capacitor discharged by one bias unit crosses an inverter's
+threshold (about 330 to 470 ns after bias_en), so the sink has settled when
+the pad is connected. The second stage's Vsg matches the mirror's, which
+balances the pair's drains and cancels the systematic offset.
 In sleep a standard-threshold header cuts the low-threshold second stage from
 vdd, because its leakage alone would exceed the sleep budget at ff_hot, and
 the bus is held at vss, so every read starts from the same charge. Feedback
