@@ -106,8 +106,10 @@ Operating conditions
      - stable from the rise of en until ready rises
      - sampled when chan_en rises and once more one cycle later
 
-The rows are simulated at the four corners of the specification, listed with
-the electrical table, unless the table names fewer. The crossings of these
+The rows are simulated at the five corners of the specification, listed with
+the electrical table, unless the table names fewer. The fifth, sf_cold (fast
+nMOS, slow pMOS, 1.62 V, -40 C), is where the buffer's input pair has least
+room at the top of the input range. The crossings of these
 ranges that the corners miss are run outside CI and kept in the document
 Crossings of the specification's ranges.
 
