@@ -493,22 +493,22 @@ stack $bx $by
 rect metal4 [expr {$bx - 0.2}] [expr {$by + 0.2}] [expr {$bx + 0.2}] [expr {$yfirst - 3.0 - 0.2}]
 line4 ngate [expr {$yfirst - 3.0}] $bx
 
-# CX below the rest: bottom plate on vss, top plate on fast
-set cx [cap CX $caps_x1 [expr {$yfirst - 5.5 - [size CX l]}]]
-line4 vss [expr {([lindex $cx 1] + [lindex $cx 3]) / 2.0}] [lindex $cx 4]
-set xtop [expr {([lindex $cx 0] + [lindex $cx 2]) / 2.0}]
-set yfast [expr {[lindex $cx 1] - 1.5}]
-rect metal4 [expr {$xtop - 0.5}] [expr {[lindex $cx 1] + 1.0}] [expr {$xtop + 0.5}] [expr {$yfast - 0.2}]
-line4 fast $yfast $xtop
+# A MIM to vss below the column, its plate's top edge at y_top: bottom plate on vss, top plate
+# on net, which leaves below it. Returns the y of that net's line.
+proc grounded_cap {name net y_top} {
+    set plate [cap $name $::caps_x1 [expr {$y_top - [size $name l]}]]
+    line4 vss [expr {([lindex $plate 1] + [lindex $plate 3]) / 2.0}] [lindex $plate 4]
+    set xtop [expr {([lindex $plate 0] + [lindex $plate 2]) / 2.0}]
+    set yline [expr {[lindex $plate 1] - 1.5}]
+    rect metal4 [expr {$xtop - 0.5}] [expr {[lindex $plate 1] + 1.0}] [expr {$xtop + 0.5}] [expr {$yline - 0.2}]
+    line4 $net $yline $xtop
+    return $yline
+}
 
-# CIN, where the table has one: the bus capacitor from inp to vss, below the rest
+# CX, the start-up window's capacitor, and CIN, the bus capacitor, where the table has one
+set yfast [grounded_cap CX fast [expr {$yfirst - 5.5}]]
 if {[dict exists $sizes CIN]} {
-    set cin [cap CIN $caps_x1 [expr {$yfast - 4.0 - [size CIN l]}]]
-    line4 vss [expr {([lindex $cin 1] + [lindex $cin 3]) / 2.0}] [lindex $cin 4]
-    set xtop [expr {([lindex $cin 0] + [lindex $cin 2]) / 2.0}]
-    set yinp [expr {[lindex $cin 1] - 1.5}]
-    rect metal4 [expr {$xtop - 0.5}] [expr {[lindex $cin 1] + 1.0}] [expr {$xtop + 0.5}] [expr {$yinp - 0.2}]
-    line4 inp $yinp $xtop
+    grounded_cap CIN inp [expr {$yfast - 4.0}]
 }
 
 # trunks, and the ports labelled on them
