@@ -127,11 +127,10 @@ proc case_times {output numbers} {
     return $times
 }
 
-# block runs
-set figures [block_parameters $header $netlist]
+# block runs and the fit
+lassign [fit_parameters $header $netlist $osdi] card figures
 set core_file [file join $work model_core.spice]
-write_core $core_file $figures
-dict with figures {}
+write_core $core_file $card
 
 # wake-up of the model under the sequencer's kit cells
 lassign [model_wake_deck $core_file] text numbers

@@ -12,8 +12,14 @@ vref vref 0 {vdd}
 xgen ibias vdd vref ibias_gen
 cbias ibias 0 20f
 
+* transient runs, set by alterparam in .control: wake at t_wake, pad connected at t_pad
+* (from the start when out_first is 1), input steps at t_up and t_down
+.param t_wake=20n t_pad=1020n out_first=0 t_up=1300n t_down=1600n
+.param v_start=0.7 v_top=1.2 v_end=0.7 cload=10p r_force=1e12
+
 * channel 3 selected: 0.95 V for the operating point and AC, steps in the transient
-vs3 s3 0 dc 0.95 ac 1 pwl(0 0.7 1300n 0.7 1301n 1.2 1600n 1.2 1601n 0.7)
+vs3 s3 0 dc 0.95 ac 1 pwl(0 {v_start} {t_up} {v_start} {t_up + 1n} {v_top} {t_down} {v_top}
++ {t_down + 1n} {v_end})
 vs0 s0 0 0.74
 vs1 s1 0 0.81
 vs2 s2 0 0.88
@@ -30,10 +36,10 @@ rs5 s5 in5 10k
 rs6 s6 in6 10k
 rs7 s7 in7 10k
 
-* read state at DC; in the transient bias and channel at 20 ns, pad 1 us later
-vbias_en bias_en_s 0 dc {vdd} pwl(0 0 20n 0 21.25n {vdd})
-vchan_en chan_en_s 0 dc {vdd} pwl(0 0 20n 0 21.25n {vdd})
-vout_en out_en_s 0 dc {vdd} pwl(0 0 1020n 0 1021.25n {vdd})
+* read state at DC
+vbias_en bias_en_s 0 dc {vdd} pwl(0 0 {t_wake} 0 {t_wake + 1.25n} {vdd})
+vchan_en chan_en_s 0 dc {vdd} pwl(0 0 {t_wake} 0 {t_wake + 1.25n} {vdd})
+vout_en out_en_s 0 dc {vdd} pwl(0 {out_first * vdd} {t_pad} {out_first * vdd} {t_pad + 1.25n} {vdd})
 vsel0 sel0_s 0 {vdd}
 vsel1 sel1_s 0 {vdd}
 vsel2 sel2_s 0 0
@@ -44,11 +50,13 @@ rsel0 sel0_s chan_sel0 200
 rsel1 sel1_s chan_sel1 200
 rsel2 sel2_s chan_sel2 200
 
-* the wake bench's pad
-cpad pad 0 10p
+* the wake bench's pad; the sink run holds it at 1.2 V through r_force
+cpad pad 0 {cload}
+vforce force 0 1.2
+rforce force pad {r_force}
 
 .control
-save v(s3) v(in3) v(xdut.bus) v(xdut.bufout) v(pad) i(vdd)
+save v(s3) v(in3) v(xdut.bus) v(xdut.bufout) v(pad) i(vdd) i(vforce)
 op
 let offset_v = v(xdut.bufout) - v(xdut.bus)
 let read_current_a = -i(vdd)
@@ -59,9 +67,34 @@ echo "read_current_a = $&read_current_a"
 ac dec 20 10 1g
 wrdata model_ac.txt v(s3) v(in3) v(xdut.bus) v(xdut.bufout) v(pad)
 
+* wake at 0.7 V, pad connected at 1020 ns, steps into 10 pF
 tran 0.5n 1.9u 0 0.5n
 let supply_a = -i(vdd)
-wrdata model_tran.txt v(pad) supply_a
+let error_v = v(xdut.bufout) - v(xdut.bus)
+wrdata model_tran.txt v(pad) supply_a error_v v(xdut.bufout)
+
+* wake at 1.2 V with the pad connected from the start, then a falling step into 20 pF
+alterparam v_start=1.2
+alterparam v_top=0.7
+alterparam t_up=900n
+alterparam t_down=1300n
+alterparam out_first=1
+alterparam cload=20p
+reset
+tran 0.5n 1.2u 0 0.5n
+let supply_a = -i(vdd)
+let error_v = v(xdut.bufout) - v(xdut.bus)
+wrdata model_fall.txt v(pad) supply_a error_v
+
+* wake with the pad held above the input: the source's current is the sink's
+alterparam v_start=0.7
+alterparam v_top=0.7
+alterparam cload=10p
+alterparam r_force=1
+reset
+tran 0.5n 1u 0 0.5n
+let sink_a = -i(vforce)
+wrdata model_sink.txt sink_a
 .endc
 
 .end

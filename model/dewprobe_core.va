@@ -3,45 +3,55 @@
 `include "disciplines.vams"
 `include "constants.vams"
 
+// bus and bufout are terminals only so that a bench can probe them as in the circuit
 module dewprobe_core(in0, in1, in2, in3, in4, in5, in6, in7, pad, ibias, bias_en, chan_en,
-                     chan_sel0, chan_sel1, chan_sel2, out_en, vdd, vss);
+                     chan_sel0, chan_sel1, chan_sel2, out_en, vdd, vss, bus, bufout);
     inout in0, in1, in2, in3, in4, in5, in6, in7, pad, ibias;
     input bias_en, chan_en, chan_sel0, chan_sel1, chan_sel2, out_en;
-    inout vdd, vss;
+    inout vdd, vss, bus, bufout;
     electrical in0, in1, in2, in3, in4, in5, in6, in7, pad, ibias;
     electrical bias_en, chan_en, chan_sel0, chan_sel1, chan_sel2, out_en, vdd, vss;
-    electrical bus, bias, integ, bufout;
+    electrical bus, bufout, first, miller, deficit;
 
-    // from the model bench's block runs (model_blocks) at each corner
+    // measured by the model bench's block runs (model_blocks) at each corner
     parameter real ron_in = 20e3 from (0:inf);
     parameter real c_bus = 300e-15 from (0:inf);
     parameter real offset = 0.0;
     parameter real gain = 1000 from (1:inf);
-    parameter real f_cl = 20e6 from (0:inf);
-    parameter real sr_rise = 15e6 from (0:inf);
-    parameter real sr_fall = 15e6 from (0:inf);
-    parameter real tau_bias = 50e-9 from (0:inf);
-    parameter real r_out = 330 from (0:inf);
+    parameter real i_tail = 40e-6 from (0:inf);
+    parameter real v_lin = 0.1 from (0:inf);
+    parameter real creep_low = 15 from [0:inf);
+    parameter real creep_high = 15 from [0:inf);
+    parameter real i_rest = 350e-6 from (0:inf);
+    parameter real tau_bias = 100e-9 from (0:inf);
+    parameter real sink_slope = 10 from (0:inf);
+    parameter real r_out = 350 from (0:inf);
 
-    // the block runs' conditions: offset taken at 0.95 V, sr_fall into their 10 pF pad
+    // fitted by simulating the block runs on the model
+    parameter real r_z = 1e3 from [0:inf);
+    parameter real v_dead = 0.4 from [0:inf);
+    parameter real coupling = 0.3 from [0:inf);
+    parameter real v_drive = 0.3 from (0:inf);
+
+    // the block runs' conditions: offset and gain at 0.95 V, creep at 0.7 and 1.2 V
     parameter real v_mid = 0.95;
-    parameter real c_load = 10e-12 from (0:inf);
+    parameter real v_low = 0.7;
+    parameter real v_high = 1.2;
 
-    // fixed, not fitted; c_c only scales the first stage's current
-    parameter real c_c = 2.4e-12 from (0:inf);
-    parameter real gm_out = 0.02 from (0:inf);
-    parameter real c_out = 200e-15 from (0:inf);
-    parameter real i_peak = 5e-3 from (0:inf);
-    parameter real i_floor = 1e-6 from (0:inf);
-    parameter real v_clamp = 0.05 from (0:inf);
-    parameter real g_clamp = 1e-3 from (0:inf);
-    parameter real r_sleep = 10e3 from (0:inf);
+    // fixed, not fitted
+    parameter real c_c = 2.44e-12 from (0:inf);
+    parameter real c_first = 1e-12 from (0:inf);
+    parameter real c_out = 100e-15 from (0:inf);
+    parameter real v_sat = 0.1 from (0:inf);
+    parameter real v_knee = 0.02 from (0:inf);
     parameter real v_logic = 0.05 from (0:inf);
+    parameter real r_sleep = 10e3 from (0:inf);
+    parameter real g_leak = 1e-9 from (0:inf);
     parameter real g_min = 1e-12 from (0:inf);
 
     real half, bias_on, chan_on, out_on, s0, s1, s2;
     real w0, w1, w2, w3, w4, w5, w6, w7;
-    real level, i_tail, v_lin, i_sink, i_source, drive, sense, v_diff;
+    real y, tail, sink, creep, v_diff, overdrive, i_source, i_sink;
 
     analog begin
         // control levels
@@ -63,7 +73,7 @@ module dewprobe_core(in0, in1, in2, in3, in4, in5, in6, in7, pad, ibias, bias_en
         w6 = chan_on * s2 * s1 * (1 - s0);
         w7 = chan_on * s2 * s1 * s0;
 
-        // selected switch Ron into the bus (model_blocks AC at 1 MHz: ron_in, c_bus)
+        // selected switch into the bus, bus held at vss in sleep
         I(in0, bus) <+ (w0 / ron_in + g_min) * V(in0, bus);
         I(in1, bus) <+ (w1 / ron_in + g_min) * V(in1, bus);
         I(in2, bus) <+ (w2 / ron_in + g_min) * V(in2, bus);
@@ -73,41 +83,48 @@ module dewprobe_core(in0, in1, in2, in3, in4, in5, in6, in7, pad, ibias, bias_en
         I(in6, bus) <+ (w6 / ron_in + g_min) * V(in6, bus);
         I(in7, bus) <+ (w7 / ron_in + g_min) * V(in7, bus);
         I(bus, vss) <+ c_bus * ddt(V(bus, vss));
-
-        // bus held at vss in sleep
         I(bus, vss) <+ (1 - bias_on) / r_sleep * V(bus, vss);
 
-        // bias start-up, first order (model_blocks transient, supply current: tau_bias)
-        I(bias, vss) <+ V(bias, vss) - bias_on;
-        I(bias, vss) <+ tau_bias * ddt(V(bias, vss));
-        level = V(bias, vss);
+        // Bias: y is the sink gate's shortfall from its final voltage, in units of that
+        // voltage (1 asleep, 0 settled). It recovers through RB with tau_bias, and a step of
+        // the first stage's output moves it through CB by -coupling per volt. The sink
+        // carries exp(-sink_slope y) of its rest current, and the tail 1 - y of its own.
+        y = V(deficit, vss);
+        I(deficit, vss) <+ 1e-12 * ddt(V(deficit, vss) + coupling * V(first, vss));
+        I(deficit, vss) <+ 1e-12 / tau_bias * (y - (1 - bias_on));
+        tail = bias_on * (1 - y);
+        if (tail < 0)
+            tail = 0;
+        sink = bias_on * limexp(-sink_slope * y);
 
-        // first stage into Cc (model_blocks: offset at the operating point, gain at 10 Hz,
-        // f_cl from the AC of bufout over the bus, sr_rise from the transient's rising pad)
-        i_tail = c_c * sr_rise;
-        v_lin = sr_rise / (2 * `M_PI * f_cl);
-        v_diff = V(bus, vss) + offset - V(bufout, vss) - (V(bufout, vss) - v_mid) / gain;
-        I(vss, integ) <+ level * i_tail * tanh(v_diff / v_lin);
-        I(integ, vss) <+ c_c * ddt(V(integ, vss));
+        // First stage into Cc. The creep term is the first stage's finite gain seen through
+        // the second stage: while the sink is short of its rest current, so is the source,
+        // and the input error grows by creep ohms times the shortfall.
+        creep = creep_high + (creep_low - creep_high) * (v_high - V(bus, vss)) / (v_high - v_low);
+        v_diff = V(bus, vss) + offset - V(bufout, vss) - (V(bufout, vss) - v_mid) / gain
+            - creep * i_rest * (1 - sink);
+        I(first, vss) <+ tail * i_tail * tanh(v_diff / v_lin);
+        I(vdd, vss) <+ tail * i_tail;
+        I(first, vss) <+ c_first * ddt(V(first, vss));
+        I(first, miller) <+ V(first, miller) / (r_z + 1e-3);
+        I(miller, bufout) <+ c_c * ddt(V(miller, bufout));
 
-        // second stage follows Cc; its sink sets the falling slew into c_load
-        // (model_blocks transient, falling pad: sr_fall)
-        i_sink = level * c_load * sr_fall + i_floor;
-        i_source = level * i_peak + i_floor;
-        drive = gm_out * V(integ, bufout);
-        sense = 0.5 * (1 + tanh(drive / i_floor));
-        I(vss, bufout) <+ sense * i_source * tanh(drive / i_source) + (1 - sense) * i_sink * tanh(drive / i_sink);
+        // first stage output held below vdd, pulled to vdd in sleep
+        I(first, vdd) <+ 1e-3 * v_knee * ln(1 + limexp(V(first, vdd) / v_knee));
+        I(vdd, first) <+ (1 - bias_on) / r_sleep * V(vdd, first);
+
+        // second stage: square-law source that conducts v_dead below vdd and carries the
+        // sink's rest current at v_drive beyond that, sink from the bias above; both fade
+        // within v_sat of their rail
+        overdrive = v_knee * ln(1 + limexp((V(vdd, first) - v_dead) / v_knee));
+        i_source = bias_on * i_rest * (overdrive / v_drive) * (overdrive / v_drive);
+        i_sink = i_rest * sink;
+        I(vdd, bufout) <+ i_source * tanh(V(vdd, bufout) / v_sat);
+        I(bufout, vss) <+ i_sink * tanh(V(bufout, vss) / v_sat);
         I(bufout, vss) <+ c_out * ddt(V(bufout, vss));
 
-        // Cc held within v_clamp of the output, so a limited sink winds up no further
-        I(integ, bufout) <+ g_clamp * (V(integ, bufout) - v_clamp * tanh(V(integ, bufout) / v_clamp));
-
-        // sleep: Cc and the output drain to vss
-        I(integ, vss) <+ ((1 - bias_on) / r_sleep + g_min) * V(integ, vss);
-        I(bufout, vss) <+ ((1 - bias_on) / r_sleep + g_min) * V(bufout, vss);
-
-        // output switch and R_s (model_blocks AC at 1 MHz into the pad: r_out)
-        I(bufout, pad) <+ (out_on / r_out + g_min) * V(bufout, pad);
+        // output switch and R_s; asleep the open switch's leakage sets the output
+        I(bufout, pad) <+ (out_on / r_out + g_leak) * V(bufout, pad);
 
         // ibias pin unloaded
         I(ibias, vss) <+ g_min * V(ibias, vss);

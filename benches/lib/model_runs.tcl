@@ -24,7 +24,7 @@ proc bench_inputs {paths} {
     }
 }
 
-# The block runs' parameters as bench figures
+# The block runs' figures and the fitted parameters as bench figures
 proc print_parameters {figures} {
     dict with figures {}
     puts [format "ron_in_kohm = %.6g" [expr {$ron_in / 1e3}]]
@@ -32,10 +32,24 @@ proc print_parameters {figures} {
     puts [format "offset_mv = %.6g" [expr {$offset * 1e3}]]
     puts [format "gain_db = %.6g" [expr {20 * log10($gain)}]]
     puts [format "f_cl_mhz = %.6g" [expr {$f_cl / 1e6}]]
+    puts [format "loop_gain_1mhz = %.6g" $a_1mhz]
+    puts [format "loop_margin_deg = %.6g" $margin]
     puts [format "sr_rise_v_per_us = %.6g" [expr {$sr_rise / 1e6}]]
     puts [format "sr_fall_v_per_us = %.6g" [expr {$sr_fall / 1e6}]]
+    puts [format "sr_fall_20p_v_per_us = %.6g" [expr {$sr_fall_20 / 1e6}]]
+    puts [format "supply_rise_ns = %.6g" [expr {$supply_rise * 1e9}]]
+    puts [format "onset_ns = %.6g" [expr {$onset * 1e9}]]
+    puts [format "creep_low_ohm = %.6g" $creep_low]
+    puts [format "creep_high_ohm = %.6g" $creep_high]
+    puts [format "i_rest_ua = %.6g" [expr {$i_rest * 1e6}]]
     puts [format "tau_bias_ns = %.6g" [expr {$tau_bias * 1e9}]]
+    puts [format "sink_slope = %.6g" $sink_slope]
     puts [format "r_out_ohm = %.6g" $r_out]
+    foreach {name unit scale} {r_z ohm 1 v_dead mv 1e3 coupling per_v 1 v_drive mv 1e3} {
+        if {[info exists $name]} {
+            puts [format "%s_%s = %.6g" $name $unit [expr {[set $name] * $scale}]]
+        }
+    }
     puts [format "blocks_time_s = %.1f" $seconds]
 }
 
@@ -59,15 +73,19 @@ proc deck_body {path} {
 }
 
 # Runs one deck in the work folder; any error line or a non-zero exit stops the bench
-proc run_spice {name text} {
+proc run_spice {name text {folder ""}} {
     global work
-    set deck [file join $work $name.sp]
-    set log [file join $work $name.log]
+    if {$folder eq ""} {
+        set folder $work
+    }
+    file mkdir $folder
+    set deck [file join $folder $name.sp]
+    set log [file join $folder $name.log]
     set channel [open $deck w]
     puts $channel $text
     close $channel
     set here [pwd]
-    cd $work
+    cd $folder
     set start [clock milliseconds]
     set failed [catch {exec ngspice -b $deck > $log 2>@1} detail]
     set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
@@ -83,40 +101,264 @@ proc run_spice {name text} {
     return [list $output $seconds]
 }
 
-# Block runs on the core alone (benches/model_blocks.sp); returns the model's parameters.
-# The edge times and level windows are those of that deck.
+# Block runs on the core alone (benches/model_blocks.sp) on the transistors
 proc block_parameters {header netlist} {
     global work
     set text "dewprobe model parameters\n.include $header\n.include $netlist\n[deck_body benches/model_blocks.sp]"
     lassign [run_spice model_blocks $text] output seconds
-    if {[catch {
-        set op [model::printed $output {offset_v read_current_a}]
-        set ac [model::read_columns [file join $work model_ac.txt] 15]
-        set tran [model::read_columns [file join $work model_tran.txt] 4]
-        set figures [model::ac_figures $ac 10e3 10e-12]
-        set figures [dict merge $figures [model::tran_figures $tran 20.625e-9 1020e-9 \
-            [dict get $op read_current_a] 1200e-9 1500e-9]]
-        dict set figures offset [dict get $op offset_v]
-        dict set figures seconds $seconds
-    } message]} {
+    if {[catch {set figures [block_figures $output $work]} message]} {
         die "model_blocks: $message"
+    }
+    dict set figures seconds $seconds
+    return $figures
+}
+
+# The block runs' figures, keyed by the model parameters that they give or fit. The edges,
+# windows and loads are those of benches/model_blocks.sp: wake at 20 ns, pad at 1020 ns in
+# the first transient; wake at 1.2 V into 20 pF and a fall at 900 ns in the second; the pad
+# held above the input in the third.
+proc block_figures {output folder} {
+    set edge 20.625e-9
+    set op [model::printed $output {offset_v read_current_a}]
+    set ac [model::read_columns [file join $folder model_ac.txt] 15]
+    set tran [model::read_columns [file join $folder model_tran.txt] 8]
+    set fall [model::read_columns [file join $folder model_fall.txt] 6]
+    set sink [model::read_columns [file join $folder model_sink.txt] 2]
+
+    set figures [model::ac_figures $ac 10e3 10e-12]
+    set figures [dict merge $figures [model::loop_figures $ac]]
+    set steps [model::tran_figures $tran $edge 1020e-9 [dict get $op read_current_a] 1200e-9 1500e-9]
+    dict set figures sr_rise [dict get $steps sr_rise]
+    dict set figures sr_fall [dict get $steps sr_fall]
+    dict set figures supply_rise [dict get $steps tau_bias]
+    dict set figures offset [dict get $op offset_v]
+
+    set times [model::column $tran 0]
+    dict set figures onset [model::half_rise $times [model::column $tran 7] $edge 900e-9 1000e-9]
+    dict set figures creep_low [model::window_slope $times [model::column $tran 3] \
+        [model::column $tran 5] 470e-9 1010e-9]
+    set times [model::column $fall 0]
+    dict set figures creep_high [model::window_slope $times [model::column $fall 3] \
+        [model::column $fall 5] 470e-9 890e-9]
+    dict set figures sr_fall_20 [model::fall_slope $times [model::column $fall 1] 790e-9 1090e-9]
+
+    set curve [model::sink_curve [model::column $sink 0] [model::column $sink 1] $edge]
+    dict set figures i_rest [dict get $curve rest]
+    dict set figures tau_bias [dict get $curve tau]
+    dict set figures sink_slope [dict get $curve slope]
+
+    # the first stage from the slew rate and the loop gain's integrator line at 1 MHz
+    set c_c 2.44e-12
+    dict set figures i_tail [expr {$c_c * [dict get $figures sr_rise]}]
+    dict set figures v_lin [expr {[dict get $figures sr_rise] / (2 * acos(-1) * 1e6 * [dict get $figures a_1mhz])}]
+    return $figures
+}
+
+# The same block runs on the model, in their own folder
+proc model_block_figures {header osdi card} {
+    global work
+    set folder [file join $work fit]
+    file mkdir $folder
+    set core_file [file join $folder model_core.spice]
+    write_core $core_file $card
+    set body {}
+    foreach line [split [deck_body benches/model_blocks.sp] \n] {
+        if {![string match "*spice/dewprobe_core.spice" $line]} {
+            lappend body $line
+        }
+    }
+    set text "dewprobe model parameters on the model\n.control\npre_osdi $osdi\n.endc\n.include $header\n.include $core_file\n[join $body \n]"
+    lassign [run_spice model_blocks $text $folder] output seconds
+    if {[catch {set figures [block_figures $output $folder]} message]} {
+        die "model_blocks on the model: $message"
     }
     return $figures
 }
 
-# dewprobe_core as its Verilog-A model with these parameters, written to `path`
-proc write_core {path figures} {
-    dict with figures {}
+# Parameters that no block figure gives alone, fitted together until the model's block runs
+# give the transistors' figures: i_tail to the 10 pF rise, r_z to the loop's phase margin,
+# v_dead to the onset of the wake, coupling to the rise of the supply current and v_drive
+# to the 20 pF fall. Tolerances are relative, but for the margin in degrees.
+set model_fits {
+    i_tail   sr_rise     40e-6 0.005 relative
+    r_z      margin      1000  0.3   absolute
+    v_dead   onset       0.4   0.01  relative
+    coupling supply_rise 0.3   0.01  relative
+    v_drive  sr_fall_20  0.3   0.005 relative
+}
+
+# Solves A x = b by Gaussian elimination with partial pivoting; A is a list of rows
+proc solve_linear {matrix vector} {
+    set n [llength $vector]
+    for {set i 0} {$i < $n} {incr i} {
+        lset matrix $i [concat [lindex $matrix $i] [lindex $vector $i]]
+    }
+    for {set column 0} {$column < $n} {incr column} {
+        set pivot $column
+        for {set row [expr {$column + 1}]} {$row < $n} {incr row} {
+            if {abs([lindex $matrix $row $column]) > abs([lindex $matrix $pivot $column])} {
+                set pivot $row
+            }
+        }
+        if {abs([lindex $matrix $pivot $column]) < 1e-300} {
+            error "singular system"
+        }
+        set swap [lindex $matrix $pivot]
+        lset matrix $pivot [lindex $matrix $column]
+        lset matrix $column $swap
+        for {set row [expr {$column + 1}]} {$row < $n} {incr row} {
+            set factor [expr {[lindex $matrix $row $column] / [lindex $matrix $column $column]}]
+            for {set k $column} {$k <= $n} {incr k} {
+                lset matrix $row $k [expr {[lindex $matrix $row $k] - $factor * [lindex $matrix $column $k]}]
+            }
+        }
+    }
+    set x [lrepeat $n 0.0]
+    for {set row [expr {$n - 1}]} {$row >= 0} {incr row -1} {
+        set sum [lindex $matrix $row $n]
+        for {set k [expr {$row + 1}]} {$k < $n} {incr k} {
+            set sum [expr {$sum - [lindex $matrix $row $k] * [lindex $x $k]}]
+        }
+        lset x $row [expr {$sum / [lindex $matrix $row $row]}]
+    }
+    return $x
+}
+
+# Misses of the figures in units of their tolerance
+proc fit_misses {fits figures targets} {
+    set misses {}
+    foreach {name figure start tolerance kind} $fits {
+        set want [dict get $targets $figure]
+        set allowed [expr {$kind eq "relative" ? $tolerance * abs($want) : $tolerance}]
+        lappend misses [expr {([dict get $figures $figure] - $want) / $allowed}]
+    }
+    return $misses
+}
+
+# Quasi-Newton fit on the logarithms of the parameters, every one positive. `evaluate` is a
+# command prefix that takes a dict of parameter values and returns the figures; `fits` holds
+# name, figure, start, tolerance and its kind for each. The first Jacobian comes from 5 %
+# steps, later ones from Broyden's update; no step moves a parameter by more than a factor
+# of 2. Returns the parameters and the count of model runs, or fails after `limit` runs.
+proc broyden_fit {evaluate fits targets limit} {
+    set names {}
+    set x {}
+    foreach {name figure start tolerance kind} $fits {
+        lappend names $name
+        lappend x [expr {log($start)}]
+    }
+    set n [llength $names]
+    set runs 0
+    set values_of {{names x} {
+        set values {}
+        foreach name $names value $x {
+            dict set values $name [expr {exp($value)}]
+        }
+        return $values
+    }}
+    set misses [fit_misses $fits [{*}$evaluate [apply $values_of $names $x]] $targets]
+    incr runs
+
+    # first Jacobian, column by column
+    set columns {}
+    for {set j 0} {$j < $n} {incr j} {
+        set probe $x
+        lset probe $j [expr {[lindex $x $j] + 0.05}]
+        set shifted [fit_misses $fits [{*}$evaluate [apply $values_of $names $probe]] $targets]
+        incr runs
+        set column {}
+        foreach a $shifted b $misses {
+            lappend column [expr {($a - $b) / 0.05}]
+        }
+        lappend columns $column
+    }
+    set jacobian {}
+    for {set i 0} {$i < $n} {incr i} {
+        set row {}
+        for {set j 0} {$j < $n} {incr j} {
+            lappend row [lindex $columns $j $i]
+        }
+        lappend jacobian $row
+    }
+
+    while {1} {
+        set worst 0.0
+        foreach miss $misses {
+            set worst [expr {max($worst, abs($miss))}]
+        }
+        if {$worst <= 1.0} {
+            return [list [apply $values_of $names $x] $runs]
+        }
+        if {$runs >= $limit} {
+            error "no fit of [join $names {, }] within $limit runs of the model"
+        }
+        set step [solve_linear $jacobian [lmap miss $misses {expr {-$miss}}]]
+        set largest 0.0
+        foreach value $step {
+            set largest [expr {max($largest, abs($value))}]
+        }
+        if {$largest > log(2)} {
+            set step [lmap value $step {expr {$value * log(2) / $largest}}]
+        }
+        set next [lmap a $x b $step {expr {$a + $b}}]
+        set new_misses [fit_misses $fits [{*}$evaluate [apply $values_of $names $next]] $targets]
+        incr runs
+
+        # Broyden: J += (dm - J dx) dx' / (dx' dx)
+        set norm 0.0
+        foreach value $step {
+            set norm [expr {$norm + $value * $value}]
+        }
+        for {set i 0} {$i < $n} {incr i} {
+            set predicted 0.0
+            for {set j 0} {$j < $n} {incr j} {
+                set predicted [expr {$predicted + [lindex $jacobian $i $j] * [lindex $step $j]}]
+            }
+            set surprise [expr {[lindex $new_misses $i] - [lindex $misses $i] - $predicted}]
+            for {set j 0} {$j < $n} {incr j} {
+                lset jacobian $i $j [expr {[lindex $jacobian $i $j] + $surprise * [lindex $step $j] / $norm}]
+            }
+        }
+        set x $next
+        set misses $new_misses
+    }
+}
+
+# Block figures, then the fitted parameters; returns the model card and the figures
+proc fit_parameters {header netlist osdi} {
+    global model_fits
+    set figures [block_parameters $header $netlist]
+    set card [dict filter $figures key ron_in c_bus offset gain v_lin creep_low creep_high \
+        i_rest tau_bias sink_slope r_out]
+    set start [clock milliseconds]
+    if {[catch {lassign [broyden_fit [list fit_evaluate $header $osdi $card] $model_fits $figures 30] \
+            fitted runs} message]} {
+        die $message
+    }
+    dict set figures fit_runs $runs
+    dict set figures fit_seconds [expr {([clock milliseconds] - $start) / 1000.0}]
+    set card [dict merge $card $fitted]
+    return [list $card [dict merge $figures $fitted]]
+}
+
+proc fit_evaluate {header osdi card values} {
+    return [model_block_figures $header $osdi [dict merge $card $values]]
+}
+
+# dewprobe_core as its Verilog-A model with the parameters of `card`, written to `path`
+proc write_core {path card} {
     set channel [open $path w]
     puts $channel "* dewprobe_core as its Verilog-A model, parameters from model_blocks"
     puts $channel ".subckt dewprobe_core in0 in1 in2 in3 in4 in5 in6 in7 pad ibias bias_en chan_en"
     puts $channel "+ chan_sel0 chan_sel1 chan_sel2 out_en vdd vss"
     puts $channel "ncore in0 in1 in2 in3 in4 in5 in6 in7 pad ibias bias_en chan_en"
-    puts $channel "+ chan_sel0 chan_sel1 chan_sel2 out_en vdd vss dewprobe_core_fit"
+    puts $channel "+ chan_sel0 chan_sel1 chan_sel2 out_en vdd vss bus bufout dewprobe_core_fit"
     puts $channel ".ends dewprobe_core"
-    puts $channel [format {.model dewprobe_core_fit dewprobe_core ron_in=%.6g c_bus=%.6g offset=%.6g gain=%.6g
-+ f_cl=%.6g sr_rise=%.6g sr_fall=%.6g tau_bias=%.6g r_out=%.6g c_load=10p} \
-        $ron_in $c_bus $offset $gain $f_cl $sr_rise $sr_fall $tau_bias $r_out]
+    set line ".model dewprobe_core_fit dewprobe_core"
+    dict for {name value} $card {
+        append line [format " %s=%.6g" $name $value]
+    }
+    puts $channel $line
     close $channel
 }
 

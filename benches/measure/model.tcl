@@ -339,3 +339,162 @@ proc model::settle_time {times values t0 end band window} {
     }
     return [list [expr {$exit - $t0}] $final]
 }
+
+# Open-loop gain A = H / (1 - H) of the unity-gain buffer from the AC table of model_blocks
+# (H = bufout / bus): |A| at 1 MHz, the unity crossing and the phase margin there
+proc model::loop_figures {rows} {
+    set previous ""
+    set a_1mhz ""
+    foreach row $rows {
+        set frequency [lindex $row 0]
+        set h [cdiv [lrange $row 10 11] [lrange $row 7 8]]
+        set a [cdiv $h [csub {1.0 0.0} $h]]
+        set magnitude [cabs $a]
+        set phase [expr {atan2([lindex $a 1], [lindex $a 0]) * 180 / acos(-1)}]
+        if {abs($frequency - 1e6) <= 1e-6 * 1e6} {
+            set a_1mhz $magnitude
+        }
+        if {$previous ne ""} {
+            lassign $previous f0 m0 p0
+            if {$m0 >= 1 && $magnitude < 1} {
+                set share [expr {log($m0) / (log($m0) - log($magnitude))}]
+                # phase unwrapped across the step
+                set step [expr {$phase - $p0}]
+                if {$step > 180} {
+                    set step [expr {$step - 360}]
+                } elseif {$step < -180} {
+                    set step [expr {$step + 360}]
+                }
+                set crossing [expr {exp(log($f0) + $share * (log($frequency) - log($f0)))}]
+                set margin [expr {180 + $p0 + $share * $step}]
+                if {$a_1mhz eq ""} {
+                    error "the loop gain crosses unity below 1 MHz"
+                }
+                return [dict create a_1mhz $a_1mhz crossing $crossing margin $margin]
+            }
+        }
+        set previous [list $frequency $magnitude $phase]
+    }
+    error "the loop gain never falls through unity"
+}
+
+# Least-squares slope of y against x over the samples with time within from..to
+proc model::window_slope {times xs ys from to} {
+    set n 0
+    set sx 0.0
+    set sy 0.0
+    set sxx 0.0
+    set sxy 0.0
+    foreach t $times x $xs y $ys {
+        if {$t < $from || $t > $to} {
+            continue
+        }
+        incr n
+        set sx [expr {$sx + $x}]
+        set sy [expr {$sy + $y}]
+        set sxx [expr {$sxx + $x * $x}]
+        set sxy [expr {$sxy + $x * $y}]
+    }
+    set spread [expr {$n * $sxx - $sx * $sx}]
+    if {$n < 3 || $spread <= 0} {
+        error "no spread of x between $from and $to"
+    }
+    return [expr {($n * $sxy - $sx * $sy) / $spread}]
+}
+
+# Sink current after the bias edge as exp(-a exp(-t / tau)) of its rest value (the mean of the
+# last 100 ns): tau and a from a straight line through ln(-ln(share)) for shares 0.2 to 0.9
+proc model::sink_curve {times currents edge} {
+    set end [lindex $times end]
+    set rest [average $times $currents [expr {$end - 100e-9}] $end]
+    if {$rest <= 0} {
+        error "rest current [format %.4g $rest] A is not positive"
+    }
+    set xs {}
+    set ys {}
+    set used {}
+    foreach t $times current $currents {
+        set share [expr {$current / $rest}]
+        if {$t > $edge && $share >= 0.2 && $share <= 0.9} {
+            lappend xs [expr {$t - $edge}]
+            lappend ys [expr {log(-log($share))}]
+            lappend used $t
+        }
+    }
+    if {[llength $xs] < 3} {
+        error "the sink current never rises through 20 to 90 % of its rest value"
+    }
+    set slope [window_slope $used $xs $ys [lindex $used 0] [lindex $used end]]
+    if {$slope >= 0} {
+        error "the sink current does not rise"
+    }
+    set count [llength $xs]
+    set mean_x [expr {[tcl::mathop::+ {*}$xs] / $count}]
+    set mean_y [expr {[tcl::mathop::+ {*}$ys] / $count}]
+    return [dict create rest $rest tau [expr {-1.0 / $slope}] \
+        slope [expr {exp($mean_y - $slope * $mean_x)}]]
+}
+
+# 80 to 20 % slope of one falling step, in V/s, positive: settled levels are the means over
+# the 100 ns after high_from and after low_from, the edge is searched after the high window
+proc model::fall_slope {times values high_from low_from} {
+    set high [average $times $values $high_from [expr {$high_from + 100e-9}]]
+    set low [average $times $values $low_from [expr {$low_from + 100e-9}]]
+    set step [expr {$high - $low}]
+    if {$step <= 0} {
+        error "the low level [format %.4g $low] is not below the high level [format %.4g $high]"
+    }
+    set start [expr {$high_from + 100e-9}]
+    set fall80 [crossing $times $values [expr {$low + 0.8 * $step}] $start fall]
+    set fall20 [crossing $times $values [expr {$low + 0.2 * $step}] $start fall]
+    return [expr {0.6 * $step / ($fall20 - $fall80)}]
+}
+
+# Time from an edge to the first rise through half the level settled over from..to
+proc model::half_rise {times values edge from to} {
+    set level [expr {[average $times $values $from $to] / 2}]
+    return [expr {[crossing $times $values $level $edge rise] - $edge}]
+}
+
+# The two analog intervals of a read, from columns time, bias_en, time, out_en, time, bufout,
+# time, pad: bias_en to bufout within `band` of its mean over the 50 ns that end 5 ns ahead
+# of out_en, and out_en to the pad within `band` of its mean over the last `window`. Edges are
+# the control pins' crossings of half of `supply`. A signal whose last entry into its band
+# lies inside its own averaging window has not settled, and fails.
+proc model::intervals {rows supply band window} {
+    set times [column $rows 0]
+    set bufout [column $rows 5]
+    set pad [column $rows 7]
+    set half [expr {$supply / 2.0}]
+    set bias_edge [crossing $times [column $rows 1] $half [lindex $times 0] rise]
+    set out_edge [crossing $times [column $rows 3] $half [lindex $times 0] rise]
+    if {$out_edge <= $bias_edge} {
+        error "out_en rises before bias_en"
+    }
+    set end [expr {$out_edge - 5e-9}]
+    lassign [settle_time $times $bufout $bias_edge $end $band 50e-9] bufout_time bufout_final
+    if {$bias_edge + $bufout_time > $end - 50e-9} {
+        error "bufout is still outside its band within 55 ns of out_en"
+    }
+    set last [lindex $times end]
+    lassign [settle_time $times $pad $out_edge $last $band $window] pad_time pad_final
+    if {$out_edge + $pad_time > $last - $window} {
+        error "the pad is still outside its band in the last [format %.3g $window] s"
+    }
+    set pad_start [average $times $pad [expr {$out_edge - 10e-9}] [expr {$out_edge - 5e-9}]]
+    return [dict create bufout $bufout_time pad $pad_time bufout_final $bufout_final \
+        pad_final $pad_final pad_start $pad_start]
+}
+
+# A SPICE number with its scale suffix (2m, 200n, 1.5meg) as a plain number
+proc model::spice_number {text} {
+    if {![regexp -nocase {^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?$} $text -> mantissa suffix]} {
+        error "'$text' is not a SPICE number"
+    }
+    set scales {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
+    set scale 1.0
+    if {$suffix ne ""} {
+        set scale [dict get $scales [string tolower $suffix]]
+    }
+    return [expr {$mantissa * $scale}]
+}

@@ -1,0 +1,111 @@
+#!/usr/bin/env tclsh
+# Model intervals bench: the analog intervals of a read on the model and on the transistors
+
+set root [pwd]
+source [file join $root benches measure model.tcl]
+source [file join $root benches lib model_runs.tcl]
+
+set osdi [file join $root build dewprobe_core.osdi]
+bench_inputs [list $osdi benches/wake.sp benches/model_blocks.sp benches/model_intervals.sp]
+foreach name {SIGNOFF_CPAD SIGNOFF_VDD} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        die "$name is not set; the rows of this bench give the pad load with at = {cpad = ...}"
+    }
+}
+set supply $::env(SIGNOFF_VDD)
+
+# The deck for one core: benches/model_intervals.sp with `head` after its title, `core` in
+# place of its include of the core, the wake bench's monitored nodes, and each case of the
+# wake bench as its own run
+proc intervals_deck {title head core cases} {
+    set wake [logical_lines benches/wake.sp]
+    set body [list $head]
+    foreach line [split [deck_body benches/model_intervals.sp] \n] {
+        if {[string match "*spice/dewprobe_core.spice" $line] && $core ne ""} {
+            set line $core
+        } elseif {[string trim $line] eq ".end"} {
+            continue
+        }
+        lappend body $line
+    }
+    foreach name {vs0 vs1 vs2 vs3 vs4 vs5 vs6 vs7} {
+        lappend body [element $wake $name]
+    }
+    lappend body ".control" "save v(bias_en) v(out_en) v(xdut.bufout) v(pad)"
+    set number 0
+    foreach values $cases {
+        incr number
+        dict for {name value} $values {
+            lappend body "alterparam $name=$value"
+        }
+        lappend body "reset" "run" "wrdata intervals_$number.txt v(bias_en) v(out_en) v(xdut.bufout) v(pad)"
+    }
+    lappend body ".endc" ".end"
+    return "$title\n[join $body \n]"
+}
+
+# Each case's two intervals; the pad must start where the case puts it
+proc case_intervals {folder cases band} {
+    global supply
+    set results {}
+    set number 0
+    foreach values $cases {
+        incr number
+        set rows [model::read_columns [file join $folder intervals_$number.txt] 8]
+        set result [model::intervals $rows $supply $band 200e-9]
+        set start [expr {[dict get $values pad_high] * $supply}]
+        if {abs([dict get $result pad_start] - $start) > 0.2} {
+            error "case $number starts with the pad at [format %.3f [dict get $result pad_start]] V, not $start V"
+        }
+        lappend results $result
+    }
+    return $results
+}
+
+set wake [logical_lines benches/wake.sp]
+if {[catch {
+    set cases [wake_cases $wake]
+    set band [model::spice_number [wake_setting $wake settle_band]]
+} message]} {
+    die "benches/wake.sp: $message"
+}
+
+# block runs and the fit
+lassign [fit_parameters $header $netlist $osdi] card figures
+set core_file [file join $work model_core.spice]
+write_core $core_file $card
+
+# the cases on the transistors, then on the model
+set text [intervals_deck "dewprobe analog intervals, transistors" ".include $header\n.include $netlist" "" $cases]
+lassign [run_spice transistor_intervals $text [file join $work transistor]] output transistor_seconds
+if {[catch {set transistor [case_intervals [file join $work transistor] $cases $band]} message]} {
+    die "transistor_intervals: $message"
+}
+set text [intervals_deck "dewprobe analog intervals, model" ".control\npre_osdi $osdi\n.endc\n.include $header" \
+    ".include $core_file" $cases]
+lassign [run_spice model_intervals $text [file join $work model]] output model_seconds
+if {[catch {set model [case_intervals [file join $work model] $cases $band]} message]} {
+    die "model_intervals: $message"
+}
+
+# figures
+foreach interval {bufout pad} {
+    set model_times [lmap result $model {dict get $result $interval}]
+    set transistor_times [lmap result $transistor {dict get $result $interval}]
+    if {[catch {lassign [model::wake_error $model_times $transistor_times] errors worst} message]} {
+        die "$interval: $message"
+    }
+    set number 0
+    foreach m $model_times t $transistor_times error $errors {
+        incr number
+        puts [format "case%d_model_%s_ns = %.6g" $number $interval [expr {$m * 1e9}]]
+        puts [format "case%d_transistor_%s_ns = %.6g" $number $interval [expr {$t * 1e9}]]
+        puts [format "case%d_%s_error_pct = %.6g" $number $interval $error]
+    }
+    puts [format "%s_error_pct = %.6g" $interval $worst]
+}
+print_parameters $figures
+puts [format "fit_runs = %d" [dict get $figures fit_runs]]
+puts [format "fit_time_s = %.1f" [dict get $figures fit_seconds]]
+puts [format "transistor_time_s = %.1f" $transistor_seconds]
+puts [format "model_time_s = %.1f" $model_seconds]
