@@ -185,6 +185,217 @@ test element-count {an element defined twice or not at all fails} -body {
         [element {{vs1 a 0 1} {vs0 b 0 2}} vs0]
 } -result {1 {2 lines define vs0} 1 {0 lines define vs0} {vs0 b 0 2}}
 
+# loop gain from the AC table: A = wu / (s (1 + s / p2)) written as its unity-gain transfer
+proc loop_rows {unity pole {skip_1mhz 0}} {
+    set rows {}
+    for {set k 0} {$k <= 160} {incr k} {
+        set f [expr {10.0 * pow(10, $k / 20.0)}]
+        if {$skip_1mhz && $k == 100} {
+            continue
+        }
+        # A = unity / (j f (1 + j f / pole)) = unity / (-f^2 / pole + j f)
+        set a [model::cdiv [list $unity 0.0] [list [expr {-$f * $f / $pole}] $f]]
+        set h [model::cdiv $a [list [expr {1.0 + [lindex $a 0]}] [lindex $a 1]]]
+        lappend rows [list $f 1.0 0.0 $f 1.0 0.0 $f 1.0 0.0 $f {*}$h $f {*}$h]
+    }
+    return $rows
+}
+
+proc unity_crossing {unity pole} {
+    # |A| = 1: f^2 (1 + f^2 / pole^2) = unity^2, a quadratic in f^2
+    set x [expr {(-1.0 + sqrt(1.0 + 4.0 * $unity * $unity / ($pole * $pole))) * $pole * $pole / 2.0}]
+    return [expr {sqrt($x)}]
+}
+
+test loop-known {30 MHz unity line, second pole at 100 MHz} -body {
+    set figures [model::loop_figures [loop_rows 30e6 100e6]]
+    set crossing [unity_crossing 30e6 100e6]
+    list [near [dict get $figures a_1mhz] [expr {30.0 / hypot(1.0, 0.01)}] 0.001] \
+        [near [dict get $figures crossing] $crossing 0.01] \
+        [expr {abs([dict get $figures margin] - (90 - atan($crossing / 100e6) * 180 / acos(-1))) < 0.5}]
+} -result {1 1 1}
+
+test loop-other {60 MHz unity line, second pole at 50 MHz: half the margin's headroom} -body {
+    set figures [model::loop_figures [loop_rows 60e6 50e6]]
+    set crossing [unity_crossing 60e6 50e6]
+    list [near [dict get $figures crossing] $crossing 0.01] \
+        [expr {abs([dict get $figures margin] - (90 - atan($crossing / 50e6) * 180 / acos(-1))) < 0.5}] \
+        [expr {[dict get $figures margin] < 50}]
+} -result {1 1 1}
+
+test loop-no-1mhz {a sweep without the 1 MHz point fails} -body {
+    model::loop_figures [loop_rows 30e6 100e6 1]
+} -returnCodes error -result {the loop gain crosses unity below 1 MHz}
+
+test loop-never-crosses {a loop gain that stays above unity fails} -body {
+    model::loop_figures [lrange [loop_rows 30e6 100e6] 0 100]
+} -returnCodes error -result {the loop gain never falls through unity}
+
+# slope of one signal against another in a window
+test window-slope {slope 20 inside the window, the points outside left out} -body {
+    model::window_slope {0 1 2 3 4 5} {0 1 2 3 4 5} {9 20 40 60 80 0} 1 4
+} -result 20.0
+
+test window-slope-empty {fewer than three points fail} -body {
+    model::window_slope {0 1 2 3} {0 1 2 3} {0 1 2 3} 2.5 3
+} -returnCodes error -result {no spread of x between 2.5 and 3}
+
+# sink current exp(-a exp(-t / tau)) after an edge
+proc sink_rows {slope tau rest edge} {
+    set times {}
+    set currents {}
+    for {set i 0} {$i <= 3000} {incr i} {
+        set t [expr {$i * 1e-9}]
+        lappend times $t
+        if {$t <= $edge} {
+            lappend currents 0.0
+        } else {
+            lappend currents [expr {$rest * exp(-$slope * exp(-($t - $edge) / $tau))}]
+        }
+    }
+    return [list $times $currents]
+}
+
+test sink-known {a = 12, tau = 100 ns, 350 uA} -body {
+    lassign [sink_rows 12 100e-9 350e-6 20e-9] times currents
+    set curve [model::sink_curve $times $currents 20e-9]
+    list [near [dict get $curve slope] 12 0.01] [near [dict get $curve tau] 100e-9 0.01] \
+        [near [dict get $curve rest] 350e-6 0.0001]
+} -result {1 1 1}
+
+test sink-other {a = 6, tau = 200 ns, 175 uA} -body {
+    lassign [sink_rows 6 200e-9 175e-6 20e-9] times currents
+    set curve [model::sink_curve $times $currents 20e-9]
+    list [near [dict get $curve slope] 6 0.01] [near [dict get $curve tau] 200e-9 0.01] \
+        [near [dict get $curve rest] 175e-6 0.0001]
+} -result {1 1 1}
+
+test sink-flat {a current that never rises fails} -body {
+    model::sink_curve {0 1e-7 2e-7 3e-7} {1e-4 1e-4 1e-4 1e-4} 0
+} -returnCodes error -result {the sink current never rises through 20 to 90 % of its rest value}
+
+test sink-negative {a current of the wrong sign fails} -body {
+    model::sink_curve {0 1e-7 2e-7 3e-7} {0 -1e-4 -2e-4 -2e-4} 0
+} -returnCodes error -match glob -result {rest current * is not positive}
+
+# one falling step, and the wake's half-level crossing
+proc ramp_rows {start from to rate} {
+    set times {}
+    set values {}
+    for {set i 0} {$i <= 1200} {incr i} {
+        set t [expr {$i * 1e-9}]
+        lappend times $t
+        set value [expr {$from + ($to > $from ? 1 : -1) * $rate * max(0, $t - $start)}]
+        lappend values [expr {$to > $from ? min($value, $to) : max($value, $to)}]
+    }
+    return [list $times $values]
+}
+
+test fall-known {10 V/us and 5 V/us falls from 1.2 to 0.7 V} -body {
+    lassign [ramp_rows 900e-9 1.2 0.7 10e6] times fast
+    lassign [ramp_rows 900e-9 1.2 0.7 5e6] times slow
+    list [near [model::fall_slope $times $fast 790e-9 1090e-9] 10e6 0.01] \
+        [near [model::fall_slope $times $slow 790e-9 1090e-9] 5e6 0.01]
+} -result {1 1}
+
+test fall-rising {a rising step fails} -body {
+    lassign [ramp_rows 900e-9 0.7 1.2 10e6] times values
+    model::fall_slope $times $values 790e-9 1090e-9
+} -returnCodes error -match glob -result {the low level * is not below the high level *}
+
+test half-rise {0 to 0.7 V at 5 V/us from 100 ns: 70 ns to the half level} -body {
+    lassign [ramp_rows 100e-9 0.0 0.7 5e6] times values
+    near [model::half_rise $times $values 20e-9 900e-9 1000e-9] 150e-9 0.01
+} -result 1
+
+# the two intervals of a read: exponential settling with known time constants
+proc read_rows {supply bias out end bufout tau_bufout pad_start pad tau_pad} {
+    set rows {}
+    for {set i 0} {$i <= int($end / 0.5e-9)} {incr i} {
+        set t [expr {$i * 0.5e-9}]
+        set b [expr {$t < $bias ? 0.0 : $supply}]
+        set o [expr {$t < $out ? 0.0 : $supply}]
+        set v [expr {$t < $bias ? 0.0 : $bufout * (1 - exp(-($t - $bias) / $tau_bufout))}]
+        set p [expr {$t < $out ? $pad_start : $pad + ($pad_start - $pad) * exp(-($t - $out) / $tau_pad)}]
+        lappend rows [list $t $b $t $o $t $v $t $p]
+    }
+    return $rows
+}
+
+test intervals-known {bufout 1.2 V with 40 ns, pad from 0 V with 10 ns: tau ln(step / 2 mV)} -body {
+    set result [model::intervals [read_rows 1.8 100e-9 750e-9 2000e-9 1.2 40e-9 0.0 1.2 10e-9] 1.8 2e-3 200e-9]
+    list [near [dict get $result bufout] [expr {40e-9 * log(600)}] 0.01] \
+        [near [dict get $result pad] [expr {10e-9 * log(600)}] 0.01] \
+        [expr {abs([dict get $result pad_start]) < 1e-6}]
+} -result {1 1 1}
+
+test intervals-swapped {bufout with 20 ns, pad from 1.8 V down to 0.7 V with 20 ns} -body {
+    set result [model::intervals [read_rows 1.8 100e-9 750e-9 2000e-9 0.7 20e-9 1.8 0.7 20e-9] 1.8 2e-3 200e-9]
+    list [near [dict get $result bufout] [expr {20e-9 * log(350)}] 0.01] \
+        [near [dict get $result pad] [expr {20e-9 * log(550)}] 0.01] \
+        [near [dict get $result pad_start] 1.8 1e-6]
+} -result {1 1 1}
+
+test intervals-late-bufout {a bufout still settling at out_en fails} -body {
+    model::intervals [read_rows 1.8 100e-9 750e-9 2000e-9 1.2 200e-9 0.0 1.2 10e-9] 1.8 2e-3 200e-9
+} -returnCodes error -result {bufout is still outside its band within 55 ns of out_en}
+
+test intervals-late-pad {a pad still settling in the final window fails} -body {
+    model::intervals [read_rows 1.8 100e-9 750e-9 2000e-9 1.2 40e-9 0.0 1.2 200e-9] 1.8 2e-3 200e-9
+} -returnCodes error -match glob -result {the pad is still outside its band in the last *}
+
+test intervals-order {out_en ahead of bias_en fails} -body {
+    model::intervals [read_rows 1.8 750e-9 100e-9 2000e-9 1.2 40e-9 0.0 1.2 10e-9] 1.8 2e-3 200e-9
+} -returnCodes error -result {out_en rises before bias_en}
+
+test intervals-garbled {a file with a garbled number fails} -body {
+    model::read_columns [case model_intervals_garbled.txt] 8
+} -returnCodes error -match glob -result {*'0.x' is not a number}
+
+# SPICE numbers
+test spice-number {suffixes, exponents and case} -body {
+    list [near [model::spice_number 2m] 2e-3 1e-12] [near [model::spice_number 200n] 2e-7 1e-12] \
+        [near [model::spice_number 1.5MEG] 1.5e6 1e-12] [near [model::spice_number 10p] 1e-11 1e-12] \
+        [near [model::spice_number 3e-3] 3e-3 1e-12] [near [model::spice_number 4k] 4e3 1e-12]
+} -result {1 1 1 1 1 1}
+
+test spice-number-garbled {a garbled number fails} -body {
+    model::spice_number 2x
+} -returnCodes error -result {'2x' is not a SPICE number}
+
+# the fit's solver and its quasi-Newton steps
+test solve-linear {a 3 by 3 system that needs a row swap} -body {
+    lmap x [solve_linear {{0 2 1} {1 1 1} {2 1 3}} {7 6 13}] {format %.6f $x}
+} -result {1.000000 2.000000 3.000000}
+
+test solve-singular {a singular system fails} -body {
+    solve_linear {{1 2} {2 4}} {1 2}
+} -returnCodes error -result {singular system}
+
+proc product_ratio {values} {
+    dict with values {}
+    return [dict create product [expr {$first * $second}] ratio [expr {$first / $second}]]
+}
+
+test fit-known {first times second 6, first over second 1.5: first 3, second 2} -body {
+    set fits {first product 1.0 0.001 relative second ratio 1.0 0.001 relative}
+    lassign [broyden_fit product_ratio $fits {product 6.0 ratio 1.5} 30] values runs
+    list [near [dict get $values first] 3.0 0.002] [near [dict get $values second] 2.0 0.002]
+} -result {1 1}
+
+test fit-swapped {product 2 and ratio 3: first sqrt(6), second sqrt(2/3)} -body {
+    set fits {first product 1.0 0.001 relative second ratio 1.0 0.001 relative}
+    lassign [broyden_fit product_ratio $fits {product 2.0 ratio 3.0} 30] values runs
+    list [near [dict get $values first] [expr {sqrt(6.0)}] 0.002] [near [dict get $values second] [expr {sqrt(2.0 / 3.0)}] 0.002]
+} -result {1 1}
+
+test fit-out-of-reach {a target that no value reaches fails} -body {
+    proc squared {values} {
+        return [dict create square [expr {[dict get $values first] ** 2 + 1.0}]]
+    }
+    broyden_fit squared {first square 1.0 0.001 relative} {square 0.5} 12
+} -returnCodes error -result {no fit of first within 12 runs of the model}
+
 # the bench outside signoff
 test bench-no-signoff {the bench fails without signoff's header and netlist} -body {
     set saved [array get env SIGNOFF_*]

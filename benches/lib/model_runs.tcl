@@ -177,8 +177,8 @@ proc model_block_figures {header osdi card} {
 
 # Parameters that no block figure gives alone, fitted together until the model's block runs
 # give the transistors' figures: i_tail to the 10 pF rise, r_z to the loop's phase margin,
-# v_dead to the onset of the wake, coupling to the rise of the supply current and v_drive
-# to the 20 pF fall. Tolerances are relative, but for the margin in degrees.
+# v_dead to the onset of the wake, coupling to the rise of the supply current and v_drive to
+# the 20 pF fall. Tolerances are relative, but for the margin in degrees.
 set model_fits {
     i_tail   sr_rise     40e-6 0.005 relative
     r_z      margin      1000  0.3   absolute
@@ -191,7 +191,7 @@ set model_fits {
 proc solve_linear {matrix vector} {
     set n [llength $vector]
     for {set i 0} {$i < $n} {incr i} {
-        lset matrix $i [concat [lindex $matrix $i] [lindex $vector $i]]
+        lset matrix $i [lmap value [concat [lindex $matrix $i] [lindex $vector $i]] {expr {double($value)}}]
     }
     for {set column 0} {$column < $n} {incr column} {
         set pivot $column
