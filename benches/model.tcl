@@ -50,9 +50,15 @@ proc model_wake_deck {core_file} {
         ".include [file join $root build dewprobe_sequencer.spice]" \
         ".include [file join $root benches lib ibias_gen.spice]" ".include $core_file"]
 
-    # shared: supplies, bias, clock, reset, request, the sequencer and its wires
+    # shared: supplies, bias, clock, reset, request, the sequencer and its wires; the harness's
+    # parameters too, such as a pad load written as {cpad}
     foreach line [lrange $wake 1 end] {
         if {[regexp -nocase {^\.(param|options|tran|model)\M} $line]} {
+            lappend deck $line
+        }
+    }
+    foreach line $harness {
+        if {[regexp -nocase {^\.param\M} $line] && $line ni $deck} {
             lappend deck $line
         }
     }

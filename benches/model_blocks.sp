@@ -15,7 +15,7 @@ cbias ibias 0 20f
 * transient runs, set by alterparam in .control: wake at t_wake, pad connected at t_pad
 * (from the start when out_first is 1), input steps at t_up and t_down
 .param t_wake=20n t_pad=1020n out_first=0 t_up=1300n t_down=1600n
-.param v_start=0.7 v_top=1.2 v_end=0.7 cload=10p r_force=1e12
+.param v_start=0.7 v_top=1.2 v_end=0.7 cload=10p v_force=0 r_force=1e12 hold=1
 
 * channel 3 selected: 0.95 V for the operating point and AC, steps in the transient
 vs3 s3 0 dc 0.95 ac 1 pwl(0 {v_start} {t_up} {v_start} {t_up + 1n} {v_top} {t_down} {v_top}
@@ -50,10 +50,15 @@ rsel0 sel0_s chan_sel0 200
 rsel1 sel1_s chan_sel1 200
 rsel2 sel2_s chan_sel2 200
 
-* the wake bench's pad; the sink run holds it at 1.2 V through r_force
+* the wake bench's pad; the sink run holds it at 1.2 V through r_force, and the other runs
+* leave it at 0 V through 1 TOhm, where the model has no other path at DC. The first run holds
+* it at 0 V until 20 ns ahead of out_en, so that out_en connects an empty pad.
 cpad pad 0 {cload}
-vforce force 0 1.2
+vforce force 0 {v_force}
 rforce force pad {r_force}
+vhold hold_ctl 0 dc 0 pwl(0 {hold} {t_pad - 20n} {hold} {t_pad - 19n} 0)
+shold pad 0 hold_ctl 0 pad_hold
+.model pad_hold sw vt=0.5 vh=0.1 ron=10 roff=1e12
 
 .control
 save v(s3) v(in3) v(xdut.bus) v(xdut.bufout) v(pad) i(vdd) i(vforce)
@@ -63,15 +68,22 @@ let read_current_a = -i(vdd)
 echo "offset_v = $&offset_v"
 echo "read_current_a = $&read_current_a"
 
-* Frequencies fall on whole decades, which the measurements ask for.
+* Frequencies fall on whole decades, which the measurements ask for. The loop is also taken
+* with 5 pF on the pad.
 ac dec 20 10 1g
 wrdata model_ac.txt v(s3) v(in3) v(xdut.bus) v(xdut.bufout) v(pad)
+alterparam cload=5p
+reset
+ac dec 20 10 1g
+wrdata model_ac_5p.txt v(s3) v(in3) v(xdut.bus) v(xdut.bufout) v(pad)
+alterparam cload=10p
+reset
 
 * wake at 0.7 V, pad connected at 1020 ns, steps into 10 pF
 tran 0.5n 1.9u 0 0.5n
 let supply_a = -i(vdd)
 let error_v = v(xdut.bufout) - v(xdut.bus)
-wrdata model_tran.txt v(pad) supply_a error_v v(xdut.bufout)
+wrdata model_tran.txt v(pad) supply_a error_v v(xdut.bufout) v(xdut.bus)
 
 * wake at 1.2 V with the pad connected from the start, then a falling step into 20 pF
 alterparam v_start=1.2
@@ -79,6 +91,7 @@ alterparam v_top=0.7
 alterparam t_up=900n
 alterparam t_down=1300n
 alterparam out_first=1
+alterparam hold=0
 alterparam cload=20p
 reset
 tran 0.5n 1.2u 0 0.5n
@@ -90,6 +103,7 @@ wrdata model_fall.txt v(pad) supply_a error_v
 alterparam v_start=0.7
 alterparam v_top=0.7
 alterparam cload=10p
+alterparam v_force=1.2
 alterparam r_force=1
 reset
 tran 0.5n 1u 0 0.5n

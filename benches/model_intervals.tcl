@@ -5,13 +5,14 @@ set root [pwd]
 source [file join $root benches measure model.tcl]
 source [file join $root benches lib model_runs.tcl]
 
-set osdi [file join $root build dewprobe_core.osdi]
-bench_inputs [list $osdi benches/wake.sp benches/model_blocks.sp benches/model_intervals.sp]
-foreach name {SIGNOFF_CPAD SIGNOFF_VDD} {
+# the pad load comes from each row's at = {cpad = ...}
+foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD SIGNOFF_CPAD} {
     if {![info exists ::env($name)] || $::env($name) eq ""} {
-        die "$name is not set; the rows of this bench give the pad load with at = {cpad = ...}"
+        die "$name is not set; run this bench through signoff, with a pad load"
     }
 }
+set osdi [file join $root build dewprobe_core.osdi]
+bench_inputs [list $osdi benches/wake.sp benches/model_blocks.sp benches/model_intervals.sp]
 set supply $::env(SIGNOFF_VDD)
 
 # The deck for one core: benches/model_intervals.sp with `head` after its title, `core` in
@@ -44,7 +45,8 @@ proc intervals_deck {title head core cases} {
     return "$title\n[join $body \n]"
 }
 
-# Each case's two intervals; the pad must start where the case puts it
+# Each case's two intervals. The pad must start nearer its preset than a quarter of the supply:
+# it floats from 50 ns to out_en, and at ff_hot the clamp's leakage takes 0.2 V off a 5 pF pad.
 proc case_intervals {folder cases band} {
     global supply
     set results {}
@@ -54,7 +56,7 @@ proc case_intervals {folder cases band} {
         set rows [model::read_columns [file join $folder intervals_$number.txt] 8]
         set result [model::intervals $rows $supply $band 200e-9]
         set start [expr {[dict get $values pad_high] * $supply}]
-        if {abs([dict get $result pad_start] - $start) > 0.2} {
+        if {abs([dict get $result pad_start] - $start) > 0.25 * $supply} {
             error "case $number starts with the pad at [format %.3f [dict get $result pad_start]] V, not $start V"
         }
         lappend results $result

@@ -52,9 +52,9 @@ foreach path [list $extracted build/dewprobe_tswitch.spice build/dewprobe_decode
     close $source
 }
 close $channel
-set figures [block_parameters $header $netlist]
+lassign [fit_parameters $header $netlist $osdi] card figures
 set core_file [file join $work model_core.spice]
-write_core $core_file $figures
+write_core $core_file $card
 
 # sequencer gate netlist for Icarus
 set gates [file join $work gates.v]

@@ -11,27 +11,31 @@ module dewprobe_core(in0, in1, in2, in3, in4, in5, in6, in7, pad, ibias, bias_en
     inout vdd, vss, bus, bufout;
     electrical in0, in1, in2, in3, in4, in5, in6, in7, pad, ibias;
     electrical bias_en, chan_en, chan_sel0, chan_sel1, chan_sel2, out_en, vdd, vss;
-    electrical bus, bufout, first, miller, deficit;
+    electrical bus, bufout, first, miller, deficit, mirror;
 
     // measured by the model bench's block runs (model_blocks) at each corner
     parameter real ron_in = 20e3 from (0:inf);
     parameter real c_bus = 300e-15 from (0:inf);
+    parameter real c_in = 0 from [0:inf);
     parameter real offset = 0.0;
     parameter real gain = 1000 from (1:inf);
     parameter real i_tail = 40e-6 from (0:inf);
-    parameter real v_lin = 0.1 from (0:inf);
-    parameter real creep_low = 15 from [0:inf);
-    parameter real creep_high = 15 from [0:inf);
+    parameter real gm_first = 500e-6 from (0:inf);
     parameter real i_rest = 350e-6 from (0:inf);
     parameter real tau_bias = 100e-9 from (0:inf);
     parameter real sink_slope = 10 from (0:inf);
     parameter real r_out = 350 from (0:inf);
 
     // fitted by simulating the block runs on the model
-    parameter real r_z = 1e3 from [0:inf);
-    parameter real v_dead = 0.4 from [0:inf);
+    parameter real r_z = 2e3 from [0:inf);
+    parameter real tau_mirror = 3e-9 from (0:inf);
+    parameter real c_first = 1e-12 from (0:inf);
+    parameter real c_out = 100e-15 from (0:inf);
+    parameter real v_couple = 0.15 from (0:inf);
+    parameter real y_sat = 0.5 from (0:inf);
     parameter real coupling = 0.3 from [0:inf);
-    parameter real v_drive = 0.3 from (0:inf);
+    parameter real creep_low = 0;
+    parameter real creep_high = 0;
 
     // the block runs' conditions: offset and gain at 0.95 V, creep at 0.7 and 1.2 V
     parameter real v_mid = 0.95;
@@ -39,9 +43,10 @@ module dewprobe_core(in0, in1, in2, in3, in4, in5, in6, in7, pad, ibias, bias_en
     parameter real v_high = 1.2;
 
     // fixed, not fitted
+    parameter real v_dead = 0.45 from [0:inf);
+    parameter real v_drive = 0.3 from (0:inf);
+    parameter real v_mirror = 0.1 from (0:inf);
     parameter real c_c = 2.44e-12 from (0:inf);
-    parameter real c_first = 1e-12 from (0:inf);
-    parameter real c_out = 100e-15 from (0:inf);
     parameter real v_sat = 0.1 from (0:inf);
     parameter real v_knee = 0.02 from (0:inf);
     parameter real v_logic = 0.05 from (0:inf);
@@ -51,7 +56,7 @@ module dewprobe_core(in0, in1, in2, in3, in4, in5, in6, in7, pad, ibias, bias_en
 
     real half, bias_on, chan_on, out_on, s0, s1, s2;
     real w0, w1, w2, w3, w4, w5, w6, w7;
-    real y, tail, sink, creep, v_diff, overdrive, i_source, i_sink;
+    real y, tail, sink, creep, v_diff, overdrive, i_source, i_sink, i_pair, i_mirror;
 
     analog begin
         // control levels
@@ -85,25 +90,43 @@ module dewprobe_core(in0, in1, in2, in3, in4, in5, in6, in7, pad, ibias, bias_en
         I(bus, vss) <+ c_bus * ddt(V(bus, vss));
         I(bus, vss) <+ (1 - bias_on) / r_sleep * V(bus, vss);
 
+        // The input pair's gate capacitance, from the bus to the output that it follows. It
+        // couples through the pair's common source, which tracks the input difference only
+        // while both sides of the pair conduct, so its charge saturates beyond about v_couple.
+        I(bus, bufout) <+ ddt(c_in * v_couple * tanh(V(bus, bufout) / v_couple));
+
         // Bias: y is the sink gate's shortfall from its final voltage, in units of that
         // voltage (1 asleep, 0 settled). It recovers through RB with tau_bias, and a step of
         // the first stage's output moves it through CB by -coupling per volt. The sink
-        // carries exp(-sink_slope y) of its rest current, and the tail 1 - y of its own.
+        // carries exp(-sink_slope y) of its rest current. RB takes its charging current from
+        // the reference, so the tail carries only 1 - y / y_sat of its own, none at all
+        // while the shortfall is above y_sat.
         y = V(deficit, vss);
         I(deficit, vss) <+ 1e-12 * ddt(V(deficit, vss) + coupling * V(first, vss));
         I(deficit, vss) <+ 1e-12 / tau_bias * (y - (1 - bias_on));
-        tail = bias_on * (1 - y);
+        tail = bias_on * (1 - y / y_sat);
         if (tail < 0)
             tail = 0;
         sink = bias_on * limexp(-sink_slope * y);
 
-        // First stage into Cc. The creep term is the first stage's finite gain seen through
-        // the second stage: while the sink is short of its rest current, so is the source,
-        // and the input error grows by creep ohms times the shortfall.
+        // First stage into Cc. While the bias settles, the second stage's current moves the
+        // first stage's output, and its finite gain and mirror turn that into an input error of
+        // creep ohms times the sink's shortfall, of either sign; the first stage's lag behind
+        // the moving output comes on top of it by itself.
         creep = creep_high + (creep_low - creep_high) * (v_high - V(bus, vss)) / (v_high - v_low);
         v_diff = V(bus, vss) + offset - V(bufout, vss) - (V(bufout, vss) - v_mid) / gain
             - creep * i_rest * (1 - sink);
-        I(first, vss) <+ tail * i_tail * tanh(v_diff / v_lin);
+        // The pair splits the tail; the input side pulls the output down at once, the other side
+        // pushes it up through the mirror. The mirror's gate (V(mirror), 0 V at half the tail)
+        // charges with the pair's current and passes exp(V(mirror) / v_mirror) of half the tail,
+        // so it follows with tau_mirror about its rest, and once cut off it comes back only
+        // after its gate has recharged. It is held within 0.5 V below its rest.
+        i_pair = tail * i_tail * tanh(v_diff * gm_first / i_tail);
+        i_mirror = i_tail / 2 * limexp(V(mirror, vss) / v_mirror);
+        I(first, vss) <+ (tail * i_tail + i_pair) / 2 - i_mirror;
+        I(mirror, vss) <+ i_mirror - (tail * i_tail - i_pair) / 2;
+        I(mirror, vss) <+ tau_mirror * i_tail / 2 / v_mirror * ddt(V(mirror, vss));
+        I(vss, mirror) <+ 1e-6 * v_knee * ln(1 + limexp((-0.5 - V(mirror, vss)) / v_knee));
         I(vdd, vss) <+ tail * i_tail;
         I(first, vss) <+ c_first * ddt(V(first, vss));
         I(first, miller) <+ V(first, miller) / (r_z + 1e-3);

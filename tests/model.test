@@ -52,19 +52,21 @@ test step-no-step {a signal that does not step up fails} -body {
 } -returnCodes error -match glob -result {the high level * is not above the low level *}
 
 # AC: switch, bus, gain, closed-loop pole, output resistance
-test ac-known {Ron 20 kOhm, 300 fF, gain 1000, 30 MHz, 350 Ohm} -body {
+test ac-known {Ron 20 kOhm, 300 fF and 100 fF, gain 1000, 30 MHz, 350 Ohm} -body {
     set figures [ac_figures model_ac.dat]
     list [near [dict get $figures ron_in] 20e3 0.01] [near [dict get $figures c_bus] 300e-15 0.01] \
+        [near [dict get $figures c_in] 100e-15 0.01] \
         [near [dict get $figures gain] 1000 0.01] [near [dict get $figures f_cl] 30e6 0.02] \
         [near [dict get $figures r_out] 350 0.01]
-} -result {1 1 1 1 1}
+} -result {1 1 1 1 1 1}
 
-test ac-other {Ron 5 kOhm, 600 fF, gain 250, 60 MHz, 175 Ohm} -body {
+test ac-other {Ron 5 kOhm, 600 fF and 50 fF, gain 250, 60 MHz, 175 Ohm} -body {
     set figures [ac_figures model_ac_low.dat]
     list [near [dict get $figures ron_in] 5e3 0.01] [near [dict get $figures c_bus] 600e-15 0.01] \
+        [near [dict get $figures c_in] 50e-15 0.01] \
         [near [dict get $figures gain] 250 0.01] [near [dict get $figures f_cl] 60e6 0.02] \
         [near [dict get $figures r_out] 175 0.01]
-} -result {1 1 1 1 1}
+} -result {1 1 1 1 1 1}
 
 test ac-no-point {a sweep without the 1 MHz point fails} -body {
     ac_figures model_ac_no_1mhz.dat
@@ -303,10 +305,45 @@ test fall-rising {a rising step fails} -body {
     model::fall_slope $times $values 790e-9 1090e-9
 } -returnCodes error -match glob -result {the low level * is not below the high level *}
 
-test half-rise {0 to 0.7 V at 5 V/us from 100 ns: 70 ns to the half level} -body {
+test wake-rise {0 to 0.7 V at 5 V/us from 100 ns, and at 10 V/us after a bump to 0.3 V} -body {
     lassign [ramp_rows 100e-9 0.0 0.7 5e6] times values
-    near [model::half_rise $times $values 20e-9 900e-9 1000e-9] 150e-9 0.01
-} -result 1
+    lassign [model::wake_rise $times $values 20e-9 900e-9 1000e-9] onset slope
+    set bumped [lmap t $times value [lindex [ramp_rows 200e-9 0.0 0.7 10e6] 1] {
+        expr {$t < 100e-9 ? 0.3 * sin(acos(-1) * $t / 100e-9) : $value}
+    }]
+    lassign [model::wake_rise $times $bumped 20e-9 900e-9 1000e-9] bumped_onset bumped_slope
+    list [near $onset 150e-9 0.01] [near $slope 5e6 0.01] [near $bumped_onset 215e-9 0.01] \
+        [near $bumped_slope 10e6 0.01]
+} -result {1 1 1 1}
+
+test wake-rise-flat {a level window ahead of the wake fails} -body {
+    lassign [ramp_rows 100e-9 0.0 0.7 5e6] times values
+    model::wake_rise $times $values 20e-9 20e-9 90e-9
+} -returnCodes error -match glob -result {settled level * is not positive}
+
+test wake-rise-falling {a wake that comes down to its level never rises through it, and fails} -body {
+    lassign [ramp_rows 100e-9 1.2 0.7 5e6] times values
+    model::wake_rise $times $values 20e-9 900e-9 1000e-9
+} -returnCodes error -match glob -result {no rise crossing of *}
+
+test dip-known {a 0.1 V dip 10 ns after the edge, and a 0.2 V one, below a 1.2 V level} -body {
+    set times {}
+    set small {}
+    set large {}
+    for {set i 0} {$i <= 200} {incr i} {
+        set t [expr {$i * 1e-9}]
+        lappend times $t
+        set bump [expr {$t < 100e-9 ? 0.0 : exp(-pow(($t - 110e-9) / 5e-9, 2))}]
+        lappend small [expr {1.2 - 0.1 * $bump}]
+        lappend large [expr {1.2 - 0.2 * $bump}]
+    }
+    list [near [model::dip $times $small 100e-9 40e-9] 0.1 0.01] [near [model::dip $times $large 100e-9 40e-9] 0.2 0.01] \
+        [expr {abs([model::dip $times $large 150e-9 40e-9]) < 1e-3}]
+} -result {1 1 1}
+
+test dip-outside {a window ahead of the run fails} -body {
+    model::dip {0 1e-9 2e-9} {1 1 1} 5e-9 1e-9
+} -returnCodes error -match glob -result {window * lies outside the run}
 
 # the two intervals of a read: exponential settling with known time constants
 proc read_rows {supply bias out end bufout tau_bufout pad_start pad tau_pad} {
@@ -378,23 +415,44 @@ proc product_ratio {values} {
 }
 
 test fit-known {first times second 6, first over second 1.5: first 3, second 2} -body {
-    set fits {first product 1.0 0.001 relative second ratio 1.0 0.001 relative}
-    lassign [broyden_fit product_ratio $fits {product 6.0 ratio 1.5} 30] values runs
-    list [near [dict get $values first] 3.0 0.002] [near [dict get $values second] 2.0 0.002]
-} -result {1 1}
+    set fits {first product 1.0 0.001 relative log second ratio 1.0 0.001 relative log}
+    lassign [least_squares_fit product_ratio $fits {product 6.0 ratio 1.5} 30] values misses runs
+    list [near [dict get $values first] 3.0 0.002] [near [dict get $values second] 2.0 0.002] \
+        [expr {max(abs([lindex $misses 0]), abs([lindex $misses 1])) <= 1.0}]
+} -result {1 1 1}
 
 test fit-swapped {product 2 and ratio 3: first sqrt(6), second sqrt(2/3)} -body {
-    set fits {first product 1.0 0.001 relative second ratio 1.0 0.001 relative}
-    lassign [broyden_fit product_ratio $fits {product 2.0 ratio 3.0} 30] values runs
+    set fits {first product 1.0 0.001 relative log second ratio 1.0 0.001 relative log}
+    lassign [least_squares_fit product_ratio $fits {product 2.0 ratio 3.0} 30] values misses runs
     list [near [dict get $values first] [expr {sqrt(6.0)}] 0.002] [near [dict get $values second] [expr {sqrt(2.0 / 3.0)}] 0.002]
 } -result {1 1}
 
-test fit-out-of-reach {a target that no value reaches fails} -body {
+test fit-signed {a parameter of either sign: first plus second 1, first minus second -5} -body {
+    proc sum_difference {values} {
+        dict with values {}
+        return [dict create sum [expr {$first + $second}] difference [expr {$first - $second}]]
+    }
+    set fits {first sum 0.0 0.001 absolute linear second difference 0.0 0.001 absolute linear}
+    lassign [least_squares_fit sum_difference $fits {sum 1.0 difference -5.0} 30] values misses runs
+    list [expr {abs([dict get $values first] + 2.0) < 0.002}] [expr {abs([dict get $values second] - 3.0) < 0.002}]
+} -result {1 1}
+
+test fit-space {a space other than log or linear fails} -body {
+    least_squares_fit product_ratio {first product 1.0 0.001 relative loose} {product 1.0} 12
+} -returnCodes error -result {first: space must be log or linear, not loose}
+
+test fit-out-of-reach {a target below every value gives the nearest, with its miss} -body {
     proc squared {values} {
         return [dict create square [expr {[dict get $values first] ** 2 + 1.0}]]
     }
-    broyden_fit squared {first square 1.0 0.001 relative} {square 0.5} 12
-} -returnCodes error -result {no fit of first within 12 runs of the model}
+    lassign [least_squares_fit squared {first square 1.0 0.001 relative log} {square 0.5} 40] values misses runs
+    list [expr {[dict get $values first] < 0.3}] [expr {[lindex $misses 0] > 1.0}] [expr {$runs <= 40}]
+} -result {1 1 1}
+
+test fit-missing-figure {a figure that the runs do not give fails} -body {
+    least_squares_fit product_ratio {first power 1.0 0.001 relative log second ratio 1.0 0.001 relative log} \
+        {power 2.0 ratio 1.0} 12
+} -returnCodes error -result {key "power" not known in dictionary}
 
 # the bench outside signoff
 test bench-no-signoff {the bench fails without signoff's header and netlist} -body {
@@ -405,6 +463,34 @@ test bench-no-signoff {the bench fails without signoff's header and netlist} -bo
     set code [catch {exec tclsh benches/model.tcl 2>@1} output]
     array set env $saved
     list $code [string match "*SIGNOFF_HEADER is not set*" $output]
+} -result {1 1}
+
+test intervals-no-signoff {the intervals bench fails without signoff's header and netlist} -body {
+    set saved [array get env SIGNOFF_*]
+    foreach name [array names env SIGNOFF_*] {
+        unset env($name)
+    }
+    set code [catch {exec tclsh benches/model_intervals.tcl 2>@1} output]
+    array set env $saved
+    list $code [string match "*SIGNOFF_HEADER is not set*" $output]
+} -result {1 1}
+
+test intervals-no-load {the intervals bench fails without a pad load} -body {
+    set saved [array get env SIGNOFF_*]
+    foreach name [array names env SIGNOFF_*] {
+        unset env($name)
+    }
+    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST} {
+        set env($name) benches/wake.sp
+    }
+    set env(SIGNOFF_DIR) [temporaryDirectory]
+    set env(SIGNOFF_VDD) 1.8
+    set code [catch {exec tclsh benches/model_intervals.tcl 2>@1} output]
+    foreach name [array names env SIGNOFF_*] {
+        unset env($name)
+    }
+    array set env $saved
+    list $code [string match "*SIGNOFF_CPAD is not set*" $output]
 } -result {1 1}
 
 cleanupTests

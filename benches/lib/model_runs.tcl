@@ -29,26 +29,36 @@ proc print_parameters {figures} {
     dict with figures {}
     puts [format "ron_in_kohm = %.6g" [expr {$ron_in / 1e3}]]
     puts [format "c_bus_ff = %.6g" [expr {$c_bus * 1e15}]]
+    puts [format "c_in_ff = %.6g" [expr {$c_in * 1e15}]]
     puts [format "offset_mv = %.6g" [expr {$offset * 1e3}]]
     puts [format "gain_db = %.6g" [expr {20 * log10($gain)}]]
     puts [format "f_cl_mhz = %.6g" [expr {$f_cl / 1e6}]]
     puts [format "loop_gain_1mhz = %.6g" $a_1mhz]
     puts [format "loop_margin_deg = %.6g" $margin]
+    puts [format "loop_crossing_mhz = %.6g" [expr {$crossing / 1e6}]]
+    puts [format "loop_margin_5p_deg = %.6g" $margin_5p]
     puts [format "sr_rise_v_per_us = %.6g" [expr {$sr_rise / 1e6}]]
     puts [format "sr_fall_v_per_us = %.6g" [expr {$sr_fall / 1e6}]]
     puts [format "sr_fall_20p_v_per_us = %.6g" [expr {$sr_fall_20 / 1e6}]]
     puts [format "supply_rise_ns = %.6g" [expr {$supply_rise * 1e9}]]
     puts [format "onset_ns = %.6g" [expr {$onset * 1e9}]]
-    puts [format "creep_low_ohm = %.6g" $creep_low]
-    puts [format "creep_high_ohm = %.6g" $creep_high]
+    puts [format "wake_slope_v_per_us = %.6g" [expr {$wake_slope / 1e6}]]
+    puts [format "out_dip_mv = %.6g" [expr {$out_dip * 1e3}]]
+    puts [format "bus_dip_mv = %.6g" [expr {$bus_dip * 1e3}]]
+    puts [format "creep_slope_low_ohm = %.6g" $creep_slope_low]
+    puts [format "creep_slope_high_ohm = %.6g" $creep_slope_high]
     puts [format "i_rest_ua = %.6g" [expr {$i_rest * 1e6}]]
     puts [format "tau_bias_ns = %.6g" [expr {$tau_bias * 1e9}]]
     puts [format "sink_slope = %.6g" $sink_slope]
     puts [format "r_out_ohm = %.6g" $r_out]
-    foreach {name unit scale} {r_z ohm 1 v_dead mv 1e3 coupling per_v 1 v_drive mv 1e3} {
+    foreach {name unit scale} {i_tail ua 1e6 r_z ohm 1 tau_mirror ns 1e9 c_first pf 1e12 c_out pf 1e12 v_couple mv 1e3 y_sat share 1 coupling per_v 1
+            creep_low ohm 1 creep_high ohm 1} {
         if {[info exists $name]} {
             puts [format "%s_%s = %.6g" $name $unit [expr {[set $name] * $scale}]]
         }
+    }
+    foreach name [lsort [dict keys $figures miss_*]] {
+        puts [format "fit_%s = %.3g" $name [dict get $figures $name]]
     }
     puts [format "blocks_time_s = %.1f" $seconds]
 }
@@ -121,12 +131,14 @@ proc block_figures {output folder} {
     set edge 20.625e-9
     set op [model::printed $output {offset_v read_current_a}]
     set ac [model::read_columns [file join $folder model_ac.txt] 15]
-    set tran [model::read_columns [file join $folder model_tran.txt] 8]
+    set tran [model::read_columns [file join $folder model_tran.txt] 10]
     set fall [model::read_columns [file join $folder model_fall.txt] 6]
     set sink [model::read_columns [file join $folder model_sink.txt] 2]
 
     set figures [model::ac_figures $ac 10e3 10e-12]
     set figures [dict merge $figures [model::loop_figures $ac]]
+    set loop [model::loop_figures [model::read_columns [file join $folder model_ac_5p.txt] 15]]
+    dict set figures margin_5p [dict get $loop margin]
     set steps [model::tran_figures $tran $edge 1020e-9 [dict get $op read_current_a] 1200e-9 1500e-9]
     dict set figures sr_rise [dict get $steps sr_rise]
     dict set figures sr_fall [dict get $steps sr_fall]
@@ -134,11 +146,15 @@ proc block_figures {output folder} {
     dict set figures offset [dict get $op offset_v]
 
     set times [model::column $tran 0]
-    dict set figures onset [model::half_rise $times [model::column $tran 7] $edge 900e-9 1000e-9]
-    dict set figures creep_low [model::window_slope $times [model::column $tran 3] \
+    lassign [model::wake_rise $times [model::column $tran 7] $edge 900e-9 1000e-9] onset wake_slope
+    dict set figures onset $onset
+    dict set figures wake_slope $wake_slope
+    dict set figures out_dip [model::dip $times [model::column $tran 7] 1020e-9 40e-9]
+    dict set figures bus_dip [model::dip $times [model::column $tran 9] 1020e-9 40e-9]
+    dict set figures creep_slope_low [model::window_slope $times [model::column $tran 3] \
         [model::column $tran 5] 470e-9 1010e-9]
     set times [model::column $fall 0]
-    dict set figures creep_high [model::window_slope $times [model::column $fall 3] \
+    dict set figures creep_slope_high [model::window_slope $times [model::column $fall 3] \
         [model::column $fall 5] 470e-9 890e-9]
     dict set figures sr_fall_20 [model::fall_slope $times [model::column $fall 1] 790e-9 1090e-9]
 
@@ -147,27 +163,36 @@ proc block_figures {output folder} {
     dict set figures tau_bias [dict get $curve tau]
     dict set figures sink_slope [dict get $curve slope]
 
-    # the first stage from the slew rate and the loop gain's integrator line at 1 MHz
-    set c_c 2.44e-12
-    dict set figures i_tail [expr {$c_c * [dict get $figures sr_rise]}]
-    dict set figures v_lin [expr {[dict get $figures sr_rise] / (2 * acos(-1) * 1e6 * [dict get $figures a_1mhz])}]
+    # the first stage's transconductance from the loop gain's integrator line at 1 MHz, with
+    # the model's Cc
+    dict set figures gm_first [expr {2 * acos(-1) * 1e6 * [dict get $figures a_1mhz] * 2.44e-12}]
     return $figures
 }
 
-# The same block runs on the model, in their own folder
+# The same block runs on the model, in their own folder. The model leaves the ibias pin
+# unloaded, so these runs drop the bias generator and with it the kit's device models, and
+# take only the header's parameters and temperature; that halves each run of the fit.
 proc model_block_figures {header osdi card} {
     global work
     set folder [file join $work fit]
     file mkdir $folder
     set core_file [file join $folder model_core.spice]
     write_core $core_file $card
-    set body {}
-    foreach line [split [deck_body benches/model_blocks.sp] \n] {
-        if {![string match "*spice/dewprobe_core.spice" $line]} {
-            lappend body $line
+    set settings {}
+    foreach line [logical_lines $header] {
+        if {[regexp -nocase {^\.(param|temp|options?)\M} $line]} {
+            lappend settings $line
         }
     }
-    set text "dewprobe model parameters on the model\n.control\npre_osdi $osdi\n.endc\n.include $header\n.include $core_file\n[join $body \n]"
+    set body {}
+    foreach line [split [deck_body benches/model_blocks.sp] \n] {
+        if {[string match "*spice/dewprobe_core.spice" $line] || [string match "*lib/ibias_gen.spice" $line]
+                || [string match -nocase "xgen *" $line]} {
+            continue
+        }
+        lappend body $line
+    }
+    set text "dewprobe model parameters on the model\n.control\npre_osdi $osdi\n.endc\n[join $settings \n]\n.include $core_file\n[join $body \n]"
     lassign [run_spice model_blocks $text $folder] output seconds
     if {[catch {set figures [block_figures $output $folder]} message]} {
         die "model_blocks on the model: $message"
@@ -175,16 +200,25 @@ proc model_block_figures {header osdi card} {
     return $figures
 }
 
-# Parameters that no block figure gives alone, fitted together until the model's block runs
-# give the transistors' figures: i_tail to the 10 pF rise, r_z to the loop's phase margin,
-# v_dead to the onset of the wake, coupling to the rise of the supply current and v_drive to
-# the 20 pF fall. Tolerances are relative, but for the margin in degrees.
+# Parameters that no block figure gives alone, fitted until the model's block runs give the
+# transistors' figures as nearly as they can: i_tail to the 10 pF rise; r_z, c_first and
+# tau_mirror to the loop's phase margin with 10 and 5 pF and its unity crossing with 10 pF;
+# c_out and v_couple to the dips of bufout and of the bus when out_en connects an empty pad; y_sat to the onset of the wake, coupling to
+# the rise of the supply current, and the creep at 0.7 and 1.2 V to the slopes of the input
+# error against the supply current while the bias settles. The creep takes either sign and is
+# fitted as it is, the others on their logarithm. Each figure's miss is counted in units of
+# its tolerance, relative but for the margin in degrees.
 set model_fits {
-    i_tail   sr_rise     40e-6 0.005 relative
-    r_z      margin      1000  0.3   absolute
-    v_dead   onset       0.4   0.01  relative
-    coupling supply_rise 0.3   0.01  relative
-    v_drive  sr_fall_20  0.3   0.005 relative
+    i_tail     sr_rise     40e-6 0.005 relative log
+    r_z        margin      2000  0.3   absolute log
+    c_first    margin_5p   1.5e-12 0.3 absolute log
+    tau_mirror crossing    2e-9  0.01  relative log
+    c_out      out_dip     0.5e-12 0.02 relative log
+    v_couple   bus_dip     0.15  0.02  relative log
+    y_sat      onset       0.6   0.01  relative log
+    coupling   supply_rise 0.4   0.01  relative log
+    creep_low  creep_slope_low  -5 0.02 relative linear
+    creep_high creep_slope_high -8 0.02 relative linear
 }
 
 # Solves A x = b by Gaussian elimination with partial pivoting; A is a list of rows
@@ -227,7 +261,7 @@ proc solve_linear {matrix vector} {
 # Misses of the figures in units of their tolerance
 proc fit_misses {fits figures targets} {
     set misses {}
-    foreach {name figure start tolerance kind} $fits {
+    foreach {name figure start tolerance kind space} $fits {
         set want [dict get $targets $figure]
         set allowed [expr {$kind eq "relative" ? $tolerance * abs($want) : $tolerance}]
         lappend misses [expr {([dict get $figures $figure] - $want) / $allowed}]
@@ -235,64 +269,96 @@ proc fit_misses {fits figures targets} {
     return $misses
 }
 
-# Quasi-Newton fit on the logarithms of the parameters, every one positive. `evaluate` is a
-# command prefix that takes a dict of parameter values and returns the figures; `fits` holds
-# name, figure, start, tolerance and its kind for each. The first Jacobian comes from 5 %
-# steps, later ones from Broyden's update; no step moves a parameter by more than a factor
-# of 2. Returns the parameters and the count of model runs, or fails after `limit` runs.
-proc broyden_fit {evaluate fits targets limit} {
-    set names {}
-    set x {}
-    foreach {name figure start tolerance kind} $fits {
-        lappend names $name
-        lappend x [expr {log($start)}]
+# Parameter values from the fit's coordinates: the logarithm of a positive parameter, or a
+# signed one in units of `unit`
+proc fit_values {fits x unit} {
+    set values {}
+    foreach {name figure start tolerance kind space} $fits coordinate $x {
+        dict set values $name [expr {$space eq "log" ? exp($coordinate) : $coordinate * $unit}]
     }
-    set n [llength $names]
-    set runs 0
-    set values_of {{names x} {
-        set values {}
-        foreach name $names value $x {
-            dict set values $name [expr {exp($value)}]
+    return $values
+}
+
+proc sum_of_squares {values} {
+    set sum 0.0
+    foreach value $values {
+        set sum [expr {$sum + $value * $value}]
+    }
+    return $sum
+}
+
+# Least-squares fit of the misses, Levenberg-Marquardt on a Jacobian that comes from steps of
+# 0.05 in the coordinates and is then kept by Broyden's update. `evaluate` is a command prefix
+# that takes a dict of parameter values and returns the figures; `fits` holds name, figure,
+# start, tolerance, its kind and the parameter's space (log for a positive one, linear for one
+# of either sign, moving in units of `unit`) for each. It stops when every figure is within
+# its tolerance, when a step gains less than 1 % of the sum of squares, or after `limit`
+# runs of the model, and returns the best values, their misses and the count of runs.
+proc least_squares_fit {evaluate fits targets limit {unit 1.0}} {
+    set x {}
+    foreach {name figure start tolerance kind space} $fits {
+        if {$space ni {log linear}} {
+            error "$name: space must be log or linear, not $space"
         }
-        return $values
-    }}
-    set misses [fit_misses $fits [{*}$evaluate [apply $values_of $names $x]] $targets]
+        lappend x [expr {$space eq "log" ? log($start) : $start / $unit}]
+    }
+    set n [llength $x]
+    set m [expr {[llength $fits] / 6}]
+    set runs 0
+    set misses [fit_misses $fits [{*}$evaluate [fit_values $fits $x $unit]] $targets]
     incr runs
+    set cost [sum_of_squares $misses]
 
     # first Jacobian, column by column
     set columns {}
     for {set j 0} {$j < $n} {incr j} {
         set probe $x
         lset probe $j [expr {[lindex $x $j] + 0.05}]
-        set shifted [fit_misses $fits [{*}$evaluate [apply $values_of $names $probe]] $targets]
+        set shifted [fit_misses $fits [{*}$evaluate [fit_values $fits $probe $unit]] $targets]
         incr runs
-        set column {}
-        foreach a $shifted b $misses {
-            lappend column [expr {($a - $b) / 0.05}]
-        }
-        lappend columns $column
+        lappend columns [lmap a $shifted b $misses {expr {($a - $b) / 0.05}}]
     }
     set jacobian {}
-    for {set i 0} {$i < $n} {incr i} {
-        set row {}
-        for {set j 0} {$j < $n} {incr j} {
-            lappend row [lindex $columns $j $i]
-        }
-        lappend jacobian $row
+    for {set i 0} {$i < $m} {incr i} {
+        lappend jacobian [lmap column $columns {lindex $column $i}]
     }
 
+    set damping 1e-3
     while {1} {
         set worst 0.0
         foreach miss $misses {
             set worst [expr {max($worst, abs($miss))}]
         }
-        if {$worst <= 1.0} {
-            return [list [apply $values_of $names $x] $runs]
+        if {$worst <= 1.0 || $runs >= $limit} {
+            break
         }
-        if {$runs >= $limit} {
-            error "no fit of [join $names {, }] within $limit runs of the model"
+
+        # (J'J + damping diag(J'J)) step = -J'm
+        set normal {}
+        set gradient {}
+        for {set a 0} {$a < $n} {incr a} {
+            set row {}
+            for {set b 0} {$b < $n} {incr b} {
+                set sum 0.0
+                for {set i 0} {$i < $m} {incr i} {
+                    set sum [expr {$sum + [lindex $jacobian $i $a] * [lindex $jacobian $i $b]}]
+                }
+                lappend row $sum
+            }
+            lappend normal $row
+            set sum 0.0
+            for {set i 0} {$i < $m} {incr i} {
+                set sum [expr {$sum - [lindex $jacobian $i $a] * [lindex $misses $i]}]
+            }
+            lappend gradient $sum
         }
-        set step [solve_linear $jacobian [lmap miss $misses {expr {-$miss}}]]
+        for {set a 0} {$a < $n} {incr a} {
+            set diagonal [lindex $normal $a $a]
+            lset normal $a $a [expr {$diagonal + $damping * max($diagonal, 1e-9)}]
+        }
+        if {[catch {set step [solve_linear $normal $gradient]}]} {
+            break
+        }
         set largest 0.0
         foreach value $step {
             set largest [expr {max($largest, abs($value))}]
@@ -301,15 +367,13 @@ proc broyden_fit {evaluate fits targets limit} {
             set step [lmap value $step {expr {$value * log(2) / $largest}}]
         }
         set next [lmap a $x b $step {expr {$a + $b}}]
-        set new_misses [fit_misses $fits [{*}$evaluate [apply $values_of $names $next]] $targets]
+        set new_misses [fit_misses $fits [{*}$evaluate [fit_values $fits $next $unit]] $targets]
         incr runs
+        set new_cost [sum_of_squares $new_misses]
 
         # Broyden: J += (dm - J dx) dx' / (dx' dx)
-        set norm 0.0
-        foreach value $step {
-            set norm [expr {$norm + $value * $value}]
-        }
-        for {set i 0} {$i < $n} {incr i} {
+        set norm [sum_of_squares $step]
+        for {set i 0} {$i < $m} {incr i} {
             set predicted 0.0
             for {set j 0} {$j < $n} {incr j} {
                 set predicted [expr {$predicted + [lindex $jacobian $i $j] * [lindex $step $j]}]
@@ -319,24 +383,48 @@ proc broyden_fit {evaluate fits targets limit} {
                 lset jacobian $i $j [expr {[lindex $jacobian $i $j] + $surprise * [lindex $step $j] / $norm}]
             }
         }
-        set x $next
-        set misses $new_misses
+
+        if {$new_cost < $cost} {
+            set gain [expr {($cost - $new_cost) / $cost}]
+            set x $next
+            set misses $new_misses
+            set cost $new_cost
+            set damping [expr {max($damping / 3.0, 1e-6)}]
+            if {$gain < 0.01} {
+                break
+            }
+        } else {
+            set damping [expr {$damping * 4.0}]
+        }
     }
+    return [list [fit_values $fits $x $unit] $misses $runs]
 }
 
-# Block figures, then the fitted parameters; returns the model card and the figures
+# Block figures, then the fitted parameters; returns the model card and the figures, with
+# each fitted figure's miss in units of its tolerance
 proc fit_parameters {header netlist osdi} {
     global model_fits
     set figures [block_parameters $header $netlist]
-    set card [dict filter $figures key ron_in c_bus offset gain v_lin creep_low creep_high \
-        i_rest tau_bias sink_slope r_out]
-    set start [clock milliseconds]
-    if {[catch {lassign [broyden_fit [list fit_evaluate $header $osdi $card] $model_fits $figures 30] \
-            fitted runs} message]} {
+    set card [dict filter $figures key ron_in c_bus c_in offset gain gm_first i_rest tau_bias sink_slope r_out]
+    set begin [clock milliseconds]
+
+    # the tail from the 10 pF rise through the model's Cc as the fit's start
+    set fits {}
+    foreach {name figure start tolerance kind space} $model_fits {
+        if {$name eq "i_tail"} {
+            set start [expr {2.44e-12 * [dict get $figures sr_rise]}]
+        }
+        lappend fits $name $figure $start $tolerance $kind $space
+    }
+    if {[catch {lassign [least_squares_fit [list fit_evaluate $header $osdi $card] $fits $figures 60 10.0] \
+            fitted misses runs} message]} {
         die $message
     }
+    foreach {name figure start tolerance kind space} $model_fits miss $misses {
+        dict set figures miss_$figure $miss
+    }
     dict set figures fit_runs $runs
-    dict set figures fit_seconds [expr {([clock milliseconds] - $start) / 1000.0}]
+    dict set figures fit_seconds [expr {([clock milliseconds] - $begin) / 1000.0}]
     set card [dict merge $card $fitted]
     return [list $card [dict merge $figures $fitted]]
 }

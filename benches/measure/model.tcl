@@ -195,6 +195,32 @@ proc model::switch_figures {source pin bus r_source frequency} {
     return [list $ron $c_bus]
 }
 
+# Bus capacitance to ground and the input pair's capacitance from the bus to the output, from
+# the bus admittance Y = jw (c_bus + c_in (1 - H)) at two frequencies, H = bufout / bus. The
+# source drives the pin through r_source; below the loop's crossing the output follows the
+# bus and hides c_in, near it the output lags and c_in shows.
+proc model::input_capacitance {low high r_source} {
+    set pi [expr {acos(-1)}]
+    set terms {}
+    foreach row [list $low $high] {
+        set omega [expr {2 * $pi * [lindex $row 0]}]
+        set current [cdiv [csub [lrange $row 1 2] [lrange $row 4 5]] [list $r_source 0.0]]
+        # Y / jw
+        set capacitance [cdiv [cdiv $current [lrange $row 7 8]] [list 0.0 $omega]]
+        set h [cdiv [lrange $row 10 11] [lrange $row 7 8]]
+        lappend terms [list $capacitance $h]
+    }
+    lassign $terms first second
+    lassign $first c1 h1
+    lassign $second c2 h2
+    set c_in [lindex [cdiv [csub $c2 $c1] [csub $h1 $h2]] 0]
+    set c_bus [expr {[lindex $c1 0] - $c_in * (1.0 - [lindex $h1 0])}]
+    if {$c_bus <= 0 || $c_in < 0} {
+        error "bus [format %.4g $c_bus] F and input [format %.4g $c_in] F capacitances must be positive"
+    }
+    return [dict create c_bus $c_bus c_in $c_in]
+}
+
 # Finite gain from the unity-gain transfer H = out/in at a low frequency: A = H / (1 - H)
 proc model::finite_gain {input output} {
     set h [cdiv $output $input]
@@ -273,6 +299,9 @@ proc model::ac_figures {rows r_source c_load} {
     set row [at_frequency $rows 1e6]
     lassign [switch_figures [lrange $row 1 2] [lrange $row 4 5] [lrange $row 7 8] $r_source 1e6] ron c_bus
     set r_out [series_resistance [lrange $row 10 11] [lrange $row 13 14] $c_load 1e6]
+    set input [input_capacitance $row [at_frequency $rows [expr {pow(10, 7.5)}]] $r_source]
+    set c_bus [dict get $input c_bus]
+    set c_in [dict get $input c_in]
     set row [at_frequency $rows 10]
     set gain [finite_gain [lrange $row 7 8] [lrange $row 10 11]]
     set frequencies {}
@@ -282,7 +311,7 @@ proc model::ac_figures {rows r_source c_load} {
         lappend magnitudes [expr {[cabs [lrange $row 10 11]] / [cabs [lrange $row 7 8]]}]
     }
     set f_cl [corner_frequency $frequencies $magnitudes]
-    return [dict create ron_in $ron c_bus $c_bus gain $gain f_cl $f_cl r_out $r_out]
+    return [dict create ron_in $ron c_bus $c_bus c_in $c_in gain $gain f_cl $f_cl r_out $r_out]
 }
 
 # Parameters from the transient table of model_blocks: time, pad, time, supply current
@@ -341,10 +370,12 @@ proc model::settle_time {times values t0 end band window} {
 }
 
 # Open-loop gain A = H / (1 - H) of the unity-gain buffer from the AC table of model_blocks
-# (H = bufout / bus): |A| at 1 MHz, the unity crossing and the phase margin there
+# (H = bufout / bus): |A| at 1 MHz, the unity crossing, the phase margin there, and the phase
+# of A at three times the crossing (phase_far, in degrees, unwrapped from the crossing)
 proc model::loop_figures {rows} {
     set previous ""
     set a_1mhz ""
+    set crossing ""
     foreach row $rows {
         set frequency [lindex $row 0]
         set h [cdiv [lrange $row 10 11] [lrange $row 7 8]]
@@ -356,26 +387,36 @@ proc model::loop_figures {rows} {
         }
         if {$previous ne ""} {
             lassign $previous f0 m0 p0
-            if {$m0 >= 1 && $magnitude < 1} {
-                set share [expr {log($m0) / (log($m0) - log($magnitude))}]
-                # phase unwrapped across the step
-                set step [expr {$phase - $p0}]
-                if {$step > 180} {
-                    set step [expr {$step - 360}]
-                } elseif {$step < -180} {
-                    set step [expr {$step + 360}]
-                }
-                set crossing [expr {exp(log($f0) + $share * (log($frequency) - log($f0)))}]
-                set margin [expr {180 + $p0 + $share * $step}]
+            # phase unwrapped across the step
+            set step [expr {$phase - fmod($p0, 360.0)}]
+            while {$step > 180} {
+                set step [expr {$step - 360}]
+            }
+            while {$step < -180} {
+                set step [expr {$step + 360}]
+            }
+            set phase [expr {$p0 + $step}]
+            if {$crossing eq "" && $m0 >= 1 && $magnitude < 1} {
                 if {$a_1mhz eq ""} {
                     error "the loop gain crosses unity below 1 MHz"
                 }
-                return [dict create a_1mhz $a_1mhz crossing $crossing margin $margin]
+                set share [expr {log($m0) / (log($m0) - log($magnitude))}]
+                set crossing [expr {exp(log($f0) + $share * (log($frequency) - log($f0)))}]
+                set margin [expr {180 + $p0 + $share * $step}]
+                set far [expr {3 * $crossing}]
+            }
+            if {$crossing ne "" && $f0 <= $far && $frequency > $far} {
+                set share [expr {(log($far) - log($f0)) / (log($frequency) - log($f0))}]
+                return [dict create a_1mhz $a_1mhz crossing $crossing margin $margin \
+                    phase_far [expr {$p0 + $share * $step}]]
             }
         }
         set previous [list $frequency $magnitude $phase]
     }
-    error "the loop gain never falls through unity"
+    if {$crossing eq ""} {
+        error "the loop gain never falls through unity"
+    }
+    error "the sweep ends below three times the unity crossing"
 }
 
 # Least-squares slope of y against x over the samples with time within from..to
@@ -450,10 +491,31 @@ proc model::fall_slope {times values high_from low_from} {
     return [expr {0.6 * $step / ($fall20 - $fall80)}]
 }
 
-# Time from an edge to the first rise through half the level settled over from..to
-proc model::half_rise {times values edge from to} {
-    set level [expr {[average $times $values $from $to] / 2}]
-    return [expr {[crossing $times $values $level $edge rise] - $edge}]
+# Onset and slope of a wake toward the level settled over from..to: the last rises through
+# 30, 50 and 70 % of it ahead of its first rise through 90 %, so that a bump early in the
+# wake is passed over. Returns the time from the edge to 50 % and the 30 to 70 % slope.
+proc model::wake_rise {times values edge from to} {
+    set level [average $times $values $from $to]
+    if {$level <= 0} {
+        error "settled level [format %.4g $level] is not positive"
+    }
+    set top [crossing $times $values [expr {0.9 * $level}] $edge rise]
+    set low [last_rise $times $values [expr {0.3 * $level}] $edge $top]
+    set middle [last_rise $times $values [expr {0.5 * $level}] $edge $top]
+    set high [last_rise $times $values [expr {0.7 * $level}] $edge $top]
+    return [list [expr {$middle - $edge}] [expr {0.4 * $level / ($high - $low)}]]
+}
+
+# Largest drop of a signal below its mean over the 20 ns ahead of an edge, within `span` after it
+proc model::dip {times values edge span} {
+    set level [average $times $values [expr {$edge - 20e-9}] $edge]
+    set lowest $level
+    foreach t $times value $values {
+        if {$t >= $edge && $t <= $edge + $span && $value < $lowest} {
+            set lowest $value
+        }
+    }
+    return [expr {$level - $lowest}]
 }
 
 # The two analog intervals of a read, from columns time, bias_en, time, out_en, time, bufout,

@@ -3,9 +3,9 @@
 #   model_step.dat          pad 0.7 to 1.2 V at 10 V/us from 1301 ns, back at 5 V/us from 1601 ns;
 #                           supply current 400 uA (1 - exp(-(t - 20.625 ns)/100 ns)), with a 1 mA spike at the edge
 #   model_step_swapped.dat  the same with 5 V/us up and 10 V/us down, tau 200 ns
-#   model_ac.dat            source 1 V through 10 kOhm, Ron 20 kOhm, bus 300 fF, gain 1000, closed-loop pole
-#                           30 MHz, 350 Ohm into 10 pF
-#   model_ac_low.dat        gain 250, pole 60 MHz, Ron 5 kOhm, bus 600 fF, 175 Ohm
+#   model_ac.dat            source 1 V through 10 kOhm, Ron 20 kOhm, bus 300 fF, 100 fF from the bus to the
+#                           output, gain 1000, closed-loop pole 30 MHz, 350 Ohm into 10 pF
+#   model_ac_low.dat        gain 250, pole 60 MHz, Ron 5 kOhm, bus 600 fF, 50 fF to the output, 175 Ohm
 #   model_ac_no_1mhz.dat    model_ac.dat without its 1 MHz point
 #   model_ac_garbled.dat    model_ac.dat with one number cut short
 
@@ -62,7 +62,7 @@ proc cinv {a} {
     return [list [expr {$ar / $d}] [expr {-$ai / $d}]]
 }
 
-proc write_ac {path ron c_bus gain f_cl r_out {skip 0} {garble 0}} {
+proc write_ac {path ron c_bus c_in gain f_cl r_out {skip 0} {garble 0}} {
     global pi
     set out [open $path w]
     header $out
@@ -72,10 +72,12 @@ proc write_ac {path ron c_bus gain f_cl r_out {skip 0} {garble 0}} {
             continue
         }
         set w [expr {2 * $pi * $f}]
-        # bus over source: 1 / (1 + jw (Rs + Ron) C); pin = bus (1 + jw Ron C)
-        set bus [cinv [list 1.0 [expr {$w * (10e3 + $ron) * $c_bus}]]]
-        set pin [cmul $bus [list 1.0 [expr {$w * $ron * $c_bus}]]]
+        # bus admittance Y = jw (C + c_in (1 - H)); bus over source 1 / (1 + (Rs + Ron) Y),
+        # pin = bus (1 + Ron Y)
         set h [cmul [list [expr {$gain / (1.0 + $gain)}] 0.0] [cinv [list 1.0 [expr {$f / $f_cl}]]]]
+        set y [cmul [list 0.0 $w] [list [expr {$c_bus + $c_in * (1.0 - [lindex $h 0])}] [expr {-$c_in * [lindex $h 1]}]]]
+        set bus [cinv [list [expr {1.0 + (10e3 + $ron) * [lindex $y 0]}] [expr {(10e3 + $ron) * [lindex $y 1]}]]]
+        set pin [cmul $bus [list [expr {1.0 + $ron * [lindex $y 0]}] [expr {$ron * [lindex $y 1]}]]]
         set bufout [cmul $h $bus]
         set pad [cmul $bufout [cinv [list 1.0 [expr {$w * $r_out * 10e-12}]]]]
         set row [list $f 1.0 0.0]
@@ -91,7 +93,7 @@ proc write_ac {path ron c_bus gain f_cl r_out {skip 0} {garble 0}} {
     close $out
 }
 
-write_ac [file join $folder model_ac.dat] 20e3 300e-15 1000 30e6 350
-write_ac [file join $folder model_ac_low.dat] 5e3 600e-15 250 60e6 175
-write_ac [file join $folder model_ac_no_1mhz.dat] 20e3 300e-15 1000 30e6 350 1
-write_ac [file join $folder model_ac_garbled.dat] 20e3 300e-15 1000 30e6 350 0 1
+write_ac [file join $folder model_ac.dat] 20e3 300e-15 100e-15 1000 30e6 350
+write_ac [file join $folder model_ac_low.dat] 5e3 600e-15 50e-15 250 60e6 175
+write_ac [file join $folder model_ac_no_1mhz.dat] 20e3 300e-15 100e-15 1000 30e6 350 1
+write_ac [file join $folder model_ac_garbled.dat] 20e3 300e-15 100e-15 1000 30e6 350 0 1
