@@ -85,16 +85,15 @@ let supply_a = -i(vdd)
 let error_v = v(xdut.bufout) - v(xdut.bus)
 wrdata model_tran.txt v(pad) supply_a error_v v(xdut.bufout) v(xdut.bus)
 
-* wake at 1.2 V with the pad connected from the start, then a falling step into 20 pF
+* wake at 1.2 V, an empty 20 pF pad connected at 780 ns, then a falling step at 1000 ns
 alterparam v_start=1.2
 alterparam v_top=0.7
-alterparam t_up=900n
-alterparam t_down=1300n
-alterparam out_first=1
-alterparam hold=0
+alterparam t_up=1000n
+alterparam t_down=1400n
+alterparam t_pad=780n
 alterparam cload=20p
 reset
-tran 0.5n 1.2u 0 0.5n
+tran 0.5n 1.3u 0 0.5n
 let supply_a = -i(vdd)
 let error_v = v(xdut.bufout) - v(xdut.bus)
 wrdata model_fall.txt v(pad) supply_a error_v
@@ -102,6 +101,8 @@ wrdata model_fall.txt v(pad) supply_a error_v
 * wake with the pad held above the input: the source's current is the sink's
 alterparam v_start=0.7
 alterparam v_top=0.7
+alterparam out_first=1
+alterparam hold=0
 alterparam cload=10p
 alterparam v_force=1.2
 alterparam r_force=1

@@ -124,9 +124,9 @@ proc block_parameters {header netlist} {
 }
 
 # The block runs' figures, keyed by the model parameters that they give or fit. The edges,
-# windows and loads are those of benches/model_blocks.sp: wake at 20 ns, pad at 1020 ns in
-# the first transient; wake at 1.2 V into 20 pF and a fall at 900 ns in the second; the pad
-# held above the input in the third.
+# windows and loads are those of benches/model_blocks.sp: wake at 20 ns and an empty 10 pF
+# pad at 1020 ns in the first transient; wake at 1.2 V, an empty 20 pF pad at 780 ns and a
+# fall at 1000 ns in the second; the pad held above the input in the third.
 proc block_figures {output folder} {
     set edge 20.625e-9
     set op [model::printed $output {offset_v read_current_a}]
@@ -155,8 +155,8 @@ proc block_figures {output folder} {
         [model::column $tran 5] 470e-9 1010e-9]
     set times [model::column $fall 0]
     dict set figures creep_slope_high [model::window_slope $times [model::column $fall 3] \
-        [model::column $fall 5] 470e-9 890e-9]
-    dict set figures sr_fall_20 [model::fall_slope $times [model::column $fall 1] 790e-9 1090e-9]
+        [model::column $fall 5] 470e-9 770e-9]
+    dict set figures sr_fall_20 [model::fall_slope $times [model::column $fall 1] 890e-9 1190e-9]
 
     set curve [model::sink_curve [model::column $sink 0] [model::column $sink 1] $edge]
     dict set figures i_rest [dict get $curve rest]
