@@ -2,16 +2,26 @@ Verilog-A model of the core
 ===========================
 
 ``model/dewprobe_core.va`` models dewprobe_core from its control pins to the
-pad. It has the core's ports (in0 to in7, pad, ibias, bias_en, chan_en,
-chan_sel0 to chan_sel2, out_en, vdd, vss), so it takes the core's place under
-the sequencer. ``make model`` compiles it with OpenVAF into
+pad. It follows the circuit's structure closely enough to wake and settle as
+the transistors do: the selected switch into the bus, the input pair with its
+mirror, the Miller path with its nulling resistor, a square-law source and a
+class-AB sink, and the bias network whose sink gate charges through RB after
+bias_en. ``make model`` compiles it with OpenVAF into
 ``build/dewprobe_core.osdi``, which ngspice loads with ``pre_osdi``. The model
-uses continuous-time constructs only (ddt and tanh), because OpenVAF compiles
-cross, timer, transition, idtmod and absdelay and then runs them wrongly.
+uses continuous-time constructs only (ddt, exp, ln and tanh), because OpenVAF
+compiles cross, timer, transition, idtmod and absdelay and then runs them
+wrongly.
 
-Its parameters are not typed in. At each corner the model bench takes them
-from short runs of the transistor core, then runs the wake bench's three cases
-on the model and on the transistors and compares the wake-up times.
+The module has the core's ports (in0 to in7, pad, ibias, bias_en, chan_en,
+chan_sel0 to chan_sel2, out_en, vdd, vss) and two more, bus and bufout, so that
+a bench can probe ``v(xdut.bus)`` and ``v(xdut.bufout)`` on the model as on the
+circuit. The subcircuit that the benches write around it has the core's ports
+only, so it takes the core's place under the sequencer.
+
+Its parameters are not typed in. At each corner a bench runs the core on
+transistors in a few short block runs, measures what it can directly, and fits
+the rest by running the same block runs on the model until they give the
+transistors' figures.
 
 Equations
 ---------
@@ -19,145 +29,287 @@ Equations
 Every control pin is read as a smooth level against half the supply,
 ``x = (1 + tanh((V - vdd/2) / 50 mV)) / 2``. The decoder is the product of
 chan_en's level with the three select levels, so exactly one channel weight
-``w_k`` is near 1 while chan_en is high.
+``w_k`` is near 1 while chan_en is high. ``b`` is bias_en's level.
 
-=====================  ==============================================================  ==============
-Part                   Equation                                                        Parameters
-=====================  ==============================================================  ==============
-input switch           ``I(in_k -> bus) = w_k (V(in_k) - V(bus)) / ron_in``            ron_in
-bus                    ``c_bus dV(bus)/dt``, held at vss through 10 kOhm in sleep      c_bus
-bias start-up          ``tau_bias db/dt = bias_en - b``                                tau_bias
-first stage into Cc    ``c_c dV(integ)/dt = b I_tail tanh(v_d / v_lin)``               sr_rise, f_cl
-input of first stage   ``v_d = V(bus) + offset - V(out) - (V(out) - 0.95 V) / gain``   offset, gain
-second stage           ``gm_out (V(integ) - V(out))``, sourcing up to 5 mA and         sr_fall
-                       sinking up to ``b c_load sr_fall``
-output switch and R_s  ``I(out -> pad) = out_en (V(out) - V(pad)) / r_out``            r_out
-=====================  ==============================================================  ==============
+==================  ===================================================================  =====================
+Part                Equation                                                             Parameters
+==================  ===================================================================  =====================
+input switch        ``I(in_k -> bus) = w_k (V(in_k) - V(bus)) / ron_in``                 ron_in
+bus                 ``c_bus dV(bus)/dt`` to vss, held at vss through 10 kOhm in sleep    c_bus
+input pair's gate   ``Q(bus -> bufout) = c_in v_couple tanh((V(bus) - V(bufout)) /       c_in, v_couple
+                    v_couple)``
+bias                ``tau_bias dy/dt = (1 - b) - y - tau_bias coupling dV(first)/dt``    tau_bias, coupling
+sink and tail       ``s = exp(-sink_slope y)``, ``t = max(0, 1 - y / y_sat)``            sink_slope, y_sat
+input error         ``v_d = V(bus) + offset - V(bufout) - (V(bufout) - 0.95 V) / gain    offset, gain,
+                    - creep(V(bus)) i_rest (1 - s)``                                     creep_low, creep_high
+pair                ``i_p = t i_tail tanh(v_d gm_first / i_tail)``, input side           i_tail, gm_first
+                    ``(t i_tail + i_p) / 2`` out of first
+mirror              gate ``g``: ``C_g dg/dt = (t i_tail - i_p) / 2 - i_m``,              tau_mirror
+                    ``i_m = i_tail / 2 exp(g / 0.1 V)`` into first
+Miller path         ``c_first`` at first, ``r_z`` then ``c_c`` from first to bufout      c_first, r_z
+second stage        source ``i_rest (max(0, vdd - V(first) - v_dead) / v_drive)^2``,     i_rest, c_out
+                    sink ``i_rest s``, ``c_out`` at bufout
+output switch       ``I(bufout -> pad) = out_en (V(bufout) - V(pad)) / r_out``           r_out
+==================  ===================================================================  =====================
 
-with ``I_tail = c_c sr_rise`` and ``v_lin = sr_rise / (2 pi f_cl)``. In
-unity gain the first stage and Cc set one closed-loop pole at f_cl, and a
-large input step makes the output ramp at sr_rise in either direction. A
-falling output into the pad is also limited by the sink, which gives
-sr_fall into the 10 pF (c_load) that the block runs load the pad with. The
-gain term makes the error at the input move by 1/gain per volt away from
-0.95 V, where the offset is taken.
+The bias state ``y`` is the sink gate's shortfall from its final voltage, in
+units of that voltage: 1 in sleep, 0 when settled. After bias_en it recovers
+with tau_bias, as the sink gate charges through RB, and a move of the first
+stage's output moves it through CB. The sink's current follows the shortfall
+exponentially (``sink_slope``), as a gate charging from well below its
+threshold does, so the sink reaches half its rest current about two time
+constants after bias_en. RB draws its charging current from the reference,
+which leaves the tail starved while the shortfall is above ``y_sat``. The
+mirror's gate capacitance ``C_g = tau_mirror i_tail / (2 x 0.1 V)`` makes the
+mirror follow with tau_mirror about its rest, and after a swing that cuts it
+off it conducts again only once its gate has recharged.
 
-A few values are fixed rather than fitted. c_c (2.4 pF) only scales the
-first stage's current, gm_out is 20 mS, the buffer output carries 200 fF, and
-Cc is held within 50 mV of the output so that a limited sink cannot wind the
-integrator up. While bias_en is low, Cc and the output drain to vss through
-10 kOhm, as the header and the pull-up on the first stage turn the real
-buffer off. The ibias pin is not loaded, and the clamp, leakage and noise
-are left out.
+The creep term is the one that decides when bufout settles. While the bias
+settles, the source must follow the growing sink, so the first stage's output
+moves, and both its finite gain and its lag behind that move show at the
+input. The lag comes out of the model's own first-stage node. The finite gain
+is the creep term, in ohms of input error per ampere of the sink's
+shortfall, of either sign, interpolated linearly between its values at 0.7
+and 1.2 V on the bus.
+
+While bias_en is low, the first stage's output is pulled to vdd and the bus to
+vss, and bufout floats, held only by 1 nS to the pad (the open switch's
+leakage), so that a pad preset high leaves bufout high, as in the circuit.
+The ibias pin is not loaded, and the clamp, noise and input leakage are left
+out.
 
 Parameters and their runs
 -------------------------
 
-``benches/model_blocks.sp`` is the core alone, channel 3 selected, its
-control pins driven from the bench through 200 Ohm, 10 kOhm at every input,
-10 pF on the pad and the wake bench's 20 fF on ibias. One ngspice run holds an
-operating point in the read state at 0.95 V, an AC sweep from 10 Hz to 1 GHz,
-and a 1.9 us transient: bias and channel at 20 ns, out_en at 1020 ns, the
-input stepping from 0.7 to 1.2 V at 1300 ns and back at 1600 ns. The
-measurements are in ``benches/measure/model.tcl``.
+``benches/model_blocks.sp`` is the core alone, channel 3 selected, its control
+pins driven from the bench through 200 Ohm, 10 kOhm at every input and the
+wake bench's 20 fF and bias generator on ibias. One ngspice run holds:
 
-============  ==================================================================
-Parameter     Taken from
-============  ==================================================================
-ron_in        AC at 1 MHz: (V(in3) - V(bus)) over the current through the 10 kOhm
-c_bus         AC at 1 MHz: that current over V(bus), its imaginary part over w
-offset        operating point: V(bufout) - V(bus) at 0.95 V
-gain          AC at 10 Hz: H / (1 - H) with H = V(bufout) / V(bus)
-f_cl          AC: the -3 dB frequency of V(bufout) / V(bus), pad connected
-r_out         AC at 1 MHz: (V(bufout) - V(pad)) over the 10 pF pad's current
-tau_bias      transient: supply current from the rise of bias_en to its last
-              rise through 63 % of the read state's current before out_en
-sr_rise       transient: 20 to 80 % slope of the pad, 0.7 to 1.2 V
-sr_fall       transient: 20 to 80 % slope of the pad, 1.2 to 0.7 V
-============  ==================================================================
+#. an operating point in the read state at 0.95 V;
+#. AC sweeps from 10 Hz to 1 GHz with 10 pF and with 5 pF on the pad;
+#. a wake at 0.7 V: bias_en and chan_en at 20 ns, the pad held at 0 V until
+   1000 ns and connected at 1020 ns into 10 pF, then input steps to 1.2 V at
+   1300 ns and back at 1600 ns;
+#. a wake at 1.2 V with the pad held at 0 V and connected at 780 ns into
+   20 pF, then a falling input step to 0.7 V at 1000 ns;
+#. a wake with out_en high and the pad held at 1.2 V through 1 Ohm above a
+   0.7 V input, so that the source's current is the sink's.
 
-The supply current rises slowly because the sink's gate charges through RB,
-so tau_bias is longer than the time the buffer needs to follow its input
-after bias_en (about 260 ns at tt in a first run of the block deck). The
-model's first stage therefore comes up more slowly than the circuit's, which
-is harmless while out_en comes 600 ns after bias_en.
+The measurements are in ``benches/measure/model.tcl`` and the runs and the fit
+in ``benches/lib/model_runs.tcl``. These parameters are measured directly:
+
+==============  ===================================================================
+Parameter       Taken from
+==============  ===================================================================
+ron_in          AC at 1 MHz: (V(in3) - V(bus)) over the current through the 10 kOhm
+c_bus, c_in     AC: the bus admittance ``jw (c_bus + c_in (1 - H))``, ``H`` =
+                V(bufout) / V(bus), at 1 MHz and at 31.6 MHz
+offset          operating point: V(bufout) - V(bus) at 0.95 V
+gain            AC at 10 Hz: ``H / (1 - H)``
+gm_first        AC: the loop gain ``A = H / (1 - H)`` at 1 MHz times 2 pi 1 MHz c_c
+r_out           AC at 1 MHz: (V(bufout) - V(pad)) over the 10 pF pad's current
+i_rest,         sink run: the rest current over its last 100 ns, and a straight
+tau_bias,       line through ``ln(-ln(I / i_rest))`` against time for currents of 20
+sink_slope      to 90 % of it (slope ``-1 / tau_bias``, ``ln(sink_slope)`` at the edge)
+==============  ===================================================================
+
+The others are fitted, each against the figure that it moves most:
+
+==============  =====================================================================
+Parameter       Figure of the block runs that it is fitted to (tolerance)
+==============  =====================================================================
+i_tail          20 to 80 % slope of the 10 pF rise (0.5 %)
+r_z             phase margin of the loop gain with 10 pF (0.3 deg)
+c_first         phase margin with 5 pF (0.3 deg)
+tau_mirror      unity crossing of the loop gain with 10 pF (1 %)
+c_out           dip of bufout when out_en connects the empty 10 pF pad (2 %)
+v_couple        dip of the bus at the same moment (2 %)
+y_sat           onset of the 0.7 V wake: bias_en to bufout's last rise through half
+                its level before it reaches 90 % (1 %)
+coupling        supply current's last rise through 63 % of the read current after
+                bias_en, before out_en (1 %)
+creep_low,      slope of V(bufout) - V(bus) against the supply current while the bias
+creep_high      settles, 450 to 990 ns after bias_en at 0.7 V and 450 to 750 ns at
+                1.2 V with the pad open (2 %)
+==============  =====================================================================
+
+The fit is a least-squares one on the misses in units of their tolerance,
+Levenberg-Marquardt on a Jacobian from steps of 0.05 in the logarithm of each
+parameter (the creep terms move linearly in steps of 0.5 Ohm), kept up to
+date by Broyden's update. It stops when every figure is within its tolerance,
+when a step gains less than 1 % of the sum of squares, or after 60 runs of
+the model, and the bench prints each figure's remaining miss as
+``fit_miss_FIGURE``. The fit's runs on the model leave out the bias
+generator and with it the kit's device models, because the model does not
+load the ibias pin; that halves each run to about 0.3 s.
+
+A few values are fixed rather than fitted: Cc of 2.44 pF (it only scales the
+first stage's current and transconductance, which are fitted through it),
+the source's dead zone of 0.45 V and its overdrive of 0.3 V at the rest
+current, the mirror's 0.1 V per e-fold, and the 0.1 V within a rail over
+which the output stage fades. The 20 pF fall is not fitted: in this buffer it
+is set by the first stage's slew (13.5 V/us at tt in the block runs, where
+the slew bench gives 13.3 V/us for the 20 pF rise), not by the sink, so no
+sink parameter moves it. The bench prints it on the
+transistors (``sr_fall_20p_v_per_us``) as a check of the sink's rest current
+and class-AB coupling, which a sink that limits the fall would show.
+
+The intervals bench
+-------------------
+
+``benches/model_intervals.tcl`` is the command bench ``model_intervals`` in
+``signoff/dewprobe.toml``. It lists the five leaf cells in ``cell``, so the
+buffer is its extracted layout, and its two rows give the pad load with
+``at = {cpad = ["5p", "10p", "20p"]}``. At each corner and load it makes the
+block runs and the fit, then runs ``benches/model_intervals.sp`` twice, on
+the transistor core and on the model, in the wake bench's three starting cases
+(channel 3 at 1.2 V and channel 6 at 0.95 V with the pad from 0 V, channel 0
+at 0.7 V with the pad from vdd). The cases, their monitored levels and the
+2 mV band are read from ``benches/wake.sp``.
+
+The core's control pins are driven from the bench through 200 Ohm with
+1.25 ns edges, in the sequence that the sequencer runs now: bias_en and
+chan_en together at 100 ns, out_en 13 clock cycles (650 ns at 20 MHz)
+later. The three times are one ``.param`` line of the deck (t_bias, t_chan,
+t_out), and the run ends 1.25 us after out_en. The pad is held at its
+starting level until 50 ns and then floats until out_en.
+
+It measures two intervals in each case, from the crossings of half the supply
+by the pins bias_en and out_en:
+
+* bias_en to bufout within 2 mV of its settled value, the mean of bufout over
+  the 50 ns that end 5 ns ahead of out_en;
+* out_en to the pad within 2 mV of its final value, the mean of the last
+  200 ns.
+
+Each is the last entry into its band. A signal still outside its band within
+its own averaging window has not settled, and fails the bench. It prints each
+case's two times on the model and on the transistors and their signed error
+in %, and the error of largest magnitude over the cases as
+``bufout_error_pct`` and ``pad_error_pct``, the rows ``model_bufout_interval``
+and ``model_pad_interval`` (within 15 % at every corner and load). Any ngspice
+error, failed measurement, missing figure or unsettled case stops it with a
+non-zero exit.
+
+Results
+~~~~~~~
+
+Figures of the runs of 2026-12-26 on commit ec25bd1 (``signoff sim
+signoff/dewprobe.toml model_intervals --corner CORNER --at cpad=LOAD``, one
+corner and load at a time). The transistor figures come from the extracted
+buffer with the schematics of the other four cells, the model's from its
+fit at the same corner. The signed error of largest magnitude over the three
+cases, model against transistors:
+
+==========  ==========  ==========  ==========  ==========  ==========  ==========
+Corner      bufout      bufout      bufout      pad         pad         pad
+            5 pF (%)    10 pF (%)   20 pF (%)   5 pF (%)    10 pF (%)   20 pF (%)
+==========  ==========  ==========  ==========  ==========  ==========  ==========
+tt          -9.2        -9.2        -9.2        -14.3       +30.7       -4.7
+ss_cold     +10.4       +10.4       +10.4       -47.0       -20.7       -8.6
+ss_hot      -6.3        -6.3        -6.3        -22.0       -20.7       -9.4
+ff_hot      -13.1       -13.1       -13.1       -11.1       +22.0       +5.4
+sf_cold     +42.6       +42.6       +42.6       -63.5       +33.4       +37.2
+==========  ==========  ==========  ==========  ==========  ==========  ==========
+
+bufout's interval does not depend on the pad, which out_en connects only
+afterwards, so its three columns repeat each other. Each case's two times,
+model / transistors:
+
+======================================  tt             ss_cold        ss_hot         ff_hot         sf_cold
+Case and interval (ns)                  model / trans  model / trans  model / trans  model / trans  model / trans
+======================================  =============  =============  =============  =============  =============
+case 1 (1.2 V, pad from 0 V), bufout    366 / 370      415 / 376      395 / 409      317 / 365      482 / 338
+case 2 (0.95 V, pad from 0 V), bufout   379 / 393      404 / 401      417 / 435      334 / 381      369 / 382
+case 3 (0.7 V, pad from vdd), bufout    443 / 488      440 / 445      477 / 510      412 / 461      407 / 408
+case 1, pad, 5 pF                       24.0 / 26.8    26.5 / 35.9    32.3 / 36.1    39.0 / 42.6    34.9 / 95.8
+case 2, pad, 5 pF                       23.9 / 27.2    26.3 / 30.1    31.7 / 32.6    38.8 / 43.6    32.4 / 30.3
+case 3, pad, 5 pF                       35.3 / 41.2    26.5 / 49.9    50.0 / 64.2    45.3 / 45.2    29.3 / 39.6
+case 1, pad, 10 pF                      53.7 / 41.1    46.0 / 50.1    49.3 / 55.1    61.0 / 60.4    54.9 / 72.1
+case 2, pad, 10 pF                      53.0 / 53.3    44.5 / 45.5    47.8 / 51.3    60.0 / 61.2    56.8 / 42.6
+case 3, pad, 10 pF                      59.2 / 61.5    44.8 / 56.5    50.3 / 63.4    83.0 / 68.1    61.5 / 46.3
+case 1, pad, 20 pF                      63.3 / 63.9    70.8 / 76.2    80.3 / 85.9    87.3 / 82.8    87.8 / 85.0
+case 2, pad, 20 pF                      61.4 / 61.6    68.3 / 68.2    77.5 / 79.7    85.4 / 83.9    85.1 / 62.0
+case 3, pad, 20 pF                      87.8 / 92.1    69.2 / 75.7    80.5 / 88.9    122.9 / 127.9  87.5 / 84.0
+======================================  =============  =============  =============  =============  =============
+
+The bufout interval is within 15 % at four corners and misses at sf_cold,
+where case 1 (1.2 V) takes 482 ns on the model against 338 ns. At sf_cold the
+pair runs short of headroom at a 1.2 V input (design review, finding 11), the
+creep at 1.2 V that the block runs measure 450 to 750 ns after bias_en
+(-31 Ohm) does not hold earlier in the wake, and the model's bufout settles
+on a creep of about 4 mV where the transistors' is about 1 mV.
+
+The pad interval is within 15 % at 6 of the 15 points. Its waveforms agree
+more closely than the figures suggest: at tt with 10 pF in case 1 both pads
+overshoot to 1.25 V at about 20 ns and then undershoot, the transistors' by
+1.7 mV and the model's by 2.35 mV, so the model's pad leaves the 2 mV band
+once more and its interval is 53.7 ns against 41.1 ns. The last exit from a
+2 mV band moves by a large step whenever a ring of the settling grazes the
+band, which a model cannot be expected to place within a fraction of a
+millivolt at every corner. The larger misses have a cause of their own. With
+5 pF at ss_cold and ss_hot the transistors' pad settles last on the bus,
+which the pair's gate capacitance kicks when out_en connects the pad and
+which then recovers through the switch and the 10 kOhm source (about 7 ns
+at ss_cold); the model's bus is kicked less (62 against 102 mV at ss_cold
+with 5 pF in case 1, the transistors' bus from a rerun of that case's deck
+with the bus saved) and is pulled back by a buffer that recovers faster than
+the circuit's, so the model's pad settles 4 to 23 ns early. At sf_cold the
+transistors' pad in case 1 with 5 pF creeps for 96 ns, as bufout's does,
+from the same lack of headroom at 1.2 V.
+
+The block runs, the fit and the two decks took 38 to 52 s of CPU a run
+(user plus system time of ``signoff sim``, on this machine with up to two
+other simulations running), of which the block runs on the transistors were
+about 16 s, the fit 5 to 17 s (17 to 60 runs of the model at about 0.3 s),
+the three cases on the transistors 10 to 14 s and on the model under 1 s.
 
 The model bench
 ---------------
 
 ``benches/model.tcl`` is the command bench ``model`` in
 ``signoff/dewprobe.toml``, which lists the five leaf cells, so the buffer is
-its extracted layout. At each corner it runs three decks, one after the other:
+its extracted layout. At each corner it makes the block runs and the fit,
+then runs two decks, one after the other:
 
-#. ``model_blocks``: the parameters above, on the transistor core.
 #. ``model_wake``: the wake bench's three cases on the model under the
    sequencer's kit cells. The deck is built from ``benches/wake.sp``, its
    harness and ``spice/dewprobe.spice``: the cases' levels, pad starts and
-   channels, the options, the run length and the settle band come from those
-   files. To run the sequencer once instead of three times, one sequencer
-   drives three model cores, one a case. The sequencer registers chan_sel on
-   the edge that raises chan_en, so each core's chan_sel is held at its case's
-   channel and the selection is timed by chan_en.
+   channels, the options, the run length, the settle band and the harness's
+   parameters come from those files. To run the sequencer once instead of
+   three times, one sequencer drives three model cores, one a case. The
+   sequencer registers chan_sel on the edge that raises chan_en, so each
+   core's chan_sel is held at its case's channel and the selection is timed
+   by chan_en.
 #. ``transistor_wake``: ``benches/wake.sp`` itself with the transistor core,
    with one line added to print each case's wake-up time.
 
 It prints each case's two wake-up times and their signed error, the error of
-largest magnitude as ``model.wake_error_pct``, the parameters and the time of
-each part. Any ngspice error, failed measurement or missing figure stops it
-with a non-zero exit.
+largest magnitude as ``model.wake_error_pct`` (the locked row model_wake at
+tt, our own row model_wake_corners at every corner), the parameters and the
+time of each part.
 
-Results
--------
+Figures of the runs of 2026-12-26 on commit ec25bd1 (``signoff sim
+signoff/dewprobe.toml model --corner CORNER``, one corner at a time), the
+parameters fitted to the extracted buffer, the first wake-up time of each
+pair from the model and the second from the extracted buffer:
 
-Figures of the runs of 2026-12-26 on commit d896d3b (``signoff sim
-signoff/dewprobe.toml model --corner CORNER``, one corner at a time). The
-parameters come from the extracted buffer, the first wake-up time of each
-pair from the model and the second from the extracted buffer.
+====================================  ================  ================  ================  ================  ================
+Figure                                tt                ss_cold           ss_hot            ff_hot            sf_cold
+====================================  ================  ================  ================  ================  ================
+case 1 wake-up, model / trans. (us)   0.840 / 0.827     0.832 / 0.836     0.835 / 0.841     0.847 / 0.846     0.842 / 0.858
+case 2 wake-up, model / trans. (us)   0.839 / 0.839     0.831 / 0.832     0.834 / 0.837     0.846 / 0.847     0.844 / 0.829
+case 3 wake-up, model / trans. (us)   0.845 / 0.848     0.831 / 0.843     0.836 / 0.849     0.869 / 0.854     0.848 / 0.833
+case errors (%)                       +1.6, -0.0, -0.3  -0.5, -0.1, -1.4  -0.7, -0.4, -1.5  +0.1, -0.1, +1.8  -1.9, +1.8, +1.9
+model.wake_error_pct (%)              +1.6              -1.4              -1.5              +1.8              -1.9
+CPU of the run (s)                    288               330               288               307               281
+====================================  ================  ================  ================  ================  ================
 
-==========================================  ==============  ==============  ==============  ==============
-Figure                                      tt              ss_cold         ss_hot          ff_hot
-==========================================  ==============  ==============  ==============  ==============
-ron_in (kOhm)                               6.14            11.61           8.08            4.81
-c_bus (fF)                                  314             311             313             311
-offset (mV)                                 0.036           -0.297          -0.422          0.255
-gain (dB)                                   64.2            60.5            60.3            64.0
-f_cl (MHz)                                  38.2            47.6            30.9            33.3
-r_out (Ohm)                                 350             429             459             318
-tau_bias (ns)                               444             544             505             367
-sr_rise (V/us)                              15.50           14.53           13.94           16.44
-sr_fall (V/us)                              15.47           13.73           13.99           16.35
-case 1 wake-up, model / transistors (us)    0.810 / 0.827   0.813 / 0.837   0.815 / 0.841   0.808 / 0.846
-case 2 wake-up, model / transistors (us)    0.806 / 0.839   0.810 / 0.832   0.812 / 0.838   0.805 / 0.847
-case 3 wake-up, model / transistors (us)    0.872 / 0.847   0.872 / 0.843   0.877 / 0.850   0.875 / 0.854
-case errors (%)                             -2.1, -3.9,     -2.8, -2.6,     -3.1, -3.1,     -4.4, -5.0,
-                                            2.9             3.4             3.2             2.5
-model.wake_error_pct (%)                    -3.9            3.4             3.2             -5.0
-==========================================  ==============  ==============  ==============  ==============
-
-Cases 1 and 2 (pad rising from 0 V to 1.2 and 0.95 V) come out 2 to 5 %
-early on the model, and case 3 (pad falling from vdd to 0.7 V) 2.5 to 3.4 %
-late. The model's falling edge meets its first stage's limit and its sink's
-at once, which is the likely cause; no run was made with either limit lifted.
-Every corner is within the 15 % of the locked row model_wake (tt) and of our
-own row model_wake_corners (every corner).
-
-Run times of the same runs, on this machine with other simulations on most
-of its other cores:
-
-======================  ======  =======  ======  ======
-Part                    tt      ss_cold  ss_hot  ff_hot
-======================  ======  =======  ======  ======
-model_blocks (s)        12      9        10      7
-model_wake (s)          185     160      209     208
-transistor_wake (s)     577     572      600     712
-total (s)               774     741      819     927
-======================  ======  =======  ======  ======
-
-The wake bench runs the same deck as the third part, so the model bench takes
-1.30 to 1.36 times the wake bench at each corner. Run alone through
-``signoff sim`` in the same session, with more of the machine busy, the wake
-bench itself took 1408 s of CPU for its two runs at tt (with 20 fF and with
-10 pF on ibias).
+Every case is within 2 % at every corner, within the 15 % of the locked row
+model_wake (tt) and of our own row model_wake_corners (every corner). The
+wake-up is mostly the sequencer's cycles, which both share, so these figures
+say less about the model than the intervals above. Each run took 280 to 330 s
+of CPU, most of it the wake bench's own deck on the transistors (190 to 230 s).
 
 Planted fault
 -------------
@@ -165,35 +317,36 @@ Planted fault
 ``tests/faults/buffer_tail_half.patch`` draws the tail with 5 of its 10 units.
 The benches see it through the extracted layout, so its build is ``make
 netlists layout``. It is caught by the row ``model_slew_rise``, which holds
-the model's sr_rise at every corner to the specification's slew rate of at
-least 10 V/us. The row reads the figure from ``model_params``
-(``benches/model_params.tcl``), a command bench that makes the model bench's
-block runs alone in about 10 s, so that the fault reruns seconds rather than
-the model bench's wake-up runs. With the patch applied to a copy of commit
-d896d3b and built, the model bench gave sr_rise 7.87 V/us at tt, where the
-clean tree gives 15.50 V/us, and f_cl 18.8 MHz with model.wake_error_pct
-3.4 %, so the model still follows the transistors with the fault in. The
+the 10 pF rise of the block runs at every corner to the specification's slew
+rate of at least 10 V/us. The row reads the figure from ``model_params``
+(``benches/model_params.tcl``), a command bench that makes the block runs
+alone, so that the fault reruns seconds rather than the model benches' runs.
+
+With the patch applied to a copy of commit ec25bd1 and built, ``model_params``
+gave sr_rise 7.88 V/us at tt (run of 2026-12-26, extracted buffer), where the
+clean tree gives 15.50 V/us, so the row fails as it must. The added block runs
+make ``model_params`` take about 23 s a corner, where it took 12 s. The
 sign-off's own fault check is the run named in the README.
 
 Long scan
 ---------
 
 ``make model-scan`` reads the eight channels 64 times (read n on channel
-(n - 1) mod 8) at levels drawn from a fixed seed over 0.7 to 1.2 V, every 2.2 us with en
-high for 1.8 us as in the scan bench, on the model at tt. The parameters come
-from ``model_blocks`` on the extracted buffer (``signoff extract``), with the
-kit's tt models loaded by ``.lib``. The sequencer runs as its gate netlist in
-Icarus through d_cosim, with the kit's functional cell models and 0.1 ns unit
-delays, because the kit cells would take about two hours: the model bench's
-3.3 us under the kit cells took 185 s at tt, and the scan is 141 us long. It
-prints each read's wake-up (pad within 2 mV of its level at the end of the
-read, from the rise of en) and its error 150 ns after ready, as the scan
-bench samples it.
+(n - 1) mod 8) at levels drawn from a fixed seed over 0.7 to 1.2 V, every 2.2 us
+with en high for 1.8 us as in the scan bench, on the model at tt. The
+parameters come from the block runs and the fit on the extracted buffer
+(``signoff extract``), with the kit's tt models loaded by ``.lib``. The
+sequencer runs as its gate netlist in Icarus through d_cosim, with the kit's
+functional cell models and 0.1 ns unit delays, because the kit cells would take
+about two hours: the model bench's 3.3 us under the kit cells took 67 s at tt,
+and the scan is 141 us long. It prints each read's wake-up (pad within 2 mV of
+its level at the end of the read, from the rise of en) and its error 150 ns
+after ready, as the scan bench samples it.
 
-Run of 2026-12-26 on commit 728a10d (``make model-scan``, 34 s in all, 10 s
-of it the scan's ngspice run), from the model with its parameters from the
-extracted buffer at tt. The largest error is 0.19 mV (read 35, channel 2 at
-0.701 V), and the wake-ups lie between 0.792 and 0.816 us. The levels, wake-up
+Run of 2026-12-26 on commit ec25bd1 (``make model-scan``, 66 s in all, 10 s of
+it the scan's ngspice run), from the model with its parameters fitted to the
+extracted buffer at tt. The largest error is 0.169 mV (read 35, channel 2 at
+0.701 V), and the wake-ups lie between 0.806 and 0.839 us. The levels, wake-up
 times and errors of the 64 reads, pass by pass:
 
 Levels (V):
@@ -216,32 +369,31 @@ Wake-up (us):
 ====  =====  =====  =====  =====  =====  =====  =====  =====
 Pass  ch 0   ch 1   ch 2   ch 3   ch 4   ch 5   ch 6   ch 7
 ====  =====  =====  =====  =====  =====  =====  =====  =====
-1     0.805  0.798  0.813  0.797  0.798  0.799  0.795  0.796
-2     0.799  0.798  0.813  0.797  0.807  0.798  0.796  0.799
-3     0.796  0.797  0.802  0.799  0.804  0.796  0.796  0.798
-4     0.798  0.804  0.799  0.792  0.796  0.799  0.796  0.799
-5     0.810  0.797  0.799  0.800  0.804  0.798  0.814  0.798
-6     0.797  0.809  0.797  0.800  0.816  0.799  0.805  0.796
-7     0.801  0.800  0.793  0.796  0.798  0.796  0.809  0.798
-8     0.793  0.812  0.800  0.797  0.814  0.796  0.799  0.799
+1     0.839  0.819  0.822  0.815  0.817  0.820  0.810  0.817
+2     0.819  0.818  0.822  0.816  0.821  0.818  0.818  0.820
+3     0.818  0.817  0.820  0.819  0.821  0.817  0.819  0.818
+4     0.817  0.819  0.820  0.806  0.819  0.820  0.816  0.820
+5     0.822  0.815  0.820  0.821  0.819  0.819  0.822  0.818
+6     0.815  0.821  0.816  0.821  0.833  0.819  0.820  0.812
+7     0.820  0.821  0.809  0.818  0.817  0.816  0.821  0.819
+8     0.809  0.822  0.821  0.814  0.822  0.818  0.819  0.820
 ====  =====  =====  =====  =====  =====  =====  =====  =====
 
 Error (mV):
 
 ====  ======  ======  ======  ======  ======  ======  ======  ======
-Pass  ch 0    ch 1    ch 2    ch 3    ch 4    ch 5    ch 6    ch 7
+Pass  ch 0    ch 1    ch 2    ch 3    ch 4    ch 5    ch 6    ch 7  
 ====  ======  ======  ======  ======  ======  ======  ======  ======
-1     0.037   -0.073  0.121   0.071   0.002   0.094   0.073   0.112
-2     -0.022  -0.110  0.086   0.025   0.177   0.094   0.137   -0.040
-3     0.007   -0.056  0.060   -0.064  0.066   0.108   0.171   0.087
-4     0.018   0.092   -0.069  -0.061  0.002   0.095   0.124   -0.035
-5     0.140   0.097   0.190   -0.033  0.040   -0.069  0.136   0.036
-6     -0.009  0.156   0.098   -0.110  0.110   -0.023  0.062   0.033
-7     0.138   -0.093  -0.082  -0.035  -0.106  -0.078  0.084   -0.020
-8     -0.011  0.173   -0.027  -0.065  0.140   0.188   0.079   -0.098
+1     0.030   -0.086  0.099   0.055   -0.013  0.075   0.056   0.093
+2     -0.035  -0.123  0.065   0.010   0.155   0.078   0.118   -0.051
+3     -0.010  -0.070  0.041   -0.077  0.047   0.090   0.150   0.072
+4     0.003   0.073   -0.080  -0.076  -0.015  0.075   0.106   -0.046
+5     0.118   0.080   0.169   -0.044  0.022   -0.082  0.114   0.022
+6     -0.024  0.134   0.082   -0.120  0.087   -0.036  0.043   0.017
+7     0.117   -0.102  -0.097  -0.052  -0.119  -0.093  0.064   -0.034
+8     -0.027  0.150   -0.037  -0.079  0.117   0.168   0.064   -0.108
 ====  ======  ======  ======  ======  ======  ======  ======  ======
 
 The error is the model's offset and finite gain alone (about 0.04 mV at
 0.95 V and 0.6 mV per volt away from it), because the model leaves out the
-input leakage and the pad's own leakage. The wake-ups are the model's, about
-2 to 4 % shorter than the transistors' for a rising pad at tt.
+input leakage and the pad's own leakage.

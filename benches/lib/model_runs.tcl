@@ -1,4 +1,4 @@
-# Runs of the model bench, shared with make model-scan: decks, ngspice, block parameters, model card
+# Runs of the model benches, shared with make model-scan: decks, ngspice, block runs, the fit, model card
 
 proc die {message} {
     puts stderr "model: $message"
@@ -51,8 +51,9 @@ proc print_parameters {figures} {
     puts [format "tau_bias_ns = %.6g" [expr {$tau_bias * 1e9}]]
     puts [format "sink_slope = %.6g" $sink_slope]
     puts [format "r_out_ohm = %.6g" $r_out]
-    foreach {name unit scale} {i_tail ua 1e6 r_z ohm 1 tau_mirror ns 1e9 c_first pf 1e12 c_out pf 1e12 v_couple mv 1e3 y_sat share 1 coupling per_v 1
-            creep_low ohm 1 creep_high ohm 1} {
+    foreach {name unit scale} {i_tail ua 1e6 r_z ohm 1 tau_mirror ns 1e9 c_first pf 1e12
+            c_out pf 1e12 v_couple mv 1e3 y_sat share 1 coupling per_v 1 creep_low ohm 1
+            creep_high ohm 1} {
         if {[info exists $name]} {
             puts [format "%s_%s = %.6g" $name $unit [expr {[set $name] * $scale}]]
         }
