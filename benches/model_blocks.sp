@@ -96,7 +96,7 @@ reset
 tran 0.5n 1.3u 0 0.5n
 let supply_a = -i(vdd)
 let error_v = v(xdut.bufout) - v(xdut.bus)
-wrdata model_fall.txt v(pad) supply_a error_v
+wrdata model_fall.txt v(pad) supply_a error_v v(xdut.bus)
 
 * wake with the pad held above the input: the source's current is the sink's
 alterparam v_start=0.7

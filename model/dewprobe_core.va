@@ -31,7 +31,8 @@ module dewprobe_core(in0, in1, in2, in3, in4, in5, in6, in7, pad, ibias, bias_en
     parameter real tau_mirror = 3e-9 from (0:inf);
     parameter real c_first = 1e-12 from (0:inf);
     parameter real c_out = 100e-15 from (0:inf);
-    parameter real v_couple = 0.15 from (0:inf);
+    parameter real couple_low = 0.15 from (0:inf);
+    parameter real couple_high = 0.15 from (0:inf);
     parameter real y_sat = 0.5 from (0:inf);
     parameter real coupling = 0.3 from [0:inf);
     parameter real creep_low = 0;
@@ -56,7 +57,7 @@ module dewprobe_core(in0, in1, in2, in3, in4, in5, in6, in7, pad, ibias, bias_en
 
     real half, bias_on, chan_on, out_on, s0, s1, s2;
     real w0, w1, w2, w3, w4, w5, w6, w7;
-    real y, tail, sink, creep, v_diff, overdrive, i_source, i_sink, i_pair, i_mirror;
+    real y, tail, sink, creep, level, v_couple, z, rise, v_diff, overdrive, i_source, i_sink, i_pair, i_mirror;
 
     analog begin
         // control levels
@@ -90,10 +91,20 @@ module dewprobe_core(in0, in1, in2, in3, in4, in5, in6, in7, pad, ibias, bias_en
         I(bus, vss) <+ c_bus * ddt(V(bus, vss));
         I(bus, vss) <+ (1 - bias_on) / r_sleep * V(bus, vss);
 
-        // The input pair's gate capacitance, from the bus to the output that it follows. It
-        // couples through the pair's common source, which tracks the input difference only
-        // while both sides of the pair conduct, so its charge saturates beyond about v_couple.
-        I(bus, bufout) <+ ddt(c_in * v_couple * tanh(V(bus, bufout) / v_couple));
+        // The input pair's gate capacitance 2 c_in, from the bus to the pair's common source,
+        // which sits half-way between the bus and the output while both sides conduct, follows
+        // an output that rises above the bus, and moves by only about v_couple ln 2 when the
+        // output falls below it. v_couple grows with the input level, because at a low input
+        // the tail has little room below the common source; it is interpolated on its
+        // logarithm, with the bus level held smoothly above v_low, where it was measured.
+        level = v_low + v_knee * ln(1 + limexp((V(bus, vss) - v_low) / v_knee));
+        v_couple = couple_low * pow(couple_high / couple_low, (level - v_low) / (v_high - v_low));
+        z = -V(bus, bufout) / v_couple;
+        if (z > 0)
+            rise = z + ln(1 + exp(-z));
+        else
+            rise = ln(1 + exp(z));
+        I(bus, bufout) <+ ddt(-2 * c_in * v_couple * (rise - ln(2)));
 
         // Bias: y is the sink gate's shortfall from its final voltage, in units of that
         // voltage (1 asleep, 0 settled). It recovers through RB with tau_bias, and a step of

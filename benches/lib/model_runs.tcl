@@ -45,6 +45,7 @@ proc print_parameters {figures} {
     puts [format "wake_slope_v_per_us = %.6g" [expr {$wake_slope / 1e6}]]
     puts [format "out_dip_mv = %.6g" [expr {$out_dip * 1e3}]]
     puts [format "bus_dip_mv = %.6g" [expr {$bus_dip * 1e3}]]
+    puts [format "bus_dip_high_mv = %.6g" [expr {$bus_dip_high * 1e3}]]
     puts [format "creep_slope_low_ohm = %.6g" $creep_slope_low]
     puts [format "creep_slope_high_ohm = %.6g" $creep_slope_high]
     puts [format "i_rest_ua = %.6g" [expr {$i_rest * 1e6}]]
@@ -52,7 +53,7 @@ proc print_parameters {figures} {
     puts [format "sink_slope = %.6g" $sink_slope]
     puts [format "r_out_ohm = %.6g" $r_out]
     foreach {name unit scale} {i_tail ua 1e6 r_z ohm 1 tau_mirror ns 1e9 c_first pf 1e12
-            c_out pf 1e12 v_couple mv 1e3 y_sat share 1 coupling per_v 1 creep_low ohm 1
+            c_out pf 1e12 couple_low mv 1e3 couple_high mv 1e3 y_sat share 1 coupling per_v 1 creep_low ohm 1
             creep_high ohm 1} {
         if {[info exists $name]} {
             puts [format "%s_%s = %.6g" $name $unit [expr {[set $name] * $scale}]]
@@ -83,8 +84,9 @@ proc deck_body {path} {
     return [join $body \n]
 }
 
-# Runs one deck in the work folder; any error line or a non-zero exit stops the bench
-proc run_spice {name text {folder ""}} {
+# Runs one deck in the work folder (or `folder`); any error line, a non-zero exit or a run
+# longer than `limit` seconds stops the bench
+proc run_spice {name text {folder ""} {limit 1800}} {
     global work
     if {$folder eq ""} {
         set folder $work
@@ -98,7 +100,7 @@ proc run_spice {name text {folder ""}} {
     set here [pwd]
     cd $folder
     set start [clock milliseconds]
-    set failed [catch {exec ngspice -b $deck > $log 2>@1} detail]
+    set failed [catch {exec timeout $limit ngspice -b $deck > $log 2>@1} detail]
     set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
     cd $here
     set channel [open $log]
@@ -133,7 +135,7 @@ proc block_figures {output folder} {
     set op [model::printed $output {offset_v read_current_a}]
     set ac [model::read_columns [file join $folder model_ac.txt] 15]
     set tran [model::read_columns [file join $folder model_tran.txt] 10]
-    set fall [model::read_columns [file join $folder model_fall.txt] 6]
+    set fall [model::read_columns [file join $folder model_fall.txt] 8]
     set sink [model::read_columns [file join $folder model_sink.txt] 2]
 
     set figures [model::ac_figures $ac 10e3 10e-12]
@@ -158,6 +160,7 @@ proc block_figures {output folder} {
     dict set figures creep_slope_high [model::window_slope $times [model::column $fall 3] \
         [model::column $fall 5] 470e-9 770e-9]
     dict set figures sr_fall_20 [model::fall_slope $times [model::column $fall 1] 890e-9 1190e-9]
+    dict set figures bus_dip_high [model::dip $times [model::column $fall 7] 780e-9 40e-9]
 
     set curve [model::sink_curve [model::column $sink 0] [model::column $sink 1] $edge]
     dict set figures i_rest [dict get $curve rest]
@@ -194,7 +197,7 @@ proc model_block_figures {header osdi card} {
         lappend body $line
     }
     set text "dewprobe model parameters on the model\n.control\npre_osdi $osdi\n.endc\n[join $settings \n]\n.include $core_file\n[join $body \n]"
-    lassign [run_spice model_blocks $text $folder] output seconds
+    lassign [run_spice model_blocks $text $folder 60] output seconds
     if {[catch {set figures [block_figures $output $folder]} message]} {
         die "model_blocks on the model: $message"
     }
@@ -215,7 +218,8 @@ set model_fits {
     c_first    margin_5p   1.5e-12 0.3 absolute log
     tau_mirror crossing    2e-9  0.01  relative log
     c_out      out_dip     0.5e-12 0.02 relative log
-    v_couple   bus_dip     0.15  0.02  relative log
+    couple_low  bus_dip      0.15 0.02 relative log
+    couple_high bus_dip_high 0.15 0.02 relative log
     y_sat      onset       0.6   0.01  relative log
     coupling   supply_rise 0.4   0.01  relative log
     creep_low  creep_slope_low  -5 0.02 relative linear
