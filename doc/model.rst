@@ -36,8 +36,8 @@ Part                Equation                                                    
 ==================  ===================================================================  =====================
 input switch        ``I(in_k -> bus) = w_k (V(in_k) - V(bus)) / ron_in``                 ron_in
 bus                 ``c_bus dV(bus)/dt`` to vss, held at vss through 10 kOhm in sleep    c_bus
-input pair's gate   ``Q(bus -> bufout) = c_in v_couple tanh((V(bus) - V(bufout)) /       c_in, v_couple
-                    v_couple)``
+input pair's gate   ``Q(bus -> bufout) = -2 c_in v_c (ln(1 + exp((V(bufout) -            c_in, couple_low,
+                    V(bus)) / v_c)) - ln 2)``                                            couple_high
 bias                ``tau_bias dy/dt = (1 - b) - y - tau_bias coupling dV(first)/dt``    tau_bias, coupling
 sink and tail       ``s = exp(-sink_slope y)``, ``t = max(0, 1 - y / y_sat)``            sink_slope, y_sat
 input error         ``v_d = V(bus) + offset - V(bufout) - (V(bufout) - 0.95 V) / gain    offset, gain,
@@ -57,12 +57,26 @@ units of that voltage: 1 in sleep, 0 when settled. After bias_en it recovers
 with tau_bias, as the sink gate charges through RB, and a move of the first
 stage's output moves it through CB. The sink's current follows the shortfall
 exponentially (``sink_slope``), as a gate charging from well below its
-threshold does, so the sink reaches half its rest current about two time
+threshold does, so the sink reaches half its rest current about three time
 constants after bias_en. RB draws its charging current from the reference,
 which leaves the tail starved while the shortfall is above ``y_sat``. The
 mirror's gate capacitance ``C_g = tau_mirror i_tail / (2 x 0.1 V)`` makes the
 mirror follow with tau_mirror about its rest, and after a swing that cuts it
 off it conducts again only once its gate has recharged.
+
+The input pair's gate capacitance ties the bus to the pair's common source.
+That node sits half-way between the bus and bufout while both sides of the
+pair conduct, follows bufout when bufout rises above the bus, and moves by
+only about ``v_c ln 2`` when bufout falls below it, so the charge above has
+the small-signal capacitance c_in, a slope of 2 c_in for a rising output and
+a bounded kick for a falling one. When out_en connects a pad at vdd the
+output jumps up and kicks the bus up, by 175 mV at ss_cold with 5 pF (the
+intervals bench's case 3 on the extracted buffer, rerun with the bus saved),
+and the bus then recovers through the switch and the 10 kOhm source, which is
+the last thing that the pad settles on. ``v_c`` grows with the input level,
+because at a low input the tail has little room below the common source; it
+is interpolated on its logarithm between couple_low at 0.7 V and couple_high
+at 1.2 V, with the bus level held smoothly above 0.7 V.
 
 The creep term is the one that decides when bufout settles. While the bias
 settles, the source must follow the growing sink, so the first stage's output
@@ -123,7 +137,9 @@ r_z             phase margin of the loop gain with 10 pF (0.3 deg)
 c_first         phase margin with 5 pF (0.3 deg)
 tau_mirror      unity crossing of the loop gain with 10 pF (1 %)
 c_out           dip of bufout when out_en connects the empty 10 pF pad (2 %)
-v_couple        dip of the bus at the same moment (2 %)
+couple_low      dip of the bus at the same moment, at 0.7 V (2 %)
+couple_high     dip of the bus when out_en connects the empty 20 pF pad at 1.2 V
+                (2 %)
 y_sat           onset of the 0.7 V wake: bias_en to bufout's last rise through half
                 its level before it reaches 90 % (1 %)
 coupling        supply current's last rise through 63 % of the read current after
@@ -141,7 +157,9 @@ when a step gains less than 1 % of the sum of squares, or after 60 runs of
 the model, and the bench prints each figure's remaining miss as
 ``fit_miss_FIGURE``. The fit's runs on the model leave out the bias
 generator and with it the kit's device models, because the model does not
-load the ibias pin; that halves each run to about 0.3 s.
+load the ibias pin; that halves each run to about 0.3 s. Each of them has a
+time limit of 60 s and every other ngspice run of the model benches one of
+30 minutes, so that a run that stalls fails the bench rather than holding it.
 
 A few values are fixed rather than fitted: Cc of 2.44 pF (it only scales the
 first stage's current and transconductance, which are fitted through it),
@@ -194,75 +212,74 @@ non-zero exit.
 Results
 ~~~~~~~
 
-Figures of the runs of 2026-12-26 on commit ec25bd1 (``signoff sim
+Figures of the runs of 2026-12-26 on commit 0600470 (``signoff sim
 signoff/dewprobe.toml model_intervals --corner CORNER --at cpad=LOAD``, one
 corner and load at a time). The transistor figures come from the extracted
-buffer with the schematics of the other four cells, the model's from its
-fit at the same corner. The signed error of largest magnitude over the three
+buffer with the schematics of the other four cells, the model's from its fit
+at the same corner. The signed error of largest magnitude over the three
 cases, model against transistors:
 
 ==========  ==========  ==========  ==========  ==========  ==========  ==========
 Corner      bufout      bufout      bufout      pad         pad         pad
             5 pF (%)    10 pF (%)   20 pF (%)   5 pF (%)    10 pF (%)   20 pF (%)
 ==========  ==========  ==========  ==========  ==========  ==========  ==========
-tt          -9.2        -9.2        -9.2        -14.3       +30.7       -4.7
-ss_cold     +10.4       +10.4       +10.4       -47.0       -20.7       -8.6
-ss_hot      -6.3        -6.3        -6.3        -22.0       -20.7       -9.4
-ff_hot      -13.1       -13.1       -13.1       -11.1       +22.0       +5.4
-sf_cold     +42.6       +42.6       +42.6       -63.5       +33.4       +37.2
+tt          -8.5        -8.4        -8.4        -25.1       +35.5       +27.0
+ss_cold     +11.2       +11.2       +11.2       -17.7       -16.4       -7.8
+ss_hot      -6.0        -6.0        -6.0        -15.6       -18.5       -10.7
+ff_hot      -13.1       -13.1       -13.1       -8.7        +27.0       +5.8
+sf_cold     +42.6       +42.6       +42.6       -58.0       +35.7       +38.7
 ==========  ==========  ==========  ==========  ==========  ==========  ==========
 
 bufout's interval does not depend on the pad, which out_en connects only
 afterwards, so its three columns repeat each other. Each case's two times,
 model / transistors:
 
-======================================  tt             ss_cold        ss_hot         ff_hot         sf_cold
-Case and interval (ns)                  model / trans  model / trans  model / trans  model / trans  model / trans
 ======================================  =============  =============  =============  =============  =============
-case 1 (1.2 V, pad from 0 V), bufout    366 / 370      415 / 376      395 / 409      317 / 365      482 / 338
-case 2 (0.95 V, pad from 0 V), bufout   379 / 393      404 / 401      417 / 435      334 / 381      369 / 382
-case 3 (0.7 V, pad from vdd), bufout    443 / 488      440 / 445      477 / 510      412 / 461      407 / 408
-case 1, pad, 5 pF                       24.0 / 26.8    26.5 / 35.9    32.3 / 36.1    39.0 / 42.6    34.9 / 95.8
-case 2, pad, 5 pF                       23.9 / 27.2    26.3 / 30.1    31.7 / 32.6    38.8 / 43.6    32.4 / 30.3
-case 3, pad, 5 pF                       35.3 / 41.2    26.5 / 49.9    50.0 / 64.2    45.3 / 45.2    29.3 / 39.6
-case 1, pad, 10 pF                      53.7 / 41.1    46.0 / 50.1    49.3 / 55.1    61.0 / 60.4    54.9 / 72.1
-case 2, pad, 10 pF                      53.0 / 53.3    44.5 / 45.5    47.8 / 51.3    60.0 / 61.2    56.8 / 42.6
-case 3, pad, 10 pF                      59.2 / 61.5    44.8 / 56.5    50.3 / 63.4    83.0 / 68.1    61.5 / 46.3
-case 1, pad, 20 pF                      63.3 / 63.9    70.8 / 76.2    80.3 / 85.9    87.3 / 82.8    87.8 / 85.0
-case 2, pad, 20 pF                      61.4 / 61.6    68.3 / 68.2    77.5 / 79.7    85.4 / 83.9    85.1 / 62.0
-case 3, pad, 20 pF                      87.8 / 92.1    69.2 / 75.7    80.5 / 88.9    122.9 / 127.9  87.5 / 84.0
+Case and interval (ns)                  tt             ss_cold        ss_hot         ff_hot         sf_cold
+======================================  =============  =============  =============  =============  =============
+case 1 (1.2 V, pad from 0 V), bufout    366 / 370      418 / 376      396 / 409      317 / 365      482 / 338
+case 2 (0.95 V, pad from 0 V), bufout   379 / 393      406 / 401      416 / 435      334 / 381      380 / 382
+case 3 (0.7 V, pad from vdd), bufout    447 / 488      446 / 445      479 / 510      416 / 461      416 / 408
+case 1, pad, 5 pF                       24.9 / 26.8    36.2 / 35.9    32.8 / 36.1    40.2 / 42.6    40.2 / 95.8
+case 2, pad, 5 pF                       24.1 / 27.2    30.3 / 30.1    33.4 / 32.6    39.8 / 43.6    34.1 / 30.3
+case 3, pad, 5 pF                       30.9 / 41.2    41.1 / 49.9    54.2 / 64.2    47.2 / 45.2    35.3 / 39.6
+case 1, pad, 10 pF                      55.6 / 41.1    47.2 / 50.1    48.4 / 55.1    61.5 / 60.4    56.5 / 72.1
+case 2, pad, 10 pF                      54.6 / 53.3    44.8 / 45.5    46.6 / 51.3    60.4 / 61.2    57.8 / 42.6
+case 3, pad, 10 pF                      61.8 / 61.5    47.2 / 56.5    51.7 / 63.4    86.5 / 68.1    62.8 / 46.3
+case 1, pad, 20 pF                      80.6 / 63.9    70.5 / 76.2    78.9 / 85.9    87.6 / 82.8    89.3 / 85.0
+case 2, pad, 20 pF                      78.2 / 61.6    67.7 / 68.2    76.1 / 79.7    85.6 / 83.9    86.0 / 62.0
+case 3, pad, 20 pF                      90.4 / 92.1    69.8 / 75.7    79.4 / 88.9    126.4 / 127.9  88.7 / 84.0
 ======================================  =============  =============  =============  =============  =============
 
 The bufout interval is within 15 % at four corners and misses at sf_cold,
 where case 1 (1.2 V) takes 482 ns on the model against 338 ns. At sf_cold the
-pair runs short of headroom at a 1.2 V input (design review, finding 11), the
+pair runs short of headroom at a 1.2 V input (design review, finding 11). The
 creep at 1.2 V that the block runs measure 450 to 750 ns after bias_en
-(-31 Ohm) does not hold earlier in the wake, and the model's bufout settles
-on a creep of about 4 mV where the transistors' is about 1 mV.
+(-31 Ohm) does not hold earlier in the wake, and the model's bufout settles on
+a creep of about 4 mV where the transistors' is about 1 mV.
 
-The pad interval is within 15 % at 6 of the 15 points. Its waveforms agree
-more closely than the figures suggest: at tt with 10 pF in case 1 both pads
-overshoot to 1.25 V at about 20 ns and then undershoot, the transistors' by
-1.7 mV and the model's by 2.35 mV, so the model's pad leaves the 2 mV band
-once more and its interval is 53.7 ns against 41.1 ns. The last exit from a
-2 mV band moves by a large step whenever a ring of the settling grazes the
-band, which a model cannot be expected to place within a fraction of a
-millivolt at every corner. The larger misses have a cause of their own. With
-5 pF at ss_cold and ss_hot the transistors' pad settles last on the bus,
-which the pair's gate capacitance kicks when out_en connects the pad and
-which then recovers through the switch and the 10 kOhm source (about 7 ns
-at ss_cold); the model's bus is kicked less (62 against 102 mV at ss_cold
-with 5 pF in case 1, the transistors' bus from a rerun of that case's deck
-with the bus saved) and is pulled back by a buffer that recovers faster than
-the circuit's, so the model's pad settles 4 to 23 ns early. At sf_cold the
-transistors' pad in case 1 with 5 pF creeps for 96 ns, as bufout's does,
-from the same lack of headroom at 1.2 V.
+The pad interval is within 15 % at 4 of the 15 points and within 19 % at five
+more (ss_cold and ss_hot). Its waveforms agree more closely than these figures
+say. At tt with 20 pF in case 1 both pads overshoot to 1.26 V (transistors)
+and 1.28 V (model) at about 28 ns and then undershoot, the transistors' by
+0.9 mV and the model's by 2.3 mV, so the model's pad leaves the 2 mV band once
+more and its interval is 80.6 ns against 63.9 ns. At tt with 10 pF in case 1
+(undershoots of 1.65 against 2.92 mV) and with 20 pF in case 2 (1.46 against
+2.27 mV) the model misses the same way. The last exit from a 2 mV band moves
+by a large step whenever a ring of the settling grazes the band, and a model
+cannot be expected to place that ring within a fraction of a millivolt at
+every corner. The other misses are the model's own. At ff_hot with 10 pF in
+case 3 the model's pad rings back 18.3 mV above its final value against the
+transistors' 7.5 mV; at tt with 5 pF in case 3 it undershoots further (to
+0.58 V against 0.61 V) and settles 10 ns early; and at sf_cold the
+transistors' pad in case 1 with 5 pF creeps for 96 ns, as bufout does, from
+the same lack of headroom at 1.2 V.
 
-The block runs, the fit and the two decks took 38 to 52 s of CPU a run
-(user plus system time of ``signoff sim``, on this machine with up to two
-other simulations running), of which the block runs on the transistors were
-about 16 s, the fit 5 to 17 s (17 to 60 runs of the model at about 0.3 s),
-the three cases on the transistors 10 to 14 s and on the model under 1 s.
+The runs took 36 to 60 s of CPU each (user plus system time of ``signoff
+sim``, on this machine with up to two other simulations running): the block
+runs on the transistors 14 to 25 s, the fit 7 to 23 s (18 to 49 runs of the
+model), the three cases on the transistors 11 to 16 s and on the model under
+1 s.
 
 The model bench
 ---------------
@@ -289,27 +306,27 @@ largest magnitude as ``model.wake_error_pct`` (the locked row model_wake at
 tt, our own row model_wake_corners at every corner), the parameters and the
 time of each part.
 
-Figures of the runs of 2026-12-26 on commit ec25bd1 (``signoff sim
-signoff/dewprobe.toml model --corner CORNER``, one corner at a time), the
+Figures of the runs of 2026-12-26 on commit 0600470 (``signoff sim
+signoff/dewprobe.toml model --corner CORNER``, two corners at a time), the
 parameters fitted to the extracted buffer, the first wake-up time of each
 pair from the model and the second from the extracted buffer:
 
 ====================================  ================  ================  ================  ================  ================
 Figure                                tt                ss_cold           ss_hot            ff_hot            sf_cold
 ====================================  ================  ================  ================  ================  ================
-case 1 wake-up, model / trans. (us)   0.840 / 0.827     0.832 / 0.836     0.835 / 0.841     0.847 / 0.846     0.842 / 0.858
-case 2 wake-up, model / trans. (us)   0.839 / 0.839     0.831 / 0.832     0.834 / 0.837     0.846 / 0.847     0.844 / 0.829
-case 3 wake-up, model / trans. (us)   0.845 / 0.848     0.831 / 0.843     0.836 / 0.849     0.869 / 0.854     0.848 / 0.833
-case errors (%)                       +1.6, -0.0, -0.3  -0.5, -0.1, -1.4  -0.7, -0.4, -1.5  +0.1, -0.1, +1.8  -1.9, +1.8, +1.9
-model.wake_error_pct (%)              +1.6              -1.4              -1.5              +1.8              -1.9
-CPU of the run (s)                    288               330               288               307               281
+case 1 wake-up, model / trans. (us)   0.842 / 0.827     0.834 / 0.836     0.835 / 0.841     0.847 / 0.846     0.843 / 0.858
+case 2 wake-up, model / trans. (us)   0.841 / 0.839     0.831 / 0.832     0.833 / 0.837     0.846 / 0.847     0.844 / 0.829
+case 3 wake-up, model / trans. (us)   0.848 / 0.848     0.834 / 0.843     0.838 / 0.849     0.872 / 0.854     0.849 / 0.833
+case errors (%)                       +1.8, +0.1, +0.0  -0.3, -0.1, -1.1  -0.8, -0.6, -1.3  +0.1, -0.1, +2.2  -1.7, +1.9, +2.0
+model.wake_error_pct (%)              +1.8              -1.1              -1.3              +2.2              +2.0
+CPU of the run (s)                    303               307               289               293               351
 ====================================  ================  ================  ================  ================  ================
 
-Every case is within 2 % at every corner, within the 15 % of the locked row
+Every case is within 2.2 % at every corner, within the 15 % of the locked row
 model_wake (tt) and of our own row model_wake_corners (every corner). The
 wake-up is mostly the sequencer's cycles, which both share, so these figures
-say less about the model than the intervals above. Each run took 280 to 330 s
-of CPU, most of it the wake bench's own deck on the transistors (190 to 230 s).
+say less about the model than the intervals above. Each run took 289 to 351 s
+of CPU, most of it the wake bench's own deck on the transistors (201 to 240 s).
 
 Planted fault
 -------------
@@ -322,10 +339,10 @@ rate of at least 10 V/us. The row reads the figure from ``model_params``
 (``benches/model_params.tcl``), a command bench that makes the block runs
 alone, so that the fault reruns seconds rather than the model benches' runs.
 
-With the patch applied to a copy of commit ec25bd1 and built, ``model_params``
+With the patch applied to a copy of commit 0600470 and built, ``model_params``
 gave sr_rise 7.88 V/us at tt (run of 2026-12-26, extracted buffer), where the
-clean tree gives 15.50 V/us, so the row fails as it must. The added block runs
-make ``model_params`` take about 23 s a corner, where it took 12 s. The
+clean tree gives 15.52 V/us, so the row fails as it must. The added block runs
+make ``model_params`` take about 20 s a corner, where it took 12 s. The
 sign-off's own fault check is the run named in the README.
 
 Long scan
@@ -338,15 +355,15 @@ parameters come from the block runs and the fit on the extracted buffer
 (``signoff extract``), with the kit's tt models loaded by ``.lib``. The
 sequencer runs as its gate netlist in Icarus through d_cosim, with the kit's
 functional cell models and 0.1 ns unit delays, because the kit cells would take
-about two hours: the model bench's 3.3 us under the kit cells took 67 s at tt,
+about two hours: the model bench's 3.3 us under the kit cells took 59 s at tt,
 and the scan is 141 us long. It prints each read's wake-up (pad within 2 mV of
 its level at the end of the read, from the rise of en) and its error 150 ns
 after ready, as the scan bench samples it.
 
-Run of 2026-12-26 on commit ec25bd1 (``make model-scan``, 66 s in all, 10 s of
+Run of 2026-12-26 on commit 0600470 (``make model-scan``, 67 s in all, 10 s of
 it the scan's ngspice run), from the model with its parameters fitted to the
-extracted buffer at tt. The largest error is 0.169 mV (read 35, channel 2 at
-0.701 V), and the wake-ups lie between 0.806 and 0.839 us. The levels, wake-up
+extracted buffer at tt. The largest error is 0.168 mV (read 35, channel 2 at
+0.701 V), and the wake-ups lie between 0.807 and 0.840 us. The levels, wake-up
 times and errors of the 64 reads, pass by pass:
 
 Levels (V):
@@ -369,29 +386,29 @@ Wake-up (us):
 ====  =====  =====  =====  =====  =====  =====  =====  =====
 Pass  ch 0   ch 1   ch 2   ch 3   ch 4   ch 5   ch 6   ch 7
 ====  =====  =====  =====  =====  =====  =====  =====  =====
-1     0.839  0.819  0.822  0.815  0.817  0.820  0.810  0.817
-2     0.819  0.818  0.822  0.816  0.821  0.818  0.818  0.820
-3     0.818  0.817  0.820  0.819  0.821  0.817  0.819  0.818
-4     0.817  0.819  0.820  0.806  0.819  0.820  0.816  0.820
-5     0.822  0.815  0.820  0.821  0.819  0.819  0.822  0.818
-6     0.815  0.821  0.816  0.821  0.833  0.819  0.820  0.812
-7     0.820  0.821  0.809  0.818  0.817  0.816  0.821  0.819
-8     0.809  0.822  0.821  0.814  0.822  0.818  0.819  0.820
+1     0.840  0.819  0.822  0.815  0.817  0.820  0.810  0.817
+2     0.819  0.818  0.822  0.816  0.822  0.817  0.818  0.820
+3     0.818  0.816  0.821  0.819  0.821  0.817  0.819  0.817
+4     0.817  0.819  0.820  0.807  0.819  0.820  0.816  0.820
+5     0.822  0.814  0.820  0.833  0.819  0.818  0.823  0.818
+6     0.815  0.822  0.816  0.831  0.832  0.819  0.820  0.812
+7     0.821  0.833  0.809  0.818  0.817  0.816  0.822  0.818
+8     0.809  0.822  0.821  0.814  0.823  0.818  0.818  0.820
 ====  =====  =====  =====  =====  =====  =====  =====  =====
 
 Error (mV):
 
 ====  ======  ======  ======  ======  ======  ======  ======  ======
-Pass  ch 0    ch 1    ch 2    ch 3    ch 4    ch 5    ch 6    ch 7  
+Pass  ch 0    ch 1    ch 2    ch 3    ch 4    ch 5    ch 6    ch 7
 ====  ======  ======  ======  ======  ======  ======  ======  ======
 1     0.030   -0.086  0.099   0.055   -0.013  0.075   0.056   0.093
-2     -0.035  -0.123  0.065   0.010   0.155   0.078   0.118   -0.051
-3     -0.010  -0.070  0.041   -0.077  0.047   0.090   0.150   0.072
-4     0.003   0.073   -0.080  -0.076  -0.015  0.075   0.106   -0.046
-5     0.118   0.080   0.169   -0.044  0.022   -0.082  0.114   0.022
+2     -0.035  -0.123  0.065   0.010   0.154   0.077   0.118   -0.051
+3     -0.011  -0.070  0.041   -0.077  0.047   0.089   0.150   0.071
+4     0.003   0.072   -0.080  -0.076  -0.016  0.075   0.105   -0.046
+5     0.118   0.080   0.168   -0.044  0.022   -0.082  0.113   0.021
 6     -0.024  0.134   0.082   -0.120  0.087   -0.036  0.043   0.017
 7     0.117   -0.102  -0.097  -0.052  -0.119  -0.093  0.064   -0.034
-8     -0.027  0.150   -0.037  -0.079  0.117   0.168   0.064   -0.108
+8     -0.027  0.150   -0.038  -0.079  0.117   0.167   0.064   -0.109
 ====  ======  ======  ======  ======  ======  ======  ======  ======
 
 The error is the model's offset and finite gain alone (about 0.04 mV at
