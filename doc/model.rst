@@ -153,8 +153,8 @@ The fit is a least-squares one on the misses in units of their tolerance,
 Levenberg-Marquardt on a Jacobian from steps of 0.05 in the logarithm of each
 parameter (the creep terms move linearly in steps of 0.5 Ohm), kept up to
 date by Broyden's update. It stops when every figure is within its tolerance,
-when a step gains less than 1 % of the sum of squares, or after 60 runs of
-the model, and the bench prints each figure's remaining miss as
+when three steps in a row gain less than 1 % of the sum of squares each, or
+after 60 runs of the model, and the bench prints each figure's remaining miss as
 ``fit_miss_FIGURE``. The fit's runs on the model leave out the bias
 generator and with it the kit's device models, because the model does not
 load the ibias pin; that halves each run to about 0.3 s. Each of them has a

@@ -154,11 +154,13 @@ proc block_figures {output folder} {
     dict set figures wake_slope $wake_slope
     dict set figures out_dip [model::dip $times [model::column $tran 7] 1020e-9 40e-9]
     dict set figures bus_dip [model::dip $times [model::column $tran 9] 1020e-9 40e-9]
+    set from [creep_start $times [model::column $tran 5] $edge 1010e-9]
     dict set figures creep_slope_low [model::window_slope $times [model::column $tran 3] \
-        [model::column $tran 5] 470e-9 1010e-9]
+        [model::column $tran 5] $from 1010e-9]
     set times [model::column $fall 0]
+    set from [creep_start $times [model::column $fall 5] $edge 770e-9]
     dict set figures creep_slope_high [model::window_slope $times [model::column $fall 3] \
-        [model::column $fall 5] 470e-9 770e-9]
+        [model::column $fall 5] $from 770e-9]
     dict set figures sr_fall_20 [model::fall_slope $times [model::column $fall 1] 890e-9 1190e-9]
     dict set figures bus_dip_high [model::dip $times [model::column $fall 7] 780e-9 40e-9]
 
@@ -171,6 +173,13 @@ proc block_figures {output folder} {
     # the model's Cc
     dict set figures gm_first [expr {2 * acos(-1) * 1e6 * [dict get $figures a_1mhz] * 2.44e-12}]
     return $figures
+}
+
+# Start of the creep's window: 20 ns after the input error's last entry into 10 mV of its
+# mean over the 50 ns that end at `to`, once the wake's ramp and ring are over
+proc creep_start {times errors edge to} {
+    lassign [model::settle_time $times $errors $edge $to 10e-3 50e-9] settle
+    return [expr {$edge + $settle + 20e-9}]
 }
 
 # The same block runs on the model, in their own folder. The model leaves the ibias pin
@@ -297,8 +306,9 @@ proc sum_of_squares {values} {
 # that takes a dict of parameter values and returns the figures; `fits` holds name, figure,
 # start, tolerance, its kind and the parameter's space (log for a positive one, linear for one
 # of either sign, moving in units of `unit`) for each. It stops when every figure is within
-# its tolerance, when a step gains less than 1 % of the sum of squares, or after `limit`
-# runs of the model, and returns the best values, their misses and the count of runs.
+# its tolerance, when three steps in a row gain less than 1 % of the sum of squares each, or
+# after `limit` runs of the model, and returns the best values, their misses and the count
+# of runs.
 proc least_squares_fit {evaluate fits targets limit {unit 1.0}} {
     set x {}
     foreach {name figure start tolerance kind space} $fits {
@@ -329,6 +339,7 @@ proc least_squares_fit {evaluate fits targets limit {unit 1.0}} {
     }
 
     set damping 1e-3
+    set slow 0
     while {1} {
         set worst 0.0
         foreach miss $misses {
@@ -395,7 +406,8 @@ proc least_squares_fit {evaluate fits targets limit {unit 1.0}} {
             set misses $new_misses
             set cost $new_cost
             set damping [expr {max($damping / 3.0, 1e-6)}]
-            if {$gain < 0.01} {
+            set slow [expr {$gain < 0.01 ? $slow + 1 : 0}]
+            if {$slow >= 3} {
                 break
             }
         } else {
