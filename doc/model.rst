@@ -145,8 +145,9 @@ y_sat           onset of the 0.7 V wake: bias_en to bufout's last rise through h
 coupling        supply current's last rise through 63 % of the read current after
                 bias_en, before out_en (1 %)
 creep_low,      slope of V(bufout) - V(bus) against the supply current while the bias
-creep_high      settles, 450 to 990 ns after bias_en at 0.7 V and 450 to 750 ns at
-                1.2 V with the pad open (2 %)
+creep_high      settles, from 20 ns after that difference last enters 10 mV of its
+                final value, to 990 ns after bias_en at 0.7 V and to 750 ns at 1.2 V
+                with the pad open (2 %)
 ==============  =====================================================================
 
 The fit is a least-squares one on the misses in units of their tolerance,
@@ -212,9 +213,9 @@ non-zero exit.
 Results
 ~~~~~~~
 
-Figures of the runs of 2026-12-26 on commit 0600470 (``signoff sim
-signoff/dewprobe.toml model_intervals --corner CORNER --at cpad=LOAD``, one
-corner and load at a time). The transistor figures come from the extracted
+Figures of the runs of 2026-12-26 on commit 39862ff (``signoff sim
+signoff/dewprobe.toml model_intervals --corner CORNER --at cpad=LOAD``, two
+corners and loads at a time). The transistor figures come from the extracted
 buffer with the schematics of the other four cells, the model's from its fit
 at the same corner. The signed error of largest magnitude over the three
 cases, model against transistors:
@@ -223,11 +224,11 @@ cases, model against transistors:
 Corner      bufout      bufout      bufout      pad         pad         pad
             5 pF (%)    10 pF (%)   20 pF (%)   5 pF (%)    10 pF (%)   20 pF (%)
 ==========  ==========  ==========  ==========  ==========  ==========  ==========
-tt          -8.5        -8.4        -8.4        -25.1       +35.5       +27.0
-ss_cold     +11.2       +11.2       +11.2       -17.7       -16.4       -7.8
-ss_hot      -6.0        -6.0        -6.0        -15.6       -18.5       -10.7
-ff_hot      -13.1       -13.1       -13.1       -8.7        +27.0       +5.8
-sf_cold     +42.6       +42.6       +42.6       -58.0       +35.7       +38.7
+tt          -7.2        -7.2        -7.2        -24.6       +35.5       +27.2
+ss_cold     +11.2       +11.2       +11.2       -16.8       -17.0       -8.3
+ss_hot      -4.0        -4.0        -4.0        -8.9        -17.9       -10.1
+ff_hot      -1.7        -1.6        -1.6        -9.6        +29.8       +4.9
+sf_cold     +10.6       +10.6       +10.6       -59.1       +43.2       +41.5
 ==========  ==========  ==========  ==========  ==========  ==========  ==========
 
 bufout's interval does not depend on the pad, which out_en connects only
@@ -237,48 +238,45 @@ model / transistors:
 ======================================  =============  =============  =============  =============  =============
 Case and interval (ns)                  tt             ss_cold        ss_hot         ff_hot         sf_cold
 ======================================  =============  =============  =============  =============  =============
-case 1 (1.2 V, pad from 0 V), bufout    366 / 370      418 / 376      396 / 409      317 / 365      482 / 338
-case 2 (0.95 V, pad from 0 V), bufout   379 / 393      406 / 401      416 / 435      334 / 381      380 / 382
-case 3 (0.7 V, pad from vdd), bufout    447 / 488      446 / 445      479 / 510      416 / 461      416 / 408
-case 1, pad, 5 pF                       24.9 / 26.8    36.2 / 35.9    32.8 / 36.1    40.2 / 42.6    40.2 / 95.8
-case 2, pad, 5 pF                       24.1 / 27.2    30.3 / 30.1    33.4 / 32.6    39.8 / 43.6    34.1 / 30.3
-case 3, pad, 5 pF                       30.9 / 41.2    41.1 / 49.9    54.2 / 64.2    47.2 / 45.2    35.3 / 39.6
-case 1, pad, 10 pF                      55.6 / 41.1    47.2 / 50.1    48.4 / 55.1    61.5 / 60.4    56.5 / 72.1
-case 2, pad, 10 pF                      54.6 / 53.3    44.8 / 45.5    46.6 / 51.3    60.4 / 61.2    57.8 / 42.6
-case 3, pad, 10 pF                      61.8 / 61.5    47.2 / 56.5    51.7 / 63.4    86.5 / 68.1    62.8 / 46.3
-case 1, pad, 20 pF                      80.6 / 63.9    70.5 / 76.2    78.9 / 85.9    87.6 / 82.8    89.3 / 85.0
-case 2, pad, 20 pF                      78.2 / 61.6    67.7 / 68.2    76.1 / 79.7    85.6 / 83.9    86.0 / 62.0
-case 3, pad, 20 pF                      90.4 / 92.1    69.8 / 75.7    79.4 / 88.9    126.4 / 127.9  88.7 / 84.0
+case 1 (1.2 V, pad from 0 V), bufout    366 / 370      418 / 376      415 / 409      359 / 365      373 / 338
+case 2 (0.95 V, pad from 0 V), bufout   383 / 393      405 / 401      433 / 435      379 / 381      373 / 382
+case 3 (0.7 V, pad from vdd), bufout    453 / 488      442 / 445      489 / 510      456 / 461      414 / 408
+case 1, pad, 5 pF                       24.9 / 26.8    36.1 / 35.9    33.1 / 36.1    39.6 / 42.6    39.2 / 95.8
+case 2, pad, 5 pF                       24.1 / 27.2    27.1 / 30.1    33.6 / 32.6    39.4 / 43.6    34.5 / 30.3
+case 3, pad, 5 pF                       31.1 / 41.2    41.5 / 49.9    58.5 / 64.2    46.8 / 45.2    35.5 / 39.6
+case 1, pad, 10 pF                      55.7 / 41.1    46.9 / 50.1    48.2 / 55.1    61.0 / 60.4    61.5 / 72.1
+case 2, pad, 10 pF                      54.7 / 53.3    44.5 / 45.5    46.5 / 51.3    59.9 / 61.2    61.0 / 42.6
+case 3, pad, 10 pF                      61.6 / 61.5    46.8 / 56.5    52.1 / 63.4    88.4 / 68.1    63.7 / 46.3
+case 1, pad, 20 pF                      80.7 / 63.9    70.5 / 76.2    78.8 / 85.9    86.8 / 82.8    91.0 / 85.0
+case 2, pad, 20 pF                      78.3 / 61.6    67.6 / 68.2    76.0 / 79.7    85.0 / 83.9    87.8 / 62.0
+case 3, pad, 20 pF                      90.2 / 92.1    69.4 / 75.7    79.9 / 88.9    128.5 / 127.9  89.8 / 84.0
 ======================================  =============  =============  =============  =============  =============
 
-The bufout interval is within 15 % at four corners and misses at sf_cold,
-where case 1 (1.2 V) takes 482 ns on the model against 338 ns. At sf_cold the
-pair runs short of headroom at a 1.2 V input (design review, finding 11). The
-creep at 1.2 V that the block runs measure 450 to 750 ns after bias_en
-(-31 Ohm) does not hold earlier in the wake, and the model's bufout settles on
-a creep of about 4 mV where the transistors' is about 1 mV.
+The bufout interval is within 15 % at every corner and load, the largest
+error +11.2 % at ss_cold.
 
-The pad interval is within 15 % at 4 of the 15 points and within 19 % at five
-more (ss_cold and ss_hot). Its waveforms agree more closely than these figures
-say. At tt with 20 pF in case 1 both pads overshoot to 1.26 V (transistors)
-and 1.28 V (model) at about 28 ns and then undershoot, the transistors' by
-0.9 mV and the model's by 2.3 mV, so the model's pad leaves the 2 mV band once
-more and its interval is 80.6 ns against 63.9 ns. At tt with 10 pF in case 1
-(undershoots of 1.65 against 2.92 mV) and with 20 pF in case 2 (1.46 against
-2.27 mV) the model misses the same way. The last exit from a 2 mV band moves
-by a large step whenever a ring of the settling grazes the band, and a model
-cannot be expected to place that ring within a fraction of a millivolt at
-every corner. The other misses are the model's own. At ff_hot with 10 pF in
-case 3 the model's pad rings back 18.3 mV above its final value against the
-transistors' 7.5 mV; at tt with 5 pF in case 3 it undershoots further (to
-0.58 V against 0.61 V) and settles 10 ns early; and at sf_cold the
-transistors' pad in case 1 with 5 pF creeps for 96 ns, as bufout does, from
-the same lack of headroom at 1.2 V.
+The pad interval is within 15 % at 5 of the 15 points and within 18 % at three
+more (ss_cold with 5 and 10 pF, ss_hot with 10 pF). Its waveforms agree more
+closely than these figures say. At tt with 20 pF in case 1 both pads overshoot,
+by 29 mV (transistors) and 48 mV (model) at about 38 ns, and then undershoot,
+the transistors' by 0.8 mV and the model's by 2.4 mV, so the model's pad leaves
+the 2 mV band once more and its interval is 80.7 ns against 63.9 ns. At tt
+with 10 pF in case 1 (undershoots of 1.65 against 2.91 mV) and with 20 pF in
+case 2 (1.46 against 2.27 mV) the model misses the same way. The last exit
+from a 2 mV band moves by a large step whenever a ring of the settling grazes
+the band, and a model cannot be expected to place that ring within a fraction
+of a millivolt at every corner. The other misses are the model's own. At
+ff_hot with 10 pF in case 3 the model's pad rings back 17.9 mV above its final
+value against the transistors' 7.5 mV; at tt with 5 pF in case 3 it
+undershoots further (to 0.58 V against 0.61 V) and settles 10 ns early; and at
+sf_cold the transistors' pad in case 1 with 5 pF creeps for 96 ns at a 1.2 V
+input, where the pair runs short of headroom (design review, finding 11),
+which the model does not.
 
-The runs took 36 to 60 s of CPU each (user plus system time of ``signoff
+The runs took 40 to 58 s of CPU each (user plus system time of ``signoff
 sim``, on this machine with up to two other simulations running): the block
-runs on the transistors 14 to 25 s, the fit 7 to 23 s (18 to 49 runs of the
-model), the three cases on the transistors 11 to 16 s and on the model under
+runs on the transistors 16 to 24 s, the fit 8 to 18 s (19 to 46 runs of the
+model), the three cases on the transistors 11 to 15 s and on the model under
 1 s.
 
 The model bench
@@ -306,7 +304,7 @@ largest magnitude as ``model.wake_error_pct`` (the locked row model_wake at
 tt, our own row model_wake_corners at every corner), the parameters and the
 time of each part.
 
-Figures of the runs of 2026-12-26 on commit 0600470 (``signoff sim
+Figures of the runs of 2026-12-26 on commit 39862ff (``signoff sim
 signoff/dewprobe.toml model --corner CORNER``, two corners at a time), the
 parameters fitted to the extracted buffer, the first wake-up time of each
 pair from the model and the second from the extracted buffer:
@@ -314,19 +312,19 @@ pair from the model and the second from the extracted buffer:
 ====================================  ================  ================  ================  ================  ================
 Figure                                tt                ss_cold           ss_hot            ff_hot            sf_cold
 ====================================  ================  ================  ================  ================  ================
-case 1 wake-up, model / trans. (us)   0.842 / 0.827     0.834 / 0.836     0.835 / 0.841     0.847 / 0.846     0.843 / 0.858
-case 2 wake-up, model / trans. (us)   0.841 / 0.839     0.831 / 0.832     0.833 / 0.837     0.846 / 0.847     0.844 / 0.829
-case 3 wake-up, model / trans. (us)   0.848 / 0.848     0.834 / 0.843     0.838 / 0.849     0.872 / 0.854     0.849 / 0.833
-case errors (%)                       +1.8, +0.1, +0.0  -0.3, -0.1, -1.1  -0.8, -0.6, -1.3  +0.1, -0.1, +2.2  -1.7, +1.9, +2.0
-model.wake_error_pct (%)              +1.8              -1.1              -1.3              +2.2              +2.0
-CPU of the run (s)                    303               307               289               293               351
+case 1 wake-up, model / trans. (us)   0.842 / 0.827     0.833 / 0.836     0.834 / 0.841     0.847 / 0.846     0.848 / 0.858
+case 2 wake-up, model / trans. (us)   0.841 / 0.839     0.831 / 0.832     0.833 / 0.837     0.846 / 0.847     0.848 / 0.829
+case 3 wake-up, model / trans. (us)   0.848 / 0.848     0.833 / 0.843     0.838 / 0.849     0.874 / 0.854     0.850 / 0.833
+case errors (%)                       +1.8, +0.1, -0.0  -0.4, -0.1, -1.1  -0.8, -0.6, -1.3  +0.1, -0.1, +2.4  -1.2, +2.2, +2.1
+model.wake_error_pct (%)              +1.8              -1.1              -1.3              +2.4              +2.2
+CPU of the run (s)                    303               327               284               289               330
 ====================================  ================  ================  ================  ================  ================
 
-Every case is within 2.2 % at every corner, within the 15 % of the locked row
+Every case is within 2.4 % at every corner, within the 15 % of the locked row
 model_wake (tt) and of our own row model_wake_corners (every corner). The
 wake-up is mostly the sequencer's cycles, which both share, so these figures
-say less about the model than the intervals above. Each run took 289 to 351 s
-of CPU, most of it the wake bench's own deck on the transistors (201 to 240 s).
+say less about the model than the intervals above. Each run took 284 to 330 s
+of CPU, most of it the wake bench's own deck on the transistors (190 to 229 s).
 
 Planted fault
 -------------
@@ -339,10 +337,10 @@ rate of at least 10 V/us. The row reads the figure from ``model_params``
 (``benches/model_params.tcl``), a command bench that makes the block runs
 alone, so that the fault reruns seconds rather than the model benches' runs.
 
-With the patch applied to a copy of commit 0600470 and built, ``model_params``
+With the patch applied to a copy of commit 39862ff and built, ``model_params``
 gave sr_rise 7.88 V/us at tt (run of 2026-12-26, extracted buffer), where the
 clean tree gives 15.52 V/us, so the row fails as it must. The added block runs
-make ``model_params`` take about 20 s a corner, where it took 12 s. The
+make ``model_params`` take about 17 s of CPU a corner, where it took 12 s. The
 sign-off's own fault check is the run named in the README.
 
 Long scan
@@ -355,14 +353,14 @@ parameters come from the block runs and the fit on the extracted buffer
 (``signoff extract``), with the kit's tt models loaded by ``.lib``. The
 sequencer runs as its gate netlist in Icarus through d_cosim, with the kit's
 functional cell models and 0.1 ns unit delays, because the kit cells would take
-about two hours: the model bench's 3.3 us under the kit cells took 59 s at tt,
+about two hours: the model bench's 3.3 us under the kit cells took 58 s at tt,
 and the scan is 141 us long. It prints each read's wake-up (pad within 2 mV of
 its level at the end of the read, from the rise of en) and its error 150 ns
 after ready, as the scan bench samples it.
 
-Run of 2026-12-26 on commit 0600470 (``make model-scan``, 67 s in all, 10 s of
+Run of 2026-12-26 on commit 39862ff (``make model-scan``, 54 s in all, 10 s of
 it the scan's ngspice run), from the model with its parameters fitted to the
-extracted buffer at tt. The largest error is 0.168 mV (read 35, channel 2 at
+extracted buffer at tt. The largest error is 0.166 mV (read 35, channel 2 at
 0.701 V), and the wake-ups lie between 0.807 and 0.840 us. The levels, wake-up
 times and errors of the 64 reads, pass by pass:
 
@@ -388,12 +386,12 @@ Pass  ch 0   ch 1   ch 2   ch 3   ch 4   ch 5   ch 6   ch 7
 ====  =====  =====  =====  =====  =====  =====  =====  =====
 1     0.840  0.819  0.822  0.815  0.817  0.820  0.810  0.817
 2     0.819  0.818  0.822  0.816  0.822  0.817  0.818  0.820
-3     0.818  0.816  0.821  0.819  0.821  0.817  0.819  0.817
+3     0.818  0.816  0.821  0.819  0.821  0.818  0.819  0.817
 4     0.817  0.819  0.820  0.807  0.819  0.820  0.816  0.820
 5     0.822  0.814  0.820  0.833  0.819  0.818  0.823  0.818
-6     0.815  0.822  0.816  0.831  0.832  0.819  0.820  0.812
+6     0.815  0.822  0.816  0.821  0.823  0.819  0.820  0.812
 7     0.821  0.833  0.809  0.818  0.817  0.816  0.822  0.818
-8     0.809  0.822  0.821  0.814  0.823  0.818  0.818  0.820
+8     0.809  0.823  0.821  0.814  0.823  0.818  0.818  0.820
 ====  =====  =====  =====  =====  =====  =====  =====  =====
 
 Error (mV):
@@ -401,14 +399,14 @@ Error (mV):
 ====  ======  ======  ======  ======  ======  ======  ======  ======
 Pass  ch 0    ch 1    ch 2    ch 3    ch 4    ch 5    ch 6    ch 7
 ====  ======  ======  ======  ======  ======  ======  ======  ======
-1     0.030   -0.086  0.099   0.055   -0.013  0.075   0.056   0.093
-2     -0.035  -0.123  0.065   0.010   0.154   0.077   0.118   -0.051
-3     -0.011  -0.070  0.041   -0.077  0.047   0.089   0.150   0.071
-4     0.003   0.072   -0.080  -0.076  -0.016  0.075   0.105   -0.046
-5     0.118   0.080   0.168   -0.044  0.022   -0.082  0.113   0.021
-6     -0.024  0.134   0.082   -0.120  0.087   -0.036  0.043   0.017
-7     0.117   -0.102  -0.097  -0.052  -0.119  -0.093  0.064   -0.034
-8     -0.027  0.150   -0.038  -0.079  0.117   0.167   0.064   -0.109
+1     0.029   -0.086  0.097   0.054   -0.014  0.073   0.055   0.092
+2     -0.035  -0.123  0.063   0.009   0.153   0.077   0.116   -0.051
+3     -0.011  -0.070  0.040   -0.077  0.046   0.088   0.149   0.071
+4     0.003   0.071   -0.080  -0.076  -0.016  0.074   0.104   -0.047
+5     0.116   0.079   0.166   -0.044  0.021   -0.082  0.112   0.021
+6     -0.024  0.132   0.081   -0.120  0.086   -0.036  0.042   0.016
+7     0.116   -0.102  -0.097  -0.052  -0.119  -0.093  0.062   -0.035
+8     -0.027  0.148   -0.038  -0.079  0.115   0.166   0.063   -0.108
 ====  ======  ======  ======  ======  ======  ======  ======  ======
 
 The error is the model's offset and finite gain alone (about 0.04 mV at
