@@ -1,4 +1,4 @@
-# Runs of the model bench, shared with make model-scan: decks, ngspice, block parameters, model card
+# Runs of the model benches, shared with make model-scan: decks, ngspice, block runs, the fit, model card
 
 proc die {message} {
     puts stderr "model: $message"
@@ -24,18 +24,44 @@ proc bench_inputs {paths} {
     }
 }
 
-# The block runs' parameters as bench figures
+# The block runs' figures and the fitted parameters as bench figures
 proc print_parameters {figures} {
     dict with figures {}
     puts [format "ron_in_kohm = %.6g" [expr {$ron_in / 1e3}]]
     puts [format "c_bus_ff = %.6g" [expr {$c_bus * 1e15}]]
+    puts [format "c_in_ff = %.6g" [expr {$c_in * 1e15}]]
     puts [format "offset_mv = %.6g" [expr {$offset * 1e3}]]
     puts [format "gain_db = %.6g" [expr {20 * log10($gain)}]]
     puts [format "f_cl_mhz = %.6g" [expr {$f_cl / 1e6}]]
+    puts [format "loop_gain_1mhz = %.6g" $a_1mhz]
+    puts [format "loop_margin_deg = %.6g" $margin]
+    puts [format "loop_crossing_mhz = %.6g" [expr {$crossing / 1e6}]]
+    puts [format "loop_margin_5p_deg = %.6g" $margin_5p]
     puts [format "sr_rise_v_per_us = %.6g" [expr {$sr_rise / 1e6}]]
     puts [format "sr_fall_v_per_us = %.6g" [expr {$sr_fall / 1e6}]]
+    puts [format "sr_fall_20p_v_per_us = %.6g" [expr {$sr_fall_20 / 1e6}]]
+    puts [format "supply_rise_ns = %.6g" [expr {$supply_rise * 1e9}]]
+    puts [format "onset_ns = %.6g" [expr {$onset * 1e9}]]
+    puts [format "wake_slope_v_per_us = %.6g" [expr {$wake_slope / 1e6}]]
+    puts [format "out_dip_mv = %.6g" [expr {$out_dip * 1e3}]]
+    puts [format "bus_dip_mv = %.6g" [expr {$bus_dip * 1e3}]]
+    puts [format "bus_dip_high_mv = %.6g" [expr {$bus_dip_high * 1e3}]]
+    puts [format "creep_slope_low_ohm = %.6g" $creep_slope_low]
+    puts [format "creep_slope_high_ohm = %.6g" $creep_slope_high]
+    puts [format "i_rest_ua = %.6g" [expr {$i_rest * 1e6}]]
     puts [format "tau_bias_ns = %.6g" [expr {$tau_bias * 1e9}]]
+    puts [format "sink_slope = %.6g" $sink_slope]
     puts [format "r_out_ohm = %.6g" $r_out]
+    foreach {name unit scale} {i_tail ua 1e6 r_z ohm 1 tau_mirror ns 1e9 c_first pf 1e12
+            c_out pf 1e12 couple_low mv 1e3 couple_high mv 1e3 y_sat share 1 coupling per_v 1 creep_low ohm 1
+            creep_high ohm 1} {
+        if {[info exists $name]} {
+            puts [format "%s_%s = %.6g" $name $unit [expr {[set $name] * $scale}]]
+        }
+    }
+    foreach name [lsort [dict keys $figures miss_*]] {
+        puts [format "fit_%s = %.3g" $name [dict get $figures $name]]
+    }
     puts [format "blocks_time_s = %.1f" $seconds]
 }
 
@@ -58,18 +84,23 @@ proc deck_body {path} {
     return [join $body \n]
 }
 
-# Runs one deck in the work folder; any error line or a non-zero exit stops the bench
-proc run_spice {name text} {
+# Runs one deck in the work folder (or `folder`); any error line, a non-zero exit or a run
+# longer than `limit` seconds stops the bench
+proc run_spice {name text {folder ""} {limit 1800}} {
     global work
-    set deck [file join $work $name.sp]
-    set log [file join $work $name.log]
+    if {$folder eq ""} {
+        set folder $work
+    }
+    file mkdir $folder
+    set deck [file join $folder $name.sp]
+    set log [file join $folder $name.log]
     set channel [open $deck w]
     puts $channel $text
     close $channel
     set here [pwd]
-    cd $work
+    cd $folder
     set start [clock milliseconds]
-    set failed [catch {exec ngspice -b $deck > $log 2>@1} detail]
+    set failed [catch {exec timeout $limit ngspice -b $deck > $log 2>@1} detail]
     set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
     cd $here
     set channel [open $log]
@@ -83,40 +114,356 @@ proc run_spice {name text} {
     return [list $output $seconds]
 }
 
-# Block runs on the core alone (benches/model_blocks.sp); returns the model's parameters.
-# The edge times and level windows are those of that deck.
+# Block runs on the core alone (benches/model_blocks.sp) on the transistors
 proc block_parameters {header netlist} {
     global work
     set text "dewprobe model parameters\n.include $header\n.include $netlist\n[deck_body benches/model_blocks.sp]"
     lassign [run_spice model_blocks $text] output seconds
-    if {[catch {
-        set op [model::printed $output {offset_v read_current_a}]
-        set ac [model::read_columns [file join $work model_ac.txt] 15]
-        set tran [model::read_columns [file join $work model_tran.txt] 4]
-        set figures [model::ac_figures $ac 10e3 10e-12]
-        set figures [dict merge $figures [model::tran_figures $tran 20.625e-9 1020e-9 \
-            [dict get $op read_current_a] 1200e-9 1500e-9]]
-        dict set figures offset [dict get $op offset_v]
-        dict set figures seconds $seconds
-    } message]} {
+    if {[catch {set figures [block_figures $output $work]} message]} {
         die "model_blocks: $message"
+    }
+    dict set figures seconds $seconds
+    return $figures
+}
+
+# The block runs' figures, keyed by the model parameters that they give or fit. The edges,
+# windows and loads are those of benches/model_blocks.sp: wake at 20 ns and an empty 10 pF
+# pad at 1020 ns in the first transient; wake at 1.2 V, an empty 20 pF pad at 780 ns and a
+# fall at 1000 ns in the second; the pad held above the input in the third.
+proc block_figures {output folder} {
+    set edge 20.625e-9
+    set op [model::printed $output {offset_v read_current_a}]
+    set ac [model::read_columns [file join $folder model_ac.txt] 15]
+    set tran [model::read_columns [file join $folder model_tran.txt] 10]
+    set fall [model::read_columns [file join $folder model_fall.txt] 8]
+    set sink [model::read_columns [file join $folder model_sink.txt] 2]
+
+    set figures [model::ac_figures $ac 10e3 10e-12]
+    set figures [dict merge $figures [model::loop_figures $ac]]
+    set loop [model::loop_figures [model::read_columns [file join $folder model_ac_5p.txt] 15]]
+    dict set figures margin_5p [dict get $loop margin]
+    set steps [model::tran_figures $tran $edge 1020e-9 [dict get $op read_current_a] 1200e-9 1500e-9]
+    dict set figures sr_rise [dict get $steps sr_rise]
+    dict set figures sr_fall [dict get $steps sr_fall]
+    dict set figures supply_rise [dict get $steps tau_bias]
+    dict set figures offset [dict get $op offset_v]
+
+    set times [model::column $tran 0]
+    lassign [model::wake_rise $times [model::column $tran 7] $edge 900e-9 1000e-9] onset wake_slope
+    dict set figures onset $onset
+    dict set figures wake_slope $wake_slope
+    dict set figures out_dip [model::dip $times [model::column $tran 7] 1020e-9 40e-9]
+    dict set figures bus_dip [model::dip $times [model::column $tran 9] 1020e-9 40e-9]
+    set from [creep_start $times [model::column $tran 5] $edge 1010e-9]
+    dict set figures creep_slope_low [model::window_slope $times [model::column $tran 3] \
+        [model::column $tran 5] $from 1010e-9]
+    set times [model::column $fall 0]
+    set from [creep_start $times [model::column $fall 5] $edge 770e-9]
+    dict set figures creep_slope_high [model::window_slope $times [model::column $fall 3] \
+        [model::column $fall 5] $from 770e-9]
+    dict set figures sr_fall_20 [model::fall_slope $times [model::column $fall 1] 890e-9 1190e-9]
+    dict set figures bus_dip_high [model::dip $times [model::column $fall 7] 780e-9 40e-9]
+
+    set curve [model::sink_curve [model::column $sink 0] [model::column $sink 1] $edge]
+    dict set figures i_rest [dict get $curve rest]
+    dict set figures tau_bias [dict get $curve tau]
+    dict set figures sink_slope [dict get $curve slope]
+
+    # the first stage's transconductance from the loop gain's integrator line at 1 MHz, with
+    # the model's Cc
+    dict set figures gm_first [expr {2 * acos(-1) * 1e6 * [dict get $figures a_1mhz] * 2.44e-12}]
+    return $figures
+}
+
+# Start of the creep's window: 20 ns after the input error's last entry into 10 mV of its
+# mean over the 50 ns that end at `to`, once the wake's ramp and ring are over
+proc creep_start {times errors edge to} {
+    lassign [model::settle_time $times $errors $edge $to 10e-3 50e-9] settle
+    return [expr {$edge + $settle + 20e-9}]
+}
+
+# The same block runs on the model, in their own folder. The model leaves the ibias pin
+# unloaded, so these runs drop the bias generator and with it the kit's device models, and
+# take only the header's parameters and temperature; that halves each run of the fit.
+proc model_block_figures {header osdi card} {
+    global work
+    set folder [file join $work fit]
+    file mkdir $folder
+    set core_file [file join $folder model_core.spice]
+    write_core $core_file $card
+    set settings {}
+    foreach line [logical_lines $header] {
+        if {[regexp -nocase {^\.(param|temp|options?)\M} $line]} {
+            lappend settings $line
+        }
+    }
+    set body {}
+    foreach line [split [deck_body benches/model_blocks.sp] \n] {
+        if {[string match "*spice/dewprobe_core.spice" $line] || [string match "*lib/ibias_gen.spice" $line]
+                || [string match -nocase "xgen *" $line]} {
+            continue
+        }
+        lappend body $line
+    }
+    set text "dewprobe model parameters on the model\n.control\npre_osdi $osdi\n.endc\n[join $settings \n]\n.include $core_file\n[join $body \n]"
+    lassign [run_spice model_blocks $text $folder 60] output seconds
+    if {[catch {set figures [block_figures $output $folder]} message]} {
+        die "model_blocks on the model: $message"
     }
     return $figures
 }
 
-# dewprobe_core as its Verilog-A model with these parameters, written to `path`
-proc write_core {path figures} {
-    dict with figures {}
+# Parameters that no block figure gives alone, fitted until the model's block runs give the
+# transistors' figures as nearly as they can: i_tail to the 10 pF rise; r_z, c_first and
+# tau_mirror to the loop's phase margin with 10 and 5 pF and its unity crossing with 10 pF;
+# c_out and v_couple to the dips of bufout and of the bus when out_en connects an empty pad; y_sat to the onset of the wake, coupling to
+# the rise of the supply current, and the creep at 0.7 and 1.2 V to the slopes of the input
+# error against the supply current while the bias settles. The creep takes either sign and is
+# fitted as it is, the others on their logarithm. Each figure's miss is counted in units of
+# its tolerance, relative but for the margin in degrees.
+set model_fits {
+    i_tail     sr_rise     40e-6 0.005 relative log
+    r_z        margin      2000  0.3   absolute log
+    c_first    margin_5p   1.5e-12 0.3 absolute log
+    tau_mirror crossing    2e-9  0.01  relative log
+    c_out      out_dip     0.5e-12 0.02 relative log
+    couple_low  bus_dip      0.15 0.02 relative log
+    couple_high bus_dip_high 0.15 0.02 relative log
+    y_sat      onset       0.6   0.01  relative log
+    coupling   supply_rise 0.4   0.01  relative log
+    creep_low  creep_slope_low  -5 0.02 relative linear
+    creep_high creep_slope_high -8 0.02 relative linear
+}
+
+# Solves A x = b by Gaussian elimination with partial pivoting; A is a list of rows
+proc solve_linear {matrix vector} {
+    set n [llength $vector]
+    for {set i 0} {$i < $n} {incr i} {
+        lset matrix $i [lmap value [concat [lindex $matrix $i] [lindex $vector $i]] {expr {double($value)}}]
+    }
+    for {set column 0} {$column < $n} {incr column} {
+        set pivot $column
+        for {set row [expr {$column + 1}]} {$row < $n} {incr row} {
+            if {abs([lindex $matrix $row $column]) > abs([lindex $matrix $pivot $column])} {
+                set pivot $row
+            }
+        }
+        if {abs([lindex $matrix $pivot $column]) < 1e-300} {
+            error "singular system"
+        }
+        set swap [lindex $matrix $pivot]
+        lset matrix $pivot [lindex $matrix $column]
+        lset matrix $column $swap
+        for {set row [expr {$column + 1}]} {$row < $n} {incr row} {
+            set factor [expr {[lindex $matrix $row $column] / [lindex $matrix $column $column]}]
+            for {set k $column} {$k <= $n} {incr k} {
+                lset matrix $row $k [expr {[lindex $matrix $row $k] - $factor * [lindex $matrix $column $k]}]
+            }
+        }
+    }
+    set x [lrepeat $n 0.0]
+    for {set row [expr {$n - 1}]} {$row >= 0} {incr row -1} {
+        set sum [lindex $matrix $row $n]
+        for {set k [expr {$row + 1}]} {$k < $n} {incr k} {
+            set sum [expr {$sum - [lindex $matrix $row $k] * [lindex $x $k]}]
+        }
+        lset x $row [expr {$sum / [lindex $matrix $row $row]}]
+    }
+    return $x
+}
+
+# Misses of the figures in units of their tolerance
+proc fit_misses {fits figures targets} {
+    set misses {}
+    foreach {name figure start tolerance kind space} $fits {
+        set want [dict get $targets $figure]
+        set allowed [expr {$kind eq "relative" ? $tolerance * abs($want) : $tolerance}]
+        lappend misses [expr {([dict get $figures $figure] - $want) / $allowed}]
+    }
+    return $misses
+}
+
+# Parameter values from the fit's coordinates: the logarithm of a positive parameter, or a
+# signed one in units of `unit`
+proc fit_values {fits x unit} {
+    set values {}
+    foreach {name figure start tolerance kind space} $fits coordinate $x {
+        dict set values $name [expr {$space eq "log" ? exp($coordinate) : $coordinate * $unit}]
+    }
+    return $values
+}
+
+proc sum_of_squares {values} {
+    set sum 0.0
+    foreach value $values {
+        set sum [expr {$sum + $value * $value}]
+    }
+    return $sum
+}
+
+# Least-squares fit of the misses, Levenberg-Marquardt on a Jacobian that comes from steps of
+# 0.05 in the coordinates and is then kept by Broyden's update. `evaluate` is a command prefix
+# that takes a dict of parameter values and returns the figures; `fits` holds name, figure,
+# start, tolerance, its kind and the parameter's space (log for a positive one, linear for one
+# of either sign, moving in units of `unit`) for each. It stops when every figure is within
+# its tolerance, when three steps in a row gain less than 1 % of the sum of squares each, or
+# after `limit` runs of the model, and returns the best values, their misses and the count
+# of runs.
+proc least_squares_fit {evaluate fits targets limit {unit 1.0}} {
+    set x {}
+    foreach {name figure start tolerance kind space} $fits {
+        if {$space ni {log linear}} {
+            error "$name: space must be log or linear, not $space"
+        }
+        lappend x [expr {$space eq "log" ? log($start) : $start / $unit}]
+    }
+    set n [llength $x]
+    set m [expr {[llength $fits] / 6}]
+    set runs 0
+    set misses [fit_misses $fits [{*}$evaluate [fit_values $fits $x $unit]] $targets]
+    incr runs
+    set cost [sum_of_squares $misses]
+
+    # first Jacobian, column by column
+    set columns {}
+    for {set j 0} {$j < $n} {incr j} {
+        set probe $x
+        lset probe $j [expr {[lindex $x $j] + 0.05}]
+        set shifted [fit_misses $fits [{*}$evaluate [fit_values $fits $probe $unit]] $targets]
+        incr runs
+        lappend columns [lmap a $shifted b $misses {expr {($a - $b) / 0.05}}]
+    }
+    set jacobian {}
+    for {set i 0} {$i < $m} {incr i} {
+        lappend jacobian [lmap column $columns {lindex $column $i}]
+    }
+
+    set damping 1e-3
+    set slow 0
+    while {1} {
+        set worst 0.0
+        foreach miss $misses {
+            set worst [expr {max($worst, abs($miss))}]
+        }
+        if {$worst <= 1.0 || $runs >= $limit} {
+            break
+        }
+
+        # (J'J + damping diag(J'J)) step = -J'm
+        set normal {}
+        set gradient {}
+        for {set a 0} {$a < $n} {incr a} {
+            set row {}
+            for {set b 0} {$b < $n} {incr b} {
+                set sum 0.0
+                for {set i 0} {$i < $m} {incr i} {
+                    set sum [expr {$sum + [lindex $jacobian $i $a] * [lindex $jacobian $i $b]}]
+                }
+                lappend row $sum
+            }
+            lappend normal $row
+            set sum 0.0
+            for {set i 0} {$i < $m} {incr i} {
+                set sum [expr {$sum - [lindex $jacobian $i $a] * [lindex $misses $i]}]
+            }
+            lappend gradient $sum
+        }
+        for {set a 0} {$a < $n} {incr a} {
+            set diagonal [lindex $normal $a $a]
+            lset normal $a $a [expr {$diagonal + $damping * max($diagonal, 1e-9)}]
+        }
+        if {[catch {set step [solve_linear $normal $gradient]}]} {
+            break
+        }
+        set largest 0.0
+        foreach value $step {
+            set largest [expr {max($largest, abs($value))}]
+        }
+        if {$largest > log(2)} {
+            set step [lmap value $step {expr {$value * log(2) / $largest}}]
+        }
+        set next [lmap a $x b $step {expr {$a + $b}}]
+        set new_misses [fit_misses $fits [{*}$evaluate [fit_values $fits $next $unit]] $targets]
+        incr runs
+        set new_cost [sum_of_squares $new_misses]
+
+        # Broyden: J += (dm - J dx) dx' / (dx' dx)
+        set norm [sum_of_squares $step]
+        for {set i 0} {$i < $m} {incr i} {
+            set predicted 0.0
+            for {set j 0} {$j < $n} {incr j} {
+                set predicted [expr {$predicted + [lindex $jacobian $i $j] * [lindex $step $j]}]
+            }
+            set surprise [expr {[lindex $new_misses $i] - [lindex $misses $i] - $predicted}]
+            for {set j 0} {$j < $n} {incr j} {
+                lset jacobian $i $j [expr {[lindex $jacobian $i $j] + $surprise * [lindex $step $j] / $norm}]
+            }
+        }
+
+        if {$new_cost < $cost} {
+            set gain [expr {($cost - $new_cost) / $cost}]
+            set x $next
+            set misses $new_misses
+            set cost $new_cost
+            set damping [expr {max($damping / 3.0, 1e-6)}]
+            set slow [expr {$gain < 0.01 ? $slow + 1 : 0}]
+            if {$slow >= 3} {
+                break
+            }
+        } else {
+            set damping [expr {$damping * 4.0}]
+        }
+    }
+    return [list [fit_values $fits $x $unit] $misses $runs]
+}
+
+# Block figures, then the fitted parameters; returns the model card and the figures, with
+# each fitted figure's miss in units of its tolerance
+proc fit_parameters {header netlist osdi} {
+    global model_fits
+    set figures [block_parameters $header $netlist]
+    set card [dict filter $figures key ron_in c_bus c_in offset gain gm_first i_rest tau_bias sink_slope r_out]
+    set begin [clock milliseconds]
+
+    # the tail from the 10 pF rise through the model's Cc as the fit's start
+    set fits {}
+    foreach {name figure start tolerance kind space} $model_fits {
+        if {$name eq "i_tail"} {
+            set start [expr {2.44e-12 * [dict get $figures sr_rise]}]
+        }
+        lappend fits $name $figure $start $tolerance $kind $space
+    }
+    if {[catch {lassign [least_squares_fit [list fit_evaluate $header $osdi $card] $fits $figures 60 10.0] \
+            fitted misses runs} message]} {
+        die $message
+    }
+    foreach {name figure start tolerance kind space} $model_fits miss $misses {
+        dict set figures miss_$figure $miss
+    }
+    dict set figures fit_runs $runs
+    dict set figures fit_seconds [expr {([clock milliseconds] - $begin) / 1000.0}]
+    set card [dict merge $card $fitted]
+    return [list $card [dict merge $figures $fitted]]
+}
+
+proc fit_evaluate {header osdi card values} {
+    return [model_block_figures $header $osdi [dict merge $card $values]]
+}
+
+# dewprobe_core as its Verilog-A model with the parameters of `card`, written to `path`
+proc write_core {path card} {
     set channel [open $path w]
     puts $channel "* dewprobe_core as its Verilog-A model, parameters from model_blocks"
     puts $channel ".subckt dewprobe_core in0 in1 in2 in3 in4 in5 in6 in7 pad ibias bias_en chan_en"
     puts $channel "+ chan_sel0 chan_sel1 chan_sel2 out_en vdd vss"
     puts $channel "ncore in0 in1 in2 in3 in4 in5 in6 in7 pad ibias bias_en chan_en"
-    puts $channel "+ chan_sel0 chan_sel1 chan_sel2 out_en vdd vss dewprobe_core_fit"
+    puts $channel "+ chan_sel0 chan_sel1 chan_sel2 out_en vdd vss bus bufout dewprobe_core_fit"
     puts $channel ".ends dewprobe_core"
-    puts $channel [format {.model dewprobe_core_fit dewprobe_core ron_in=%.6g c_bus=%.6g offset=%.6g gain=%.6g
-+ f_cl=%.6g sr_rise=%.6g sr_fall=%.6g tau_bias=%.6g r_out=%.6g c_load=10p} \
-        $ron_in $c_bus $offset $gain $f_cl $sr_rise $sr_fall $tau_bias $r_out]
+    set line ".model dewprobe_core_fit dewprobe_core"
+    dict for {name value} $card {
+        append line [format " %s=%.6g" $name $value]
+    }
+    puts $channel $line
     close $channel
 }
 

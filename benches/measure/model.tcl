@@ -195,6 +195,32 @@ proc model::switch_figures {source pin bus r_source frequency} {
     return [list $ron $c_bus]
 }
 
+# Bus capacitance to ground and the input pair's capacitance from the bus to the output, from
+# the bus admittance Y = jw (c_bus + c_in (1 - H)) at two frequencies, H = bufout / bus. The
+# source drives the pin through r_source; below the loop's crossing the output follows the
+# bus and hides c_in, near it the output lags and c_in shows.
+proc model::input_capacitance {low high r_source} {
+    set pi [expr {acos(-1)}]
+    set terms {}
+    foreach row [list $low $high] {
+        set omega [expr {2 * $pi * [lindex $row 0]}]
+        set current [cdiv [csub [lrange $row 1 2] [lrange $row 4 5]] [list $r_source 0.0]]
+        # Y / jw
+        set capacitance [cdiv [cdiv $current [lrange $row 7 8]] [list 0.0 $omega]]
+        set h [cdiv [lrange $row 10 11] [lrange $row 7 8]]
+        lappend terms [list $capacitance $h]
+    }
+    lassign $terms first second
+    lassign $first c1 h1
+    lassign $second c2 h2
+    set c_in [lindex [cdiv [csub $c2 $c1] [csub $h1 $h2]] 0]
+    set c_bus [expr {[lindex $c1 0] - $c_in * (1.0 - [lindex $h1 0])}]
+    if {$c_bus <= 0 || $c_in < 0} {
+        error "bus [format %.4g $c_bus] F and input [format %.4g $c_in] F capacitances must be positive"
+    }
+    return [dict create c_bus $c_bus c_in $c_in]
+}
+
 # Finite gain from the unity-gain transfer H = out/in at a low frequency: A = H / (1 - H)
 proc model::finite_gain {input output} {
     set h [cdiv $output $input]
@@ -273,6 +299,9 @@ proc model::ac_figures {rows r_source c_load} {
     set row [at_frequency $rows 1e6]
     lassign [switch_figures [lrange $row 1 2] [lrange $row 4 5] [lrange $row 7 8] $r_source 1e6] ron c_bus
     set r_out [series_resistance [lrange $row 10 11] [lrange $row 13 14] $c_load 1e6]
+    set input [input_capacitance $row [at_frequency $rows [expr {pow(10, 7.5)}]] $r_source]
+    set c_bus [dict get $input c_bus]
+    set c_in [dict get $input c_in]
     set row [at_frequency $rows 10]
     set gain [finite_gain [lrange $row 7 8] [lrange $row 10 11]]
     set frequencies {}
@@ -282,7 +311,7 @@ proc model::ac_figures {rows r_source c_load} {
         lappend magnitudes [expr {[cabs [lrange $row 10 11]] / [cabs [lrange $row 7 8]]}]
     }
     set f_cl [corner_frequency $frequencies $magnitudes]
-    return [dict create ron_in $ron c_bus $c_bus gain $gain f_cl $f_cl r_out $r_out]
+    return [dict create ron_in $ron c_bus $c_bus c_in $c_in gain $gain f_cl $f_cl r_out $r_out]
 }
 
 # Parameters from the transient table of model_blocks: time, pad, time, supply current
@@ -338,4 +367,196 @@ proc model::settle_time {times values t0 end band window} {
         error "the signal never leaves the band after $t0"
     }
     return [list [expr {$exit - $t0}] $final]
+}
+
+# Open-loop gain A = H / (1 - H) of the unity-gain buffer from the AC table of model_blocks
+# (H = bufout / bus): |A| at 1 MHz, the unity crossing, the phase margin there, and the phase
+# of A at three times the crossing (phase_far, in degrees, unwrapped from the crossing)
+proc model::loop_figures {rows} {
+    set previous ""
+    set a_1mhz ""
+    set crossing ""
+    foreach row $rows {
+        set frequency [lindex $row 0]
+        set h [cdiv [lrange $row 10 11] [lrange $row 7 8]]
+        set a [cdiv $h [csub {1.0 0.0} $h]]
+        set magnitude [cabs $a]
+        set phase [expr {atan2([lindex $a 1], [lindex $a 0]) * 180 / acos(-1)}]
+        if {abs($frequency - 1e6) <= 1e-6 * 1e6} {
+            set a_1mhz $magnitude
+        }
+        if {$previous ne ""} {
+            lassign $previous f0 m0 p0
+            # phase unwrapped across the step
+            set step [expr {$phase - fmod($p0, 360.0)}]
+            while {$step > 180} {
+                set step [expr {$step - 360}]
+            }
+            while {$step < -180} {
+                set step [expr {$step + 360}]
+            }
+            set phase [expr {$p0 + $step}]
+            if {$crossing eq "" && $m0 >= 1 && $magnitude < 1} {
+                if {$a_1mhz eq ""} {
+                    error "the loop gain crosses unity below 1 MHz"
+                }
+                set share [expr {log($m0) / (log($m0) - log($magnitude))}]
+                set crossing [expr {exp(log($f0) + $share * (log($frequency) - log($f0)))}]
+                set margin [expr {180 + $p0 + $share * $step}]
+                set far [expr {3 * $crossing}]
+            }
+            if {$crossing ne "" && $f0 <= $far && $frequency > $far} {
+                set share [expr {(log($far) - log($f0)) / (log($frequency) - log($f0))}]
+                return [dict create a_1mhz $a_1mhz crossing $crossing margin $margin \
+                    phase_far [expr {$p0 + $share * $step}]]
+            }
+        }
+        set previous [list $frequency $magnitude $phase]
+    }
+    if {$crossing eq ""} {
+        error "the loop gain never falls through unity"
+    }
+    error "the sweep ends below three times the unity crossing"
+}
+
+# Least-squares slope of y against x over the samples with time within from..to
+proc model::window_slope {times xs ys from to} {
+    set n 0
+    set sx 0.0
+    set sy 0.0
+    set sxx 0.0
+    set sxy 0.0
+    foreach t $times x $xs y $ys {
+        if {$t < $from || $t > $to} {
+            continue
+        }
+        incr n
+        set sx [expr {$sx + $x}]
+        set sy [expr {$sy + $y}]
+        set sxx [expr {$sxx + $x * $x}]
+        set sxy [expr {$sxy + $x * $y}]
+    }
+    set spread [expr {$n * $sxx - $sx * $sx}]
+    if {$n < 3 || $spread <= 0} {
+        error "no spread of x between $from and $to"
+    }
+    return [expr {($n * $sxy - $sx * $sy) / $spread}]
+}
+
+# Sink current after the bias edge as exp(-a exp(-t / tau)) of its rest value (the mean of the
+# last 100 ns): tau and a from a straight line through ln(-ln(share)) for shares 0.2 to 0.9
+proc model::sink_curve {times currents edge} {
+    set end [lindex $times end]
+    set rest [average $times $currents [expr {$end - 100e-9}] $end]
+    if {$rest <= 0} {
+        error "rest current [format %.4g $rest] A is not positive"
+    }
+    set xs {}
+    set ys {}
+    set used {}
+    foreach t $times current $currents {
+        set share [expr {$current / $rest}]
+        if {$t > $edge && $share >= 0.2 && $share <= 0.9} {
+            lappend xs [expr {$t - $edge}]
+            lappend ys [expr {log(-log($share))}]
+            lappend used $t
+        }
+    }
+    if {[llength $xs] < 3} {
+        error "the sink current never rises through 20 to 90 % of its rest value"
+    }
+    set slope [window_slope $used $xs $ys [lindex $used 0] [lindex $used end]]
+    if {$slope >= 0} {
+        error "the sink current does not rise"
+    }
+    set count [llength $xs]
+    set mean_x [expr {[tcl::mathop::+ {*}$xs] / $count}]
+    set mean_y [expr {[tcl::mathop::+ {*}$ys] / $count}]
+    return [dict create rest $rest tau [expr {-1.0 / $slope}] \
+        slope [expr {exp($mean_y - $slope * $mean_x)}]]
+}
+
+# 80 to 20 % slope of one falling step, in V/s, positive: settled levels are the means over
+# the 100 ns after high_from and after low_from, the edge is searched after the high window
+proc model::fall_slope {times values high_from low_from} {
+    set high [average $times $values $high_from [expr {$high_from + 100e-9}]]
+    set low [average $times $values $low_from [expr {$low_from + 100e-9}]]
+    set step [expr {$high - $low}]
+    if {$step <= 0} {
+        error "the low level [format %.4g $low] is not below the high level [format %.4g $high]"
+    }
+    set start [expr {$high_from + 100e-9}]
+    set fall80 [crossing $times $values [expr {$low + 0.8 * $step}] $start fall]
+    set fall20 [crossing $times $values [expr {$low + 0.2 * $step}] $start fall]
+    return [expr {0.6 * $step / ($fall20 - $fall80)}]
+}
+
+# Onset and slope of a wake toward the level settled over from..to: the last rises through
+# 30, 50 and 70 % of it ahead of its first rise through 90 %, so that a bump early in the
+# wake is passed over. Returns the time from the edge to 50 % and the 30 to 70 % slope.
+proc model::wake_rise {times values edge from to} {
+    set level [average $times $values $from $to]
+    if {$level <= 0} {
+        error "settled level [format %.4g $level] is not positive"
+    }
+    set top [crossing $times $values [expr {0.9 * $level}] $edge rise]
+    set low [last_rise $times $values [expr {0.3 * $level}] $edge $top]
+    set middle [last_rise $times $values [expr {0.5 * $level}] $edge $top]
+    set high [last_rise $times $values [expr {0.7 * $level}] $edge $top]
+    return [list [expr {$middle - $edge}] [expr {0.4 * $level / ($high - $low)}]]
+}
+
+# Largest drop of a signal below its mean over the 20 ns ahead of an edge, within `span` after it
+proc model::dip {times values edge span} {
+    set level [average $times $values [expr {$edge - 20e-9}] $edge]
+    set lowest $level
+    foreach t $times value $values {
+        if {$t >= $edge && $t <= $edge + $span && $value < $lowest} {
+            set lowest $value
+        }
+    }
+    return [expr {$level - $lowest}]
+}
+
+# The two analog intervals of a read, from columns time, bias_en, time, out_en, time, bufout,
+# time, pad: bias_en to bufout within `band` of its mean over the 50 ns that end 5 ns ahead
+# of out_en, and out_en to the pad within `band` of its mean over the last `window`. Edges are
+# the control pins' crossings of half of `supply`. A signal whose last entry into its band
+# lies inside its own averaging window has not settled, and fails.
+proc model::intervals {rows supply band window} {
+    set times [column $rows 0]
+    set bufout [column $rows 5]
+    set pad [column $rows 7]
+    set half [expr {$supply / 2.0}]
+    set bias_edge [crossing $times [column $rows 1] $half [lindex $times 0] rise]
+    set out_edge [crossing $times [column $rows 3] $half [lindex $times 0] rise]
+    if {$out_edge <= $bias_edge} {
+        error "out_en rises before bias_en"
+    }
+    set end [expr {$out_edge - 5e-9}]
+    lassign [settle_time $times $bufout $bias_edge $end $band 50e-9] bufout_time bufout_final
+    if {$bias_edge + $bufout_time > $end - 50e-9} {
+        error "bufout is still outside its band within 55 ns of out_en"
+    }
+    set last [lindex $times end]
+    lassign [settle_time $times $pad $out_edge $last $band $window] pad_time pad_final
+    if {$out_edge + $pad_time > $last - $window} {
+        error "the pad is still outside its band in the last [format %.3g $window] s"
+    }
+    set pad_start [average $times $pad [expr {$out_edge - 10e-9}] [expr {$out_edge - 5e-9}]]
+    return [dict create bufout $bufout_time pad $pad_time bufout_final $bufout_final \
+        pad_final $pad_final pad_start $pad_start]
+}
+
+# A SPICE number with its scale suffix (2m, 200n, 1.5meg) as a plain number
+proc model::spice_number {text} {
+    if {![regexp -nocase {^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?$} $text -> mantissa suffix]} {
+        error "'$text' is not a SPICE number"
+    }
+    set scales {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
+    set scale 1.0
+    if {$suffix ne ""} {
+        set scale [dict get $scales [string tolower $suffix]]
+    }
+    return [expr {$mantissa * $scale}]
 }
