@@ -140,14 +140,18 @@ write_core $core_file $card
 
 # wake-up of the model under the sequencer's kit cells
 lassign [model_wake_deck $core_file] text numbers
-lassign [run_spice model_wake $text] output model_seconds
+if {[catch {lassign [run_spice model_wake $text] output model_seconds} message]} {
+    die $message
+}
 if {[catch {set model_times [case_times $output $numbers]} message]} {
     die "model_wake: $message"
 }
 
 # wake-up of the transistors, the same deck
 lassign [wake_deck "dewprobe wake-up, transistors" ".include $header\n.include $netlist"] text numbers
-lassign [run_spice transistor_wake $text] output transistor_seconds
+if {[catch {lassign [run_spice transistor_wake $text] output transistor_seconds} message]} {
+    die $message
+}
 if {[catch {set transistor_times [case_times $output $numbers]} message]} {
     die "transistor_wake: $message"
 }

@@ -68,6 +68,18 @@ let read_current_a = -i(vdd)
 echo "offset_v = $&offset_v"
 echo "read_current_a = $&read_current_a"
 
+* the same with 10 kOhm from the pad to ground: the source's extra current moves the first
+* stage's output, and its finite gain shows at the input
+alterparam r_force=10k
+reset
+op
+let offset_load_v = v(xdut.bufout) - v(xdut.bus)
+let load_current_a = v(pad) / 10k
+echo "offset_load_v = $&offset_load_v"
+echo "load_current_a = $&load_current_a"
+alterparam r_force=1e12
+reset
+
 * Frequencies fall on whole decades, which the measurements ask for. The loop is also taken
 * with 5 pF on the pad.
 ac dec 20 10 1g
@@ -107,7 +119,7 @@ alterparam cload=10p
 alterparam v_force=1.2
 alterparam r_force=1
 reset
-tran 0.5n 1u 0 0.5n
+tran 0.5n 1.4u 0 0.5n
 let sink_a = -i(vforce)
 wrdata model_sink.txt sink_a
 .endc

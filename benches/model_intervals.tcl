@@ -79,13 +79,17 @@ write_core $core_file $card
 
 # the cases on the transistors, then on the model
 set text [intervals_deck "dewprobe analog intervals, transistors" ".include $header\n.include $netlist" "" $cases]
-lassign [run_spice transistor_intervals $text [file join $work transistor]] output transistor_seconds
+if {[catch {lassign [run_spice transistor_intervals $text [file join $work transistor]] output transistor_seconds} message]} {
+    die $message
+}
 if {[catch {set transistor [case_intervals [file join $work transistor] $cases $band]} message]} {
     die "transistor_intervals: $message"
 }
 set text [intervals_deck "dewprobe analog intervals, model" ".control\npre_osdi $osdi\n.endc\n.include $header" \
     ".include $core_file" $cases]
-lassign [run_spice model_intervals $text [file join $work model]] output model_seconds
+if {[catch {lassign [run_spice model_intervals $text [file join $work model]] output model_seconds} message]} {
+    die $message
+}
 if {[catch {set model [case_intervals [file join $work model] $cases $band]} message]} {
     die "model_intervals: $message"
 }

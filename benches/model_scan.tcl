@@ -128,7 +128,9 @@ lappend deck \
     "cbias ibias 0 20f" "cpad pad 0 10p" \
     ".tran 1n [format %.4e $stop] 0 2n" \
     ".control" "save v(pad) v(en) v(ready)" "run" "wrdata scan_wave.txt v(pad) v(en) v(ready)" ".endc" ".end"
-lassign [run_spice scan [join $deck \n]] output seconds
+if {[catch {lassign [run_spice scan [join $deck \n]] output seconds} message]} {
+    die $message
+}
 
 # each read: error at 150 ns after ready, as the scan bench takes it; wake-up to 2 mV from en
 if {[catch {

@@ -11,7 +11,7 @@ module dewprobe_core(in0, in1, in2, in3, in4, in5, in6, in7, pad, ibias, bias_en
     inout vdd, vss, bus, bufout;
     electrical in0, in1, in2, in3, in4, in5, in6, in7, pad, ibias;
     electrical bias_en, chan_en, chan_sel0, chan_sel1, chan_sel2, out_en, vdd, vss;
-    electrical bus, bufout, first, miller, deficit, mirror;
+    electrical bus, bufout, first, miller, mirror, bias, gate, clock;
 
     // measured by the model bench's block runs (model_blocks) at each corner
     parameter real ron_in = 20e3 from (0:inf);
@@ -19,26 +19,28 @@ module dewprobe_core(in0, in1, in2, in3, in4, in5, in6, in7, pad, ibias, bias_en
     parameter real c_in = 0 from [0:inf);
     parameter real offset = 0.0;
     parameter real gain = 1000 from (1:inf);
-    parameter real i_tail = 40e-6 from (0:inf);
     parameter real gm_first = 500e-6 from (0:inf);
-    parameter real i_rest = 350e-6 from (0:inf);
-    parameter real tau_bias = 100e-9 from (0:inf);
-    parameter real sink_slope = 10 from (0:inf);
+    parameter real a_first = 100 from (0:inf);
+    parameter real i_rest = 175e-6 from (0:inf);
+    parameter real tau_bias = 20e-9 from (0:inf);
+    parameter real t_half = 100e-9 from (0:inf);
+    parameter real window = 350e-9 from (0:inf);
+    parameter real tau_gate = 150e-9 from (0:inf);
+    parameter real gate_step = 0.0;
     parameter real r_out = 350 from (0:inf);
 
     // fitted by simulating the block runs on the model
+    parameter real i_tail = 40e-6 from (0:inf);
     parameter real r_z = 2e3 from [0:inf);
     parameter real tau_mirror = 3e-9 from (0:inf);
     parameter real c_first = 1e-12 from (0:inf);
     parameter real c_out = 100e-15 from (0:inf);
     parameter real couple_low = 0.15 from (0:inf);
     parameter real couple_high = 0.15 from (0:inf);
-    parameter real y_sat = 0.5 from (0:inf);
-    parameter real coupling = 0.3 from [0:inf);
-    parameter real creep_low = 0;
-    parameter real creep_high = 0;
+    parameter real coupling_wake = 5.0 from [0:inf);
+    parameter real coupling = 10.0 from [0:inf);
 
-    // the block runs' conditions: offset and gain at 0.95 V, creep at 0.7 and 1.2 V
+    // the block runs' conditions: offset and gain at 0.95 V, input coupling at 0.7 and 1.2 V
     parameter real v_mid = 0.95;
     parameter real v_low = 0.7;
     parameter real v_high = 1.2;
@@ -54,10 +56,12 @@ module dewprobe_core(in0, in1, in2, in3, in4, in5, in6, in7, pad, ibias, bias_en
     parameter real r_sleep = 10e3 from (0:inf);
     parameter real g_leak = 1e-9 from (0:inf);
     parameter real g_min = 1e-12 from (0:inf);
+    parameter real t_short = 1e-9 from (0:inf);
 
     real half, bias_on, chan_on, out_on, s0, s1, s2;
     real w0, w1, w2, w3, w4, w5, w6, w7;
-    real y, tail, sink, creep, level, v_couple, z, rise, v_diff, overdrive, i_source, i_sink, i_pair, i_mirror;
+    real u_start, open, closed, tail, sink, level, v_couple, z, rise, v_rest, v_diff, overdrive;
+    real i_source, i_sink, i_pair, i_mirror;
 
     analog begin
         // control levels
@@ -106,27 +110,32 @@ module dewprobe_core(in0, in1, in2, in3, in4, in5, in6, in7, pad, ibias, bias_en
             rise = ln(1 + exp(z));
         I(bus, bufout) <+ ddt(-2 * c_in * v_couple * (rise - ln(2)));
 
-        // Bias: y is the sink gate's shortfall from its final voltage, in units of that
-        // voltage (1 asleep, 0 settled). It recovers through RB with tau_bias, and a step of
-        // the first stage's output moves it through CB by -coupling per volt. The sink
-        // carries exp(-sink_slope y) of its rest current. RB takes its charging current from
-        // the reference, so the tail carries only 1 - y / y_sat of its own, none at all
-        // while the shortfall is above y_sat.
-        y = V(deficit, vss);
-        I(deficit, vss) <+ 1e-12 * ddt(V(deficit, vss) + coupling * V(first, vss));
-        I(deficit, vss) <+ 1e-12 / tau_bias * (y - (1 - bias_on));
-        tail = bias_on * (1 - y / y_sat);
-        if (tail < 0)
-            tail = 0;
-        sink = bias_on * limexp(-sink_slope * y);
+        // Bias, in e-folds of current below rest. V(bias) is nbias, which sets the tail; the
+        // sink's gate lies V(gate) above it. The reference charges nbias along a logistic, half
+        // its current t_half after bias_en. Until `window` after bias_en the start-up window
+        // ties the gate to nbias, and a move of the first stage's output couples through CB
+        // into both (coupling_wake per volt). As the window ends over about 10 ns, the gate
+        // steps by gate_step; then RB pulls it back to nbias (tau_gate) and CB alone moves it
+        // (coupling per volt), which is the sink's class-AB drive. The step comes just after
+        // the tie has let go, so that the tie does not take it back. V(clock) counts windows
+        // from bias_en and stops near 1.8, so that a read's operating point has one.
+        u_start = -ln(1 + exp(t_half / tau_bias));
+        I(clock, vss) <+ 1e-12 * (ddt(V(clock, vss)) - bias_on * (0.5 * (1 - tanh((V(clock, vss) - 1.5) / 0.1))
+            - 1e-3 * V(clock, vss)) / window + (1 - bias_on) * V(clock, vss) / t_short);
+        open = 0.5 * (1 - tanh((V(clock, vss) - 1) * window / 4e-9));
+        closed = 0.5 * (1 + tanh((V(clock, vss) - 1) * window / 4e-9 - 3));
+        I(bias, vss) <+ 1e-12 * (ddt(V(bias, vss)) - bias_on * (1 - limexp(V(bias, vss))) / tau_bias
+            + (1 - bias_on) * (V(bias, vss) - u_start) / t_short - open * coupling_wake * ddt(V(first, vss)));
+        I(gate, vss) <+ 1e-12 * (ddt(V(gate, vss)) + V(gate, vss) * (open / t_short + (1 - open) / tau_gate)
+            - (1 - open) * (coupling * ddt(V(first, vss)) - ddt(V(bias, vss))) - gate_step * ddt(closed));
+        tail = bias_on * limexp(V(bias, vss));
+        sink = bias_on * limexp(V(bias, vss) + V(gate, vss));
 
-        // First stage into Cc. While the bias settles, the second stage's current moves the
-        // first stage's output, and its finite gain and mirror turn that into an input error of
-        // creep ohms times the sink's shortfall, of either sign; the first stage's lag behind
-        // the moving output comes on top of it by itself.
-        creep = creep_high + (creep_low - creep_high) * (v_high - V(bus, vss)) / (v_high - v_low);
+        // First stage into Cc, with its finite gain: a move of its output from rest, where the
+        // source carries i_rest, shows at the input over a_first.
+        v_rest = V(vdd, vss) - v_dead - v_drive;
         v_diff = V(bus, vss) + offset - V(bufout, vss) - (V(bufout, vss) - v_mid) / gain
-            - creep * i_rest * (1 - sink);
+            + (V(first, vss) - v_rest) / a_first;
         // The pair splits the tail; the input side pulls the output down at once, the other side
         // pushes it up through the mirror. The mirror's gate (V(mirror), 0 V at half the tail)
         // charges with the pair's current and passes exp(V(mirror) / v_mirror) of half the tail,
@@ -134,7 +143,7 @@ module dewprobe_core(in0, in1, in2, in3, in4, in5, in6, in7, pad, ibias, bias_en
         // after its gate has recharged. It is held within 0.5 V below its rest.
         i_pair = tail * i_tail * tanh(v_diff * gm_first / i_tail);
         i_mirror = i_tail / 2 * limexp(V(mirror, vss) / v_mirror);
-        I(first, vss) <+ (tail * i_tail + i_pair) / 2 - i_mirror;
+        I(first, vss) <+ (tail * i_tail + i_pair) / 2 - i_mirror * tanh(V(vdd, first) / v_sat);
         I(mirror, vss) <+ i_mirror - (tail * i_tail - i_pair) / 2;
         I(mirror, vss) <+ tau_mirror * i_tail / 2 / v_mirror * ddt(V(mirror, vss));
         I(vss, mirror) <+ 1e-6 * v_knee * ln(1 + limexp((-0.5 - V(mirror, vss)) / v_knee));
@@ -143,8 +152,8 @@ module dewprobe_core(in0, in1, in2, in3, in4, in5, in6, in7, pad, ibias, bias_en
         I(first, miller) <+ V(first, miller) / (r_z + 1e-3);
         I(miller, bufout) <+ c_c * ddt(V(miller, bufout));
 
-        // first stage output held below vdd, pulled to vdd in sleep
-        I(first, vdd) <+ 1e-3 * v_knee * ln(1 + limexp(V(first, vdd) / v_knee));
+        // first stage output held within 0.5 V above vdd, pulled to vdd in sleep
+        I(first, vdd) <+ 1e-3 * v_knee * ln(1 + limexp((V(first, vdd) - 0.5) / v_knee));
         I(vdd, first) <+ (1 - bias_on) / r_sleep * V(vdd, first);
 
         // second stage: square-law source that conducts v_dead below vdd and carries the

@@ -40,21 +40,26 @@ proc print_parameters {figures} {
     puts [format "sr_rise_v_per_us = %.6g" [expr {$sr_rise / 1e6}]]
     puts [format "sr_fall_v_per_us = %.6g" [expr {$sr_fall / 1e6}]]
     puts [format "sr_fall_20p_v_per_us = %.6g" [expr {$sr_fall_20 / 1e6}]]
-    puts [format "supply_rise_ns = %.6g" [expr {$supply_rise * 1e9}]]
     puts [format "onset_ns = %.6g" [expr {$onset * 1e9}]]
     puts [format "wake_slope_v_per_us = %.6g" [expr {$wake_slope / 1e6}]]
     puts [format "out_dip_mv = %.6g" [expr {$out_dip * 1e3}]]
     puts [format "bus_dip_mv = %.6g" [expr {$bus_dip * 1e3}]]
     puts [format "bus_dip_high_mv = %.6g" [expr {$bus_dip_high * 1e3}]]
-    puts [format "creep_slope_low_ohm = %.6g" $creep_slope_low]
-    puts [format "creep_slope_high_ohm = %.6g" $creep_slope_high]
+    puts [format "settle_10p_mv = %.6g" [expr {$settle_10p * 1e3}]]
+    puts [format "settle_20p_mv = %.6g" [expr {$settle_20p * 1e3}]]
+    puts [format "load_shift_mv = %.6g" [expr {$load_shift * 1e3}]]
     puts [format "i_rest_ua = %.6g" [expr {$i_rest * 1e6}]]
     puts [format "tau_bias_ns = %.6g" [expr {$tau_bias * 1e9}]]
-    puts [format "sink_slope = %.6g" $sink_slope]
+    puts [format "t_half_ns = %.6g" [expr {$t_half * 1e9}]]
+    puts [format "window_ns = %.6g" [expr {$window * 1e9}]]
+    puts [format "gate_step = %.6g" $gate_step]
+    puts [format "tau_gate_ns = %.6g" [expr {$tau_gate * 1e9}]]
     puts [format "r_out_ohm = %.6g" $r_out]
+    if {[info exists a_first]} {
+        puts [format "a_first = %.6g" $a_first]
+    }
     foreach {name unit scale} {i_tail ua 1e6 r_z ohm 1 tau_mirror ns 1e9 c_first pf 1e12
-            c_out pf 1e12 couple_low mv 1e3 couple_high mv 1e3 y_sat share 1 coupling per_v 1 creep_low ohm 1
-            creep_high ohm 1} {
+            c_out pf 1e12 couple_low mv 1e3 couple_high mv 1e3 coupling_wake per_v 1 coupling per_v 1 v_drive v 1} {
         if {[info exists $name]} {
             puts [format "%s_%s = %.6g" $name $unit [expr {[set $name] * $scale}]]
         }
@@ -85,7 +90,7 @@ proc deck_body {path} {
 }
 
 # Runs one deck in the work folder (or `folder`); any error line, a non-zero exit or a run
-# longer than `limit` seconds stops the bench
+# longer than `limit` seconds raises an error
 proc run_spice {name text {folder ""} {limit 1800}} {
     global work
     if {$folder eq ""} {
@@ -109,7 +114,7 @@ proc run_spice {name text {folder ""} {limit 1800}} {
     set errors [regexp -all -inline -line \
         {^.*(?:\mError\M|\mERROR\M|error:|Fatal|FATAL|failed!|aborted|Timestep too small|no such vector|Unable to open).*$} $output]
     if {$failed || [llength $errors] > 0} {
-        die "$name: [expr {$failed ? $detail : [lindex $errors 0]}]; see $log"
+        error "$name: [expr {$failed ? $detail : [lindex $errors 0]}]; see $log"
     }
     return [list $output $seconds]
 }
@@ -118,7 +123,9 @@ proc run_spice {name text {folder ""} {limit 1800}} {
 proc block_parameters {header netlist} {
     global work
     set text "dewprobe model parameters\n.include $header\n.include $netlist\n[deck_body benches/model_blocks.sp]"
-    lassign [run_spice model_blocks $text] output seconds
+    if {[catch {lassign [run_spice model_blocks $text] output seconds} message]} {
+        die $message
+    }
     if {[catch {set figures [block_figures $output $work]} message]} {
         die "model_blocks: $message"
     }
@@ -129,57 +136,67 @@ proc block_parameters {header netlist} {
 # The block runs' figures, keyed by the model parameters that they give or fit. The edges,
 # windows and loads are those of benches/model_blocks.sp: wake at 20 ns and an empty 10 pF
 # pad at 1020 ns in the first transient; wake at 1.2 V, an empty 20 pF pad at 780 ns and a
-# fall at 1000 ns in the second; the pad held above the input in the third.
-proc block_figures {output folder} {
+# fall at 1000 ns in the second; the pad held above the input in the third. The figures that
+# set a parameter directly are taken only where `direct` is set (on the transistors).
+proc block_figures {output folder {direct 1}} {
     set edge 20.625e-9
-    set op [model::printed $output {offset_v read_current_a}]
+    set op [model::printed $output {offset_v read_current_a offset_load_v load_current_a}]
     set ac [model::read_columns [file join $folder model_ac.txt] 15]
     set tran [model::read_columns [file join $folder model_tran.txt] 10]
     set fall [model::read_columns [file join $folder model_fall.txt] 8]
-    set sink [model::read_columns [file join $folder model_sink.txt] 2]
 
-    set figures [model::ac_figures $ac 10e3 10e-12]
-    set figures [dict merge $figures [model::loop_figures $ac]]
+    set figures [model::loop_figures $ac]
+    if {$direct} {
+        set figures [dict merge $figures [model::ac_figures $ac 10e3 10e-12]]
+    }
     set loop [model::loop_figures [model::read_columns [file join $folder model_ac_5p.txt] 15]]
     dict set figures margin_5p [dict get $loop margin]
-    set steps [model::tran_figures $tran $edge 1020e-9 [dict get $op read_current_a] 1200e-9 1500e-9]
-    dict set figures sr_rise [dict get $steps sr_rise]
-    dict set figures sr_fall [dict get $steps sr_fall]
-    dict set figures supply_rise [dict get $steps tau_bias]
     dict set figures offset [dict get $op offset_v]
 
+    # 0.7 V wake: onset, the empty pad's dips, the steps
     set times [model::column $tran 0]
+    set steps [model::slopes $times [model::column $tran 1] 1200e-9 1500e-9]
+    dict set figures sr_rise [dict get $steps rise]
+    dict set figures sr_fall [dict get $steps fall]
     lassign [model::wake_rise $times [model::column $tran 7] $edge 900e-9 1000e-9] onset wake_slope
     dict set figures onset $onset
     dict set figures wake_slope $wake_slope
     dict set figures out_dip [model::dip $times [model::column $tran 7] 1020e-9 40e-9]
     dict set figures bus_dip [model::dip $times [model::column $tran 9] 1020e-9 40e-9]
-    set from [creep_start $times [model::column $tran 5] $edge 1010e-9]
-    dict set figures creep_slope_low [model::window_slope $times [model::column $tran 3] \
-        [model::column $tran 5] $from 1010e-9]
+    dict set figures settle_10p [model::settle_weight $times [model::column $tran 1] 1020e-9 150e-9 \
+        1200e-9 1300e-9]
+
+    # 1.2 V wake: the empty 20 pF pad's bus dip and the 20 pF fall
     set times [model::column $fall 0]
-    set from [creep_start $times [model::column $fall 5] $edge 770e-9]
-    dict set figures creep_slope_high [model::window_slope $times [model::column $fall 3] \
-        [model::column $fall 5] $from 770e-9]
     dict set figures sr_fall_20 [model::fall_slope $times [model::column $fall 1] 890e-9 1190e-9]
     dict set figures bus_dip_high [model::dip $times [model::column $fall 7] 780e-9 40e-9]
+    dict set figures settle_20p [model::settle_weight $times [model::column $fall 1] 780e-9 150e-9 \
+        890e-9 990e-9]
+    if {!$direct} {
+        return $figures
+    }
 
-    set curve [model::sink_curve [model::column $sink 0] [model::column $sink 1] $edge]
+    # sink run: the bias's logistic, the window's end and RB
+    set sink [model::read_columns [file join $folder model_sink.txt] 2]
+    set times [model::column $sink 0]
+    set currents [model::column $sink 1]
+    set curve [model::sink_curve $times $currents $edge]
     dict set figures i_rest [dict get $curve rest]
     dict set figures tau_bias [dict get $curve tau]
-    dict set figures sink_slope [dict get $curve slope]
+    dict set figures t_half [dict get $curve t_half]
+    set step [model::window_step $times $currents $edge [dict get $curve rest] 5e-9]
+    dict set figures window [dict get $step time]
+    dict set figures gate_step [dict get $step step]
+    dict set figures tau_gate [dict get $step tau]
 
     # the first stage's transconductance from the loop gain's integrator line at 1 MHz, with
-    # the model's Cc
+    # the model's Cc; the input error's shift under a DC load, for its finite gain
     dict set figures gm_first [expr {2 * acos(-1) * 1e6 * [dict get $figures a_1mhz] * 2.44e-12}]
+    dict set figures load_shift [expr {[dict get $op offset_load_v] - [dict get $op offset_v]}]
+    dict set figures load_current [dict get $op load_current_a]
+    model::first_gain [dict get $figures load_shift] [dict get $figures load_current] \
+        [dict get $curve rest] 0.3
     return $figures
-}
-
-# Start of the creep's window: 20 ns after the input error's last entry into 10 mV of its
-# mean over the 50 ns that end at `to`, once the wake's ramp and ring are over
-proc creep_start {times errors edge to} {
-    lassign [model::settle_time $times $errors $edge $to 10e-3 50e-9] settle
-    return [expr {$edge + $settle + 20e-9}]
 }
 
 # The same block runs on the model, in their own folder. The model leaves the ibias pin
@@ -207,32 +224,47 @@ proc model_block_figures {header osdi card} {
     }
     set text "dewprobe model parameters on the model\n.control\npre_osdi $osdi\n.endc\n[join $settings \n]\n.include $core_file\n[join $body \n]"
     lassign [run_spice model_blocks $text $folder 60] output seconds
-    if {[catch {set figures [block_figures $output $folder]} message]} {
-        die "model_blocks on the model: $message"
+    if {[catch {set figures [block_figures $output $folder 0]} message]} {
+        error "model_blocks on the model: $message"
     }
     return $figures
 }
 
 # Parameters that no block figure gives alone, fitted until the model's block runs give the
-# transistors' figures as nearly as they can: i_tail to the 10 pF rise; r_z, c_first and
-# tau_mirror to the loop's phase margin with 10 and 5 pF and its unity crossing with 10 pF;
-# c_out and v_couple to the dips of bufout and of the bus when out_en connects an empty pad; y_sat to the onset of the wake, coupling to
-# the rise of the supply current, and the creep at 0.7 and 1.2 V to the slopes of the input
-# error against the supply current while the bias settles. The creep takes either sign and is
-# fitted as it is, the others on their logarithm. Each figure's miss is counted in units of
-# its tolerance, relative but for the margin in degrees.
-set model_fits {
-    i_tail     sr_rise     40e-6 0.005 relative log
-    r_z        margin      2000  0.3   absolute log
-    c_first    margin_5p   1.5e-12 0.3 absolute log
-    tau_mirror crossing    2e-9  0.01  relative log
-    c_out      out_dip     0.5e-12 0.02 relative log
-    couple_low  bus_dip      0.15 0.02 relative log
-    couple_high bus_dip_high 0.15 0.02 relative log
-    y_sat      onset       0.6   0.01  relative log
-    coupling   supply_rise 0.4   0.01  relative log
-    creep_low  creep_slope_low  -5 0.02 relative linear
-    creep_high creep_slope_high -8 0.02 relative linear
+# transistors' figures as nearly as they can, each on its logarithm from its start value.
+set model_parameters {
+    i_tail        40e-6   log
+    r_z           3000    log
+    c_first       2.5e-12 log
+    tau_mirror    1.5e-9  log
+    c_out         2e-12   log
+    couple_low    0.1     log
+    couple_high   0.15    log
+    coupling_wake 3.0     log
+    coupling      14.0    log
+    v_drive       0.16    log
+}
+
+# The figures that they are fitted to, each miss counted in units of its tolerance, relative
+# but for the margins in degrees: the 10 pF rise (mostly i_tail); the loop's phase margin
+# with 10 and 5 pF and its unity crossing with 10 pF (r_z, c_first, tau_mirror); the dips of
+# bufout and of the bus when out_en connects an empty pad (c_out and the input pair's
+# coupling); the onset and slope of the wake (the coupling into nbias during the window);
+# the 20 pF fall (the coupling into the sink's gate); and the pad's time-weighted
+# settling after each empty pad's connection (mostly the source's overdrive).
+set model_targets {
+    sr_rise      0.005 relative
+    margin       0.3   absolute
+    margin_5p    0.3   absolute
+    crossing     0.01  relative
+    out_dip      0.02  relative
+    bus_dip      0.02  relative
+    bus_dip_high 0.02  relative
+    onset        0.01  relative
+    wake_slope   0.01  relative
+    sr_fall_20   0.01  relative
+    settle_10p   0.03  relative
+    settle_20p   0.03  relative
 }
 
 # Solves A x = b by Gaussian elimination with partial pivoting; A is a list of rows
@@ -273,10 +305,13 @@ proc solve_linear {matrix vector} {
 }
 
 # Misses of the figures in units of their tolerance
-proc fit_misses {fits figures targets} {
+proc fit_misses {targets figures goals} {
     set misses {}
-    foreach {name figure start tolerance kind space} $fits {
-        set want [dict get $targets $figure]
+    foreach {figure tolerance kind} $targets {
+        if {$kind ni {relative absolute}} {
+            error "$figure: tolerance must be relative or absolute, not $kind"
+        }
+        set want [dict get $goals $figure]
         set allowed [expr {$kind eq "relative" ? $tolerance * abs($want) : $tolerance}]
         lappend misses [expr {([dict get $figures $figure] - $want) / $allowed}]
     }
@@ -285,9 +320,9 @@ proc fit_misses {fits figures targets} {
 
 # Parameter values from the fit's coordinates: the logarithm of a positive parameter, or a
 # signed one in units of `unit`
-proc fit_values {fits x unit} {
+proc fit_values {parameters x unit} {
     set values {}
-    foreach {name figure start tolerance kind space} $fits coordinate $x {
+    foreach {name start space} $parameters coordinate $x {
         dict set values $name [expr {$space eq "log" ? exp($coordinate) : $coordinate * $unit}]
     }
     return $values
@@ -301,42 +336,61 @@ proc sum_of_squares {values} {
     return $sum
 }
 
+# Jacobian of the misses at x by steps of 0.05 in each coordinate, as rows
+proc fit_jacobian {evaluate parameters targets goals x misses unit} {
+    set columns {}
+    set n [llength $x]
+    for {set j 0} {$j < $n} {incr j} {
+        set step 0.05
+        set probe $x
+        lset probe $j [expr {[lindex $x $j] + $step}]
+        if {[catch {set figures [{*}$evaluate [fit_values $parameters $probe $unit]]}]} {
+            # a model run that fails ahead is taken behind
+            set step -0.05
+            lset probe $j [expr {[lindex $x $j] + $step}]
+            set figures [{*}$evaluate [fit_values $parameters $probe $unit]]
+        }
+        set shifted [fit_misses $targets $figures $goals]
+        lappend columns [lmap a $shifted b $misses {expr {($a - $b) / $step}}]
+    }
+    set jacobian {}
+    for {set i 0} {$i < [llength $misses]} {incr i} {
+        lappend jacobian [lmap column $columns {lindex $column $i}]
+    }
+    return $jacobian
+}
+
 # Least-squares fit of the misses, Levenberg-Marquardt on a Jacobian that comes from steps of
 # 0.05 in the coordinates and is then kept by Broyden's update. `evaluate` is a command prefix
-# that takes a dict of parameter values and returns the figures; `fits` holds name, figure,
-# start, tolerance, its kind and the parameter's space (log for a positive one, linear for one
-# of either sign, moving in units of `unit`) for each. It stops when every figure is within
-# its tolerance, when three steps in a row gain less than 1 % of the sum of squares each, or
-# after `limit` runs of the model, and returns the best values, their misses and the count
+# that takes a dict of parameter values and returns the figures. `parameters` holds name,
+# start and space for each parameter (log for a positive one, linear for one of either sign,
+# moving in units of `unit`), `targets` figure, tolerance and its kind (relative or absolute)
+# for each figure, at least as many as the parameters, and `goals` the figures' values. When
+# three steps in a row gain less than 1 % of the sum of squares each, it takes a fresh
+# Jacobian once. It stops when every figure is within its tolerance, when it stalls again, or
+# before `limit` runs of the model, and returns the best values, their misses and the count
 # of runs.
-proc least_squares_fit {evaluate fits targets limit {unit 1.0}} {
+proc least_squares_fit {evaluate parameters targets goals limit {unit 1.0}} {
     set x {}
-    foreach {name figure start tolerance kind space} $fits {
+    foreach {name start space} $parameters {
         if {$space ni {log linear}} {
             error "$name: space must be log or linear, not $space"
         }
         lappend x [expr {$space eq "log" ? log($start) : $start / $unit}]
     }
     set n [llength $x]
-    set m [expr {[llength $fits] / 6}]
+    set m [expr {[llength $targets] / 3}]
+    if {$m < $n} {
+        error "$m figures cannot fit $n parameters"
+    }
     set runs 0
-    set misses [fit_misses $fits [{*}$evaluate [fit_values $fits $x $unit]] $targets]
+    set misses [fit_misses $targets [{*}$evaluate [fit_values $parameters $x $unit]] $goals]
     incr runs
     set cost [sum_of_squares $misses]
 
-    # first Jacobian, column by column
-    set columns {}
-    for {set j 0} {$j < $n} {incr j} {
-        set probe $x
-        lset probe $j [expr {[lindex $x $j] + 0.05}]
-        set shifted [fit_misses $fits [{*}$evaluate [fit_values $fits $probe $unit]] $targets]
-        incr runs
-        lappend columns [lmap a $shifted b $misses {expr {($a - $b) / 0.05}}]
-    }
-    set jacobian {}
-    for {set i 0} {$i < $m} {incr i} {
-        lappend jacobian [lmap column $columns {lindex $column $i}]
-    }
+    set jacobian [fit_jacobian $evaluate $parameters $targets $goals $x $misses $unit]
+    incr runs $n
+    set refreshed 0
 
     set damping 1e-3
     set slow 0
@@ -373,7 +427,19 @@ proc least_squares_fit {evaluate fits targets limit {unit 1.0}} {
             lset normal $a $a [expr {$diagonal + $damping * max($diagonal, 1e-9)}]
         }
         if {[catch {set step [solve_linear $normal $gradient]}]} {
-            break
+            set slow 3
+        }
+        if {$slow >= 3} {
+            # stalled: once, a fresh Jacobian in place of Broyden's
+            if {$refreshed || $runs + $n >= $limit} {
+                break
+            }
+            set jacobian [fit_jacobian $evaluate $parameters $targets $goals $x $misses $unit]
+            incr runs $n
+            set refreshed 1
+            set slow 0
+            set damping 1e-3
+            continue
         }
         set largest 0.0
         foreach value $step {
@@ -383,8 +449,13 @@ proc least_squares_fit {evaluate fits targets limit {unit 1.0}} {
             set step [lmap value $step {expr {$value * log(2) / $largest}}]
         }
         set next [lmap a $x b $step {expr {$a + $b}}]
-        set new_misses [fit_misses $fits [{*}$evaluate [fit_values $fits $next $unit]] $targets]
         incr runs
+        if {[catch {set figures [{*}$evaluate [fit_values $parameters $next $unit]]}]} {
+            # a step into parameters whose model run fails is refused
+            set damping [expr {$damping * 4.0}]
+            continue
+        }
+        set new_misses [fit_misses $targets $figures $goals]
         set new_cost [sum_of_squares $new_misses]
 
         # Broyden: J += (dm - J dx) dx' / (dx' dx)
@@ -407,53 +478,61 @@ proc least_squares_fit {evaluate fits targets limit {unit 1.0}} {
             set cost $new_cost
             set damping [expr {max($damping / 3.0, 1e-6)}]
             set slow [expr {$gain < 0.01 ? $slow + 1 : 0}]
-            if {$slow >= 3} {
-                break
-            }
         } else {
             set damping [expr {$damping * 4.0}]
         }
     }
-    return [list [fit_values $fits $x $unit] $misses $runs]
+    return [list [fit_values $parameters $x $unit] $misses $runs]
 }
 
 # Block figures, then the fitted parameters; returns the model card and the figures, with
 # each fitted figure's miss in units of its tolerance
 proc fit_parameters {header netlist osdi} {
-    global model_fits
+    global model_parameters model_targets
     set figures [block_parameters $header $netlist]
-    set card [dict filter $figures key ron_in c_bus c_in offset gain gm_first i_rest tau_bias sink_slope r_out]
+    set card [dict filter $figures key ron_in c_bus c_in offset gain gm_first i_rest tau_bias t_half \
+        window tau_gate gate_step r_out]
     set begin [clock milliseconds]
 
     # the tail from the 10 pF rise through the model's Cc as the fit's start
-    set fits {}
-    foreach {name figure start tolerance kind space} $model_fits {
+    set parameters {}
+    foreach {name start space} $model_parameters {
         if {$name eq "i_tail"} {
             set start [expr {2.44e-12 * [dict get $figures sr_rise]}]
         }
-        lappend fits $name $figure $start $tolerance $kind $space
+        lappend parameters $name $start $space
     }
-    if {[catch {lassign [least_squares_fit [list fit_evaluate $header $osdi $card] $fits $figures 60 10.0] \
-            fitted misses runs} message]} {
+    if {[catch {lassign [least_squares_fit [list fit_evaluate $header $osdi $card $figures] $parameters $model_targets \
+            $figures 60] fitted misses runs} message]} {
         die $message
     }
-    foreach {name figure start tolerance kind space} $model_fits miss $misses {
+    foreach {figure tolerance kind} $model_targets miss $misses {
         dict set figures miss_$figure $miss
     }
     dict set figures fit_runs $runs
     dict set figures fit_seconds [expr {([clock milliseconds] - $begin) / 1000.0}]
-    set card [dict merge $card $fitted]
-    return [list $card [dict merge $figures $fitted]]
+    set card [with_first_gain [dict merge $card $fitted] $figures]
+    return [list $card [dict merge $figures $card]]
 }
 
-proc fit_evaluate {header osdi card values} {
-    return [model_block_figures $header $osdi [dict merge $card $values]]
+# The first stage's gain follows the source's overdrive, which is fitted
+proc with_first_gain {card figures} {
+    dict set card a_first [model::first_gain [dict get $figures load_shift] [dict get $figures load_current] \
+        [dict get $figures i_rest] [dict get $card v_drive]]
+    return $card
+}
+
+proc fit_evaluate {header osdi card figures values} {
+    return [model_block_figures $header $osdi [with_first_gain [dict merge $card $values] $figures]]
 }
 
 # dewprobe_core as its Verilog-A model with the parameters of `card`, written to `path`
 proc write_core {path card} {
     set channel [open $path w]
     puts $channel "* dewprobe_core as its Verilog-A model, parameters from model_blocks"
+    puts $channel "* Gear's rule: under the trapezoidal rule the model's state nodes ring from a run's first"
+    puts $channel "* steps, and a block run takes five times as long."
+    puts $channel ".options method=gear"
     puts $channel ".subckt dewprobe_core in0 in1 in2 in3 in4 in5 in6 in7 pad ibias bias_en chan_en"
     puts $channel "+ chan_sel0 chan_sel1 chan_sel2 out_en vdd vss"
     puts $channel "ncore in0 in1 in2 in3 in4 in5 in6 in7 pad ibias bias_en chan_en"

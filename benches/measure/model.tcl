@@ -143,16 +143,6 @@ proc model::slopes {times values low_from high_from} {
         fall [expr {0.6 * $step / ($fall20 - $fall80)}]]
 }
 
-# Start-up time constant: from the edge to the last rise through 63 % of the
-# final value before `to`, so a spike at the edge itself is passed over
-proc model::time_constant {times values edge final to} {
-    if {$final <= 0} {
-        error "final value $final is not positive"
-    }
-    set level [expr {(1 - exp(-1)) * $final}]
-    return [expr {[last_rise $times $values $level $edge $to] - $edge}]
-}
-
 # Row of an AC table at a frequency that the sweep holds (within 1 ppm)
 proc model::at_frequency {rows frequency} {
     foreach row $rows {
@@ -314,14 +304,6 @@ proc model::ac_figures {rows r_source c_load} {
     return [dict create ron_in $ron c_bus $c_bus c_in $c_in gain $gain f_cl $f_cl r_out $r_out]
 }
 
-# Parameters from the transient table of model_blocks: time, pad, time, supply current
-proc model::tran_figures {rows bias_edge out_edge read_current low_from high_from} {
-    set times [column $rows 0]
-    set tau [time_constant $times [column $rows 3] $bias_edge $read_current $out_edge]
-    set slopes [slopes $times [column $rows 1] $low_from $high_from]
-    return [dict create tau_bias $tau sr_rise [dict get $slopes rise] sr_fall [dict get $slopes fall]]
-}
-
 # Figures that ngspice printed as 'name = number'; each wanted name exactly once
 proc model::printed {text names} {
     set found {}
@@ -443,8 +425,10 @@ proc model::window_slope {times xs ys from to} {
     return [expr {($n * $sxy - $sx * $sy) / $spread}]
 }
 
-# Sink current after the bias edge as exp(-a exp(-t / tau)) of its rest value (the mean of the
-# last 100 ns): tau and a from a straight line through ln(-ln(share)) for shares 0.2 to 0.9
+# Sink current after the bias edge as the logistic rest / (1 + exp((t_half - t) / tau)) of
+# its rest value (the mean of the last 100 ns), as the reference charging nbias gives it: tau
+# and t_half from a straight line through ln(rest / I - 1) against time for currents of 20 to
+# 90 % of rest, up to the current's first rise through 95 %
 proc model::sink_curve {times currents edge} {
     set end [lindex $times end]
     set rest [average $times $currents [expr {$end - 100e-9}] $end]
@@ -453,27 +437,118 @@ proc model::sink_curve {times currents edge} {
     }
     set xs {}
     set ys {}
-    set used {}
     foreach t $times current $currents {
+        if {$t <= $edge} {
+            continue
+        }
         set share [expr {$current / $rest}]
-        if {$t > $edge && $share >= 0.2 && $share <= 0.9} {
+        if {$share > 0.95} {
+            break
+        }
+        if {$share >= 0.2 && $share <= 0.9} {
             lappend xs [expr {$t - $edge}]
-            lappend ys [expr {log(-log($share))}]
-            lappend used $t
+            lappend ys [expr {log(1.0 / $share - 1.0)}]
         }
     }
     if {[llength $xs] < 3} {
         error "the sink current never rises through 20 to 90 % of its rest value"
     }
-    set slope [window_slope $used $xs $ys [lindex $used 0] [lindex $used end]]
+    set slope [window_slope $xs $xs $ys [lindex $xs 0] [lindex $xs end]]
     if {$slope >= 0} {
         error "the sink current does not rise"
     }
     set count [llength $xs]
     set mean_x [expr {[tcl::mathop::+ {*}$xs] / $count}]
     set mean_y [expr {[tcl::mathop::+ {*}$ys] / $count}]
-    return [dict create rest $rest tau [expr {-1.0 / $slope}] \
-        slope [expr {exp($mean_y - $slope * $mean_x)}]]
+    return [dict create rest $rest tau [expr {-1.0 / $slope}] t_half [expr {$mean_x - $mean_y / $slope}]]
+}
+
+# The start-up window's end in the sink current: the steepest fall over `span` once the
+# current has first risen through 95 % of `rest`, as MFAST lets go of the sink's gate and
+# its channel charge steps the gate down. Returns its time from the edge, the step in e-folds
+# (the lowest current within 50 ns against the mean over the 20 ns that end 5 ns ahead of
+# the fall) and the time that the step takes to decay to 1/e of its size from that lowest
+# point (RB's time constant).
+proc model::window_step {times currents edge rest span} {
+    set from ""
+    foreach t $times current $currents {
+        if {$t > $edge && $current >= 0.95 * $rest} {
+            set from $t
+            break
+        }
+    }
+    if {$from eq ""} {
+        error "the sink current never reaches 95 % of its rest value"
+    }
+    set last [expr {[lindex $times end] - $span}]
+    set steepest 0.0
+    set at ""
+    set count [llength $times]
+    set j 1
+    for {set i 0} {$i < $count} {incr i} {
+        set t [lindex $times $i]
+        if {$t < $from || $t > $last} {
+            continue
+        }
+        set later [expr {$t + $span}]
+        while {$j < $count - 1 && [lindex $times $j] < $later} {
+            incr j
+        }
+        set t0 [lindex $times [expr {$j - 1}]]
+        set t1 [lindex $times $j]
+        set v0 [lindex $currents [expr {$j - 1}]]
+        set v1 [lindex $currents $j]
+        set value [expr {$t1 == $t0 ? $v1 : $v0 + ($v1 - $v0) * ($later - $t0) / ($t1 - $t0)}]
+        set slope [expr {($value - [lindex $currents $i]) / $span}]
+        if {$slope < $steepest} {
+            set steepest $slope
+            set at [expr {$t + $span / 2}]
+        }
+    }
+    if {$at eq "" || -$steepest * 20e-9 < 1e-3 * $rest} {
+        error "the sink current shows no step down after it has settled"
+    }
+    set before [average $times $currents [expr {$at - 25e-9}] [expr {$at - 5e-9}]]
+    set extreme $before
+    set extreme_at $at
+    foreach t $times current $currents {
+        if {$t >= $at && $t <= $at + 50e-9 && $current < $extreme} {
+            set extreme $current
+            set extreme_at $t
+        }
+    }
+    if {$extreme <= 0} {
+        error "the sink current falls to [format %.4g $extreme] A at the step"
+    }
+    set size [expr {$rest - $extreme}]
+    if {$size <= 0} {
+        error "the sink current's lowest point after the step lies above its rest value"
+    }
+    set decay ""
+    foreach t $times current $currents {
+        if {$t > $extreme_at && $rest - $current <= $size * exp(-1)} {
+            set decay [expr {$t - $extreme_at}]
+            break
+        }
+    }
+    if {$decay eq ""} {
+        error "the step never decays to 1/e of its size"
+    }
+    return [dict create time [expr {$at - $edge}] step [expr {log($extreme / $before)}] tau $decay]
+}
+
+# The first stage's finite gain as the model takes it: the input error's shift (negative) when
+# a DC load adds `load` to the source's rest current `rest`, against the move of the model's
+# own first stage output, whose square-law source carries rest at v_drive of overdrive
+proc model::first_gain {shift load rest v_drive} {
+    if {$load <= 0 || $rest <= 0 || $v_drive <= 0} {
+        error "load [format %.4g $load] A, rest [format %.4g $rest] A and overdrive $v_drive V must be positive"
+    }
+    if {$shift >= 0} {
+        error "the input error moves by [format %.4g $shift] V under load, not down"
+    }
+    set move [expr {-$v_drive * (sqrt(1.0 + $load / $rest) - 1.0)}]
+    return [expr {$move / $shift}]
 }
 
 # 80 to 20 % slope of one falling step, in V/s, positive: settled levels are the means over
@@ -504,6 +579,34 @@ proc model::wake_rise {times values edge from to} {
     set middle [last_rise $times $values [expr {0.5 * $level}] $edge $top]
     set high [last_rise $times $values [expr {0.7 * $level}] $edge $top]
     return [list [expr {$middle - $edge}] [expr {0.4 * $level / ($high - $low)}]]
+}
+
+# Time-weighted settling of a signal after an edge: the integral of (t - edge) |v - final| over
+# `span` after the edge, over span squared, so in volts; `final` is the mean over from..to.
+# The weight makes the late, small part of the settling count as much as the first ring.
+proc model::settle_weight {times values edge span from to} {
+    set final [average $times $values $from $to]
+    set end [expr {$edge + $span}]
+    if {$edge < [lindex $times 0] || $end > [lindex $times end]} {
+        error "settling window $edge to $end lies outside the run"
+    }
+    set area 0.0
+    set count [llength $times]
+    for {set i 1} {$i < $count} {incr i} {
+        set t0 [lindex $times [expr {$i - 1}]]
+        set t1 [lindex $times $i]
+        if {$t1 <= $edge || $t0 >= $end || $t1 == $t0} {
+            continue
+        }
+        set v0 [lindex $values [expr {$i - 1}]]
+        set v1 [lindex $values $i]
+        set a [expr {max($t0, $edge)}]
+        set b [expr {min($t1, $end)}]
+        set va [expr {$v0 + ($v1 - $v0) * ($a - $t0) / ($t1 - $t0)}]
+        set vb [expr {$v0 + ($v1 - $v0) * ($b - $t0) / ($t1 - $t0)}]
+        set area [expr {$area + 0.5 * (($a - $edge) * abs($va - $final) + ($b - $edge) * abs($vb - $final)) * ($b - $a)}]
+    }
+    return [expr {$area / ($span * $span)}]
 }
 
 # Largest drop of a signal below its mean over the 20 ns ahead of an edge, within `span` after it
