@@ -16,39 +16,32 @@ proc near {value expected share} {
 
 proc step_figures {name} {
     set rows [model::read_columns [case $name] 4]
-    return [model::tran_figures $rows 20.625e-9 1020e-9 400e-6 1200e-9 1500e-9]
+    return [model::slopes [model::column $rows 0] [model::column $rows 1] 1200e-9 1500e-9]
 }
 
 proc ac_figures {name} {
     return [model::ac_figures [model::read_columns [case $name] 15] 10e3 10e-12]
 }
 
-# transient: slews and bias start-up
-test step-known {10 V/us up, 5 V/us down, tau 100 ns past a spike at the edge} -body {
+# transient: slews
+test step-known {10 V/us up, 5 V/us down} -body {
     set figures [step_figures model_step.dat]
-    list [near [dict get $figures sr_rise] 10e6 0.01] [near [dict get $figures sr_fall] 5e6 0.01] \
-        [near [dict get $figures tau_bias] 100e-9 0.01]
-} -result {1 1 1}
+    list [near [dict get $figures rise] 10e6 0.01] [near [dict get $figures fall] 5e6 0.01]
+} -result {1 1}
 
-test step-swapped {5 V/us up, 10 V/us down, tau 200 ns} -body {
+test step-swapped {5 V/us up, 10 V/us down} -body {
     set figures [step_figures model_step_swapped.dat]
-    list [near [dict get $figures sr_rise] 5e6 0.01] [near [dict get $figures sr_fall] 10e6 0.01] \
-        [near [dict get $figures tau_bias] 200e-9 0.01]
-} -result {1 1 1}
-
-test step-never-biased {a supply current that never reaches 63 % fails} -body {
-    set rows [model::read_columns [case model_step.dat] 4]
-    model::tran_figures $rows 20.625e-9 1020e-9 800e-6 1200e-9 1500e-9
-} -returnCodes error -match glob -result {no rise through *}
+    list [near [dict get $figures rise] 5e6 0.01] [near [dict get $figures fall] 10e6 0.01]
+} -result {1 1}
 
 test step-window-outside {a level window past the run fails} -body {
     set rows [model::read_columns [case model_step.dat] 4]
-    model::tran_figures $rows 20.625e-9 1020e-9 400e-6 1200e-9 1850e-9
+    model::slopes [model::column $rows 0] [model::column $rows 1] 1200e-9 1850e-9
 } -returnCodes error -match glob -result {window * outside the run}
 
 test step-no-step {a signal that does not step up fails} -body {
     set rows [model::read_columns [case model_step.dat] 4]
-    model::tran_figures $rows 20.625e-9 1020e-9 400e-6 1500e-9 1200e-9
+    model::slopes [model::column $rows 0] [model::column $rows 1] 1500e-9 1200e-9
 } -returnCodes error -match glob -result {the high level * is not above the low level *}
 
 # AC: switch, bus, gain, closed-loop pole, output resistance
@@ -242,34 +235,41 @@ test window-slope-empty {fewer than three points fail} -body {
     model::window_slope {0 1 2 3} {0 1 2 3} {0 1 2 3} 2.5 3
 } -returnCodes error -result {no spread of x between 2.5 and 3}
 
-# sink current exp(-a exp(-t / tau)) after an edge
-proc sink_rows {slope tau rest edge} {
+# sink current after an edge: logistic rise, then the window's step and RB's recovery
+proc sink_rows {t_half tau rest edge {step_at 0} {step 0} {tau_gate 100e-9}} {
     set times {}
     set currents {}
     for {set i 0} {$i <= 3000} {incr i} {
-        set t [expr {$i * 1e-9}]
+        set t [expr {$i * 0.5e-9}]
         lappend times $t
         if {$t <= $edge} {
             lappend currents 0.0
-        } else {
-            lappend currents [expr {$rest * exp(-$slope * exp(-($t - $edge) / $tau))}]
+            continue
         }
+        set current [expr {$rest / (1 + exp(($t_half - ($t - $edge)) / $tau))}]
+        # a step that falls linearly over 10 ns and then decays
+        set since [expr {$t - $edge - $step_at}]
+        if {$step_at > 0 && $since > 0} {
+            set share [expr {$since < 10e-9 ? $since / 10e-9 : exp(-($since - 10e-9) / $tau_gate)}]
+            set current [expr {$current * exp($step * $share)}]
+        }
+        lappend currents $current
     }
     return [list $times $currents]
 }
 
-test sink-known {a = 12, tau = 100 ns, 350 uA} -body {
-    lassign [sink_rows 12 100e-9 350e-6 20e-9] times currents
+test sink-known {half at 120 ns, tau 20 ns, 190 uA} -body {
+    lassign [sink_rows 120e-9 20e-9 190e-6 20e-9] times currents
     set curve [model::sink_curve $times $currents 20e-9]
-    list [near [dict get $curve slope] 12 0.01] [near [dict get $curve tau] 100e-9 0.01] \
-        [near [dict get $curve rest] 350e-6 0.0001]
+    list [near [dict get $curve t_half] 120e-9 0.01] [near [dict get $curve tau] 20e-9 0.01] \
+        [near [dict get $curve rest] 190e-6 0.0001]
 } -result {1 1 1}
 
-test sink-other {a = 6, tau = 200 ns, 175 uA} -body {
-    lassign [sink_rows 6 200e-9 175e-6 20e-9] times currents
+test sink-other {half at 60 ns, tau 40 ns, 95 uA} -body {
+    lassign [sink_rows 60e-9 40e-9 95e-6 20e-9] times currents
     set curve [model::sink_curve $times $currents 20e-9]
-    list [near [dict get $curve slope] 6 0.01] [near [dict get $curve tau] 200e-9 0.01] \
-        [near [dict get $curve rest] 175e-6 0.0001]
+    list [near [dict get $curve t_half] 60e-9 0.01] [near [dict get $curve tau] 40e-9 0.01] \
+        [near [dict get $curve rest] 95e-6 0.0001]
 } -result {1 1 1}
 
 test sink-flat {a current that never rises fails} -body {
@@ -279,6 +279,86 @@ test sink-flat {a current that never rises fails} -body {
 test sink-negative {a current of the wrong sign fails} -body {
     model::sink_curve {0 1e-7 2e-7 3e-7} {0 -1e-4 -2e-4 -2e-4} 0
 } -returnCodes error -match glob -result {rest current * is not positive}
+
+test window-step-known {a 3 % step 350 ns after the edge, back with 200 ns} -body {
+    lassign [sink_rows 120e-9 20e-9 190e-6 20e-9 350e-9 -0.03 200e-9] times currents
+    set step [model::window_step $times $currents 20e-9 190e-6 5e-9]
+    list [near [dict get $step time] 355e-9 0.01] [near [dict get $step step] -0.03 0.02] \
+        [near [dict get $step tau] 200e-9 0.03]
+} -result {1 1 1}
+
+test window-step-other {a 1 % step 250 ns after the edge, back with 80 ns} -body {
+    lassign [sink_rows 60e-9 20e-9 190e-6 20e-9 250e-9 -0.01 80e-9] times currents
+    set step [model::window_step $times $currents 20e-9 190e-6 5e-9]
+    list [near [dict get $step time] 255e-9 0.01] [near [dict get $step step] -0.01 0.02] \
+        [near [dict get $step tau] 80e-9 0.03]
+} -result {1 1 1}
+
+test window-step-none {a current without a step fails} -body {
+    lassign [sink_rows 120e-9 20e-9 190e-6 20e-9] times currents
+    model::window_step $times $currents 20e-9 190e-6 5e-9
+} -returnCodes error -result {the sink current shows no step down after it has settled}
+
+test window-step-up {a step up is no window's end, and fails} -body {
+    lassign [sink_rows 120e-9 20e-9 190e-6 20e-9 350e-9 0.03 200e-9] times currents
+    model::window_step $times $currents 20e-9 190e-6 5e-9
+} -returnCodes error -result {the sink current's lowest point after the step lies above its rest value}
+
+test window-step-never-biased {a current that never reaches 95 % of rest fails} -body {
+    lassign [sink_rows 120e-9 20e-9 190e-6 20e-9] times currents
+    model::window_step $times $currents 20e-9 400e-6 5e-9
+} -returnCodes error -result {the sink current never reaches 95 % of its rest value}
+
+# time-weighted settling after an edge
+proc settle_rows {edge final size tau} {
+    set times {}
+    set values {}
+    for {set i 0} {$i <= 4000} {incr i} {
+        set t [expr {$i * 0.1e-9}]
+        lappend times $t
+        lappend values [expr {$t < $edge ? $final + $size : $final + $size * exp(-($t - $edge) / $tau)}]
+    }
+    return [list $times $values]
+}
+
+# the integral of t A exp(-t / tau) over the span, over the span squared
+proc settle_expected {size tau span} {
+    set x [expr {$span / $tau}]
+    return [expr {abs($size) * $tau * $tau * (1 - exp(-$x) * (1 + $x)) / ($span * $span)}]
+}
+
+test settle-weight-known {10 mV decaying with 10 ns, and 30 ns, over 150 ns} -body {
+    lassign [settle_rows 50e-9 1.2 10e-3 10e-9] times fast
+    lassign [settle_rows 50e-9 1.2 10e-3 30e-9] times slow
+    list [near [model::settle_weight $times $fast 50e-9 150e-9 300e-9 400e-9] [settle_expected 10e-3 10e-9 150e-9] 0.01] \
+        [near [model::settle_weight $times $slow 50e-9 150e-9 300e-9 400e-9] [settle_expected 10e-3 30e-9 150e-9] 0.01]
+} -result {1 1}
+
+test settle-weight-sign {a settling from below weighs as much as one from above} -body {
+    lassign [settle_rows 50e-9 0.7 -10e-3 10e-9] times values
+    near [model::settle_weight $times $values 50e-9 150e-9 300e-9 400e-9] [settle_expected 10e-3 10e-9 150e-9] 0.01
+} -result 1
+
+test settle-weight-outside {a span past the run fails} -body {
+    lassign [settle_rows 50e-9 1.2 10e-3 10e-9] times values
+    model::settle_weight $times $values 300e-9 150e-9 300e-9 400e-9
+} -returnCodes error -match glob -result {settling window * lies outside the run}
+
+# the first stage's finite gain from a loaded operating point
+test first-gain-known {0.77 mV down for 92 uA on 191 uA at 0.3 V of overdrive} -body {
+    set move [expr {0.3 * (sqrt(1.0 + 92e-6 / 191e-6) - 1.0)}]
+    list [near [model::first_gain -0.77e-3 92e-6 191e-6 0.3] [expr {$move / 0.77e-3}] 1e-9] \
+        [near [model::first_gain -0.77e-3 92e-6 191e-6 0.15] [expr {$move / 0.77e-3 / 2}] 1e-9] \
+        [near [model::first_gain -1.54e-3 92e-6 191e-6 0.3] [expr {$move / 1.54e-3}] 1e-9]
+} -result {1 1 1}
+
+test first-gain-wrong-sign {an error that moves up under load fails} -body {
+    model::first_gain 0.77e-3 92e-6 191e-6 0.3
+} -returnCodes error -match glob -result {the input error moves by * V under load, not down}
+
+test first-gain-no-load {a load of no current fails} -body {
+    model::first_gain -0.77e-3 0 191e-6 0.3
+} -returnCodes error -match glob -result {load * must be positive}
 
 # one falling step, and the wake's half-level crossing
 proc ramp_rows {start from to rate} {
@@ -415,15 +495,15 @@ proc product_ratio {values} {
 }
 
 test fit-known {first times second 6, first over second 1.5: first 3, second 2} -body {
-    set fits {first product 1.0 0.001 relative log second ratio 1.0 0.001 relative log}
-    lassign [least_squares_fit product_ratio $fits {product 6.0 ratio 1.5} 30] values misses runs
+    lassign [least_squares_fit product_ratio {first 1.0 log second 1.0 log} \
+        {product 0.001 relative ratio 0.001 relative} {product 6.0 ratio 1.5} 30] values misses runs
     list [near [dict get $values first] 3.0 0.002] [near [dict get $values second] 2.0 0.002] \
         [expr {max(abs([lindex $misses 0]), abs([lindex $misses 1])) <= 1.0}]
 } -result {1 1 1}
 
 test fit-swapped {product 2 and ratio 3: first sqrt(6), second sqrt(2/3)} -body {
-    set fits {first product 1.0 0.001 relative log second ratio 1.0 0.001 relative log}
-    lassign [least_squares_fit product_ratio $fits {product 2.0 ratio 3.0} 30] values misses runs
+    lassign [least_squares_fit product_ratio {first 1.0 log second 1.0 log} \
+        {product 0.001 relative ratio 0.001 relative} {product 2.0 ratio 3.0} 30] values misses runs
     list [near [dict get $values first] [expr {sqrt(6.0)}] 0.002] [near [dict get $values second] [expr {sqrt(2.0 / 3.0)}] 0.002]
 } -result {1 1}
 
@@ -432,26 +512,58 @@ test fit-signed {a parameter of either sign: first plus second 1, first minus se
         dict with values {}
         return [dict create sum [expr {$first + $second}] difference [expr {$first - $second}]]
     }
-    set fits {first sum 0.0 0.001 absolute linear second difference 0.0 0.001 absolute linear}
-    lassign [least_squares_fit sum_difference $fits {sum 1.0 difference -5.0} 30] values misses runs
+    lassign [least_squares_fit sum_difference {first 0.0 linear second 0.0 linear} \
+        {sum 0.001 absolute difference 0.001 absolute} {sum 1.0 difference -5.0} 30] values misses runs
     list [expr {abs([dict get $values first] + 2.0) < 0.002}] [expr {abs([dict get $values second] - 3.0) < 0.002}]
 } -result {1 1}
 
+test fit-more-figures {one parameter, two figures that want 2 and 4 of it, with 0.01 and 0.03 of tolerance} -body {
+    proc twice {values} {
+        set first [dict get $values first]
+        return [dict create low $first high $first]
+    }
+    lassign [least_squares_fit twice {first 1.0 linear} {low 0.01 absolute high 0.03 absolute} \
+        {low 2.0 high 4.0} 30] values misses runs
+    # the weighted mean, (2 / 1 + 4 / 9) / (1 / 1 + 1 / 9), and not the plain one
+    list [expr {abs([dict get $values first] - 2.2) < 0.001}] [expr {abs([lindex $misses 0] - 20.0) < 0.1}] \
+        [expr {abs([lindex $misses 1] + 60.0) < 0.1}]
+} -result {1 1 1}
+
+test fit-failed-runs {model runs that fail above 1.2 are refused, and the fit goes on below} -body {
+    proc bounded {values} {
+        set first [dict get $values first]
+        if {$first > 1.2} {
+            error "no figures above 1.2"
+        }
+        return [dict create square [expr {$first * $first}]]
+    }
+    lassign [least_squares_fit bounded {first 1.0 log} {square 0.001 relative} {square 0.25} 40] values misses runs
+    near [dict get $values first] 0.5 0.002
+} -result 1
+
+test fit-too-few-figures {fewer figures than parameters fail} -body {
+    least_squares_fit product_ratio {first 1.0 log second 1.0 log} {product 0.001 relative} {product 1.0} 12
+} -returnCodes error -result {1 figures cannot fit 2 parameters}
+
 test fit-space {a space other than log or linear fails} -body {
-    least_squares_fit product_ratio {first product 1.0 0.001 relative loose} {product 1.0} 12
+    least_squares_fit product_ratio {first 1.0 loose} {product 0.001 relative} {product 1.0} 12
 } -returnCodes error -result {first: space must be log or linear, not loose}
+
+test fit-kind {a tolerance other than relative or absolute fails} -body {
+    least_squares_fit product_ratio {first 1.0 log} {product 0.001 percent} {product 1.0} 12
+} -returnCodes error -result {product: tolerance must be relative or absolute, not percent}
 
 test fit-out-of-reach {a target below every value gives the nearest, with its miss} -body {
     proc squared {values} {
         return [dict create square [expr {[dict get $values first] ** 2 + 1.0}]]
     }
-    lassign [least_squares_fit squared {first square 1.0 0.001 relative log} {square 0.5} 40] values misses runs
+    lassign [least_squares_fit squared {first 1.0 log} {square 0.001 relative} {square 0.5} 40] values misses runs
     list [expr {[dict get $values first] < 0.3}] [expr {[lindex $misses 0] > 1.0}] [expr {$runs <= 40}]
 } -result {1 1 1}
 
 test fit-missing-figure {a figure that the runs do not give fails} -body {
-    least_squares_fit product_ratio {first power 1.0 0.001 relative log second ratio 1.0 0.001 relative log} \
-        {power 2.0 ratio 1.0} 12
+    least_squares_fit product_ratio {first 1.0 log second 1.0 log} \
+        {power 0.001 relative ratio 0.001 relative} {power 2.0 ratio 1.0} 12
 } -returnCodes error -result {key "power" not known in dictionary}
 
 # the bench outside signoff

@@ -308,9 +308,6 @@ proc solve_linear {matrix vector} {
 proc fit_misses {targets figures goals} {
     set misses {}
     foreach {figure tolerance kind} $targets {
-        if {$kind ni {relative absolute}} {
-            error "$figure: tolerance must be relative or absolute, not $kind"
-        }
         set want [dict get $goals $figure]
         set allowed [expr {$kind eq "relative" ? $tolerance * abs($want) : $tolerance}]
         lappend misses [expr {([dict get $figures $figure] - $want) / $allowed}]
@@ -377,6 +374,11 @@ proc least_squares_fit {evaluate parameters targets goals limit {unit 1.0}} {
             error "$name: space must be log or linear, not $space"
         }
         lappend x [expr {$space eq "log" ? log($start) : $start / $unit}]
+    }
+    foreach {figure tolerance kind} $targets {
+        if {$kind ni {relative absolute}} {
+            error "$figure: tolerance must be relative or absolute, not $kind"
+        }
     }
     set n [llength $x]
     set m [expr {[llength $targets] / 3}]
