@@ -39,6 +39,7 @@ module dewprobe_core(in0, in1, in2, in3, in4, in5, in6, in7, pad, ibias, bias_en
     parameter real couple_high = 0.15 from (0:inf);
     parameter real coupling_wake = 5.0 from [0:inf);
     parameter real coupling = 10.0 from [0:inf);
+    parameter real v_drive = 0.16 from (0:inf);
 
     // the block runs' conditions: offset and gain at 0.95 V, input coupling at 0.7 and 1.2 V
     parameter real v_mid = 0.95;
@@ -47,7 +48,6 @@ module dewprobe_core(in0, in1, in2, in3, in4, in5, in6, in7, pad, ibias, bias_en
 
     // fixed, not fitted
     parameter real v_dead = 0.45 from [0:inf);
-    parameter real v_drive = 0.3 from (0:inf);
     parameter real v_mirror = 0.1 from (0:inf);
     parameter real c_c = 2.44e-12 from (0:inf);
     parameter real v_sat = 0.1 from (0:inf);
@@ -136,6 +136,7 @@ module dewprobe_core(in0, in1, in2, in3, in4, in5, in6, in7, pad, ibias, bias_en
         v_rest = V(vdd, vss) - v_dead - v_drive;
         v_diff = V(bus, vss) + offset - V(bufout, vss) - (V(bufout, vss) - v_mid) / gain
             + (V(first, vss) - v_rest) / a_first;
+
         // The pair splits the tail; the input side pulls the output down at once, the other side
         // pushes it up through the mirror. The mirror's gate (V(mirror), 0 V at half the tail)
         // charges with the pair's current and passes exp(V(mirror) / v_mirror) of half the tail,
