@@ -50,9 +50,15 @@ proc model_wake_deck {core_file} {
         ".include [file join $root build dewprobe_sequencer.spice]" \
         ".include [file join $root benches lib ibias_gen.spice]" ".include $core_file"]
 
-    # shared: supplies, bias, clock, reset, request, the sequencer and its wires
+    # shared: supplies, bias, clock, reset, request, the sequencer and its wires; the harness's
+    # parameters too, such as a pad load written as {cpad}
     foreach line [lrange $wake 1 end] {
         if {[regexp -nocase {^\.(param|options|tran|model)\M} $line]} {
+            lappend deck $line
+        }
+    }
+    foreach line $harness {
+        if {[regexp -nocase {^\.param\M} $line] && $line ni $deck} {
             lappend deck $line
         }
     }
@@ -127,22 +133,25 @@ proc case_times {output numbers} {
     return $times
 }
 
-# block runs
-set figures [block_parameters $header $netlist]
+# block runs and the fit
+lassign [fit_parameters $header $netlist $osdi] card figures
 set core_file [file join $work model_core.spice]
-write_core $core_file $figures
-dict with figures {}
+write_core $core_file $card
 
 # wake-up of the model under the sequencer's kit cells
 lassign [model_wake_deck $core_file] text numbers
-lassign [run_spice model_wake $text] output model_seconds
+if {[catch {lassign [run_spice model_wake $text] output model_seconds} message]} {
+    die $message
+}
 if {[catch {set model_times [case_times $output $numbers]} message]} {
     die "model_wake: $message"
 }
 
 # wake-up of the transistors, the same deck
 lassign [wake_deck "dewprobe wake-up, transistors" ".include $header\n.include $netlist"] text numbers
-lassign [run_spice transistor_wake $text] output transistor_seconds
+if {[catch {lassign [run_spice transistor_wake $text] output transistor_seconds} message]} {
+    die $message
+}
 if {[catch {set transistor_times [case_times $output $numbers]} message]} {
     die "transistor_wake: $message"
 }

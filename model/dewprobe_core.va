@@ -3,45 +3,65 @@
 `include "disciplines.vams"
 `include "constants.vams"
 
+// bus and bufout are terminals only so that a bench can probe them as in the circuit
 module dewprobe_core(in0, in1, in2, in3, in4, in5, in6, in7, pad, ibias, bias_en, chan_en,
-                     chan_sel0, chan_sel1, chan_sel2, out_en, vdd, vss);
+                     chan_sel0, chan_sel1, chan_sel2, out_en, vdd, vss, bus, bufout);
     inout in0, in1, in2, in3, in4, in5, in6, in7, pad, ibias;
     input bias_en, chan_en, chan_sel0, chan_sel1, chan_sel2, out_en;
-    inout vdd, vss;
+    inout vdd, vss, bus, bufout;
     electrical in0, in1, in2, in3, in4, in5, in6, in7, pad, ibias;
     electrical bias_en, chan_en, chan_sel0, chan_sel1, chan_sel2, out_en, vdd, vss;
-    electrical bus, bias, integ, bufout;
+    electrical bus, bufout, first, miller, mirror, bias, gate, clock;
 
-    // from the model bench's block runs (model_blocks) at each corner
+    // measured by the model bench's block runs (model_blocks) at each corner
     parameter real ron_in = 20e3 from (0:inf);
     parameter real c_bus = 300e-15 from (0:inf);
+    parameter real c_in = 0 from [0:inf);
     parameter real offset = 0.0;
     parameter real gain = 1000 from (1:inf);
-    parameter real f_cl = 20e6 from (0:inf);
-    parameter real sr_rise = 15e6 from (0:inf);
-    parameter real sr_fall = 15e6 from (0:inf);
-    parameter real tau_bias = 50e-9 from (0:inf);
-    parameter real r_out = 330 from (0:inf);
+    parameter real gm_first = 500e-6 from (0:inf);
+    parameter real a_first = 100 from (0:inf);
+    parameter real i_rest = 175e-6 from (0:inf);
+    parameter real tau_bias = 20e-9 from (0:inf);
+    parameter real t_half = 100e-9 from (0:inf);
+    parameter real window = 350e-9 from (0:inf);
+    parameter real tau_gate = 150e-9 from (0:inf);
+    parameter real gate_step = 0.0;
+    parameter real r_out = 350 from (0:inf);
 
-    // the block runs' conditions: offset taken at 0.95 V, sr_fall into their 10 pF pad
+    // fitted by simulating the block runs on the model
+    parameter real i_tail = 40e-6 from (0:inf);
+    parameter real r_z = 2e3 from [0:inf);
+    parameter real tau_mirror = 3e-9 from (0:inf);
+    parameter real c_first = 1e-12 from (0:inf);
+    parameter real c_out = 100e-15 from (0:inf);
+    parameter real couple_low = 0.15 from (0:inf);
+    parameter real couple_high = 0.15 from (0:inf);
+    parameter real coupling_wake = 5.0 from [0:inf);
+    parameter real coupling = 10.0 from [0:inf);
+    parameter real v_drive = 0.16 from (0:inf);
+
+    // the block runs' conditions: offset and gain at 0.95 V, input coupling at 0.7 and 1.2 V
     parameter real v_mid = 0.95;
-    parameter real c_load = 10e-12 from (0:inf);
+    parameter real v_low = 0.7;
+    parameter real v_high = 1.2;
 
-    // fixed, not fitted; c_c only scales the first stage's current
-    parameter real c_c = 2.4e-12 from (0:inf);
-    parameter real gm_out = 0.02 from (0:inf);
-    parameter real c_out = 200e-15 from (0:inf);
-    parameter real i_peak = 5e-3 from (0:inf);
-    parameter real i_floor = 1e-6 from (0:inf);
-    parameter real v_clamp = 0.05 from (0:inf);
-    parameter real g_clamp = 1e-3 from (0:inf);
-    parameter real r_sleep = 10e3 from (0:inf);
+    // fixed, not fitted
+    parameter real v_dead = 0.45 from [0:inf);
+    parameter real v_mirror = 0.1 from (0:inf);
+    parameter real c_c = 2.44e-12 from (0:inf);
+    parameter real v_sat = 0.1 from (0:inf);
+    parameter real v_knee = 0.02 from (0:inf);
     parameter real v_logic = 0.05 from (0:inf);
+    parameter real r_sleep = 10e3 from (0:inf);
+    parameter real g_leak = 1e-9 from (0:inf);
     parameter real g_min = 1e-12 from (0:inf);
+    parameter real t_short = 1e-9 from (0:inf);
 
     real half, bias_on, chan_on, out_on, s0, s1, s2;
     real w0, w1, w2, w3, w4, w5, w6, w7;
-    real level, i_tail, v_lin, i_sink, i_source, drive, sense, v_diff;
+    real u_start, open, closed, tail, sink, level, v_couple, z, rise, v_rest, v_diff, overdrive;
+    real i_source, i_sink, i_pair, i_mirror;
 
     analog begin
         // control levels
@@ -63,7 +83,7 @@ module dewprobe_core(in0, in1, in2, in3, in4, in5, in6, in7, pad, ibias, bias_en
         w6 = chan_on * s2 * s1 * (1 - s0);
         w7 = chan_on * s2 * s1 * s0;
 
-        // selected switch Ron into the bus (model_blocks AC at 1 MHz: ron_in, c_bus)
+        // selected switch into the bus, bus held at vss in sleep
         I(in0, bus) <+ (w0 / ron_in + g_min) * V(in0, bus);
         I(in1, bus) <+ (w1 / ron_in + g_min) * V(in1, bus);
         I(in2, bus) <+ (w2 / ron_in + g_min) * V(in2, bus);
@@ -73,41 +93,82 @@ module dewprobe_core(in0, in1, in2, in3, in4, in5, in6, in7, pad, ibias, bias_en
         I(in6, bus) <+ (w6 / ron_in + g_min) * V(in6, bus);
         I(in7, bus) <+ (w7 / ron_in + g_min) * V(in7, bus);
         I(bus, vss) <+ c_bus * ddt(V(bus, vss));
-
-        // bus held at vss in sleep
         I(bus, vss) <+ (1 - bias_on) / r_sleep * V(bus, vss);
 
-        // bias start-up, first order (model_blocks transient, supply current: tau_bias)
-        I(bias, vss) <+ V(bias, vss) - bias_on;
-        I(bias, vss) <+ tau_bias * ddt(V(bias, vss));
-        level = V(bias, vss);
+        // The input pair's gate capacitance 2 c_in, from the bus to the pair's common source,
+        // which sits half-way between the bus and the output while both sides conduct, follows
+        // an output that rises above the bus, and moves by only about v_couple ln 2 when the
+        // output falls below it. v_couple grows with the input level, because at a low input
+        // the tail has little room below the common source; it is interpolated on its
+        // logarithm, with the bus level held smoothly above v_low, where it was measured.
+        level = v_low + v_knee * ln(1 + limexp((V(bus, vss) - v_low) / v_knee));
+        v_couple = couple_low * pow(couple_high / couple_low, (level - v_low) / (v_high - v_low));
+        z = -V(bus, bufout) / v_couple;
+        if (z > 0)
+            rise = z + ln(1 + exp(-z));
+        else
+            rise = ln(1 + exp(z));
+        I(bus, bufout) <+ ddt(-2 * c_in * v_couple * (rise - ln(2)));
 
-        // first stage into Cc (model_blocks: offset at the operating point, gain at 10 Hz,
-        // f_cl from the AC of bufout over the bus, sr_rise from the transient's rising pad)
-        i_tail = c_c * sr_rise;
-        v_lin = sr_rise / (2 * `M_PI * f_cl);
-        v_diff = V(bus, vss) + offset - V(bufout, vss) - (V(bufout, vss) - v_mid) / gain;
-        I(vss, integ) <+ level * i_tail * tanh(v_diff / v_lin);
-        I(integ, vss) <+ c_c * ddt(V(integ, vss));
+        // Bias, in e-folds of current below rest. V(bias) is nbias, which sets the tail; the
+        // sink's gate lies V(gate) above it. The reference charges nbias along a logistic, half
+        // its current t_half after bias_en. Until `window` after bias_en the start-up window
+        // ties the gate to nbias, and a move of the first stage's output couples through CB
+        // into both (coupling_wake per volt). As the window ends over about 10 ns, the gate
+        // steps by gate_step; then RB pulls it back to nbias (tau_gate) and CB alone moves it
+        // (coupling per volt), which is the sink's class-AB drive. The step comes just after
+        // the tie has let go, so that the tie does not take it back. V(clock) counts windows
+        // from bias_en and stops near 1.8, so that a read's operating point has one.
+        u_start = -ln(1 + exp(t_half / tau_bias));
+        I(clock, vss) <+ 1e-12 * (ddt(V(clock, vss)) - bias_on * (0.5 * (1 - tanh((V(clock, vss) - 1.5) / 0.1))
+            - 1e-3 * V(clock, vss)) / window + (1 - bias_on) * V(clock, vss) / t_short);
+        open = 0.5 * (1 - tanh((V(clock, vss) - 1) * window / 4e-9));
+        closed = 0.5 * (1 + tanh((V(clock, vss) - 1) * window / 4e-9 - 3));
+        I(bias, vss) <+ 1e-12 * (ddt(V(bias, vss)) - bias_on * (1 - limexp(V(bias, vss))) / tau_bias
+            + (1 - bias_on) * (V(bias, vss) - u_start) / t_short - open * coupling_wake * ddt(V(first, vss)));
+        I(gate, vss) <+ 1e-12 * (ddt(V(gate, vss)) + V(gate, vss) * (open / t_short + (1 - open) / tau_gate)
+            - (1 - open) * (coupling * ddt(V(first, vss)) - ddt(V(bias, vss))) - gate_step * ddt(closed));
+        tail = bias_on * limexp(V(bias, vss));
+        sink = bias_on * limexp(V(bias, vss) + V(gate, vss));
 
-        // second stage follows Cc; its sink sets the falling slew into c_load
-        // (model_blocks transient, falling pad: sr_fall)
-        i_sink = level * c_load * sr_fall + i_floor;
-        i_source = level * i_peak + i_floor;
-        drive = gm_out * V(integ, bufout);
-        sense = 0.5 * (1 + tanh(drive / i_floor));
-        I(vss, bufout) <+ sense * i_source * tanh(drive / i_source) + (1 - sense) * i_sink * tanh(drive / i_sink);
+        // First stage into Cc, with its finite gain: a move of its output from rest, where the
+        // source carries i_rest, shows at the input over a_first.
+        v_rest = V(vdd, vss) - v_dead - v_drive;
+        v_diff = V(bus, vss) + offset - V(bufout, vss) - (V(bufout, vss) - v_mid) / gain
+            + (V(first, vss) - v_rest) / a_first;
+
+        // The pair splits the tail; the input side pulls the output down at once, the other side
+        // pushes it up through the mirror. The mirror's gate (V(mirror), 0 V at half the tail)
+        // charges with the pair's current and passes exp(V(mirror) / v_mirror) of half the tail,
+        // so it follows with tau_mirror about its rest, and once cut off it comes back only
+        // after its gate has recharged. It is held within 0.5 V below its rest.
+        i_pair = tail * i_tail * tanh(v_diff * gm_first / i_tail);
+        i_mirror = i_tail / 2 * limexp(V(mirror, vss) / v_mirror);
+        I(first, vss) <+ (tail * i_tail + i_pair) / 2 - i_mirror * tanh(V(vdd, first) / v_sat);
+        I(mirror, vss) <+ i_mirror - (tail * i_tail - i_pair) / 2;
+        I(mirror, vss) <+ tau_mirror * i_tail / 2 / v_mirror * ddt(V(mirror, vss));
+        I(vss, mirror) <+ 1e-6 * v_knee * ln(1 + limexp((-0.5 - V(mirror, vss)) / v_knee));
+        I(vdd, vss) <+ tail * i_tail;
+        I(first, vss) <+ c_first * ddt(V(first, vss));
+        I(first, miller) <+ V(first, miller) / (r_z + 1e-3);
+        I(miller, bufout) <+ c_c * ddt(V(miller, bufout));
+
+        // first stage output held within 0.5 V above vdd, pulled to vdd in sleep
+        I(first, vdd) <+ 1e-3 * v_knee * ln(1 + limexp((V(first, vdd) - 0.5) / v_knee));
+        I(vdd, first) <+ (1 - bias_on) / r_sleep * V(vdd, first);
+
+        // second stage: square-law source that conducts v_dead below vdd and carries the
+        // sink's rest current at v_drive beyond that, sink from the bias above; both fade
+        // within v_sat of their rail
+        overdrive = v_knee * ln(1 + limexp((V(vdd, first) - v_dead) / v_knee));
+        i_source = bias_on * i_rest * (overdrive / v_drive) * (overdrive / v_drive);
+        i_sink = i_rest * sink;
+        I(vdd, bufout) <+ i_source * tanh(V(vdd, bufout) / v_sat);
+        I(bufout, vss) <+ i_sink * tanh(V(bufout, vss) / v_sat);
         I(bufout, vss) <+ c_out * ddt(V(bufout, vss));
 
-        // Cc held within v_clamp of the output, so a limited sink winds up no further
-        I(integ, bufout) <+ g_clamp * (V(integ, bufout) - v_clamp * tanh(V(integ, bufout) / v_clamp));
-
-        // sleep: Cc and the output drain to vss
-        I(integ, vss) <+ ((1 - bias_on) / r_sleep + g_min) * V(integ, vss);
-        I(bufout, vss) <+ ((1 - bias_on) / r_sleep + g_min) * V(bufout, vss);
-
-        // output switch and R_s (model_blocks AC at 1 MHz into the pad: r_out)
-        I(bufout, pad) <+ (out_on / r_out + g_min) * V(bufout, pad);
+        // output switch and R_s; asleep the open switch's leakage sets the output
+        I(bufout, pad) <+ (out_on / r_out + g_leak) * V(bufout, pad);
 
         // ibias pin unloaded
         I(ibias, vss) <+ g_min * V(ibias, vss);

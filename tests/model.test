@@ -16,55 +16,50 @@ proc near {value expected share} {
 
 proc step_figures {name} {
     set rows [model::read_columns [case $name] 4]
-    return [model::tran_figures $rows 20.625e-9 1020e-9 400e-6 1200e-9 1500e-9]
+    return [model::slopes [model::column $rows 0] [model::column $rows 1] 1200e-9 1500e-9]
 }
 
 proc ac_figures {name} {
     return [model::ac_figures [model::read_columns [case $name] 15] 10e3 10e-12]
 }
 
-# transient: slews and bias start-up
-test step-known {10 V/us up, 5 V/us down, tau 100 ns past a spike at the edge} -body {
+# transient: slews
+test step-known {10 V/us up, 5 V/us down} -body {
     set figures [step_figures model_step.dat]
-    list [near [dict get $figures sr_rise] 10e6 0.01] [near [dict get $figures sr_fall] 5e6 0.01] \
-        [near [dict get $figures tau_bias] 100e-9 0.01]
-} -result {1 1 1}
+    list [near [dict get $figures rise] 10e6 0.01] [near [dict get $figures fall] 5e6 0.01]
+} -result {1 1}
 
-test step-swapped {5 V/us up, 10 V/us down, tau 200 ns} -body {
+test step-swapped {5 V/us up, 10 V/us down} -body {
     set figures [step_figures model_step_swapped.dat]
-    list [near [dict get $figures sr_rise] 5e6 0.01] [near [dict get $figures sr_fall] 10e6 0.01] \
-        [near [dict get $figures tau_bias] 200e-9 0.01]
-} -result {1 1 1}
-
-test step-never-biased {a supply current that never reaches 63 % fails} -body {
-    set rows [model::read_columns [case model_step.dat] 4]
-    model::tran_figures $rows 20.625e-9 1020e-9 800e-6 1200e-9 1500e-9
-} -returnCodes error -match glob -result {no rise through *}
+    list [near [dict get $figures rise] 5e6 0.01] [near [dict get $figures fall] 10e6 0.01]
+} -result {1 1}
 
 test step-window-outside {a level window past the run fails} -body {
     set rows [model::read_columns [case model_step.dat] 4]
-    model::tran_figures $rows 20.625e-9 1020e-9 400e-6 1200e-9 1850e-9
+    model::slopes [model::column $rows 0] [model::column $rows 1] 1200e-9 1850e-9
 } -returnCodes error -match glob -result {window * outside the run}
 
 test step-no-step {a signal that does not step up fails} -body {
     set rows [model::read_columns [case model_step.dat] 4]
-    model::tran_figures $rows 20.625e-9 1020e-9 400e-6 1500e-9 1200e-9
+    model::slopes [model::column $rows 0] [model::column $rows 1] 1500e-9 1200e-9
 } -returnCodes error -match glob -result {the high level * is not above the low level *}
 
 # AC: switch, bus, gain, closed-loop pole, output resistance
-test ac-known {Ron 20 kOhm, 300 fF, gain 1000, 30 MHz, 350 Ohm} -body {
+test ac-known {Ron 20 kOhm, 300 fF and 100 fF, gain 1000, 30 MHz, 350 Ohm} -body {
     set figures [ac_figures model_ac.dat]
     list [near [dict get $figures ron_in] 20e3 0.01] [near [dict get $figures c_bus] 300e-15 0.01] \
+        [near [dict get $figures c_in] 100e-15 0.01] \
         [near [dict get $figures gain] 1000 0.01] [near [dict get $figures f_cl] 30e6 0.02] \
         [near [dict get $figures r_out] 350 0.01]
-} -result {1 1 1 1 1}
+} -result {1 1 1 1 1 1}
 
-test ac-other {Ron 5 kOhm, 600 fF, gain 250, 60 MHz, 175 Ohm} -body {
+test ac-other {Ron 5 kOhm, 600 fF and 50 fF, gain 250, 60 MHz, 175 Ohm} -body {
     set figures [ac_figures model_ac_low.dat]
     list [near [dict get $figures ron_in] 5e3 0.01] [near [dict get $figures c_bus] 600e-15 0.01] \
+        [near [dict get $figures c_in] 50e-15 0.01] \
         [near [dict get $figures gain] 250 0.01] [near [dict get $figures f_cl] 60e6 0.02] \
         [near [dict get $figures r_out] 175 0.01]
-} -result {1 1 1 1 1}
+} -result {1 1 1 1 1 1}
 
 test ac-no-point {a sweep without the 1 MHz point fails} -body {
     ac_figures model_ac_no_1mhz.dat
@@ -185,6 +180,392 @@ test element-count {an element defined twice or not at all fails} -body {
         [element {{vs1 a 0 1} {vs0 b 0 2}} vs0]
 } -result {1 {2 lines define vs0} 1 {0 lines define vs0} {vs0 b 0 2}}
 
+# loop gain from the AC table: A = wu / (s (1 + s / p2)) written as its unity-gain transfer
+proc loop_rows {unity pole {skip_1mhz 0}} {
+    set rows {}
+    for {set k 0} {$k <= 160} {incr k} {
+        set f [expr {10.0 * pow(10, $k / 20.0)}]
+        if {$skip_1mhz && $k == 100} {
+            continue
+        }
+        # A = unity / (j f (1 + j f / pole)) = unity / (-f^2 / pole + j f)
+        set a [model::cdiv [list $unity 0.0] [list [expr {-$f * $f / $pole}] $f]]
+        set h [model::cdiv $a [list [expr {1.0 + [lindex $a 0]}] [lindex $a 1]]]
+        lappend rows [list $f 1.0 0.0 $f 1.0 0.0 $f 1.0 0.0 $f {*}$h $f {*}$h]
+    }
+    return $rows
+}
+
+proc unity_crossing {unity pole} {
+    # |A| = 1: f^2 (1 + f^2 / pole^2) = unity^2, a quadratic in f^2
+    set x [expr {(-1.0 + sqrt(1.0 + 4.0 * $unity * $unity / ($pole * $pole))) * $pole * $pole / 2.0}]
+    return [expr {sqrt($x)}]
+}
+
+test loop-known {30 MHz unity line, second pole at 100 MHz} -body {
+    set figures [model::loop_figures [loop_rows 30e6 100e6]]
+    set crossing [unity_crossing 30e6 100e6]
+    list [near [dict get $figures a_1mhz] [expr {30.0 / hypot(1.0, 0.01)}] 0.001] \
+        [near [dict get $figures crossing] $crossing 0.01] \
+        [expr {abs([dict get $figures margin] - (90 - atan($crossing / 100e6) * 180 / acos(-1))) < 0.5}]
+} -result {1 1 1}
+
+test loop-other {60 MHz unity line, second pole at 50 MHz: half the margin's headroom} -body {
+    set figures [model::loop_figures [loop_rows 60e6 50e6]]
+    set crossing [unity_crossing 60e6 50e6]
+    list [near [dict get $figures crossing] $crossing 0.01] \
+        [expr {abs([dict get $figures margin] - (90 - atan($crossing / 50e6) * 180 / acos(-1))) < 0.5}] \
+        [expr {[dict get $figures margin] < 50}]
+} -result {1 1 1}
+
+test loop-no-1mhz {a sweep without the 1 MHz point fails} -body {
+    model::loop_figures [loop_rows 30e6 100e6 1]
+} -returnCodes error -result {the loop gain crosses unity below 1 MHz}
+
+test loop-never-crosses {a loop gain that stays above unity fails} -body {
+    model::loop_figures [lrange [loop_rows 30e6 100e6] 0 100]
+} -returnCodes error -result {the loop gain never falls through unity}
+
+# slope of one signal against another in a window
+test window-slope {slope 20 inside the window, the points outside left out} -body {
+    model::window_slope {0 1 2 3 4 5} {0 1 2 3 4 5} {9 20 40 60 80 0} 1 4
+} -result 20.0
+
+test window-slope-empty {fewer than three points fail} -body {
+    model::window_slope {0 1 2 3} {0 1 2 3} {0 1 2 3} 2.5 3
+} -returnCodes error -result {no spread of x between 2.5 and 3}
+
+# sink current after an edge: logistic rise, then the window's step and RB's recovery
+proc sink_rows {t_half tau rest edge {step_at 0} {step 0} {tau_gate 100e-9}} {
+    set times {}
+    set currents {}
+    for {set i 0} {$i <= 3000} {incr i} {
+        set t [expr {$i * 0.5e-9}]
+        lappend times $t
+        if {$t <= $edge} {
+            lappend currents 0.0
+            continue
+        }
+        set current [expr {$rest / (1 + exp(($t_half - ($t - $edge)) / $tau))}]
+        # a step that falls linearly over 10 ns and then decays
+        set since [expr {$t - $edge - $step_at}]
+        if {$step_at > 0 && $since > 0} {
+            set share [expr {$since < 10e-9 ? $since / 10e-9 : exp(-($since - 10e-9) / $tau_gate)}]
+            set current [expr {$current * exp($step * $share)}]
+        }
+        lappend currents $current
+    }
+    return [list $times $currents]
+}
+
+test sink-known {half at 120 ns, tau 20 ns, 190 uA} -body {
+    lassign [sink_rows 120e-9 20e-9 190e-6 20e-9] times currents
+    set curve [model::sink_curve $times $currents 20e-9]
+    list [near [dict get $curve t_half] 120e-9 0.01] [near [dict get $curve tau] 20e-9 0.01] \
+        [near [dict get $curve rest] 190e-6 0.0001]
+} -result {1 1 1}
+
+test sink-other {half at 60 ns, tau 40 ns, 95 uA} -body {
+    lassign [sink_rows 60e-9 40e-9 95e-6 20e-9] times currents
+    set curve [model::sink_curve $times $currents 20e-9]
+    list [near [dict get $curve t_half] 60e-9 0.01] [near [dict get $curve tau] 40e-9 0.01] \
+        [near [dict get $curve rest] 95e-6 0.0001]
+} -result {1 1 1}
+
+test sink-flat {a current that never rises fails} -body {
+    model::sink_curve {0 1e-7 2e-7 3e-7} {1e-4 1e-4 1e-4 1e-4} 0
+} -returnCodes error -result {the sink current never rises through 20 to 90 % of its rest value}
+
+test sink-negative {a current of the wrong sign fails} -body {
+    model::sink_curve {0 1e-7 2e-7 3e-7} {0 -1e-4 -2e-4 -2e-4} 0
+} -returnCodes error -match glob -result {rest current * is not positive}
+
+test window-step-known {a 3 % step 350 ns after the edge, back with 200 ns} -body {
+    lassign [sink_rows 120e-9 20e-9 190e-6 20e-9 350e-9 -0.03 200e-9] times currents
+    set step [model::window_step $times $currents 20e-9 190e-6 5e-9]
+    list [near [dict get $step time] 355e-9 0.01] [near [dict get $step step] -0.03 0.02] \
+        [near [dict get $step tau] 200e-9 0.03]
+} -result {1 1 1}
+
+test window-step-other {a 1 % step 250 ns after the edge, back with 80 ns} -body {
+    lassign [sink_rows 60e-9 20e-9 190e-6 20e-9 250e-9 -0.01 80e-9] times currents
+    set step [model::window_step $times $currents 20e-9 190e-6 5e-9]
+    list [near [dict get $step time] 255e-9 0.01] [near [dict get $step step] -0.01 0.02] \
+        [near [dict get $step tau] 80e-9 0.03]
+} -result {1 1 1}
+
+test window-step-none {a current without a step fails} -body {
+    lassign [sink_rows 120e-9 20e-9 190e-6 20e-9] times currents
+    model::window_step $times $currents 20e-9 190e-6 5e-9
+} -returnCodes error -result {the sink current shows no step down after it has settled}
+
+test window-step-up {a step up is no window's end, and fails} -body {
+    lassign [sink_rows 120e-9 20e-9 190e-6 20e-9 350e-9 0.03 200e-9] times currents
+    model::window_step $times $currents 20e-9 190e-6 5e-9
+} -returnCodes error -result {the sink current's lowest point after the step lies above its rest value}
+
+test window-step-never-biased {a current that never reaches 95 % of rest fails} -body {
+    lassign [sink_rows 120e-9 20e-9 190e-6 20e-9] times currents
+    model::window_step $times $currents 20e-9 400e-6 5e-9
+} -returnCodes error -result {the sink current never reaches 95 % of its rest value}
+
+# time-weighted settling after an edge
+proc settle_rows {edge final size tau} {
+    set times {}
+    set values {}
+    for {set i 0} {$i <= 4000} {incr i} {
+        set t [expr {$i * 0.1e-9}]
+        lappend times $t
+        lappend values [expr {$t < $edge ? $final + $size : $final + $size * exp(-($t - $edge) / $tau)}]
+    }
+    return [list $times $values]
+}
+
+# the integral of t A exp(-t / tau) over the span, over the span squared
+proc settle_expected {size tau span} {
+    set x [expr {$span / $tau}]
+    return [expr {abs($size) * $tau * $tau * (1 - exp(-$x) * (1 + $x)) / ($span * $span)}]
+}
+
+test settle-weight-known {10 mV decaying with 10 ns, and 30 ns, over 150 ns} -body {
+    lassign [settle_rows 50e-9 1.2 10e-3 10e-9] times fast
+    lassign [settle_rows 50e-9 1.2 10e-3 30e-9] times slow
+    list [near [model::settle_weight $times $fast 50e-9 150e-9 300e-9 400e-9] [settle_expected 10e-3 10e-9 150e-9] 0.01] \
+        [near [model::settle_weight $times $slow 50e-9 150e-9 300e-9 400e-9] [settle_expected 10e-3 30e-9 150e-9] 0.01]
+} -result {1 1}
+
+test settle-weight-sign {a settling from below weighs as much as one from above} -body {
+    lassign [settle_rows 50e-9 0.7 -10e-3 10e-9] times values
+    near [model::settle_weight $times $values 50e-9 150e-9 300e-9 400e-9] [settle_expected 10e-3 10e-9 150e-9] 0.01
+} -result 1
+
+test settle-weight-outside {a span past the run fails} -body {
+    lassign [settle_rows 50e-9 1.2 10e-3 10e-9] times values
+    model::settle_weight $times $values 300e-9 150e-9 300e-9 400e-9
+} -returnCodes error -match glob -result {settling window * lies outside the run}
+
+# the first stage's finite gain from a loaded operating point
+test first-gain-known {0.77 mV down for 92 uA on 191 uA at 0.3 V of overdrive} -body {
+    set move [expr {0.3 * (sqrt(1.0 + 92e-6 / 191e-6) - 1.0)}]
+    list [near [model::first_gain -0.77e-3 92e-6 191e-6 0.3] [expr {$move / 0.77e-3}] 1e-9] \
+        [near [model::first_gain -0.77e-3 92e-6 191e-6 0.15] [expr {$move / 0.77e-3 / 2}] 1e-9] \
+        [near [model::first_gain -1.54e-3 92e-6 191e-6 0.3] [expr {$move / 1.54e-3}] 1e-9]
+} -result {1 1 1}
+
+test first-gain-wrong-sign {an error that moves up under load fails} -body {
+    model::first_gain 0.77e-3 92e-6 191e-6 0.3
+} -returnCodes error -match glob -result {the input error moves by * V under load, not down}
+
+test first-gain-no-load {a load of no current fails} -body {
+    model::first_gain -0.77e-3 0 191e-6 0.3
+} -returnCodes error -match glob -result {load * must be positive}
+
+# one falling step, and the wake's half-level crossing
+proc ramp_rows {start from to rate} {
+    set times {}
+    set values {}
+    for {set i 0} {$i <= 1200} {incr i} {
+        set t [expr {$i * 1e-9}]
+        lappend times $t
+        set value [expr {$from + ($to > $from ? 1 : -1) * $rate * max(0, $t - $start)}]
+        lappend values [expr {$to > $from ? min($value, $to) : max($value, $to)}]
+    }
+    return [list $times $values]
+}
+
+test fall-known {10 V/us and 5 V/us falls from 1.2 to 0.7 V} -body {
+    lassign [ramp_rows 900e-9 1.2 0.7 10e6] times fast
+    lassign [ramp_rows 900e-9 1.2 0.7 5e6] times slow
+    list [near [model::fall_slope $times $fast 790e-9 1090e-9] 10e6 0.01] \
+        [near [model::fall_slope $times $slow 790e-9 1090e-9] 5e6 0.01]
+} -result {1 1}
+
+test fall-rising {a rising step fails} -body {
+    lassign [ramp_rows 900e-9 0.7 1.2 10e6] times values
+    model::fall_slope $times $values 790e-9 1090e-9
+} -returnCodes error -match glob -result {the low level * is not below the high level *}
+
+test wake-rise {0 to 0.7 V at 5 V/us from 100 ns, and at 10 V/us after a bump to 0.3 V} -body {
+    lassign [ramp_rows 100e-9 0.0 0.7 5e6] times values
+    lassign [model::wake_rise $times $values 20e-9 900e-9 1000e-9] onset slope
+    set bumped [lmap t $times value [lindex [ramp_rows 200e-9 0.0 0.7 10e6] 1] {
+        expr {$t < 100e-9 ? 0.3 * sin(acos(-1) * $t / 100e-9) : $value}
+    }]
+    lassign [model::wake_rise $times $bumped 20e-9 900e-9 1000e-9] bumped_onset bumped_slope
+    list [near $onset 150e-9 0.01] [near $slope 5e6 0.01] [near $bumped_onset 215e-9 0.01] \
+        [near $bumped_slope 10e6 0.01]
+} -result {1 1 1 1}
+
+test wake-rise-flat {a level window ahead of the wake fails} -body {
+    lassign [ramp_rows 100e-9 0.0 0.7 5e6] times values
+    model::wake_rise $times $values 20e-9 20e-9 90e-9
+} -returnCodes error -match glob -result {settled level * is not positive}
+
+test wake-rise-falling {a wake that comes down to its level never rises through it, and fails} -body {
+    lassign [ramp_rows 100e-9 1.2 0.7 5e6] times values
+    model::wake_rise $times $values 20e-9 900e-9 1000e-9
+} -returnCodes error -match glob -result {no rise crossing of *}
+
+test dip-known {a 0.1 V dip 10 ns after the edge, and a 0.2 V one, below a 1.2 V level} -body {
+    set times {}
+    set small {}
+    set large {}
+    for {set i 0} {$i <= 200} {incr i} {
+        set t [expr {$i * 1e-9}]
+        lappend times $t
+        set bump [expr {$t < 100e-9 ? 0.0 : exp(-pow(($t - 110e-9) / 5e-9, 2))}]
+        lappend small [expr {1.2 - 0.1 * $bump}]
+        lappend large [expr {1.2 - 0.2 * $bump}]
+    }
+    list [near [model::dip $times $small 100e-9 40e-9] 0.1 0.01] [near [model::dip $times $large 100e-9 40e-9] 0.2 0.01] \
+        [expr {abs([model::dip $times $large 150e-9 40e-9]) < 1e-3}]
+} -result {1 1 1}
+
+test dip-outside {a window ahead of the run fails} -body {
+    model::dip {0 1e-9 2e-9} {1 1 1} 5e-9 1e-9
+} -returnCodes error -match glob -result {window * lies outside the run}
+
+# the two intervals of a read: exponential settling with known time constants
+proc read_rows {supply bias out end bufout tau_bufout pad_start pad tau_pad} {
+    set rows {}
+    for {set i 0} {$i <= int($end / 0.5e-9)} {incr i} {
+        set t [expr {$i * 0.5e-9}]
+        set b [expr {$t < $bias ? 0.0 : $supply}]
+        set o [expr {$t < $out ? 0.0 : $supply}]
+        set v [expr {$t < $bias ? 0.0 : $bufout * (1 - exp(-($t - $bias) / $tau_bufout))}]
+        set p [expr {$t < $out ? $pad_start : $pad + ($pad_start - $pad) * exp(-($t - $out) / $tau_pad)}]
+        lappend rows [list $t $b $t $o $t $v $t $p]
+    }
+    return $rows
+}
+
+test intervals-known {bufout 1.2 V with 40 ns, pad from 0 V with 10 ns: tau ln(step / 2 mV)} -body {
+    set result [model::intervals [read_rows 1.8 100e-9 750e-9 2000e-9 1.2 40e-9 0.0 1.2 10e-9] 1.8 2e-3 200e-9]
+    list [near [dict get $result bufout] [expr {40e-9 * log(600)}] 0.01] \
+        [near [dict get $result pad] [expr {10e-9 * log(600)}] 0.01] \
+        [expr {abs([dict get $result pad_start]) < 1e-6}]
+} -result {1 1 1}
+
+test intervals-swapped {bufout with 20 ns, pad from 1.8 V down to 0.7 V with 20 ns} -body {
+    set result [model::intervals [read_rows 1.8 100e-9 750e-9 2000e-9 0.7 20e-9 1.8 0.7 20e-9] 1.8 2e-3 200e-9]
+    list [near [dict get $result bufout] [expr {20e-9 * log(350)}] 0.01] \
+        [near [dict get $result pad] [expr {20e-9 * log(550)}] 0.01] \
+        [near [dict get $result pad_start] 1.8 1e-6]
+} -result {1 1 1}
+
+test intervals-late-bufout {a bufout still settling at out_en fails} -body {
+    model::intervals [read_rows 1.8 100e-9 750e-9 2000e-9 1.2 200e-9 0.0 1.2 10e-9] 1.8 2e-3 200e-9
+} -returnCodes error -result {bufout is still outside its band within 55 ns of out_en}
+
+test intervals-late-pad {a pad still settling in the final window fails} -body {
+    model::intervals [read_rows 1.8 100e-9 750e-9 2000e-9 1.2 40e-9 0.0 1.2 200e-9] 1.8 2e-3 200e-9
+} -returnCodes error -match glob -result {the pad is still outside its band in the last *}
+
+test intervals-order {out_en ahead of bias_en fails} -body {
+    model::intervals [read_rows 1.8 750e-9 100e-9 2000e-9 1.2 40e-9 0.0 1.2 10e-9] 1.8 2e-3 200e-9
+} -returnCodes error -result {out_en rises before bias_en}
+
+test intervals-garbled {a file with a garbled number fails} -body {
+    model::read_columns [case model_intervals_garbled.txt] 8
+} -returnCodes error -match glob -result {*'0.x' is not a number}
+
+# SPICE numbers
+test spice-number {suffixes, exponents and case} -body {
+    list [near [model::spice_number 2m] 2e-3 1e-12] [near [model::spice_number 200n] 2e-7 1e-12] \
+        [near [model::spice_number 1.5MEG] 1.5e6 1e-12] [near [model::spice_number 10p] 1e-11 1e-12] \
+        [near [model::spice_number 3e-3] 3e-3 1e-12] [near [model::spice_number 4k] 4e3 1e-12]
+} -result {1 1 1 1 1 1}
+
+test spice-number-garbled {a garbled number fails} -body {
+    model::spice_number 2x
+} -returnCodes error -result {'2x' is not a SPICE number}
+
+# the fit's solver and its quasi-Newton steps
+test solve-linear {a 3 by 3 system that needs a row swap} -body {
+    lmap x [solve_linear {{0 2 1} {1 1 1} {2 1 3}} {7 6 13}] {format %.6f $x}
+} -result {1.000000 2.000000 3.000000}
+
+test solve-singular {a singular system fails} -body {
+    solve_linear {{1 2} {2 4}} {1 2}
+} -returnCodes error -result {singular system}
+
+proc product_ratio {values} {
+    dict with values {}
+    return [dict create product [expr {$first * $second}] ratio [expr {$first / $second}]]
+}
+
+test fit-known {first times second 6, first over second 1.5: first 3, second 2} -body {
+    lassign [least_squares_fit product_ratio {first 1.0 log second 1.0 log} \
+        {product 0.001 relative ratio 0.001 relative} {product 6.0 ratio 1.5} 30] values misses runs
+    list [near [dict get $values first] 3.0 0.002] [near [dict get $values second] 2.0 0.002] \
+        [expr {max(abs([lindex $misses 0]), abs([lindex $misses 1])) <= 1.0}]
+} -result {1 1 1}
+
+test fit-swapped {product 2 and ratio 3: first sqrt(6), second sqrt(2/3)} -body {
+    lassign [least_squares_fit product_ratio {first 1.0 log second 1.0 log} \
+        {product 0.001 relative ratio 0.001 relative} {product 2.0 ratio 3.0} 30] values misses runs
+    list [near [dict get $values first] [expr {sqrt(6.0)}] 0.002] [near [dict get $values second] [expr {sqrt(2.0 / 3.0)}] 0.002]
+} -result {1 1}
+
+test fit-signed {a parameter of either sign: first plus second 1, first minus second -5} -body {
+    proc sum_difference {values} {
+        dict with values {}
+        return [dict create sum [expr {$first + $second}] difference [expr {$first - $second}]]
+    }
+    lassign [least_squares_fit sum_difference {first 0.0 linear second 0.0 linear} \
+        {sum 0.001 absolute difference 0.001 absolute} {sum 1.0 difference -5.0} 30] values misses runs
+    list [expr {abs([dict get $values first] + 2.0) < 0.002}] [expr {abs([dict get $values second] - 3.0) < 0.002}]
+} -result {1 1}
+
+test fit-more-figures {one parameter, two figures that want 2 and 4 of it, with 0.01 and 0.03 of tolerance} -body {
+    proc twice {values} {
+        set first [dict get $values first]
+        return [dict create low $first high $first]
+    }
+    lassign [least_squares_fit twice {first 1.0 linear} {low 0.01 absolute high 0.03 absolute} \
+        {low 2.0 high 4.0} 30] values misses runs
+    # the weighted mean, (2 / 1 + 4 / 9) / (1 / 1 + 1 / 9), and not the plain one
+    list [expr {abs([dict get $values first] - 2.2) < 0.001}] [expr {abs([lindex $misses 0] - 20.0) < 0.1}] \
+        [expr {abs([lindex $misses 1] + 60.0) < 0.1}]
+} -result {1 1 1}
+
+test fit-failed-runs {model runs that fail above 1.2 are refused, and the fit goes on below} -body {
+    proc bounded {values} {
+        set first [dict get $values first]
+        if {$first > 1.2} {
+            error "no figures above 1.2"
+        }
+        return [dict create square [expr {$first * $first}]]
+    }
+    lassign [least_squares_fit bounded {first 1.0 log} {square 0.001 relative} {square 0.25} 40] values misses runs
+    near [dict get $values first] 0.5 0.002
+} -result 1
+
+test fit-too-few-figures {fewer figures than parameters fail} -body {
+    least_squares_fit product_ratio {first 1.0 log second 1.0 log} {product 0.001 relative} {product 1.0} 12
+} -returnCodes error -result {1 figures cannot fit 2 parameters}
+
+test fit-space {a space other than log or linear fails} -body {
+    least_squares_fit product_ratio {first 1.0 loose} {product 0.001 relative} {product 1.0} 12
+} -returnCodes error -result {first: space must be log or linear, not loose}
+
+test fit-kind {a tolerance other than relative or absolute fails} -body {
+    least_squares_fit product_ratio {first 1.0 log} {product 0.001 percent} {product 1.0} 12
+} -returnCodes error -result {product: tolerance must be relative or absolute, not percent}
+
+test fit-out-of-reach {a target below every value gives the nearest, with its miss} -body {
+    proc squared {values} {
+        return [dict create square [expr {[dict get $values first] ** 2 + 1.0}]]
+    }
+    lassign [least_squares_fit squared {first 1.0 log} {square 0.001 relative} {square 0.5} 40] values misses runs
+    list [expr {[dict get $values first] < 0.3}] [expr {[lindex $misses 0] > 1.0}] [expr {$runs <= 40}]
+} -result {1 1 1}
+
+test fit-missing-figure {a figure that the runs do not give fails} -body {
+    least_squares_fit product_ratio {first 1.0 log second 1.0 log} \
+        {power 0.001 relative ratio 0.001 relative} {power 2.0 ratio 1.0} 12
+} -returnCodes error -result {key "power" not known in dictionary}
+
 # the bench outside signoff
 test bench-no-signoff {the bench fails without signoff's header and netlist} -body {
     set saved [array get env SIGNOFF_*]
@@ -194,6 +575,34 @@ test bench-no-signoff {the bench fails without signoff's header and netlist} -bo
     set code [catch {exec tclsh benches/model.tcl 2>@1} output]
     array set env $saved
     list $code [string match "*SIGNOFF_HEADER is not set*" $output]
+} -result {1 1}
+
+test intervals-no-signoff {the intervals bench fails without signoff's header and netlist} -body {
+    set saved [array get env SIGNOFF_*]
+    foreach name [array names env SIGNOFF_*] {
+        unset env($name)
+    }
+    set code [catch {exec tclsh benches/model_intervals.tcl 2>@1} output]
+    array set env $saved
+    list $code [string match "*SIGNOFF_HEADER is not set*" $output]
+} -result {1 1}
+
+test intervals-no-load {the intervals bench fails without a pad load} -body {
+    set saved [array get env SIGNOFF_*]
+    foreach name [array names env SIGNOFF_*] {
+        unset env($name)
+    }
+    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST} {
+        set env($name) benches/wake.sp
+    }
+    set env(SIGNOFF_DIR) [temporaryDirectory]
+    set env(SIGNOFF_VDD) 1.8
+    set code [catch {exec tclsh benches/model_intervals.tcl 2>@1} output]
+    foreach name [array names env SIGNOFF_*] {
+        unset env($name)
+    }
+    array set env $saved
+    list $code [string match "*SIGNOFF_CPAD is not set*" $output]
 } -result {1 1}
 
 cleanupTests
