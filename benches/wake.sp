@@ -9,10 +9,6 @@ dewprobe wake-up: enable edge to a pad within 2 mV of its final value
 * starting case (three are run from .control)
 .param vin_sel=1.2 pad_high=0 sel0v=1 sel1v=1 sel2v=0
 
-* Pad load, the harness's default repeated here, because the model bench takes this deck's
-* .param lines and the harness's elements but not the harness's .param lines.
-.param cpad=10p
-
 * ibias pin capacitance: the pin's own wire, or a bench source reached through a pad
 .param cbias=20f
 cbias ibias 0 {cbias}

@@ -345,7 +345,9 @@ from the runs named in each row.
      - kept: out_en comes 600 ns after bias_en, so the model's wake-up
        does not see it
      - model bench at every corner (model_wake, model_wake_corners)
-     - within 5 % of the transistors at every corner (doc/model.rst)
+     - superseded: the model now charges nbias along a logistic fitted to a
+       sink run and models the start-up window; model_wake within -1.7 to
+       +1.3 % at the five corners (doc/model.rst)
    * - Shutdown dip on the watched pin
      - 197 mV (tt) and 239 mV (ff_hot) below the source about 3 ns after
        chan_en falls (read bench, clean-clone CI run on commit 11f4d6b)
@@ -417,8 +419,11 @@ buffer.
      - medium
      - compare the analog intervals, bias_en to bufout and out_en to pad;
        fit the sink from a 20 pF fall
-     - model rows for both intervals at every corner and at 5, 10 and 20 pF
-     - see doc/model.rst
+     - rows model_bufout_interval and model_pad_interval, every corner, 5,
+       10 and 20 pF
+     - bufout met at all 15 points (worst -14.4 %, ss_cold); pad met at 3
+       of 15 after three recorded attempts, worst +61.3 % (tt, 5 pF), open
+       in signoff/pending (``signoff sim`` on commit 771e9cd)
    * - Every read kicks the watched pin
      - bus held at vss in sleep: -489 mV (tt) and -519 mV (ff_hot) at wake,
        0.49 pC a read; shunt overlapping the series NMOS at shutdown: -197

@@ -574,3 +574,62 @@ keeps the level within 1.6. The extracted buffer gives 63.9 deg at ff_hot
 with 20 pF and a gain margin of 12.5 dB at ss_cold with 5 pF (``signoff run
 signoff/dewprobe_buffer.toml`` and ``signoff sim signoff/dewprobe.toml
 loop`` of 2026-12-26 on commit 5311e75).
+
+Model's wake comparison could not fail
+--------------------------------------
+
+The model's wake-up was compared with the transistors' over the whole wake,
+most of it sequencer cycles that both share, so its 15 % band was about
+125 ns. After out_en the old model was -62 to +41 % off. It drained its
+output to vss in sleep, had no bias creep and took its sink from a 10 pF
+fall. The intervals bench (``benches/model_intervals.tcl``) now compares
+the analog intervals, bias_en to bufout and out_en to the pad, in the wake
+bench's three cases at every corner and at 5, 10 and 20 pF. On the first
+cut of the new model, built on the buffer before its re-sizing, the bufout
+row was met everywhere and the pad row at 5 of 15 points. Along the way the
+fit met these faults, each fixed: the measured slope already held the first
+stage's lag, so a creep term counted it twice; an unused force source's
+1 TOhm set the model pad's level, so its 0.7 V wake started from 1.2 V; a
+per-parameter secant diverged and a joint Broyden step found two solutions,
+so the fit is Levenberg-Marquardt; a model run stalled at sf_cold on an
+extrapolated coupling, so every model run has a time limit.
+
+Model of the re-sized buffer
+----------------------------
+
+On the re-sized buffer the first cut's model gave pad errors up to +177 %
+(sf_cold, 20 pF), because it fitted a bias creep and a starved tail that the
+start-up window removed. The model now charges nbias along a logistic, ties
+the sink's gate to it during the window, steps the gate by MFAST's charge as
+the window ends and lets RB and CB drive it after that; the first stage's
+finite gain replaces the creep. Its block runs give the rest current, the
+bias time constant, the window and the gate's step directly, and the fit
+takes the rest against 12 figures, the class-AB coupling from a 20 pF fall
+among them. The trapezoidal rule made the model's state nodes ring, so the
+model decks integrate with Gear's rule. The bufout row is met at all 15
+points (-14.4 % at ss_cold is the worst), model_wake and model_wake_corners
+at -1.7 to +1.3 %, and the tail fault still gives 7.70 V/us at tt (``signoff
+sim`` of 2026-12-26 on commit 771e9cd, extracted buffer).
+
+The pad row is met at 3 of 15 points after three attempts:
+
+* the structural model fitted to the first cut's figures, the source's
+  overdrive fixed at 0.3 V: +86 to +95 % at tt with 5 pF, +10 to +25 % with
+  10 pF. The model's pad rings again, or humps above the band 10 to 30 ns
+  after out_en (3.2 mV against the transistors' 1.7 mV at 5 pF in case 1).
+* the overdrive fitted, and the pad's time-weighted settling after each
+  empty-pad connection among the figures: +61.3 % (tt, 5 pF), -28.1 %
+  (ss_cold, 10 pF), +28.3 % (ff_hot, 5 pF), -20.8 % (sf_cold, 5 pF). At
+  5 pF the transistors settle on the first ring, so a hump that differs by
+  under a millivolt moves the last exit from the band by half; at ss_cold
+  and sf_cold the transistors keep a slow tail after large edges (a -19 mV
+  undershoot recovering over about 50 ns at ss_cold in case 3, against the
+  model's -2 mV), and the block runs hold no falling pad edge.
+* the block runs' own 2 mV settling times as fit figures: +46.5 to +50.8 %
+  at tt with 5 pF, -35.7 to +28.1 % at ss_cold, and the bufout row fell to
+  -25.9 % at ss_cold, because those figures jump whenever a ring grazes the
+  band and the fit stalled. It was reverted to the second attempt.
+
+The row stands in signoff/pending with these figures. A block run with a
+falling pad edge and a 5 pF connection among the fit figures are the next
+steps; each adds CPU time to a bench that already takes 43 to 57 s a run.
