@@ -389,8 +389,9 @@ buffer.
        sizing script checks headroom at every process corner, -40 and 100 C
      - rows buffer_pair_headroom and buffer_tail_headroom (every process
        corner), error and error_corners at sf_cold over 30 samples
-     - pair 82 mV at sf, -40 C, tail 79 mV at fs, -40 C (``make sizing``);
-       error at sf_cold -4.45 to 4.27 mV (``signoff sim`` on commit 5311e75)
+     - pair 82 mV at sf, -40 C, tail 79 mV at fs, -40 C; error at sf_cold
+       -4.27 to 3.32 mV over 30 samples (clean-clone CI run on commit
+       628c787)
    * - Class-A rest current in the class-AB sink
      - 345 of 425 uA in the sink; 0.765 mW against 0.8 mW, so a bias 5 %
        high fails the power row
@@ -399,19 +400,21 @@ buffer.
        over 2, with CB carrying the peaks at a coupling of 0.45 to 0.5
      - rows active_power_corners, active_power_rest (0.6 mW at tt) and
        active_power_bias_high (bias 10 % high)
-     - 0.462 mW at tt, 0.516 mW at ff_hot, 0.507 mW at tt with the bias
-       10 % high (``signoff sim`` on commit 5311e75)
+     - 0.463 mW at tt, 0.517 mW at ff_hot, 0.507 mW at tt with the bias
+       10 % high (clean-clone CI run on commit 628c787)
    * - Bias still settling when the pad is connected
      - sink gate charging through RB into CB and its own gate capacitance:
        supply current at out_en 76 to 84 % of final; the 0.7 V wake case
        creeps inside the 2 mV band
      - medium
-     - start-up window: MFAST shorts RB from the wake until CX is
-       discharged by a current from nbias, about 300 ns at tt
+     - start-up window: MFAST shorts RB from the wake until CX, discharged
+       by one bias unit, crosses a low-threshold inverter, 333 to 467 ns
+       after bias_en
      - rows active_bias_settled (at least 98 %, every corner),
        wake_pad_20p and wake_ready_after_settle_20p
-     - 99.35 to 101.55 % (``signoff sim`` on commit 5311e75); 20 pF wake
-       0.862 us at sf_cold
+     - 99.77 to 99.98 % in the whole circuit, 99.31 to 99.61 % on the core
+       alone; 20 pF wake 0.862 to 0.887 us (clean-clone CI run on commit
+       628c787)
    * - The model's wake comparison cannot fail
      - the 15 % band is about 125 ns of a wake that is mostly shared
        sequencer cycles; after out_en the model was -62 to +41 % off, and

@@ -633,3 +633,12 @@ The pad row is met at 3 of 15 points after three attempts:
 The row stands in signoff/pending with these figures. A block run with a
 falling pad edge and a 5 pF connection among the fit figures are the next
 steps; each adds CPU time to a bench that already takes 43 to 57 s a run.
+
+The clean-clone ``.ci/run`` of 2026-12-26 on commit 628c787, with the fifth
+corner and the rows of the review of the drawn buffer, took 26.9 minutes on
+8 cores with an empty HOME and 194 CPU minutes (``/usr/bin/time`` of the
+run), against the plan's 150. The fifth corner adds a quarter to every
+cornered bench; the model intervals bench (15 runs of 43 to 57 s), the
+20 pF wake at every corner (about 180 s a run) and the active bench at every
+corner and with the bias 10 % high add the rest. The scan bench's single run
+took 819 s. Both stay in signoff/pending; no row was dropped to meet them.

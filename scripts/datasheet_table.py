@@ -23,6 +23,7 @@ COMMAND_SOURCES = {
     "logic": "RTL",
     "headroom": "schematic",
     "model": "model",
+    "model_intervals": "model",
     "model_params": "extracted buffer",
     "flow": "OpenROAD layout",
 }

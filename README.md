@@ -49,66 +49,80 @@ whole-circuit bench.
 
 ## Results
 
-Figures from the clean-clone `.ci/run` of 2026-12-26 on commit 11f4d6b
-(`signoff run` on both configurations, each ending in SIGNOFF PASS). Every bench of
+Figures from the clean-clone `.ci/run` of 2026-12-26 on commit 628c787
+(`signoff run` on both configurations). Every bench of
 `signoff/dewprobe.toml` simulates the buffer's extracted layout (capacitance
 only) with the other cells as schematic netlists with estimated wire loads;
 `signoff/dewprobe_buffer.toml` holds the phase margin on the extracted buffer
 alone, with DRC, LVS and extraction (see doc/layout.rst). Corners are tt
 (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, res and cap high), ss_hot (ss,
-1.62 V, 100 C, res and cap high) and ff_hot (ff, 1.98 V, 100 C, res and cap
-low).
+1.62 V, 100 C, res and cap high), ff_hot (ff, 1.98 V, 100 C, res and cap
+low) and sf_cold (sf, 1.62 V, -40 C, res and cap typical). The buffer's
+configuration ended in SIGNOFF PASS and the whole circuit's in SIGNOFF OPEN,
+because one row of our own, model_pad_interval, stands in the pending list.
 
 | Row | Limit | Typical | Worst corner | Status | From |
 | --- | --- | --- | --- | --- | --- |
-| wake_up | at most 2 us | 0.848 us | 0.854 us (ff_hot) | met | extracted buffer |
-| slew_rise | at least 10 V/us | 13.3 V/us | 11.5 V/us (ss_hot) | met | extracted buffer |
-| slew_fall | at least 10 V/us | 13.5 V/us | 11.9 V/us (ss_hot) | met | extracted buffer |
-| phase_margin | at least 55 deg, 5 to 20 pF | 70.5 deg at 20 pF | 61.0 deg (ff_hot, 20 pF) | met | extracted buffer |
-| error | mean and 3 sigma within 10 mV | -3.64 to 3.26 mV | typical only (30 samples) | met | extracted buffer |
-| sleep_current | at most 1000 nA | 6.4 nA | 347 nA (ff_hot) | met | extracted buffer |
+| wake_up | at most 2 us | 0.834 us | 0.855 us (ss_hot) | met | extracted buffer |
+| slew_rise | at least 10 V/us | 12.9 V/us | 11.5 V/us (ss_hot) | met | extracted buffer |
+| slew_fall | at least 10 V/us | 13.3 V/us | 11.9 V/us (ss_cold) | met | extracted buffer |
+| phase_margin | at least 55 deg, 5 to 20 pF | 71.9 deg (5 pF) | 63.9 deg (ff_hot, 20 pF) | met | extracted buffer |
+| error | mean and 3 sigma within 10 mV | -3.35 to 3.21 mV | typical only (30 samples) | met | extracted buffer |
+| sleep_current | at most 1000 nA | 5.3 nA | 358 nA (ff_hot) | met | extracted buffer |
 | input_leakage | at most 1000 pA | 12.4 pA | 294 pA (ff_hot) | met | extracted buffer |
-| active_power | at most 0.8 mW | 0.765 mW | typical only | met | extracted buffer |
-| scan_typical | at most 10 mV | 0.169 mV | typical only | met | extracted buffer |
-| read_corners | at most 10 mV | 0.167 mV | 0.943 mV (ss_hot) | met | extracted buffer |
-| model_wake | within 15 % | -4.0 % | typical only | met | model against extracted buffer |
+| active_power | at most 0.8 mW | 0.463 mW | typical only | met | extracted buffer |
+| scan_typical | at most 10 mV | 0.142 mV | typical only | met | extracted buffer |
+| read_corners | at most 10 mV | 0.142 mV | 0.663 mV (sf_cold) | met | extracted buffer |
+| model_wake | within 15 % | -0.75 % | typical only | met | model against extracted buffer |
 | logic_bench | 0 failed checks | 0 | no corner | met | RTL in Icarus |
 | logic_reset | 0 unknown outputs | 0 | no corner | met | RTL in Icarus |
 | flow_routed, flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast, flow_derate | no violation, no negative slack, derate at least 5 % | slow and fast only | 0 violations, setup 10.844 ns (slow), hold 0.154 ns (fast), derate 5 % | met | OpenROAD, routed layout |
-| isolation (stretch) | at least 60 dB | 80.0 dB | 78.0 dB (ss_cold) | met | extracted buffer |
+| isolation (stretch) | at least 60 dB | 80.2 dB | 76.6 dB (sf_cold) | met | extracted buffer |
 
 The project's own rows, from the same run:
 
 | Row | Limit | Figure | Status | From |
 | --- | --- | --- | --- | --- |
-| buffer_pair_headroom (ss, 1.62 V, -40 and 100 C) | at least 50 mV | 84.7 mV | met | schematic, sizing script |
-| buffer_tail_headroom (ss, 1.62 V, -40 and 100 C) | at least 50 mV | 79.3 mV | met | schematic, sizing script |
-| wake_ready_after_settle | at least 0 ns | 432 ns (ff_hot) | met | extracted buffer |
-| wake_ibias_pad (10 pF on ibias, tt and ss_cold) | at most 2 us | 0.840 us (ss_cold) | met | extracted buffer |
-| slew_pad_step | 0.49 to 0.51 V | 0.499 V (ss_cold) | met | extracted buffer |
-| slew_fall_ff_low_supply, slew_rise_ff_low_supply (ff, 1.62 V, 100 C) | at least 10 V/us | 13.8 and 13.6 V/us | met | extracted buffer |
-| loop_gain_margin (inputs 0.7 to 1.2 V, output switch open and closed) | at least 10 dB | 12.4 dB (ss_cold) | met | extracted buffer |
+| buffer_pair_headroom (tt, ss, ff, sf, fs; 1.62 V, -40 and 100 C) | at least 50 mV | 81.9 mV (sf, -40 C) | met | schematic, sizing script |
+| buffer_tail_headroom (same) | at least 50 mV | 79.0 mV (fs, -40 C) | met | schematic, sizing script |
+| wake_ready_after_settle | at least 0 ns | 432 ns (ss_hot) | met | extracted buffer |
+| wake_ibias_pad (10 pF on ibias, tt and ss_cold) | at most 2 us | 0.848 us (tt) | met | extracted buffer |
+| wake_pad_20p, wake_ready_after_settle_20p (20 pF pad) | at most 2 us, at least 0 ns | 0.887 us, 400 ns (ss_hot) | met | extracted buffer |
+| active_power_corners | at most 0.8 mW | 0.517 mW (ff_hot) | met | extracted buffer |
+| active_power_rest (tt) | at most 0.6 mW | 0.463 mW | met | extracted buffer |
+| active_power_bias_high (tt, bias 10 % high) | at most 0.8 mW | 0.507 mW | met | extracted buffer |
+| active_bias_settled (supply current before out_en over settled) | at least 98 % | 99.77 % (tt) | met | extracted buffer |
+| startup_bias_settled (the same on the core alone) | at least 98 % | 99.31 % (sf_cold) | met | extracted buffer |
+| slew_pad_step | 0.49 to 0.51 V | 0.499 V (sf_cold) | met | extracted buffer |
+| slew_fall_ff_low_supply, slew_rise_ff_low_supply (ff, 1.62 V, 100 C) | at least 10 V/us | 13.4 and 13.1 V/us | met | extracted buffer |
+| loop_gain_margin (inputs 0.7 to 1.2 V, output switch open and closed) | at least 10 dB | 12.6 dB (ss_cold) | met | extracted buffer |
 | loop_unity_crossings | exactly 1 | 1 | met | extracted buffer |
-| phase_margin_ff_cold (ff, 1.98 V, -40 C, res and cap low) | at least 55 deg | 64.8 deg (20 pF) | met | extracted buffer |
-| error_corners (30 samples at ss_cold and ff_hot) | mean and 3 sigma within 10 mV | -4.65 mV (ss_cold) to 3.56 mV (ff_hot) | met | extracted buffer |
+| phase_margin_ff_cold (ff, 1.98 V, -40 C, res and cap low) | at least 55 deg | 68.1 deg (20 pF) | met | extracted buffer |
+| error_corners (30 samples at ss_cold, ff_hot and sf_cold) | mean and 3 sigma within 10 mV | -4.27 mV (sf_cold) to 3.49 mV (ff_hot) | met | extracted buffer |
 | leak_bus_follows | at most 5 mV | 0.004 mV (ff_hot) | met | extracted buffer |
-| leak_buffer_follows | at most 50 mV | 0.87 mV (ss_hot) | met | extracted buffer |
+| leak_buffer_follows | at most 50 mV | 0.66 mV (sf_cold) | met | extracted buffer |
 | crossing_input_leakage (ss_cold and ff_hot at -40 and 100 C, 1.62 and 1.98 V) | at most 1000 pA | 329 pA (ff, 1.62 V, 100 C) | met | extracted buffer |
 | crossing_leak_bus_follows (same crossings) | at most 5 mV | 0.005 mV (ff, 1.62 V, 100 C) | met | extracted buffer |
 | crossing_decoder_level, crossing_decoder_delay | at least 90 %, at most 50 ns | 100 %, 4.68 ns | met | schematic |
 | crossing_clamp_rs, crossing_clamp_leakage | at least 250 Ohm, at most 150 nA | 271 Ohm, 6.0 nA | met | schematic |
-| model_wake_corners | within 15 % | -5.0 % (ff_hot) | met | model against extracted buffer |
-| model_slew_rise (model bench's block runs, every corner) | at least 10 V/us | 13.9 V/us (ss_hot), 15.5 V/us at tt | met | extracted buffer |
+| model_wake_corners | within 15 % | -1.74 % (ss_cold) | met | model against extracted buffer |
+| model_slew_rise (model bench's block runs, every corner) | at least 10 V/us | 14.5 V/us (ss_hot), 15.6 V/us at tt | met | extracted buffer |
+| model_bufout_interval (bias_en to bufout, every corner, 5 to 20 pF) | within 15 % | -14.4 % (ss_cold) | met, 4 % from its limit | model against extracted buffer |
+| model_pad_interval (out_en to pad, every corner, 5 to 20 pF) | within 15 % | +61.3 % (tt, 5 pF); met at 3 of 15 points | unmet, pending | model against extracted buffer |
 
 The pending list, `signoff/pending`, which `make test` prints, holds no
-row of the specification. It holds three items of the project's own: the
-buffer's DC gain against the 70 dB of the plan (52 to 60 dB, a budget and
-not a row, out of reach after three recorded attempts), the selected pin's
-dip of 197 mV at tt and 239 mV at ff_hot when its input switch opens (a
-break-before-make drive was built and measured, but made every
-whole-circuit run 1.85 times longer), and the scan bench's single run of
-12 minutes against the plan's 10 (see doc/failures.rst for all three). The
-crossings of the specification's ranges that the four corners miss are in
+row of the specification. It holds one row of our own, the model's pad
+interval (out of reach after three recorded attempts, see Design failures,
+Model of the re-sized buffer), and four items: the reads' kick on the
+watched pin (about -460 mV at wake, 0.35 pC a read), which the bus
+precharge and break-before-make sequence of the next work are to close, the
+selected pin's dip of 196 mV at tt and 236 mV at ff_hot when its input
+switch opens, the buffer's DC gain against the 70 dB of the plan (53.9 to
+60.7 dB, a budget and not a row, out of reach after three recorded
+attempts), and CI's 194 CPU minutes and the scan bench's single run of
+819 s against the plan's 150 minutes and 10 minutes. The model's bufout
+interval is met by a 4 % margin at ss_cold, a thin one. The crossings of
+the specification's ranges that the five corners miss are in
 doc/crossings.rst, every figure met. The datasheet, doc/datasheet.rst, gives
 every row at every corner from the same run, with the charge, energy and
 average current of a read.
@@ -172,19 +186,19 @@ The tests, the pending list and the whole sign-off:
     make test
 
 `.ci/run` installs what is missing, builds from source and calls `make test`.
-The clean-clone run that made the figures above took 16 minutes on 8 cores
-with an empty HOME, within the 30 minutes that CI aims at. Most of the
-machine's time goes to the whole-circuit benches, which simulate the
-sequencer as the kit's transistor netlists at a 2 ns step ceiling. The
-longest single run is the eight-read scan bench, 12 minutes on the loaded
-machine, over the plan's 10 minutes for one run (see Design failures, CI
-time over the plan's budget).
+The clean-clone run that made the figures above took 26.9 minutes on 8
+cores with an empty HOME, within the 30 minutes that CI aims at, and 194 CPU
+minutes, over the plan's 150. Most of the machine's time goes to the
+whole-circuit benches, which simulate the sequencer as the kit's transistor
+netlists at a 2 ns step ceiling, now at five corners. The longest single run
+is the eight-read scan bench, 819 s, over the plan's 10 minutes for one run
+(see Design failures, CI time over the plan's budget).
 
 | Target | What it does |
 | --- | --- |
 | `make all` | netlists of the five leaf cells into build/, the sequencer's gate netlist and its SPICE subcircuit, the buffer's layout, the core's Verilog-A model |
 | `make model` | the core's Verilog-A model compiled by OpenVAF into build/dewprobe_core.osdi |
-| `make model-scan` | 64 reads on the model at tt with the sequencer in Icarus, outside CI (under a minute), result in doc/model.rst |
+| `make model-scan` | 64 reads on the model at tt with the sequencer in Icarus, outside CI (about a minute), result in doc/model.rst |
 | `make test` | prints signoff/pending, then runs the own tests (tests/all.tcl) and `signoff run` of the buffer's configuration beside `signoff run` of the whole circuit's, and prints their logs |
 | `make layout` | the buffer's GDS in build/layout/ from layout/dewprobe_buffer.tcl and the sizing table |
 | `make layout-png` | the layout plot doc/dewprobe_buffer_layout.png (KLayout) |
@@ -196,7 +210,7 @@ time over the plan's budget).
 | `make logic-gates` | the logic testbench and reset test on the gate netlist |
 | `make flow` | the sequencer through the stock OpenROAD flow in build/flow (about 1.5 min on 2 threads), prints the flow figures |
 | `make flow-gates` | the logic testbench and reset test on the flow's final netlist |
-| `make crossings` | each block's shortest testbench at the crossings of the specification's ranges that the four corners miss, outside CI (about 30 min on 3 cores), results in doc/crossings.rst; `BLOCKS=buffer` reruns one block |
+| `make crossings` | each block's shortest testbench at the crossings of the specification's ranges that the five corners miss, outside CI (about 25 min on 3 cores for the buffer and the whole-circuit read), results in doc/crossings.rst; `BLOCKS=buffer` reruns one block |
 
 ## Sign-off
 
@@ -209,13 +223,11 @@ applied by the project's own tests. `signoff/dewprobe_buffer.toml` signs off
 the drawn buffer alone: DRC, LVS, its extracted netlist, the phase margin on
 that netlist, and the layout fault. Only a last line of `SIGNOFF PASS` is
 signed off. A failure listed in `signoff/pending` ends in `SIGNOFF OPEN`,
-and any other failure in `SIGNOFF FAIL`. The pending list now holds only
-the project's own items, which signoff does not judge, and the clean-clone
-run above ended in `SIGNOFF PASS` on both configurations.
-`signoff run --release` on the same commit (11f4d6b, 2026-12-26) ended in
-`SIGNOFF PASS dewprobe: 3 passed; not applicable: logic, liberty, arcs,
-reference, rebuilt, goals` and `SIGNOFF PASS dewprobe_buffer: 6 passed; not
-applicable: lef, rebuilt, goals`.
+and any other failure in `SIGNOFF FAIL`. The clean-clone run above ended in
+`SIGNOFF PASS` on the buffer's configuration and in `SIGNOFF OPEN` on the
+whole circuit's, whose only failure is the pending row model_pad_interval,
+so the whole circuit is not signed off at this commit. No release run was
+made.
 
 ## Files
 
