@@ -58,9 +58,7 @@ C {devices/lab_pin.sym} 820 30 0 1 {name=l9 lab=node}
 C {devices/lab_pin.sym} 820 0 0 1 {name=l10 lab=vdd}
 C {devices/capa.sym} 1100 0 0 0 {name=C1
 m=1
-value=20f
-footprint=1206
-device="ceramic capacitor"}
+value=20f}
 T {wire estimate: pad run,
 about 100 um of wide met3} 1040 50 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1100 -30 0 1 {name=l11 lab=pad}

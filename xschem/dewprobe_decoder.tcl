@@ -33,7 +33,7 @@ proc device {name model x y width length gate upper lower body} {
 
 proc wire_load {name x y net value text} {
     global lines
-    lappend lines "C {devices/capa.sym} $x $y 0 0 {name=$name\nm=1\nvalue=$value\nfootprint=1206\ndevice=\"ceramic capacitor\"}"
+    lappend lines "C {devices/capa.sym} $x $y 0 0 {name=$name\nm=1\nvalue=$value}"
     pin_label $x [expr {$y - 30}] $net
     pin_label $x [expr {$y + 30}] vss
     note [expr {$x - 60}] [expr {$y + 50}] $text

@@ -146,18 +146,14 @@ C {devices/lab_pin.sym} 1320 90 0 1 {name=l31 lab=vss}
 C {devices/lab_pin.sym} 1320 60 0 1 {name=l32 lab=vss}
 C {devices/capa.sym} 1600 0 0 0 {name=C1
 m=1
-value=10f
-footprint=1206
-device="ceramic capacitor"}
+value=10f}
 T {wire estimate: gate_n,
 about 60 um across M1} 1540 50 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1600 -30 0 1 {name=l33 lab=gate_n}
 C {devices/lab_pin.sym} 1600 30 0 1 {name=l34 lab=vss}
 C {devices/capa.sym} 1800 0 0 0 {name=C2
 m=1
-value=15f
-footprint=1206
-device="ceramic capacitor"}
+value=15f}
 T {wire estimate: gate_p,
 about 100 um across M2} 1740 50 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1800 -30 0 1 {name=l35 lab=gate_p}

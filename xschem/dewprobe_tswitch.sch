@@ -104,18 +104,14 @@ C {devices/lab_pin.sym} 920 30 0 1 {name=l19 lab=mid}
 C {devices/lab_pin.sym} 920 0 0 1 {name=l20 lab=vdd}
 C {devices/capa.sym} 1100 0 0 0 {name=C1
 m=1
-value=5f
-footprint=1206
-device="ceramic capacitor"}
+value=5f}
 T {wire estimate: input
 entry, about 40 um met1} 1040 50 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1100 -30 0 1 {name=l21 lab=in}
 C {devices/lab_pin.sym} 1100 30 0 1 {name=l22 lab=vss}
 C {devices/capa.sym} 1300 0 0 0 {name=C2
 m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"}
+value=2f}
 T {wire estimate: mid,
 about 15 um met1} 1240 50 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1300 -30 0 1 {name=l23 lab=mid}
