@@ -138,6 +138,15 @@ lassign [fit_parameters $header $netlist $osdi] card figures
 set core_file [file join $work model_core.spice]
 write_core $core_file $card
 
+# the model's 20 pF fall against the transistors', from the fitted card
+if {[catch {set model_figures [model_block_figures $header $osdi $card]} message]} {
+    die $message
+}
+if {[catch {lassign [model::signed_errors [list [dict get $model_figures sr_fall_20]] \
+        [list [dict get $figures sr_fall_20]]] fall_errors fall_error} message]} {
+    die "20 pF fall: $message"
+}
+
 # wake-up of the model under the sequencer's kit cells
 lassign [model_wake_deck $core_file] text numbers
 if {[catch {lassign [run_spice model_wake $text] output model_seconds} message]} {
@@ -156,7 +165,7 @@ if {[catch {set transistor_times [case_times $output $numbers]} message]} {
     die "transistor_wake: $message"
 }
 
-if {[catch {lassign [model::wake_error $model_times $transistor_times] errors worst} message]} {
+if {[catch {lassign [model::signed_errors $model_times $transistor_times] errors worst} message]} {
     die $message
 }
 
@@ -167,6 +176,8 @@ foreach number $numbers model $model_times transistor $transistor_times error $e
     puts [format "case%d_wake_error_pct = %.6g" $number $error]
 }
 puts [format "wake_error_pct = %.6g" $worst]
+puts [format "model_sr_fall_20p_v_per_us = %.6g" [expr {[dict get $model_figures sr_fall_20] / 1e6}]]
+puts [format "slew_fall_20p_error_pct = %.6g" $fall_error]
 print_parameters $figures
 puts [format "model_wake_time_s = %.1f" $model_seconds]
 puts [format "transistor_wake_time_s = %.1f" $transistor_seconds]

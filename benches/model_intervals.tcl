@@ -98,7 +98,7 @@ if {[catch {set model [case_intervals [file join $work model] $cases $band]} mes
 foreach interval {bufout pad} {
     set model_times [lmap result $model {dict get $result $interval}]
     set transistor_times [lmap result $transistor {dict get $result $interval}]
-    if {[catch {lassign [model::wake_error $model_times $transistor_times] errors worst} message]} {
+    if {[catch {lassign [model::signed_errors $model_times $transistor_times] errors worst} message]} {
         die "$interval: $message"
     }
     set number 0

@@ -111,18 +111,18 @@ proc rounded {result} {
     list [lmap error $errors {format %.3f $error}] [format %.3f $worst]
 }
 
-test wake-error-orders {signed errors and the case of largest magnitude, in both orders} -body {
-    list [rounded [model::wake_error {1.0 0.9} {0.8 1.0}]] [rounded [model::wake_error {0.9 1.0} {1.0 0.8}]] \
-        [rounded [model::wake_error {0.7 1.1 1.0} {1.0 1.0 1.0}]] [rounded [model::wake_error {1.0 1.1 0.7} {1.0 1.0 1.0}]]
+test signed-errors-orders {signed errors and the case of largest magnitude, in both orders} -body {
+    list [rounded [model::signed_errors {1.0 0.9} {0.8 1.0}]] [rounded [model::signed_errors {0.9 1.0} {1.0 0.8}]] \
+        [rounded [model::signed_errors {0.7 1.1 1.0} {1.0 1.0 1.0}]] [rounded [model::signed_errors {1.0 1.1 0.7} {1.0 1.0 1.0}]]
 } -result {{{25.000 -10.000} 25.000} {{-10.000 25.000} 25.000} {{-30.000 10.000 0.000} -30.000} {{0.000 10.000 -30.000} -30.000}}
 
-test wake-error-missing-case {unequal case counts fail} -body {
-    model::wake_error {1.0 0.9} {0.8 1.0 1.0}
+test signed-errors-missing-case {unequal case counts fail} -body {
+    model::signed_errors {1.0 0.9} {0.8 1.0 1.0}
 } -returnCodes error -result {2 model cases against 3 transistor cases}
 
-test wake-error-garbled {a time that is no number fails} -body {
-    model::wake_error {1.0 x} {0.8 1.0}
-} -returnCodes error -match glob -result {wake-up times must be positive numbers*}
+test signed-errors-garbled {a figure that is no number fails} -body {
+    model::signed_errors {1.0 x} {0.8 1.0}
+} -returnCodes error -match glob -result {figures must be positive numbers*}
 
 test worst-signed-orders {largest magnitude with its sign, in both orders} -body {
     list [model::worst_signed {2 -3}] [model::worst_signed {-3 2}] [model::worst_signed {3 -2}] [model::worst_signed {-2 3}]

@@ -269,14 +269,14 @@ proc model::worst_signed {values} {
 }
 
 # Signed error of each case in %, model against transistors, and the case of largest magnitude
-proc model::wake_error {model transistor} {
+proc model::signed_errors {model transistor} {
     if {[llength $model] != [llength $transistor] || [llength $model] == 0} {
         error "[llength $model] model cases against [llength $transistor] transistor cases"
     }
     set errors {}
     foreach m $model t $transistor {
         if {![string is double -strict $m] || ![string is double -strict $t] || $t <= 0 || $m <= 0} {
-            error "wake-up times must be positive numbers: model $m, transistors $t"
+            error "figures must be positive numbers: model $m, transistors $t"
         }
         lappend errors [expr {100.0 * ($m - $t) / $t}]
     }
