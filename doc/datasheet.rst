@@ -98,10 +98,13 @@ Operating conditions
      - 20 MHz, edges up to 1 ns (10 to 90 %)
      - keeps running in sleep. The cycle counts below scale with its period.
    * - Bias current into ibias
-     - 10 uA
+     - 10 uA within 10 %
      - from a PMOS source on vdd that complies up to vdd, because the pin
-       rises to vdd in sleep. Up to 10 pF on the pin leaves the wake-up
-       unchanged (row ``wake_ibias_pad``).
+       rises to vdd in sleep. The rows hold at 10 uA, active power also at
+       11 uA and the slew at 9 uA. Up to 10 pF on the pin leaves the
+       wake-up time unchanged (row ``wake_ibias_pad``), but its surge at
+       wake ends the start-up window early, so the sink's gate is still
+       settling when the pad is connected (open in the pending list).
    * - sel0 to sel2
      - stable from the rise of en until ready rises
      - sampled when chan_en rises and once more one cycle later

@@ -438,3 +438,61 @@ buffer.
      - core bench at a 0.1 ns step: charge at most 0.1 pC, every excursion
        within 50 mV, at every corner
      - not built yet; open in signoff/pending
+
+Review of the re-sized buffer
+-----------------------------
+
+The buffer re-sized for five corners was read again as a designer would,
+with core runs of the start-up deck on the extracted buffer at four corners
+and a reading of the model's benches. Three findings came out, each breaking
+a claim that a row was meant to hold. None is closed yet; each stands in
+signoff/pending. The review changed no limit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 26 8 28 20 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Result now
+   * - A loaded bias pin cuts the start-up window short
+     - 10 pF on ibias, at vdd in sleep: the surge at bias_en empties CX
+       through MDIS within 31 to 81 ns and MFAST lets go of ngate; supply
+       current before out_en 144 to 168 % of settled, ngate 19 to 28 mV
+       high at tt, ss_cold, ff_hot and sf_cold. The window also moves with
+       the bias current (514 ns at ss_cold, bias 10 % low) and the sleep
+       before (528 ns after 200 ns)
+     - high
+     - a window timed from the sequencer's clock and released a margin
+       ahead of out_en, or a scheme that holds the same cases
+     - start-up rows at every corner with 20 fF and 10 pF on ibias, the
+       bias 10 % low and high, and after the shortest sleep; a late-release
+       fault
+     - open (startup_window_loaded_pin). Reproduced at tt: 167.5 % (start-up
+       deck with 10 pF on ibias, ``signoff sim`` of 2026-12-26 on commit
+       2efecdf, extracted buffer)
+   * - The settled-bias rows cannot fail high or on a late release
+     - the total supply current against a lower bound only: the 10 pF case
+       reads 167 % and passes; a window still open 124 ns after out_en (CX
+       tripled) reads 101 % and passes, since at DC ngate equals nbias
+       either way
+     - high
+     - judge the sink's own current, or its gate in millivolts, from both
+       sides, and the window's release time
+     - the same start-up rows
+     - open (startup_rows_one_sided)
+   * - The model's pad interval compares two different steps
+     - the intervals bench releases the pad's preset at 50 ns, so the
+       transistors' pad leaks through the clamp before out_en (about 0.2 V
+       off 5 pF at ff_hot) and the model's does not; the last exit from the
+       2 mV band jumps with any ring near 2 mV (+61.3 % at tt, 5 pF)
+     - medium
+     - one start for both sides, checked within 1 mV; the largest waveform
+       difference and the time-weighted settling as rows beside the 2 mV
+       row
+     - model rows at every corner and load
+     - open (model_pad_interval stays pending with its figures from the
+       bench as it is)

@@ -594,6 +594,26 @@ per-parameter secant diverged and a joint Broyden step found two solutions,
 so the fit is Levenberg-Marquardt; a model run stalled at sf_cold on an
 extrapolated coupling, so every model run has a time limit.
 
+Start-up window cut short by a loaded bias pin
+----------------------------------------------
+
+The start-up window ends when MDIS, a device on nbias, has discharged CX
+through an inverter's threshold. With 10 pF on the ibias pin, which rises to
+vdd in sleep, the pin's charge surges onto nbias through MSW at bias_en, MDIS
+empties CX within tens of nanoseconds, and MFAST lets go of ngate long
+before the loop has settled. The start-up deck with 10 pF on ibias at tt
+(extracted buffer, ``signoff sim`` of 2026-12-26 on commit 2efecdf) gave
+nbias 165 mV above its settled level at its peak, CX through 0.9 V 23 ns
+after bias_en, ngate 27.8 mV high at out_en and 167.5 % of the settled
+supply current over the 50 ns before out_en. The design review's runs gave 144 to
+154 % at ss_cold, ff_hot and sf_cold. The wake-up time itself moved by 15 ns
+at tt (0.8485 against 0.8335 us, rows wake_ibias_pad and wake_up in the
+clean-clone CI run on commit 628c787), and the settled-bias rows passed, because they
+bound the supply current from below only. A window timed by a bias unit
+follows every error of the bias, so the fix is to time it from the
+sequencer's clock. That is not in yet, and the case stands in
+signoff/pending (startup_window_loaded_pin, startup_rows_one_sided).
+
 Model of the re-sized buffer
 ----------------------------
 

@@ -357,6 +357,24 @@ say less about the model than the intervals above. Each run took 300 to 350 s
 of CPU, most of it the wake bench's own deck on the transistors (169 to 217 s);
 the model's deck took 79 to 126 s.
 
+After the fit the bench runs the model's block runs once more with the fitted
+parameters and compares the model's 20 pF fall, the 80 to 20 % slope of the
+pad, with the transistors' (``model.slew_fall_20p_error_pct``, our own row
+model_slew_fall, within 15 % at every corner). Runs of 2026-12-26 on commit
+6ab46e1 (``signoff sim signoff/dewprobe.toml model --corner CORNER``, four
+corners at a time), whose wake-up figures equal those above:
+
+====================================  ================  ================  ================  ================  ================
+Figure                                tt                ss_cold           ss_hot            ff_hot            sf_cold
+====================================  ================  ================  ================  ================  ================
+20 pF fall, model / trans. (V/us)     14.09 / 13.45     13.52 / 12.04     12.78 / 12.12     13.78 / 13.73     14.32 / 13.49
+model.slew_fall_20p_error_pct (%)     +4.7              +12.4             +5.4              +0.3              +6.2
+====================================  ================  ================  ================  ================  ================
+
+The model falls faster than the transistors at every corner. ss_cold, where
+the fit leaves its largest miss, is 2.6 points inside the limit, so the row
+holds with little room there.
+
 Planted fault
 -------------
 

@@ -34,8 +34,9 @@ output by a capacitor and held at the bias line by a resistor, so it rests at
 half the current that a falling edge into 20 pF needs (175 uA) and the
 capacitor carries the peaks. A start-up window shorts that resistor at each
 wake, until a capacitor discharged by one bias unit crosses an inverter's
-threshold (about 330 to 470 ns after bias_en), so the sink has settled when
-the pad is connected. The second stage's Vsg matches the mirror's, which
+threshold (about 330 to 470 ns after bias_en at the nominal bias with a bare
+ibias pin), so the sink has settled when the pad is connected. A loaded pin
+cuts that window short (see the pending list below). The second stage's Vsg matches the mirror's, which
 balances the pair's drains and cancels the systematic offset.
 In sleep a standard-threshold header cuts the low-threshold second stage from
 vdd, because its leakage alone would exceed the sleep budget at ff_hot, and
@@ -134,7 +135,7 @@ average current of a read.
 | vdd, vss | supply | 1.62 to 1.98 V |
 | in0 to in7 | analog input | monitored nodes, 0.7 to 1.2 V, 10 kOhm source |
 | pad | analog output | test pad, 10 pF nominal, 5 to 20 pF |
-| ibias | analog input | 10 uA sourced into the pin by a PMOS source on vdd. The pin sits at one NMOS Vgs while awake and is opened in sleep, so the source must comply up to vdd. Up to 10 pF on the pin, a bench source reached through a pad, charges to vdd in sleep and leaves the wake-up unchanged (row wake_ibias_pad). |
+| ibias | analog input | 10 uA within 10 %, sourced into the pin by a PMOS source on vdd. The pin sits at one NMOS Vgs while awake and is opened in sleep, so the source must comply up to vdd. The rows hold at 10 uA; active power is also held at 11 uA (active_power_bias_high) and the slew at 9 uA (slew_rise_bias_low, slew_fall_bias_low). Up to 10 pF on the pin, a bench source reached through a pad, charges to vdd in sleep and leaves the wake-up time unchanged (row wake_ibias_pad), but its surge at wake ends the start-up window early, so the sink's gate is still settling when the pad is connected (startup_window_loaded_pin in the pending list). |
 | clk | input | 20 MHz, keeps running in sleep |
 | rst_n | input | asynchronous reset, active low |
 | en | input | read request, asynchronous. High wakes dewprobe and holds the read. |
