@@ -464,6 +464,18 @@ plan's 150): read 1,277 s, wake 1,093 s, model 894 s, sleep 558 s, active
 machine, is still over the plan's 10 minutes for a single run, and stays on
 the pending list.
 
+The buffer re-sized for five corners brought CI back over its aim. The
+clean-clone ``.ci/run`` of 2026-12-26 on commit 628c787 took 26.9 minutes
+and 194 CPU minutes, and the one on commit 878d192, which adds five slew
+runs and one model run of the block decks a corner, 32.4 minutes and 234 CPU
+minutes (``/usr/bin/time`` of each run, 8 cores, empty HOME). The scan deck,
+the same in both, took 819 s in the first and 1185 s in the second, so
+most of the difference is the machine's speed under full load. In the
+878d192 run the whole-circuit benches took most of the time (summed run
+times: wake 54, read 46, model 32, active 21, scan 20 and sleep 20 minutes),
+with the 30-sample error rows at 18 minutes. No row was dropped to meet the
+aim, and both figures stay on the pending list.
+
 Input pair out of room at sf
 ----------------------------
 

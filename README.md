@@ -50,7 +50,7 @@ whole-circuit bench.
 
 ## Results
 
-Figures from the clean-clone `.ci/run` of 2026-12-26 on commit 628c787
+Figures from the clean-clone `.ci/run` of 2026-12-26 on commit 878d192
 (`signoff run` on both configurations). Every bench of
 `signoff/dewprobe.toml` simulates the buffer's extracted layout (capacitance
 only) with the other cells as schematic netlists with estimated wire loads;
@@ -92,6 +92,7 @@ The project's own rows, from the same run:
 | active_power_corners | at most 0.8 mW | 0.517 mW (ff_hot) | met | extracted buffer |
 | active_power_rest (tt) | at most 0.6 mW | 0.463 mW | met | extracted buffer |
 | active_power_bias_high (tt, bias 10 % high) | at most 0.8 mW | 0.507 mW | met | extracted buffer |
+| slew_rise_bias_low, slew_fall_bias_low (bias 10 % low, every corner) | at least 10 V/us | 10.45 V/us rising (ss_hot), 10.89 V/us falling (ss_cold) | met, the rise 4.5 % from its limit | extracted buffer |
 | active_bias_settled (supply current before out_en over settled) | at least 98 % | 99.77 % (tt) | met | extracted buffer |
 | startup_bias_settled (the same on the core alone) | at least 98 % | 99.31 % (sf_cold) | met | extracted buffer |
 | slew_pad_step | 0.49 to 0.51 V | 0.499 V (sf_cold) | met | extracted buffer |
@@ -108,21 +109,32 @@ The project's own rows, from the same run:
 | crossing_clamp_rs, crossing_clamp_leakage | at least 250 Ohm, at most 150 nA | 271 Ohm, 6.0 nA | met | schematic |
 | model_wake_corners | within 15 % | -1.74 % (ss_cold) | met | model against extracted buffer |
 | model_slew_rise (model bench's block runs, every corner) | at least 10 V/us | 14.5 V/us (ss_hot), 15.6 V/us at tt | met | extracted buffer |
+| model_slew_fall (model's 20 pF fall against the transistors', every corner) | within 15 % | +12.4 % (ss_cold), +4.7 % at tt | met, 2.6 points from its limit | model against extracted buffer |
 | model_bufout_interval (bias_en to bufout, every corner, 5 to 20 pF) | within 15 % | -14.4 % (ss_cold) | met, 4 % from its limit | model against extracted buffer |
 | model_pad_interval (out_en to pad, every corner, 5 to 20 pF) | within 15 % | +61.3 % (tt, 5 pF); met at 3 of 15 points | unmet, pending | model against extracted buffer |
 
-The pending list, `signoff/pending`, which `make test` prints, holds no
-row of the specification. It holds one row of our own, the model's pad
-interval (out of reach after three recorded attempts, see Design failures,
-Model of the re-sized buffer), and four items: the reads' kick on the
+The pending list, `signoff/pending`, which `make test` prints, holds the
+locked rows of the drawn T-switch, output switch and clamp, whose layouts
+and configurations are not built yet (each row is held today by the whole
+circuit's row with that cell as its schematic), and the three cells
+themselves. It holds one row of our own, the model's pad interval (out of
+reach after three recorded attempts, see Design failures, Model of the
+re-sized buffer), whose bench starts the model and the transistors from
+different pad voltages, and six items: a loaded ibias pin that ends the
+start-up window early (167.5 % of the settled supply current before out_en
+at tt with 10 pF on the pin), settled-bias rows that bound the supply
+current from below only, the reads' kick on the
 watched pin (about -460 mV at wake, 0.35 pC a read), which the bus
 precharge and break-before-make sequence of the next work are to close, the
 selected pin's dip of 196 mV at tt and 236 mV at ff_hot when its input
 switch opens, the buffer's DC gain against the 70 dB of the plan (53.9 to
 60.7 dB, a budget and not a row, out of reach after three recorded
-attempts), and CI's 194 CPU minutes and the scan bench's single run of
-819 s against the plan's 150 minutes and 10 minutes. The model's bufout
-interval is met by a 4 % margin at ss_cold, a thin one. The crossings of
+attempts), and CI's 32.4 minutes and 234 CPU minutes, and the scan
+bench's single run of 1185 s, against the 30 minutes that CI aims at and
+the plan's 150 minutes and 10 minutes. Three rows are met with little
+room: the model's bufout interval by 4 % at ss_cold, the model's 20 pF fall
+by 2.6 points at ss_cold, and the rising slew with the bias 10 % low by
+4.5 % at ss_hot. The crossings of
 the specification's ranges that the five corners miss are in
 doc/crossings.rst, every figure met. The datasheet, doc/datasheet.rst, gives
 every row at every corner from the same run, with the charge, energy and
@@ -187,12 +199,15 @@ The tests, the pending list and the whole sign-off:
     make test
 
 `.ci/run` installs what is missing, builds from source and calls `make test`.
-The clean-clone run that made the figures above took 26.9 minutes on 8
-cores with an empty HOME, within the 30 minutes that CI aims at, and 194 CPU
-minutes, over the plan's 150. Most of the machine's time goes to the
+The clean-clone run that made the figures above took 32.4 minutes on 8
+cores with an empty HOME, over the 30 minutes that CI aims at, and 234 CPU
+minutes (`/usr/bin/time` of the run), over the plan's 150. The run on
+commit 628c787, with five slew runs and five short model runs fewer, took
+26.9 and 194 minutes, and the same scan deck took 819 s there against
+1185 s here, so these figures move with the machine's speed. Most of the machine's time goes to the
 whole-circuit benches, which simulate the sequencer as the kit's transistor
 netlists at a 2 ns step ceiling, now at five corners. The longest single run
-is the eight-read scan bench, 819 s, over the plan's 10 minutes for one run
+is the eight-read scan bench, 1185 s, over the plan's 10 minutes for one run
 (see Design failures, CI time over the plan's budget).
 
 | Target | What it does |
