@@ -101,8 +101,8 @@ Operating conditions
      - 10 uA within 10 %
      - from a PMOS source on vdd that complies up to vdd, because the pin
        rises to vdd in sleep. The rows hold at 10 uA, active power also at
-       11 uA and the slew at 9 uA. Up to 10 pF on the pin leaves the
-       wake-up time unchanged (row ``wake_ibias_pad``), but its surge at
+       11 uA and the slew at 9 uA. Up to 10 pF on the pin keeps the
+       wake-up time within its limit (row ``wake_ibias_pad``), but its surge at
        wake ends the start-up window early, so the sink's gate is still
        settling when the pad is connected (open in the pending list).
    * - sel0 to sel2

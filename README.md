@@ -36,8 +36,9 @@ capacitor carries the peaks. A start-up window shorts that resistor at each
 wake, until a capacitor discharged by one bias unit crosses an inverter's
 threshold (about 330 to 470 ns after bias_en at the nominal bias with a bare
 ibias pin), so the sink has settled when the pad is connected. A loaded pin
-cuts that window short (see the pending list below). The second stage's Vsg matches the mirror's, which
-balances the pair's drains and cancels the systematic offset.
+cuts that window short (see the pending list below). The second stage's Vsg
+matches the mirror's, which balances the pair's drains and cancels the
+systematic offset.
 In sleep a standard-threshold header cuts the low-threshold second stage from
 vdd, because its leakage alone would exceed the sleep budget at ff_hot, and
 the bus is held at vss, so every read starts from the same charge. Feedback
@@ -147,7 +148,7 @@ average current of a read.
 | vdd, vss | supply | 1.62 to 1.98 V |
 | in0 to in7 | analog input | monitored nodes, 0.7 to 1.2 V, 10 kOhm source |
 | pad | analog output | test pad, 10 pF nominal, 5 to 20 pF |
-| ibias | analog input | 10 uA within 10 %, sourced into the pin by a PMOS source on vdd. The pin sits at one NMOS Vgs while awake and is opened in sleep, so the source must comply up to vdd. The rows hold at 10 uA; active power is also held at 11 uA (active_power_bias_high) and the slew at 9 uA (slew_rise_bias_low, slew_fall_bias_low). Up to 10 pF on the pin, a bench source reached through a pad, charges to vdd in sleep and leaves the wake-up time unchanged (row wake_ibias_pad), but its surge at wake ends the start-up window early, so the sink's gate is still settling when the pad is connected (startup_window_loaded_pin in the pending list). |
+| ibias | analog input | 10 uA within 10 %, sourced into the pin by a PMOS source on vdd. The pin sits at one NMOS Vgs while awake and is opened in sleep, so the source must comply up to vdd. The rows hold at 10 uA; active power is also held at 11 uA (active_power_bias_high) and the slew at 9 uA (slew_rise_bias_low, slew_fall_bias_low). Up to 10 pF on the pin, a bench source reached through a pad, charges to vdd in sleep and keeps the wake-up time within its limit (row wake_ibias_pad, 0.849 us at tt against 0.834 us with a bare pin), but its surge at wake ends the start-up window early, so the sink's gate is still settling when the pad is connected (startup_window_loaded_pin in the pending list). |
 | clk | input | 20 MHz, keeps running in sleep |
 | rst_n | input | asynchronous reset, active low |
 | en | input | read request, asynchronous. High wakes dewprobe and holds the read. |
@@ -204,8 +205,8 @@ cores with an empty HOME, over the 30 minutes that CI aims at, and 234 CPU
 minutes (`/usr/bin/time` of the run), over the plan's 150. The run on
 commit 628c787, with five slew runs and five short model runs fewer, took
 26.9 and 194 minutes, and the same scan deck took 819 s there against
-1185 s here, so these figures move with the machine's speed. Most of the machine's time goes to the
-whole-circuit benches, which simulate the sequencer as the kit's transistor
+1185 s here, so these figures move with the machine's speed. Most of the
+machine's time goes to the whole-circuit benches, which simulate the sequencer as the kit's transistor
 netlists at a 2 ns step ceiling, now at five corners. The longest single run
 is the eight-read scan bench, 1185 s, over the plan's 10 minutes for one run
 (see Design failures, CI time over the plan's budget).
