@@ -33,7 +33,9 @@ vsel2 sel2_s 0 pwl(0 0 2.36u 0 2.36125u {vdd})
 * falsely. Against a 0.5 ns step, the read, wake and sleep decks gave the same sequence and
 * figures within 0.1 %, but for the sleep current (3 %) and the pin's 1 ns shutdown dip
 * (4 % at tt, 15 % at ss_cold).
-.options reltol=1e-4
+* KLU takes a quarter to a third off each run. Against the default solver the five decks
+* gave the same sequence and figures within 0.12 %, but for the shutdown dip (1.9 % at tt).
+.options reltol=1e-4 klu
 * The run goes on to 1.06 us after the last fall of en, for the shutdown window of the third read.
 .tran 1n 7.6u 0 2n
 

@@ -41,7 +41,9 @@ spre pre pad pre_ctl 0 precharge
 * falsely. Against a 0.5 ns step, the read, wake and sleep decks gave the same sequence and
 * figures within 0.1 %, but for the sleep current (3 %) and the pin's 1 ns shutdown dip
 * (4 % at tt, 15 % at ss_cold).
-.options reltol=1e-4
+* KLU takes a quarter to a third off each run. Against the default solver the five decks
+* gave the same sequence and figures within 0.12 %, but for the shutdown dip (1.9 % at tt).
+.options reltol=1e-4 klu
 * The run ends 1.66 us after en. The final value is the mean of the last 200 ns, and a pad
 * still outside the band then leaves no figure, so a wake beyond about 1.45 us fails here.
 .tran 1n 2.0u 0 2n

@@ -474,7 +474,21 @@ most of the difference is the machine's speed under full load. In the
 878d192 run the whole-circuit benches took most of the time (summed run
 times: wake 54, read 46, model 32, active 21, scan 20 and sleep 20 minutes),
 with the 30-sample error rows at 18 minutes. No row was dropped to meet the
-aim, and both figures stay on the pending list.
+aim.
+
+The whole-circuit decks (wake, read, scan, sleep, active, and through the
+wake deck the model bench's two decks) now solve with KLU. The active deck at
+tt, run twice side by side from the 878d192 run's deck, took 121 s with KLU
+against 167 s with the default solver. Seven more decks of that run with KLU
+(wake at tt and ff_hot, read at tt and ss_cold, sleep at ff_hot, active at
+sf_cold, scan at tt; seven at a time on 8 cores) took 18 to 40 % less than
+the same decks in the CI run, 681 s against 1185 s for the scan, and gave
+every printed figure within 0.12 % of it, but for the read bench's shutdown
+dip at tt (-199.7 against -195.9 mV, a peak about 1 ns wide). The scan's
+eight ready times agree within 9 ps. ``signoff sim`` of 2026-12-26 on the
+KLU decks gave the 20 pF wake at ss_cold unchanged (0.868835 us) and
+model_wake at tt at -0.743 % against -0.746 %. KLU breaks .noise, which
+none of these decks runs.
 
 Input pair out of room at sf
 ----------------------------
