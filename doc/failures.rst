@@ -481,7 +481,7 @@ wake deck the model bench's two decks) now solve with KLU. The active deck at
 tt, run twice side by side from the 878d192 run's deck, took 121 s with KLU
 against 167 s with the default solver. Seven more decks of that run with KLU
 (wake at tt and ff_hot, read at tt and ss_cold, sleep at ff_hot, active at
-sf_cold, scan at tt; seven at a time on 8 cores) took 18 to 40 % less than
+sf_cold, scan at tt; seven at a time on 8 cores) took 18 to 43 % less than
 the same decks in the CI run, 681 s against 1185 s for the scan, and gave
 every printed figure within 0.12 % of it, but for the read bench's shutdown
 dip at tt (-199.7 against -195.9 mV, a peak about 1 ns wide). The scan's
