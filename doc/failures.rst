@@ -490,6 +490,14 @@ KLU decks gave the 20 pF wake at ss_cold unchanged (0.868835 us) and
 model_wake at tt at -0.743 % against -0.746 %. KLU breaks .noise, which
 none of these decks runs.
 
+The clean-clone ``.ci/run`` of 2026-12-26 on commit 0d67e74, with KLU, took
+28.2 minutes on 8 cores with an empty HOME, within CI's 30 minutes, and 199
+CPU minutes, still over the plan's 150. Its scan bench took 801 s, still over
+the plan's 10 minutes for a single run. The read, active, sleep and scan
+benches took 31 to 37 % less than in the 878d192 run, the wake bench 9 %
+less, and the model bench, whose larger part is the same wake deck on the
+transistors, no less. Both figures stay on the pending list.
+
 Input pair out of room at sf
 ----------------------------
 

@@ -51,7 +51,7 @@ whole-circuit bench.
 
 ## Results
 
-Figures from the clean-clone `.ci/run` of 2026-12-26 on commit 878d192
+Figures from the clean-clone `.ci/run` of 2026-12-26 on commit 0d67e74
 (`signoff run` on both configurations). Every bench of
 `signoff/dewprobe.toml` simulates the buffer's extracted layout (capacitance
 only) with the other cells as schematic netlists with estimated wire loads;
@@ -75,7 +75,7 @@ because one row of our own, model_pad_interval, stands in the pending list.
 | active_power | at most 0.8 mW | 0.463 mW | typical only | met | extracted buffer |
 | scan_typical | at most 10 mV | 0.142 mV | typical only | met | extracted buffer |
 | read_corners | at most 10 mV | 0.142 mV | 0.663 mV (sf_cold) | met | extracted buffer |
-| model_wake | within 15 % | -0.75 % | typical only | met | model against extracted buffer |
+| model_wake | within 15 % | -0.74 % | typical only | met | model against extracted buffer |
 | logic_bench | 0 failed checks | 0 | no corner | met | RTL in Icarus |
 | logic_reset | 0 unknown outputs | 0 | no corner | met | RTL in Icarus |
 | flow_routed, flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast, flow_derate | no violation, no negative slack, derate at least 5 % | slow and fast only | 0 violations, setup 10.844 ns (slow), hold 0.154 ns (fast), derate 5 % | met | OpenROAD, routed layout |
@@ -94,7 +94,7 @@ The project's own rows, from the same run:
 | active_power_rest (tt) | at most 0.6 mW | 0.463 mW | met | extracted buffer |
 | active_power_bias_high (tt, bias 10 % high) | at most 0.8 mW | 0.507 mW | met | extracted buffer |
 | slew_rise_bias_low, slew_fall_bias_low (bias 10 % low, every corner) | at least 10 V/us | 10.45 V/us rising (ss_hot), 10.89 V/us falling (ss_cold) | met, the rise 4.5 % from its limit | extracted buffer |
-| active_bias_settled (supply current before out_en over settled) | at least 98 % | 99.77 % (tt) | met | extracted buffer |
+| active_bias_settled (supply current before out_en over settled) | at least 98 % | 99.76 % (tt) | met | extracted buffer |
 | startup_bias_settled (the same on the core alone) | at least 98 % | 99.31 % (sf_cold) | met | extracted buffer |
 | slew_pad_step | 0.49 to 0.51 V | 0.499 V (sf_cold) | met | extracted buffer |
 | slew_fall_ff_low_supply, slew_rise_ff_low_supply (ff, 1.62 V, 100 C) | at least 10 V/us | 13.4 and 13.1 V/us | met | extracted buffer |
@@ -108,7 +108,7 @@ The project's own rows, from the same run:
 | crossing_leak_bus_follows (same crossings) | at most 5 mV | 0.005 mV (ff, 1.62 V, 100 C) | met | extracted buffer |
 | crossing_decoder_level, crossing_decoder_delay | at least 90 %, at most 50 ns | 100 %, 4.68 ns | met | schematic |
 | crossing_clamp_rs, crossing_clamp_leakage | at least 250 Ohm, at most 150 nA | 271 Ohm, 6.0 nA | met | schematic |
-| model_wake_corners | within 15 % | -1.74 % (ss_cold) | met | model against extracted buffer |
+| model_wake_corners | within 15 % | -1.73 % (ss_cold) | met | model against extracted buffer |
 | model_slew_rise (model bench's block runs, every corner) | at least 10 V/us | 14.5 V/us (ss_hot), 15.6 V/us at tt | met | extracted buffer |
 | model_slew_fall (model's 20 pF fall against the transistors', every corner) | within 15 % | +12.4 % (ss_cold), +4.7 % at tt | met, 2.6 points from its limit | model against extracted buffer |
 | model_bufout_interval (bias_en to bufout, every corner, 5 to 20 pF) | within 15 % | -14.4 % (ss_cold) | met, 4 % from its limit | model against extracted buffer |
@@ -130,9 +130,8 @@ precharge and break-before-make sequence of the next work are to close, the
 selected pin's dip of 196 mV at tt and 236 mV at ff_hot when its input
 switch opens, the buffer's DC gain against the 70 dB of the plan (53.9 to
 60.7 dB, a budget and not a row, out of reach after three recorded
-attempts), and CI's 32.4 minutes and 234 CPU minutes, and the scan
-bench's single run of 1185 s, against the 30 minutes that CI aims at and
-the plan's 150 minutes and 10 minutes. Three rows are met with little
+attempts), and CI's 199 CPU minutes and the scan bench's single run of
+801 s against the plan's 150 minutes and 10 minutes. Three rows are met with little
 room: the model's bufout interval by 4 % at ss_cold, the model's 20 pF fall
 by 2.6 points at ss_cold, and the rising slew with the bias 10 % low by
 4.5 % at ss_hot. The crossings of
@@ -200,15 +199,13 @@ The tests, the pending list and the whole sign-off:
     make test
 
 `.ci/run` installs what is missing, builds from source and calls `make test`.
-The clean-clone run that made the figures above took 32.4 minutes on 8
-cores with an empty HOME, over the 30 minutes that CI aims at, and 234 CPU
-minutes (`/usr/bin/time` of the run), over the plan's 150. The run on
-commit 628c787, with five slew runs and five short model runs fewer, took
-26.9 and 194 minutes, and the same scan deck took 819 s there against
-1185 s here, so these figures move with the machine's speed. Most of the
-machine's time goes to the whole-circuit benches, which simulate the sequencer as the kit's transistor
-netlists at a 2 ns step ceiling, now at five corners. The longest single run
-is the eight-read scan bench, 1185 s, over the plan's 10 minutes for one run
+The clean-clone run that made the figures above took 28.2 minutes on 8
+cores with an empty HOME, within the 30 minutes that CI aims at, and 199 CPU
+minutes (`/usr/bin/time` of the run), over the plan's 150. Most of the
+machine's time goes to the whole-circuit benches, which simulate the
+sequencer as the kit's transistor netlists at a 2 ns step ceiling, now at
+five corners, and solve with KLU. The longest single run is the eight-read
+scan bench, 801 s, over the plan's 10 minutes for one run
 (see Design failures, CI time over the plan's budget).
 
 | Target | What it does |
