@@ -29,6 +29,8 @@ vsel2 sel2_s 0 {vdd}
 * (4 % at tt, 15 % at ss_cold).
 * KLU takes a quarter to a third off each run. Against the default solver the five decks
 * gave the same sequence and figures within 0.12 %, but for the shutdown dip (1.9 % at tt).
+* Under KLU the operating point converges only through ngspice's gmin stepping, so a log
+* that shows the stepping failing means the latches started from a transient guess.
 .options reltol=1e-4 klu
 .tran 1n 6u 0 2n
 

@@ -43,6 +43,8 @@ spre pre pad pre_ctl 0 precharge
 * (4 % at tt, 15 % at ss_cold).
 * KLU takes a quarter to a third off each run. Against the default solver the five decks
 * gave the same sequence and figures within 0.12 %, but for the shutdown dip (1.9 % at tt).
+* Under KLU the operating point converges only through ngspice's gmin stepping, so a log
+* that shows the stepping failing means the latches started from a transient guess.
 .options reltol=1e-4 klu
 * The run ends 1.66 us after en. The final value is the mean of the last 200 ns, and a pad
 * still outside the band then leaves no figure, so a wake beyond about 1.45 us fails here.

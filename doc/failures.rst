@@ -488,7 +488,11 @@ dip at tt (-199.7 against -195.9 mV, a peak about 1 ns wide). The scan's
 eight ready times agree within 9 ps. ``signoff sim`` of 2026-12-26 on the
 KLU decks gave the 20 pF wake at ss_cold unchanged (0.868835 us) and
 model_wake at tt at -0.743 % against -0.746 %. KLU breaks .noise, which
-none of these decks runs.
+none of these decks runs. Under KLU every one of these decks reaches its
+operating point only through ngspice's dynamic gmin stepping, where the
+default solver converges directly. The stepping completed in every run
+above and gave the same figures, but a failed stepping would leave the
+flip-flops on a transient guess, so the decks say so beside the option.
 
 The clean-clone ``.ci/run`` of 2026-12-26 on commit 0d67e74, with KLU, took
 28.2 minutes on 8 cores with an empty HOME, within CI's 30 minutes, and 199

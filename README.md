@@ -147,7 +147,7 @@ average current of a read.
 | vdd, vss | supply | 1.62 to 1.98 V |
 | in0 to in7 | analog input | monitored nodes, 0.7 to 1.2 V, 10 kOhm source |
 | pad | analog output | test pad, 10 pF nominal, 5 to 20 pF |
-| ibias | analog input | 10 uA within 10 %, sourced into the pin by a PMOS source on vdd. The pin sits at one NMOS Vgs while awake and is opened in sleep, so the source must comply up to vdd. The rows hold at 10 uA; active power is also held at 11 uA (active_power_bias_high) and the slew at 9 uA (slew_rise_bias_low, slew_fall_bias_low). Up to 10 pF on the pin, a bench source reached through a pad, charges to vdd in sleep and keeps the wake-up time within its limit (row wake_ibias_pad, 0.849 us at tt against 0.834 us with a bare pin), but its surge at wake ends the start-up window early, so the sink's gate is still settling when the pad is connected (startup_window_loaded_pin in the pending list). |
+| ibias | analog input | 10 uA within 10 %, sourced into the pin by a PMOS source on vdd. The pin sits at one NMOS Vgs while awake and is opened in sleep, so the source must comply up to vdd. The rows hold at 10 uA; active power is also held at 11 uA (active_power_bias_high) and the slew at 9 uA (slew_rise_bias_low, slew_fall_bias_low). Up to 10 pF on the pin, a bench source reached through a pad, charges to vdd in sleep and keeps the wake-up time within its limit (row wake_ibias_pad, 0.848 us at tt against 0.833 us with a bare pin), but its surge at wake ends the start-up window early, so the sink's gate is still settling when the pad is connected (startup_window_loaded_pin in the pending list). |
 | clk | input | 20 MHz, keeps running in sleep |
 | rst_n | input | asynchronous reset, active low |
 | en | input | read request, asynchronous. High wakes dewprobe and holds the read. |
