@@ -500,7 +500,9 @@ CPU minutes, still over the plan's 150. Its scan bench took 801 s, still over
 the plan's 10 minutes for a single run. The read, active, sleep and scan
 benches took 31 to 37 % less than in the 878d192 run, the wake bench 9 %
 less, and the model bench, whose larger part is the same wake deck on the
-transistors, no less. Both figures stay on the pending list.
+transistors, no less. The next clean-clone run, on commit f8b77e9 with the
+same benches, took 30.5 minutes and 219 CPU minutes. Both figures stay on
+the pending list.
 
 Input pair out of room at sf
 ----------------------------
