@@ -501,7 +501,7 @@ the plan's 10 minutes for a single run. The read, active, sleep and scan
 benches took 31 to 37 % less than in the 878d192 run, the wake bench 9 %
 less, and the model bench, whose larger part is the same wake deck on the
 transistors, no less. The next clean-clone run, on commit f8b77e9 with the
-same benches, took 30.5 minutes and 219 CPU minutes. Both figures stay on
+same benches, took 30.5 minutes and 221 CPU minutes. Both figures stay on
 the pending list.
 
 Input pair out of room at sf

@@ -130,7 +130,7 @@ precharge and break-before-make sequence of the next work are to close, the
 selected pin's dip of 196 mV at tt and 236 mV at ff_hot when its input
 switch opens, the buffer's DC gain against the 70 dB of the plan (53.9 to
 60.7 dB, a budget and not a row, out of reach after three recorded
-attempts), and CI's 199 to 219 CPU minutes and 28.2 to 30.5 minutes, and
+attempts), and CI's 199 to 221 CPU minutes and 28.2 to 30.5 minutes, and
 the scan bench's single run of 801 s, against the plan's 150 minutes, the 30
 minutes that CI aims at and 10 minutes for a run. Three rows are met with little
 room: the model's bufout interval by 4 % at ss_cold, the model's 20 pF fall
@@ -204,7 +204,7 @@ The clean-clone run that made the figures above took 28.2 minutes on 8
 cores with an empty HOME, within the 30 minutes that CI aims at, and 199 CPU
 minutes (`/usr/bin/time` of the run), over the plan's 150. The next
 clean-clone run, on commit f8b77e9 with the same benches, took 30.5 minutes
-and 219 CPU minutes, so CI sits at its aim with no margin. Most of the
+and 221 CPU minutes, so CI sits at its aim with no margin. Most of the
 machine's time goes to the whole-circuit benches, which simulate the
 sequencer as the kit's transistor netlists at a 2 ns step ceiling, now at
 five corners, and solve with KLU. The longest single run is the eight-read
