@@ -7,7 +7,7 @@ PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 BUILD := build
 
-CELLS := dewprobe_tswitch dewprobe_decoder dewprobe_buffer dewprobe_outswitch dewprobe_clamp
+CELLS := dewprobe_tswitch dewprobe_decoder dewprobe_precharge dewprobe_buffer dewprobe_outswitch dewprobe_clamp
 NETLISTS := $(CELLS:%=$(BUILD)/%.spice)
 
 .PHONY: all netlists test unit signoff clean

@@ -3,7 +3,8 @@ dewprobe isolation of an unselected input at 10 MHz
 .include ../spice/dewprobe_core.spice
 .include lib/ibias_gen.spice
 
-xdut in0 in1 in2 in3 in4 in5 in6 in7 pad ibias bias_en chan_en
+* no bus precharge; the shunt opens with chan_en
+xdut in0 in1 in2 in3 in4 in5 in6 in7 pad ibias bias_en 0 chan_en chan_en
 + chan_sel0 chan_sel1 chan_sel2 out_en vdd 0 dewprobe_core
 
 * supplies and bias generator

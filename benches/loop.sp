@@ -6,7 +6,7 @@ dewprobe buffer loop gain and phase margin
 * selected input at mid-range through its switch
 vs s 0 0.95
 rs s in 10k
-xsw in bus on on_b vdd 0 dewprobe_tswitch
+xsw in bus on on_b 0 vdd 0 dewprobe_tswitch
 
 * Loop broken between bufout and inn by a series source: inn is a gate, so the
 * injection sees a high impedance on one side and the buffer output on the other.

@@ -1,7 +1,7 @@
 Sequencer through the OpenROAD flow
 ===================================
 
-The sequencer has 12 flip-flops, all on the falling edge of a gated clock.
+The sequencer has 14 flip-flops, all on the falling edge of a gated clock.
 clk passes one AND gate (the kit instance clock_gate) whose enable comes from
 the event flag, its asynchronous load and the busy state, so the clock stops
 while dewprobe sleeps. ``flow/run.sh`` takes this design through the stock
@@ -10,7 +10,7 @@ report with parasitics extracted from the routed layout, and prints the
 figures of the specification's six flow rows.
 
 The flow starts from our own gate netlist (``synth/dewprobe_sequencer.tcl``,
-77 kit cells on the typical Liberty), which ``run.sh`` writes into the work
+82 kit cells on the typical Liberty), which ``run.sh`` writes into the work
 folder and ORFS takes as ``SYNTH_NETLIST_FILES``. The stock synthesis can't
 be used here, because it leaves the event flag's asynchronous load unmapped
 (Design failures, section Stock synthesis of the event flag). The work folder is ``build/flow``, or ``$SIGNOFF_DIR``
@@ -60,17 +60,21 @@ What the flow does to the netlist
 
 Timing-driven global placement removes the Yosys buffers, clock_buffer among
 them, and clock tree synthesis builds its own tree below clock_gate: one
-clkbuf_8 and two clkbuf_8 leaves over the 12 registers. clock_gate (and2_1)
-and bias_gate (or2_2) stay as they are. Port buffering puts a
-clkdlybuf4s15_1 on each of the 5 inputs and 7 outputs, and hold repair after
-the tree adds one delay cell (dlygate4sd3_1) for the fast corner. The final
-netlist has 95 logic cells and 28 tap cells on a die of 50.5 by 50.5 um.
+clkbuf_8 and two clkbuf_8 leaves over the 14 registers, with a clkbuf_1 as a
+dummy load on one leaf. clock_gate (and2_1), bias_gate (or2_2) and
+precharge_gate (and2b_2) stay as they are. Port buffering puts a
+clkdlybuf4s15_1 on each of the 5 inputs and 9 outputs, repair during
+placement adds a buf_2 on the buffered rst_n, and hold repair after the tree
+adds one delay cell (dlygate4sd3_1) behind sync_first for the fast corner.
+The final netlist has 100 logic cells and 30 tap cells on a die of 52.85 by
+52.85 um.
 
 Results
 -------
 
-Figures from ``signoff sim signoff/dewprobe.toml flow`` of 2026-12-26 on
-commit 10a950d. Slack comes from the flow's own ``report_checks`` at each
+Figures from ``signoff sim signoff/dewprobe.toml flow`` of 2026-12-26 on the
+sequencer with the precharge and shunt controls (the tree after commit
+3474f6c). Slack comes from the flow's own ``report_checks`` at each
 corner after the final extraction (OpenRCX on the routed layout), the
 violations from the detailed router's count, and the derate from the final
 SDC as the flow wrote it.
@@ -79,10 +83,10 @@ SDC as the flow wrote it.
 Row                      Limit       Figure     Worst path
 =======================  ==========  =========  ===================================
 flow_routed              0           0          none
-flow_setup_slow          >= 0 ns     10.844 ns  count register to ready (output)
-flow_hold_slow           >= 0 ns     0.718 ns   event flag to sync_first
-flow_setup_fast          >= 0 ns     13.217 ns  count register to ready (output)
-flow_hold_fast           >= 0 ns     0.154 ns   chan_sel register to itself
+flow_setup_slow          >= 0 ns     10.979 ns  count register to ready (output)
+flow_hold_slow           >= 0 ns     0.705 ns   event flag to sync_first
+flow_setup_fast          >= 0 ns     13.225 ns  count register to ready (output)
+flow_hold_fast           >= 0 ns     0.158 ns   chan_sel register to itself
 flow_derate              >= 5 %      5 %        none
 =======================  ==========  =========  ===================================
 
@@ -92,14 +96,14 @@ falling edge at 25 ns and must arrive 10 ns before the next rise of clk, so
 the slow corner. With both corners in one session, a generated clock's late latency
 at the fast corner takes the slow corner's delay up to the gate. This makes
 the fast figures a little pessimistic: an OpenROAD session of our own that
-read ``6_final.odb``, ``6_final.sdc`` and ``6_final.spef`` with one Liberty
-file at a time gave 13.441 ns setup and 0.157 ns hold at the fast corner, and
-the same slow figures as the flow.
+read ``6_final.odb``, ``6_final.sdc`` and ``6_final.spef`` of the same run
+with one Liberty file at a time gave 13.445 ns setup and 0.160 ns hold at the
+fast corner, and the same slow figures as the flow.
 
-The flow itself (synthesis to the final report and the GDS) took 77 to 97 s
-on two threads in five timed runs on this machine, and the whole
-``signoff sim`` of the bench, gate-level runs included, 86 and 100 s in two
-runs.
+The flow itself (synthesis to the final report and the GDS) took 90 and 85 s
+on two threads in two runs on this machine, with the same figures, and the
+whole ``signoff sim`` of the bench, gate-level runs included, 93 and 90 s. The
+design with 12 flip-flops took 77 to 97 s in five timed runs.
 
 Gate-level run
 --------------

@@ -1,12 +1,12 @@
 Switch sizing
 =============
 
-The signal path of dewprobe passes four switch-side cells: eight input
-T-switches on a shared bus, the channel decoder that drives them, the output
-switch between the buffer and the pad, and the pad resistor with its secondary
-clamp. This note gives their sizes and the sweeps that set them. Every figure
-below comes from the schematic netlists with their estimated wire loads; no
-layout exists for these cells.
+The signal path of dewprobe passes five switch-side cells: eight input
+T-switches on a shared bus, the channel decoder that drives them, the bus
+precharge, the output switch between the buffer and the pad, and the pad
+resistor with its secondary clamp. This note gives their sizes and the sweeps
+that set them. Every figure below comes from the schematic netlists with their
+estimated wire loads; no layout exists for these cells.
 
 Input T-switch
 --------------
@@ -17,6 +17,24 @@ the channel is open, and a bus-side gate joins it to the bus. When a channel is
 open, both of its series gates see the full input or bus voltage against a
 grounded middle node, so no signal reaches the bus except through two open
 gates in series with a short to ground between them.
+
+The shunt has a gate of its own, so the decoder drives it a clock cycle apart
+from the series gates. In a read the shunt turns off a clock cycle before the
+series gates start to close, and it turns on again a clock cycle after they
+have opened. The selected input is therefore never pulled towards vss through
+a series gate that is still partly on.
+
+======  =========  ===========================================================
+Port    Direction  Function
+======  =========  ===========================================================
+in      inout      monitored input
+bus     inout      shared bus to the buffer
+on      input      series NMOS gates (M1, M4), high when the switch is closed
+on_b    input      series PMOS gates (M2, M5), low when the switch is closed
+shunt   input      shunt NMOS gate (M3), high when the shunt is on
+vdd     inout      supply and PMOS wells
+vss     inout      ground
+======  =========  ===========================================================
 
 The series devices are low-threshold, because at ss, 1.62 V and -40 C a gate
 of standard devices has a dead band around 0.95 V where both halves are nearly
@@ -40,9 +58,9 @@ ff_hot gave 53 pA for 1/0.5 um, too close to the 60 pA that each off NMOS may
 leak, so the length was doubled. Ron stays low all the same because the PMOS
 carries the middle of the range.
 
-Ron against input, from ``make switch-sweep`` (plain ngspice, schematic,
-corner models as signoff loads them, gmin lowered to 1e-15 S so that gmin's
-1 pA a volt does not mask the leakage figures):
+Ron against input, from ``make switch-sweep`` of 2026-12-26 (plain ngspice,
+schematic, corner models as signoff loads them, gmin lowered to 1e-15 S so
+that gmin's 1 pA a volt does not mask the leakage figures):
 
 =========  ======  =======  ======  ======
 Input V    tt      ss_cold  ss_hot  ff_hot
@@ -85,24 +103,71 @@ At tt every figure is below 1 pA, and at ss_cold below 0.1 pA.
 Decoder
 -------
 
-The decoder is three select inverters and, for each channel, a NAND4 of chan_en
-and the three select lines followed by an inverter. The NAND4 output is on_b
-and the inverter output is on, so chan_en low forces every on_b high and every
-on low. chan_en sits at the bottom of each NMOS stack. Every device is 0.5 um
-long, which keeps the decoder's sleep current at about 0.2 nA at ff, 1.98 V,
-100 C (an exploratory operating point over all select codes), far inside its 30 nA
-share of the sleep budget. Speed does not matter here because out_en follows
-chan_en by twelve clock cycles. The schematic is typed out by
-``xschem/dewprobe_decoder.tcl``.
+The decoder is three select inverters and, for each channel, a NAND4 of
+shunt_off and the three select lines. The NAND4 output is the channel's shunt
+gate, so shunt_off low keeps every shunt on, and shunt_off high turns off the
+shunt of the selected channel only. shunt_off sits at the bottom of each NMOS
+stack. The same output hands the selected channel's series gates to two
+shared rails through full transmission gates, on to on_hi and on_b to on_lo,
+while every other channel holds on low and on_b high.
+
+chan_en moves the rails. When it rises, on_hi is charged by a small current
+from two stacked low-threshold PMOS (0.42/15 um each) and on_lo is discharged
+by a mirror of the same current, so on rises and on_b falls slowly and the
+selected input closes softly, drawing the bus's remaining charge as a small
+current. When chan_en falls, an NMOS and a PMOS return the rails quickly, a
+clock cycle before shunt_off turns the shunt on again. The decoder testbench
+measures both edges.
+
+==============  =========  =========================================================
+Port            Direction  Function
+==============  =========  =========================================================
+chan_en         input      closes the selected channel's series gates softly
+shunt_off       input      with sel0 to sel2, turns off the selected channel's shunt
+sel0..sel2      input      channel number
+on0..on7        output     series NMOS gates of each T-switch
+on_b0..on_b7    output     series PMOS gates of each T-switch
+shunt0..shunt7  output     shunt gate of each T-switch, low for the selected channel
+vdd, vss        inout      supply and ground
+==============  =========  =========================================================
+
+Every device outside the rails is 0.5 um long. In sleep, with chan_en and
+shunt_off low, the decoder draws about 0.4 nA at ff, 1.98 V, 100 C (an
+exploratory operating point on the schematic over all eight select codes,
+gmin lowered to 1e-15 S), far inside its 30 nA share of the sleep budget. The
+schematic is typed out by ``xschem/dewprobe_decoder.tcl``.
+
+Bus precharge
+-------------
+
+The precharge holds the bus near half the supply while the bias starts, so
+the selected input later supplies only the difference. It is a divider of two
+res_high_po_0p35 resistors (107 and 109 um long) between a PMOS header
+(pfet_01v8, 4/1 um) and an NMOS footer (nfet_01v8, 1/1 um), with the bus at
+its middle. pre_en switches both ends through a small inverter, so the
+divider draws nothing in sleep or during a read.
+
+======  =========  ================================================
+Port    Direction  Function
+======  =========  ================================================
+bus     inout      shared bus
+pre_en  input      high to hold the bus near half the supply
+vdd     inout      supply
+vss     inout      ground
+======  =========  ================================================
 
 Output switch and pad resistor
 ------------------------------
 
 The output switch is a low-threshold transmission gate (NMOS 150/0.15 um,
-PMOS 300/0.35 um, 5 um fingers) with its own three-inverter driver for out_en.
-Its PMOS well sits on vdd because either side of the switch can be a volt above
-the other while it is open (a pad preset at vdd, a buffer still waking), and a
-well tied to one side would then be forward-biased.
+PMOS 300/0.35 um, 5 um fingers) with its own driver for out_en: an input
+inverter, then a weak inverter for each gate. gate_p is driven from out_en
+itself rather than from gate_n, so the two gates ramp side by side. The
+drivers are weak on purpose, so the pad's charge reaches bufout as a current
+that the buffer holds. The PMOS well sits on vdd because either side of the
+switch can be a volt above the other while it is open (a pad preset at vdd, a
+buffer still waking), and a well tied to one side would then be
+forward-biased.
 
 The pad resistor R_s is res_generic_po, 4 um wide and 27 um long. The kit's
 sheet resistance moves from 42 to 56 Ohm per square between res low and res
@@ -128,7 +193,7 @@ ss_hot              45.2       409.4   454.6
 ff_hot              15.3       306.6   321.9
 ==================  =========  ======  ====================
 
-Values are in Ohm, from ``make switch-sweep`` of 2026-12-25 on the
+Values are in Ohm, from ``make switch-sweep`` of 2026-12-26 on the
 schematics, the switch column is its largest value over the input range, and
 the limits are 120 Ohm for the switch, 250 Ohm at least for R_s and 500 Ohm
 for the last column.
@@ -150,32 +215,36 @@ ff_hot_low_vdd    ff, 1.62 V, 100 C, res low   open switch 82.7 pA into its inpu
 At ff_hot_low_vdd the off PMOS of an open switch has only 0.42 V of gate drive
 beyond its source, so it leaks as much as the NMOS. The leakage testbench at
 that crossing (``signoff sim signoff/dewprobe.toml leak --corner ff_hot --at
-vdd=1.62``) gives 605 pA into the selected input, within the 1 nA limit but the
-highest figure of all the runs. A longer PMOS would lower it at the cost of
-Ron at ss_cold, which the 0.5 um bin of pfet_01v8_lvt raises sharply.
+vdd=1.62``, run of 2026-12-26) gives 331 pA into the selected input, within
+the 1 nA limit but the highest figure of all the runs. A longer PMOS would
+lower it at the cost of Ron at ss_cold, which the 0.5 um bin of
+pfet_01v8_lvt raises sharply.
 
 Testbenches
 -----------
 
 ``benches/leak.sp`` selects channel 5 with the buffer awake and then puts the
 core to sleep, with in5 and the other seven inputs each at 0.7 or 1.2 V through
-10 kOhm, and prints the largest current magnitude into any input. It checks the
-decoded state and the buffer output before it reads a current, because a failed
-operating point would otherwise pass unnoticed. ``benches/isolation.sp`` holds
+10 kOhm, and prints the largest current magnitude into any input. It holds
+pre_en low and ties shunt_off to chan_en, so the selected shunt is off
+whenever the series gates are on. It checks the decoded state and the buffer
+output before it reads a current, because a failed operating point would
+otherwise pass unnoticed. ``benches/isolation.sp`` holds
 channel 5 at 0.95 V and drives 1 Vpp at 10 MHz onto in4. Besides the wire loads
 in the cells, it adds an estimated 0.1 fF from in4 to the bus, because the
 devices alone isolate by more than 140 dB (the bench prints that figure too)
 and the wiring sets the real one.
 
-Results from ``signoff sim signoff/dewprobe.toml BENCH --corner CORNER``, on
-the schematic with default gmin:
+Results from ``signoff sim signoff/dewprobe.toml BENCH --corner CORNER`` of
+2026-12-26, with the switch cells, decoder and precharge as schematics, the
+buffer extracted, and default gmin:
 
 ==========================  ======  =======  ======  ======  ======
 Figure                      tt      ss_cold  ss_hot  ff_hot  Limit
 ==========================  ======  =======  ======  ======  ======
-ileak_pa                    11.1    9.8      100.0   286.9   1000
-iso_db (stretch)            80.7    79.3     80.4    81.0    60
+ileak_pa                    13.0    11.8     101.7   295.5   1000
+iso_db (stretch)            80.3    78.2     79.9    80.6    60
 ==========================  ======  =======  ======  ======  ======
 
 The worst input at ff_hot is the selected one at 1.2 V, which collects the
-leakage of the seven open bus-side switches and its own shunt.
+leakage of the seven open bus-side switches, the precharge and its own shunt.

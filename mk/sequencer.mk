@@ -2,7 +2,8 @@
 
 SEQUENCER_LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 SEQUENCER_KIT_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-SEQUENCER_PORTS := clk rst_n en sel0 sel1 sel2 bias_en chan_en chan_sel0 chan_sel1 chan_sel2 out_en ready
+SEQUENCER_PORTS := clk rst_n en sel0 sel1 sel2 bias_en pre_en shunt_off chan_en chan_sel0 chan_sel1 \
+  chan_sel2 out_en ready
 
 .PHONY: sequencer logic
 sequencer: $(BUILD)/dewprobe_sequencer.spice

@@ -436,7 +436,7 @@ set checks {
     tswitch leak "input" "leakage into any input, core leakage testbench" pA {row input_leakage} {cases {single $cases ileak_pa}}
     tswitch leak "bus" "selected input to bus, core leakage testbench" mV {row leak_bus_follows} {cases {single $cases bus_follow_mv}}
     decoder decoder "level" "worst output, share of its swing" % {own 90 {}} {cases {single $cases level_pct}}
-    decoder decoder "delay" "delay from chan_en, slowest edge" ns {own {} 50} {cases {single $cases delay_ns}}
+    decoder decoder "delay" "slowest opening or shunt edge" ns {own {} 50} {cases {single $cases delay_ns}}
     buffer loop "PM" "phase margin, smallest of 5, 10 and 20 pF" deg {row phase_margin} {cases {case_extreme $cases pm_deg min}}
     buffer slew "rise" "rising slew, 20 pF" V/us {row slew_rise} {cases {single $cases sr_rise_v_per_us}}
     buffer slew "fall" "falling slew, 20 pF" V/us {row slew_fall} {cases {single $cases sr_fall_v_per_us}}
@@ -706,16 +706,19 @@ and ``sweeps/tswitch_leak.sp`` for the T-switch, with gmin lowered to
 1e-15 S as there, and ``sweeps/outswitch_ron.sp`` for the output switch and
 R_s. The T-switch also runs the core's leakage testbench
 (``benches/leak.sp``), because the leakage into the selected input is the sum
-of its own shunt and the seven open bus-side switches of the other channels,
-which one cell cannot show. Its bus figure confirms that the selected switch
-was closed when the leakage was read.
+of its own shunt, the seven open bus-side switches of the other channels and
+the bus precharge, which one cell cannot show. Its bus figure confirms that
+the selected switch was closed when the leakage was read.
 
-``benches/decoder.sp`` drives chan_en through 200 Ohm into the decoder with
-the eight T-switches as its load. It reads all sixteen outputs at channel 5
-with chan_en high and low, and takes the delay of on5 and on_b5 from both
-edges of chan_en. Every output must reach 90 % of its swing, and the delay is
-held to one 50 ns clock cycle, because the bus is budgeted to charge in the
-settle phase that starts with chan_en.
+``benches/decoder.sp`` drives shunt_off and chan_en through 200 Ohm into the
+decoder with the eight T-switches as its load. It reads all twenty-four
+outputs at channel 5 with chan_en high and low, takes the delay of on5 and
+on_b5 from the fall of chan_en, and that of shunt5 from both edges of
+shunt_off. Every output must reach 90 % of its swing, and each delay is held
+to one 50 ns clock cycle, because the shunt opens a clock cycle before the
+series gates start to close and closes a clock cycle after they open. The
+testbench also prints the soft closing of on5 and on_b5, which is not judged
+here.
 
 The buffer runs the loop testbench with 5, 10 and 20 pF, as the
 phase-margin row does, and the slew testbench (0.7 to 1.2 V and back into

@@ -6,17 +6,17 @@ dewprobe_tswitch leakage with 1.2 V across
 vdd vdd 0 {vdd}
 
 * open switch, 1.2 V on the input: an unselected input
-xinput a1 b1 0 vdd vdd 0 dewprobe_tswitch
+xinput a1 b1 0 vdd vdd vdd 0 dewprobe_tswitch
 va1 a1 0 1.2
 vb1 b1 0 0
 
 * open switch, 1.2 V on the bus: each of the seven other channels of a selected input
-xbus a2 b2 0 vdd vdd 0 dewprobe_tswitch
+xbus a2 b2 0 vdd vdd vdd 0 dewprobe_tswitch
 va2 a2 0 0
 vb2 b2 0 1.2
 
 * closed switch at 1.2 V: the selected channel's own shunt and junctions
-xclosed a3 b3 vdd 0 vdd 0 dewprobe_tswitch
+xclosed a3 b3 vdd 0 0 vdd 0 dewprobe_tswitch
 va3 a3 0 1.2
 vb3 b3 0 1.2
 

@@ -3,10 +3,11 @@ dewprobe_tswitch on-resistance against input level
 .include corner.spice
 .include cells.spice
 
-xsw in bus on on_b vdd 0 dewprobe_tswitch
+xsw in bus on on_b shunt vdd 0 dewprobe_tswitch
 vdd vdd 0 {vdd}
 von on 0 {vdd}
 von_b on_b 0 0
+vshunt shunt 0 0
 vin in 0 0.7
 vbus bus 0 0.699
 

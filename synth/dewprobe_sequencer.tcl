@@ -31,8 +31,8 @@ set channel [open $::env(OUTPUT)]
 set netlist [read $channel]
 close $channel
 set flops [regexp -all {sky130_fd_sc_hd__(df|dl|edf|sdf)[a-z0-9_]*\s} $netlist]
-if {$flops > 12} {
-    error "dewprobe_sequencer has $flops flip-flops and latches, more than 12"
+if {$flops > 14} {
+    error "dewprobe_sequencer has $flops flip-flops and latches, more than 14"
 }
 set clock_loads [regexp -all {\.[A-Z0-9_]+\(clk\)} $netlist]
 set gate_ok [regexp {sky130_fd_sc_hd__[a-z0-9_]+ [^;]*\.[A-Z0-9_]+\(clk\)[^;]*\.[XY]\(gated_clock\)} $netlist]

@@ -265,6 +265,69 @@ test levels-missing {an output that is not there can never pass} -body {
     list [expr {[llength [dict get $result errors]] > 0}] [expr {[figure $result err] >= 1e3}]
 } -result {1 1}
 
+test levels-shunts {shunts checked when asked for, one 20 % off its rail} -body {
+    set result [run_case measure_levels_shunts]
+    list [llength [dict get $result errors]] [near [figure $result err] 0.20 1e-4]
+} -result {0 1}
+
+test levels-shunts-missing {shunts asked for but not there can never pass} -body {
+    set result [run_case measure_levels_shunts_missing]
+    list [expr {[llength [dict get $result errors]] > 0}] [expr {[figure $result err] >= 1e3}]
+} -result {1 1}
+
+# slow edge from a reference
+test ramp-edges {70 to 150 ns rising, 60 to 220 ns falling} -body {
+    set result [run_case measure_ramp]
+    list [llength [dict get $result errors]] \
+        [near [figure $result up_start] 70e-9 0.5e-9] [near [figure $result up_end] 150e-9 0.5e-9] \
+        [near [figure $result down_start] 60e-9 0.5e-9] [near [figure $result down_end] 220e-9 0.5e-9]
+} -result {0 1 1 1 1}
+
+test ramp-wrong-sense {a falling edge measured as a rising one gives no figure} -body {
+    set result [run_case measure_ramp_sense]
+    list [expr {[llength [dict get $result errors]] > 0}] \
+        [dict exists $result figures start] [dict exists $result figures end]
+} -result {1 0 0}
+
+test ramp-far-first {the far level crossed before the near one gives no figure} -body {
+    set result [run_case measure_ramp_order]
+    list [expr {[llength [dict get $result errors]] > 0}] \
+        [dict exists $result figures start] [dict exists $result figures end]
+} -result {1 0 0}
+
+# quiet read of the core
+test quiet-read {windows, charge and the other pins of one read, negative peaks larger} -body {
+    set result [run_case measure_quiet]
+    list [llength [dict get $result errors]] \
+        [near [figure $result wake] -20e-3 0.1e-3] \
+        [near [figure $result pad] 30e-3 0.1e-3] \
+        [near [figure $result shutdown] -15e-3 0.1e-3] \
+        [near [figure $result charge] -90e-15 1e-15] \
+        [near [figure $result unselected] 4e-3 0.1e-3]
+} -result {0 1 1 1 1 1}
+
+test quiet-swapped {positive wake and shutdown peaks larger, the larger other pin first} -body {
+    set result [run_case measure_quiet_swapped]
+    list [llength [dict get $result errors]] \
+        [near [figure $result wake] 25e-3 0.1e-3] \
+        [near [figure $result pad] -35e-3 0.1e-3] \
+        [near [figure $result shutdown] 18e-3 0.1e-3] \
+        [near [figure $result charge] -8e-15 1e-15] \
+        [near [figure $result unselected] 6e-3 0.1e-3]
+} -result {0 1 1 1 1 1}
+
+test quiet-open {an out_en that never falls gives no window figures} -body {
+    set result [run_case measure_quiet_open]
+    list [expr {[llength [dict get $result errors]] > 0}] \
+        [dict exists $result figures pad] [dict exists $result figures shutdown]
+} -result {1 0 0}
+
+test quiet-channel {a channel that is not one of the eight gives no figures} -body {
+    set result [run_case measure_quiet_channel]
+    list [expr {[llength [dict get $result errors]] > 0}] \
+        [dict exists $result figures wake] [dict exists $result figures unselected]
+} -result {1 0 0}
+
 # delay from a reference
 test delay-edges {10 ns after the rise and 20 ns after the fall, follower and inverter} -body {
     set result [run_case measure_delay]

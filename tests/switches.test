@@ -43,7 +43,7 @@ proc patched_netlists {{fault {}}} {
     if {$fault ne {}} {
         exec patch -s -p1 -d $folder -i [file join $root tests faults $fault]
     }
-    return [netlist $folder {dewprobe_tswitch dewprobe_decoder dewprobe_outswitch dewprobe_clamp}]
+    return [netlist $folder {dewprobe_tswitch dewprobe_decoder dewprobe_precharge dewprobe_outswitch dewprobe_clamp}]
 }
 
 # Sweeps the netlists at every corner; a folder made by patched_netlists is removed after
@@ -92,8 +92,9 @@ test decoder-generated {the committed decoder schematic is its script's output} 
 # ports
 set netlists [patched_netlists]
 foreach {cell ports} {
-    dewprobe_tswitch {in bus on on_b vdd vss}
-    dewprobe_decoder {chan_en sel0 sel1 sel2 on0 on1 on2 on3 on4 on5 on6 on7 on_b0 on_b1 on_b2 on_b3 on_b4 on_b5 on_b6 on_b7 vdd vss}
+    dewprobe_tswitch {in bus on on_b shunt vdd vss}
+    dewprobe_decoder {chan_en shunt_off sel0 sel1 sel2 on0 on1 on2 on3 on4 on5 on6 on7 on_b0 on_b1 on_b2 on_b3 on_b4 on_b5 on_b6 on_b7 shunt0 shunt1 shunt2 shunt3 shunt4 shunt5 shunt6 shunt7 vdd vss}
+    dewprobe_precharge {bus pre_en vdd vss}
     dewprobe_outswitch {out node out_en vdd vss}
     dewprobe_clamp {node pad vdd vss}
 } {
@@ -170,7 +171,7 @@ test fault-short-lvt {short series NMOS leaks past 60 pA at ff_hot} -body {
     lsearch -all -inline $found "ff_hot *"
 } -result {{ff_hot off input NMOS, 1.2 V} {ff_hot off bus NMOS, 1.2 V}}
 
-test fault-shunt-on {a shunt on the wrong phase is caught} -body {
+test fault-shunt-on {a shunt left on while the channel is selected is caught} -body {
     set found [missed [sweep [patched_netlists tswitch_shunt_on.patch] 1]]
     expr {"ff_hot closed switch, shunt and junctions" in $found && [llength [lsearch -all $found "*T-switch Ron, smallest*"]] == [llength $corners]}
 } -result 1

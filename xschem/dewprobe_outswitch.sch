@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {Output switch} 60 -220 0 0 0.4 0.4 {}
+T {Output switch, soft closing} 60 -220 0 0 0.4 0.4 {}
 T {The PMOS well sits on vdd because either side can be 1 V above the other
 while the switch is open (pad preset, buffer waking), which would forward-bias
 a well tied to one side.} 60 -180 0 0 0.2 0.2 {}
@@ -81,9 +81,9 @@ C {devices/lab_pin.sym} 680 60 0 1 {name=l14 lab=out_en}
 C {devices/lab_pin.sym} 720 90 0 1 {name=l15 lab=vss}
 C {devices/lab_pin.sym} 720 60 0 1 {name=l16 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 -40 0 0 {name=M5
-L=0.15
-W=4
-nf=2 mult=1
+L=4
+W=0.42
+nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
@@ -96,8 +96,8 @@ C {devices/lab_pin.sym} 980 -40 0 1 {name=l18 lab=out_en_b}
 C {devices/lab_pin.sym} 1020 -10 0 1 {name=l19 lab=gate_n}
 C {devices/lab_pin.sym} 1020 -40 0 1 {name=l20 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 60 0 0 {name=M6
-L=0.15
-W=2
+L=10
+W=0.42
 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -106,16 +106,17 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-T {drives the 0.25 pF gate of M1
-and the next stage} 940 110 0 0 0.15 0.15 {}
+T {weak on purpose: gate_n ramps over about 60 ns
+(M5, closing) and 100 ns (M6, opening), so the pad's
+charge reaches bufout as a current the buffer holds} 940 110 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1020 30 0 1 {name=l21 lab=gate_n}
 C {devices/lab_pin.sym} 980 60 0 1 {name=l22 lab=out_en_b}
 C {devices/lab_pin.sym} 1020 90 0 1 {name=l23 lab=vss}
 C {devices/lab_pin.sym} 1020 60 0 1 {name=l24 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1300 -40 0 0 {name=M7
-L=0.15
-W=8
-nf=4 mult=1
+L=2
+W=2
+nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
@@ -124,13 +125,13 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1320 -70 0 1 {name=l25 lab=vdd}
-C {devices/lab_pin.sym} 1280 -40 0 1 {name=l26 lab=gate_n}
+C {devices/lab_pin.sym} 1280 -40 0 1 {name=l26 lab=out_en}
 C {devices/lab_pin.sym} 1320 -10 0 1 {name=l27 lab=gate_p}
 C {devices/lab_pin.sym} 1320 -40 0 1 {name=l28 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 60 0 0 {name=M8
-L=0.15
-W=4
-nf=2 mult=1
+L=6
+W=0.42
+nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
@@ -138,10 +139,11 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-T {drives the 1.1 pF gate of M2
-in a few ns at ss} 1240 110 0 0 0.15 0.15 {}
+T {from out_en, not from gate_n, so that gate_p
+ramps beside gate_n: M8 closes M2 over about
+50 ns, M7 opens it over about 50 ns} 1240 110 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1320 30 0 1 {name=l29 lab=gate_p}
-C {devices/lab_pin.sym} 1280 60 0 1 {name=l30 lab=gate_n}
+C {devices/lab_pin.sym} 1280 60 0 1 {name=l30 lab=out_en}
 C {devices/lab_pin.sym} 1320 90 0 1 {name=l31 lab=vss}
 C {devices/lab_pin.sym} 1320 60 0 1 {name=l32 lab=vss}
 C {devices/capa.sym} 1600 0 0 0 {name=C1

@@ -13,6 +13,7 @@ C {devices/iopin.sym} 60 200 0 0 {name=p1 lab=in}
 C {devices/iopin.sym} 60 230 0 0 {name=p2 lab=bus}
 C {devices/ipin.sym} 60 260 0 0 {name=p3 lab=on}
 C {devices/ipin.sym} 60 290 0 0 {name=p4 lab=on_b}
+C {devices/ipin.sym} 60 380 0 0 {name=p7 lab=shunt}
 C {devices/iopin.sym} 60 320 0 0 {name=p5 lab=vdd}
 C {devices/iopin.sym} 60 350 0 0 {name=p6 lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 0 0 0 {name=M1
@@ -62,9 +63,12 @@ spiceprefix=X
 }
 T {standard device, so the
 selected channel loses
-about 10 pA to it} 440 50 0 0 0.15 0.15 {}
+about 10 pA to it; its own
+gate, so that it opens a
+clock cycle before the
+series gates close} 440 50 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 520 -30 0 1 {name=l9 lab=mid}
-C {devices/lab_pin.sym} 480 0 0 1 {name=l10 lab=on_b}
+C {devices/lab_pin.sym} 480 0 0 1 {name=l10 lab=shunt}
 C {devices/lab_pin.sym} 520 30 0 1 {name=l11 lab=vss}
 C {devices/lab_pin.sym} 520 0 0 1 {name=l12 lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 0 0 0 {name=M4

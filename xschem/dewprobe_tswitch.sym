@@ -23,6 +23,9 @@ T {on} -55 -4 0 0 0.2 0.2 {}
 B 5 -82.5 27.5 -77.5 32.5 {name=on_b dir=in}
 L 4 -80 30 -60 30 {}
 T {on_b} -55 26 0 0 0.2 0.2 {}
+B 5 -82.5 42.5 -77.5 47.5 {name=shunt dir=in}
+L 4 -80 45 -60 45 {}
+T {shunt} -55 36 0 0 0.15 0.15 {}
 B 5 -2.5 -72.5 2.5 -67.5 {name=vdd dir=inout}
 L 4 0 -70 0 -50 {}
 T {vdd} 5 -66 0 0 0.2 0.2 {}

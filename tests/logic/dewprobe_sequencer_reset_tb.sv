@@ -7,13 +7,13 @@ module dewprobe_sequencer_reset_tb;
     logic rst_n;
     logic en = 1'b0;
     logic [2:0] sel = 3'd5;
-    wire bias_en, chan_en, out_en, ready;
+    wire bias_en, pre_en, shunt_off, chan_en, out_en, ready;
     wire [2:0] chan_sel;
 
     dewprobe_sequencer dut (
         .clk(clk), .rst_n(rst_n), .en(en), .sel(sel),
-        .bias_en(bias_en), .chan_en(chan_en), .chan_sel(chan_sel),
-        .out_en(out_en), .ready(ready)
+        .bias_en(bias_en), .pre_en(pre_en), .shunt_off(shunt_off), .chan_en(chan_en),
+        .chan_sel(chan_sel), .out_en(out_en), .ready(ready)
     );
 
     always #25 clk = ~clk;
@@ -21,13 +21,13 @@ module dewprobe_sequencer_reset_tb;
     int unknowns = 0;
     int samples = 0;
     logic sampling = 1'b0;
-    wire [6:0] outputs = {bias_en, chan_en, out_en, ready, chan_sel};
+    wire [8:0] outputs = {bias_en, pre_en, shunt_off, chan_en, out_en, ready, chan_sel};
 
     // One count for each output bit found unknown at a sample
     initial #1.013 forever begin
         if (sampling) begin
             samples++;
-            for (int bit_index = 0; bit_index < 7; bit_index++)
+            for (int bit_index = 0; bit_index < 9; bit_index++)
                 if (outputs[bit_index] !== 1'b0 && outputs[bit_index] !== 1'b1) begin
                     unknowns++;
                     if (unknowns <= 20)

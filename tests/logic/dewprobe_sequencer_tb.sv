@@ -6,39 +6,45 @@ module dewprobe_sequencer_tb;
     localparam real PERIOD = 50.0;
     localparam int SETTLE_CYCLES = 12;
     localparam int PAD_CYCLES = 10;
+    localparam int PRECHARGE_CYCLES = 6;
 
     // Response limits
     // ready follows a fall of en at once. out_en waits for the event flag to pass two
-    // synchroniser edges and drops on the third. chan_en falls exactly one cycle after out_en
-    // and bias_en one cycle after chan_en, within EDGE_SKEW. A wake from sleep takes up to three
-    // edges to start and then SETTLE_CYCLES + PAD_CYCLES + 1; one behind a shutdown takes seven
-    // more.
+    // synchroniser edges and drops on the third. chan_en falls exactly one cycle after out_en,
+    // shunt_off one cycle after chan_en and bias_en one cycle after shunt_off, within EDGE_SKEW.
+    // A wake from sleep takes up to three edges to start and then SETTLE_CYCLES + PAD_CYCLES + 1;
+    // one behind a shutdown takes eight more. The sequencer sleeps at most 14 cycles after en
+    // falls, when en falls just after the flush has kept the flag for a returned en, so one more
+    // wake runs and sees the drop at its first edge after the blind positions.
     localparam real READY_LATENCY = 2.0;
     localparam real DROP_LATENCY = 3 * PERIOD + 5.0;
     localparam real EDGE_SKEW = 1.0;
-    localparam real SLEEP_AFTER = 600.0;
+    localparam real GLITCH_NS = 5.0;
+    localparam real SLEEP_AFTER = 14 * PERIOD;
     localparam real WAKE_FROM_SLEEP = (4 + SETTLE_CYCLES + PAD_CYCLES) * PERIOD + 5.0;
-    localparam real WAKE_AFTER_READ = (11 + SETTLE_CYCLES + PAD_CYCLES) * PERIOD + 5.0;
+    localparam real WAKE_AFTER_READ = (12 + SETTLE_CYCLES + PAD_CYCLES) * PERIOD + 5.0;
     localparam real WAKE_MINIMUM = (SETTLE_CYCLES + PAD_CYCLES) * PERIOD;
 
     logic clk = 1'b0;
     logic rst_n;
     logic en = 1'b0;
     logic [2:0] sel = 3'd0;
-    wire bias_en, chan_en, out_en, ready;
+    wire bias_en, pre_en, shunt_off, chan_en, out_en, ready;
     wire [2:0] chan_sel;
 
     dewprobe_sequencer #(
         .SETTLE_CYCLES(SETTLE_CYCLES),
-        .PAD_CYCLES(PAD_CYCLES)
+        .PAD_CYCLES(PAD_CYCLES),
+        .PRECHARGE_CYCLES(PRECHARGE_CYCLES)
     ) dut (
         .clk(clk), .rst_n(rst_n), .en(en), .sel(sel),
-        .bias_en(bias_en), .chan_en(chan_en), .chan_sel(chan_sel),
-        .out_en(out_en), .ready(ready)
+        .bias_en(bias_en), .pre_en(pre_en), .shunt_off(shunt_off), .chan_en(chan_en),
+        .chan_sel(chan_sel), .out_en(out_en), .ready(ready)
     );
 
     dewprobe_core_model core (
-        .rst_n(rst_n), .bias_en(bias_en), .chan_en(chan_en), .chan_sel(chan_sel), .out_en(out_en)
+        .rst_n(rst_n), .bias_en(bias_en), .pre_en(pre_en), .shunt_off(shunt_off),
+        .chan_en(chan_en), .chan_sel(chan_sel), .out_en(out_en)
     );
 
     always #(PERIOD / 2) clk = ~clk;
@@ -96,42 +102,141 @@ module dewprobe_sequencer_tb;
     always @(negedge ready) ready_low_seen = 1'b1;
     always @(negedge out_en) out_low_seen = 1'b1;
 
-    // Shutdown order, outside reset
+    // Edges of the order, outside reset
+    // A wake is timed from the rise of bias_en. Steps that a drop of en cuts short are skipped:
+    // the shutdown is timed from the last output that rose in the wake (pre_en stands for
+    // awake when the shunt never opened, and bias_en then falls two cycles after it). A check
+    // that compares two outputs is judged EDGE_SKEW after its edge, so an output that moves in
+    // the same step is seen whatever the order of events.
     int shutdowns = 0;
+    int wakes = 0;
+    int shutdown_kinds[4] = '{0, 0, 0, 0};
+    realtime bias_rise = -1.0e9;
+    realtime shunt_rise = -1.0e9;
     realtime out_fall = -1.0e9;
     realtime chan_fall = -1.0e9;
+    realtime shunt_fall = -1.0e9;
+    realtime pre_fall = -1.0e9;
+    logic shunt_in_wake = 1'b0;
+    logic chan_in_wake = 1'b0;
     logic out_in_wake = 1'b0;
 
-    function automatic logic one_cycle(input realtime gap);
-        return gap >= PERIOD - EDGE_SKEW && gap <= PERIOD + EDGE_SKEW;
+    function automatic logic cycles_apart(input realtime gap, input int cycles);
+        return gap >= cycles * PERIOD - EDGE_SKEW && gap <= cycles * PERIOD + EDGE_SKEW;
     endfunction
 
-    always @(posedge chan_en) out_in_wake = 1'b0;
-    always @(posedge out_en) out_in_wake = 1'b1;
-    always @(negedge out_en) out_fall = $realtime;
+    task automatic check_gap(input string what, input realtime gap, input int cycles);
+        if (!cycles_apart(gap, cycles))
+            fail($sformatf("%s %0.1f ns, not %0d cycles", what, gap, cycles));
+    endtask
 
-    always @(negedge chan_en) begin
-        chan_fall = $realtime;
+    always @(posedge bias_en) begin
+        bias_rise = $realtime;
+        shunt_in_wake = 1'b0;
+        chan_in_wake = 1'b0;
+        out_in_wake = 1'b0;
+        if (checking && rst_n === 1'b1)
+            wakes++;
+    end
+
+    always @(posedge shunt_off) begin : shunt_rise_check
+        shunt_rise = $realtime;
+        shunt_in_wake = 1'b1;
         if (checking && rst_n === 1'b1) begin
-            if (out_en !== 1'b0)
-                fail("chan_en fell with out_en high");
-            else if (out_in_wake && !one_cycle($realtime - out_fall))
-                fail($sformatf("chan_en fell %0.1f ns after out_en", $realtime - out_fall));
+            #(EDGE_SKEW);
+            check_gap("bias_en to shunt_off", shunt_rise - bias_rise, PRECHARGE_CYCLES);
         end
     end
 
-    // Judged a little later, so a chan_en that falls in the same step is seen
+    always @(posedge chan_en) begin : chan_rise_check
+        realtime chan_rise;
+        chan_rise = $realtime;
+        chan_in_wake = 1'b1;
+        if (checking && rst_n === 1'b1) begin
+            #(EDGE_SKEW);
+            check_gap("shunt_off to chan_en", chan_rise - shunt_rise, 1);
+        end
+    end
+
+    always @(posedge out_en) begin : out_rise_check
+        realtime out_rise;
+        out_rise = $realtime;
+        out_in_wake = 1'b1;
+        if (checking && rst_n === 1'b1) begin
+            #(EDGE_SKEW);
+            check_gap("bias_en to out_en", out_rise - bias_rise, SETTLE_CYCLES + 1);
+        end
+    end
+
+    // pre_en falls either with the rise of shunt_off or with the end of the wake
+    always @(negedge pre_en) begin : pre_fall_check
+        pre_fall = $realtime;
+        if (checking && rst_n === 1'b1) begin
+            #(EDGE_SKEW);
+            if (shunt_off === 1'b1 && !cycles_apart(pre_fall - shunt_rise, 0))
+                fail($sformatf("pre_en fell %0.1f ns from the rise of shunt_off",
+                               pre_fall - shunt_rise));
+        end
+    end
+
+    always @(negedge out_en) out_fall = $realtime;
+
+    always @(negedge chan_en) begin : chan_fall_check
+        chan_fall = $realtime;
+        if (checking && rst_n === 1'b1) begin
+            #(EDGE_SKEW);
+            if (out_en !== 1'b0)
+                fail("chan_en fell with out_en high");
+            else if (out_in_wake)
+                check_gap("out_en to chan_en", chan_fall - out_fall, 1);
+        end
+    end
+
+    always @(negedge shunt_off) begin : shunt_fall_check
+        shunt_fall = $realtime;
+        if (checking && rst_n === 1'b1) begin
+            #(EDGE_SKEW);
+            if (chan_en !== 1'b0)
+                fail("shunt_off fell with chan_en high");
+            else if (chan_in_wake)
+                check_gap("chan_en to shunt_off", shunt_fall - chan_fall, 1);
+        end
+    end
+
     always @(negedge bias_en) begin : bias_fall_check
         realtime bias_fall;
         bias_fall = $realtime;
         if (checking && rst_n === 1'b1) begin
             shutdowns++;
+            shutdown_kinds[out_in_wake ? 3 : chan_in_wake ? 2 : shunt_in_wake ? 1 : 0]++;
             #(EDGE_SKEW);
-            if (chan_en !== 1'b0)
-                fail("bias_en fell with chan_en high");
-            else if (!one_cycle(bias_fall - chan_fall))
-                fail($sformatf("bias_en fell %0.1f ns after chan_en", bias_fall - chan_fall));
+            if ({pre_en, shunt_off, chan_en, out_en} !== 4'b0000)
+                fail("bias_en fell with another control output high");
+            else if (shunt_in_wake)
+                check_gap("shunt_off to bias_en", bias_fall - shunt_fall, 1);
+            else
+                check_gap("pre_en to bias_en", bias_fall - pre_fall, 2);
         end
+    end
+
+    // Control outputs move at most once an edge, so a gate netlist with unit delays shows any
+    // glitch of a decode as two moves within GLITCH_NS
+    wire [7:0] controls = {bias_en, pre_en, shunt_off, chan_en, out_en, chan_sel};
+    string control_names[8] = '{"chan_sel[0]", "chan_sel[1]", "chan_sel[2]", "out_en", "chan_en",
+                                "shunt_off", "pre_en", "bias_en"};
+    realtime control_moved[8];
+    logic [7:0] previous_controls;
+
+    always @(controls) begin
+        for (int bit_index = 0; bit_index < 8; bit_index++)
+            if (controls[bit_index] !== previous_controls[bit_index]) begin
+                if (checking && rst_n === 1'b1
+                    && $realtime - control_moved[bit_index] < GLITCH_NS)
+                    fail($sformatf("%s moved twice in %0.2f ns", control_names[bit_index],
+                                   $realtime - control_moved[bit_index]));
+                control_moved[bit_index] = $realtime;
+            end
+        previous_controls = controls;
     end
 
     always @(posedge ready) if (checking) begin
@@ -149,8 +254,7 @@ module dewprobe_sequencer_tb;
     initial #0.013 forever begin
         #1;
         if (checking) begin
-            if ({bias_en, chan_en, out_en, ready, chan_sel} === 7'bx
-                || ^{bias_en, chan_en, out_en, ready, chan_sel} === 1'bx)
+            if (^{bias_en, pre_en, shunt_off, chan_en, out_en, ready, chan_sel} === 1'bx)
                 fail("unknown output");
             if (ready !== 1'b1) ready_low_seen = 1'b1;
             if (out_en !== 1'b1) out_low_seen = 1'b1;
@@ -188,7 +292,7 @@ module dewprobe_sequencer_tb;
 
             // Sleep: every output low, the flag and synchroniser empty, the clock stopped
             if (en === 1'b0 && $realtime - last_fall > SLEEP_AFTER) begin
-                if ({bias_en, chan_en, out_en, ready} !== 4'b0000)
+                if ({bias_en, pre_en, shunt_off, chan_en, out_en, ready} !== 6'b000000)
                     fail("output high in sleep");
                 if ({dut.event_flag, dut.sync_first, dut.sync_second, dut.busy} !== 4'b0000)
                     fail("sequencer not idle in sleep");
@@ -343,7 +447,7 @@ module dewprobe_sequencer_tb;
         en = 1'b1;
         #900 rst_n = 1'b0;
         #1;
-        if ({bias_en, chan_en, out_en, ready, chan_sel} !== 7'b0)
+        if ({bias_en, pre_en, shunt_off, chan_en, out_en, ready, chan_sel} !== 9'b0)
             fail("outputs not cleared by reset");
         #30 rst_n = 1'b1;
         wait_ready(WAKE_AFTER_READ + 100.0);
@@ -387,8 +491,14 @@ module dewprobe_sequencer_tb;
         sleep_wait();
 
         checking = 1'b0;
-        if (shutdowns == 0)
-            fail("no shutdown seen");
+        // Every kind of shutdown, by the last output raised
+        // pre_en (in the precharge), shunt_off, chan_en (in the settle) and out_en
+        foreach (shutdown_kinds[kind])
+            if (shutdown_kinds[kind] == 0)
+                fail($sformatf("no shutdown of kind %0d seen", kind));
+        $display("shutdowns after pre_en, shunt_off, chan_en, out_en = %0d %0d %0d %0d",
+                 shutdown_kinds[0], shutdown_kinds[1], shutdown_kinds[2], shutdown_kinds[3]);
+        $display("wakes = %0d", wakes);
         $display("reads = %0d", reads);
         $display("shutdowns = %0d", shutdowns);
         $display("core violations = %0d", core.violations);

@@ -3,13 +3,16 @@
 
 module dewprobe_sequencer #(
     parameter int SETTLE_CYCLES = 12,
-    parameter int PAD_CYCLES = 10
+    parameter int PAD_CYCLES = 10,
+    parameter int PRECHARGE_CYCLES = 6
 ) (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       en,
     input  logic [2:0] sel,
     output logic       bias_en,
+    output logic       pre_en,
+    output logic       shunt_off,
     output logic       chan_en,
     output logic [2:0] chan_sel,
     output logic       out_en,
@@ -18,13 +21,13 @@ module dewprobe_sequencer #(
 
     // The gate netlist is built with the default counts only
     initial
-        if (SETTLE_CYCLES != 12 || PAD_CYCLES != 10)
-            $fatal(1, "gate netlist has SETTLE_CYCLES 12 and PAD_CYCLES 10");
+        if (SETTLE_CYCLES != 12 || PAD_CYCLES != 10 || PRECHARGE_CYCLES != 6)
+            $fatal(1, "gate netlist has SETTLE_CYCLES 12, PAD_CYCLES 10 and PRECHARGE_CYCLES 6");
 
     dewprobe_sequencer_gates gates (
         .clk(clk), .rst_n(rst_n), .en(en),
         .\sel[0] (sel[0]), .\sel[1] (sel[1]), .\sel[2] (sel[2]),
-        .bias_en(bias_en), .chan_en(chan_en),
+        .bias_en(bias_en), .pre_en(pre_en), .shunt_off(shunt_off), .chan_en(chan_en),
         .\chan_sel[0] (chan_sel[0]), .\chan_sel[1] (chan_sel[1]), .\chan_sel[2] (chan_sel[2]),
         .out_en(out_en), .ready(ready)
     );

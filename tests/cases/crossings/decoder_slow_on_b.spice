@@ -1,7 +1,9 @@
 * known answer for the decoder testbench: on5 follows chan_en with a 10 ns time constant, on_b5 with 20 ns, on_b3 sits 10 % below vdd
+* shunt5 follows the inverse of shunt_off with a 5 ns time constant, the other shunts sit at vdd
 
-.subckt dewprobe_decoder chan_en sel0 sel1 sel2 on0 on1 on2 on3 on4 on5 on6 on7
-+ on_b0 on_b1 on_b2 on_b3 on_b4 on_b5 on_b6 on_b7 vdd vss
+.subckt dewprobe_decoder chan_en shunt_off sel0 sel1 sel2 on0 on1 on2 on3 on4 on5 on6 on7
++ on_b0 on_b1 on_b2 on_b3 on_b4 on_b5 on_b6 on_b7 shunt0 shunt1 shunt2 shunt3 shunt4 shunt5
++ shunt6 shunt7 vdd vss
 bon5 on5_drive vss v = v(chan_en)
 bonb5 on_b5_drive vss v = v(vdd) - v(chan_en)
 ron5 on5_drive on5 10k
@@ -22,4 +24,14 @@ bonb6 on_b6 vss v = v(vdd)
 ron6 on6 vss 1k
 bonb7 on_b7 vss v = v(vdd)
 ron7 on7 vss 1k
+bshunt5 shunt5_drive vss v = v(vdd) - v(shunt_off)
+rshunt5 shunt5_drive shunt5 5k
+cshunt5 shunt5 vss 1p
+bshunt0 shunt0 vss v = v(vdd)
+bshunt1 shunt1 vss v = v(vdd)
+bshunt2 shunt2 vss v = v(vdd)
+bshunt3 shunt3 vss v = v(vdd)
+bshunt4 shunt4 vss v = v(vdd)
+bshunt6 shunt6 vss v = v(vdd)
+bshunt7 shunt7 vss v = v(vdd)
 .ends

@@ -2,9 +2,9 @@
 
 .include core_common.spice
 
-.subckt dewprobe_core in0 in1 in2 in3 in4 in5 in6 in7 pad ibias bias_en chan_en
-+ chan_sel0 chan_sel1 chan_sel2 out_en vdd vss
-xcommon in4 in5 pad bias_en chan_en chan_sel0 chan_sel1 chan_sel2 vdd vss on4 on5 unused bufout core_common
+.subckt dewprobe_core in0 in1 in2 in3 in4 in5 in6 in7 pad ibias bias_en pre_en shunt_off
++ chan_en chan_sel0 chan_sel1 chan_sel2 out_en vdd vss
+xcommon in4 in5 pad bias_en shunt_off chan_en chan_sel0 chan_sel1 chan_sel2 vdd vss on4 on5 unused bufout core_common
 rbus bus vss 1k
 rpad bufout pad 1k
 rbias ibias vss 100k

@@ -159,21 +159,27 @@ average current of a read.
 
 A rising en sets an asynchronous request flag, which opens the clock gate and
 passes through a two-stage synchroniser. At the third falling edge of clk the
-sequencer raises bias_en and chan_en together and takes the channel from sel.
-SETTLE_CYCLES + 1 (13) cycles later it closes the output switch with out_en,
-and PAD_CYCLES (10) cycles after that it raises ready. At 20 MHz, ready rises
-1.25 to 1.30 us after en.
+sequencer raises bias_en and pre_en together and takes the channel from sel,
+so the buffer's bias starts while the bus is precharged near mid-range.
+PRECHARGE_CYCLES (6) cycles later pre_en falls and shunt_off opens the shunt
+of the selected T-switch, and one cycle after that chan_en closes its series
+gates. The shunt and the series gates never move on the same edge, so that a
+read does not disturb the node it watches. SETTLE_CYCLES + 1 (13) cycles after
+bias_en the sequencer closes the output switch with out_en, and PAD_CYCLES
+(10) cycles after that it raises ready. At 20 MHz, ready rises 1.25 to 1.30 us
+after en.
 
 A fall of en ends the read, however short the gap. ready drops at once,
-out_en drops at the third falling edge of clk, chan_en one cycle later and bias_en one
-cycle after that, so the selected input switch is open before the buffer
-powers down. The clock gate closes once the sequencer is idle. When en falls
-before out_en has risen, chan_en falls at the edge that would have dropped
-out_en or one cycle later, and bias_en again one cycle after chan_en. An en
-that returns, during the wake or during the shutdown, starts a new wake once
-the shutdown has finished, and that wake samples sel again. The next read on
-another channel is therefore made by dropping en after ready, changing sel and
-raising en again.
+out_en drops at the third falling edge of clk, and chan_en, shunt_off and
+bias_en follow one cycle apart, so the series gates are open before the shunt
+closes and the buffer powers down last. The clock gate closes once the
+sequencer is idle. When en falls before out_en has risen, the same steps start
+at the edge that would have dropped out_en or one cycle later: chan_en falls
+there, or pre_en if the precharge is still on, and shunt_off and bias_en
+follow one cycle apart. An en that returns, during the wake or during the
+shutdown, starts a new wake once the shutdown has finished, and that wake
+samples sel again. The next read on another channel is therefore made by
+dropping en after ready, changing sel and raising en again.
 
 ## Running it
 
