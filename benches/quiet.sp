@@ -61,7 +61,7 @@ cpad pad 0 10p
 .ic v(pad)={pad_start*vdd}
 
 * Step ceiling 0.1 ns: the pin moves within 0.2 ns (10 kOhm on about 15 fF) when a gate edge
-* kicks it. A run at 0.05 ns is recorded in Design failures.
+* kicks it. Runs at 0.05 ns are recorded in doc/quiet_read.rst.
 .options reltol=1e-4
 .tran 0.1n 1.35u 0 0.1n
 

@@ -702,3 +702,57 @@ cornered bench; the model intervals bench (15 runs of 43 to 57 s), the
 20 pF wake at every corner (about 180 s a run) and the active bench at every
 corner and with the bias 10 % high add the rest. The scan bench's single run
 took 819 s. Both stay in signoff/pending; no row was dropped to meet them.
+
+Quiet read: series gates that started late
+------------------------------------------
+
+The decoder first passed its soft rails to the selected channel through one
+device each, a PMOS from on_hi to on and an NMOS from on_lo to on_b. on then
+followed on_hi only above the PMOS threshold and on_b followed on_lo only
+below vdd less the NMOS threshold, so at ss_cold the series gates began to
+move 190 to 260 ns after chan_en and the input closed after out_en (0.08 fC of
+the read's charge drawn before out_en). Each channel now has a full
+transmission gate on each rail. Exploratory core runs on copies of the cells
+(not committed), 2026-12-26.
+
+Quiet read: ramp spread over the corners
+----------------------------------------
+
+The rails were first charged by two stacked standard-threshold PMOS of
+0.42/15 um. The series gates' ramp then took 167 ns at tt (10 to 90 %) and
+five times longer at ss_cold, because the device's overdrive at 1.62 V and
+-40 C is a few hundred millivolts. Low-threshold devices of the same size keep
+the ramp within 70 to 242 ns over the crossings of the decoder bench and 136
+to 177 ns at tt, ss_cold and ff_hot. Exploratory core runs on copies of the
+cells and ``signoff sim`` of the decoder bench on commit 1a2ab02.
+
+Quiet read: hard opening of the series gates
+--------------------------------------------
+
+With the rails returned by L = 0.5 um devices the series gates opened within
+about 1 ns, and their channel charge kicked the pin by +75 mV at tt in the
+cycle before the shunt closes. The rails are now returned by a 0.42/8 um NMOS
+and a 0.42/2 um PMOS (10 to 25 ns), which brought the shutdown excursion to
+8 to 24 mV over the corners. Exploratory core runs, 2026-12-26.
+
+Quiet read: precharge level off its ratio
+-----------------------------------------
+
+The first divider had 56 and 63 kOhm and a 2/0.5 um PMOS header, whose
+on-resistance pulled the level to 0.49 of vdd (0.89 V at tt instead of
+0.955 V). With about 118 kOhm a side and a 4/1 um header the level follows
+the resistor ratio, which is now set at 0.505 so that the largest step left
+at 1.62 V (1.2 V input) and at 1.98 V (0.7 V input) are about equal. The bus
+seen by the input is 197 fF at tt with the buffer following (AC run on the
+core, 89 fF of it wire, switches and precharge, 108 fF the buffer's input),
+so that step sets the read's charge at 70 to 76 fC at the corners.
+
+Quiet read: output switch's PMOS closed hard
+--------------------------------------------
+
+gate_p was first driven from gate_n through the original fast inverter, so
+the PMOS half of the output switch closed within a few nanoseconds however
+slowly gate_n ramped, and the pad's charge drove bufout: -38.5 mV on the
+selected pin at sf_cold with the pad from vss and a 1.2 V input. gate_p now
+has its own weak stage from out_en (0.42/6 um NMOS to close, 2/2 um PMOS to
+open), which gave -26.4 mV there. Exploratory core runs, 2026-12-26.

@@ -13,15 +13,21 @@ final value, over 1.62 to 1.98 V and -40 to 100 C.
 ```
 in0 --10k-- T-switch 0 --+
  ...                     +-- bus --(+) buffer --+-- bufout -- output switch -- node --R_s-- pad
-in7 --10k-- T-switch 7 --+     +-(-)------------+                               |    (5 to 20 pF)
-                                                                             clamp
-      on[7:0], on_b[7:0]     bias_en, ibias          out_en
-            decoder  <-- chan_en, chan_sel[2:0] --  sequencer  <-- clk, rst_n, en, sel[2:0]
-                                                         +--> ready
+in7 --10k-- T-switch 7 --+   |  +-(-)------------+                               |    (5 to 20 pF)
+                          precharge                                            clamp
+  on[7:0], on_b[7:0],        |  pre_en   bias_en, ibias       out_en
+  shunt[7:0]  decoder <-- shunt_off, chan_en, chan_sel[2:0] -- sequencer <-- clk, rst_n, en, sel[2:0]
+                                                                   +--> ready
 ```
 
 The input switches are series-shunt-series transmission gates of low-threshold
-devices, selected by a static CMOS decoder. The buffer is a two-stage Miller
+devices, selected by a static CMOS decoder. A read is quiet: while the bias
+starts, a switched divider holds the bus near half the supply, the selected
+channel's shunt opens a clock cycle before its series gates start to close,
+and the decoder ramps those gates closed over 100 to 250 ns, so the watched
+node supplies only the bus's remaining step, as a current of a few hundred
+nanoamperes (doc/quiet_read.rst). The output switch's gates ramp closed over
+about 60 ns, so the pad's charge reaches the buffer as a current it holds. The buffer is a two-stage Miller
 amplifier (nfet_01v8_lvt pair, pfet_01v8_lvt mirror and second stage, NMOS
 sink) sized by gm/ID with Early-voltage length selection in
 `sizing/gmid.tcl`, which iterates on the simulated operating point and
@@ -40,8 +46,7 @@ cuts that window short (see the pending list below). The second stage's Vsg
 matches the mirror's, which balances the pair's drains and cancels the
 systematic offset.
 In sleep a standard-threshold header cuts the low-threshold second stage from
-vdd, because its leakage alone would exceed the sleep budget at ff_hot, and
-the bus is held at vss, so every read starts from the same charge. Feedback
+vdd, because its leakage alone would exceed the sleep budget at ff_hot. Feedback
 is taken at the buffer output, ahead of the output switch, so the switch and
 R_s carry only the pad's leakage at DC. R_s (330 Ohm, res_generic_po) also
 isolates the pad's capacitance from the buffer above the loop's crossing. A
