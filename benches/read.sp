@@ -44,6 +44,7 @@ vsel2 sel2_s 0 pwl(0 0 2.36u 0 2.36125u {vdd})
 .control
 save v(pad) v(ready) v(vdd) v(s0) v(s1) v(s2) v(s3) v(s4) v(s5) v(s6) v(s7)
 save v(en) v(in1) v(in4) v(in6) i(vdd) v(xdut.bias_en) v(xdut.chan_en) v(xdut.out_en)
++ v(xdut.pre_en) v(xdut.shunt_off)
 run
 compose reads_channels values 1 4 6
 let reads_delay = 150n
@@ -77,20 +78,23 @@ echo "read_energy_nj = $&read_energy_nj"
 * first read's waveforms at 1 ns for the datasheet
 set wr_singlescale
 set wr_vecnames
-linearize v(en) v(xdut.bias_en) v(xdut.chan_en) v(xdut.out_en) v(ready) v(pad) v(in1) i(vdd)
+linearize v(en) v(xdut.bias_en) v(xdut.pre_en) v(xdut.shunt_off) v(xdut.chan_en) v(xdut.out_en)
++ v(ready) v(pad) v(in1) i(vdd)
 set read_plot = $curplot
 setplot new
 let time = {$read_plot}.time[250,2600]
 setscale time
 let en = {$read_plot}.v(en)[250,2600]
 let bias_en = {$read_plot}.v(xdut.bias_en)[250,2600]
+let pre_en = {$read_plot}.v(xdut.pre_en)[250,2600]
+let shunt_off = {$read_plot}.v(xdut.shunt_off)[250,2600]
 let chan_en = {$read_plot}.v(xdut.chan_en)[250,2600]
 let out_en = {$read_plot}.v(xdut.out_en)[250,2600]
 let ready = {$read_plot}.v(ready)[250,2600]
 let pad = {$read_plot}.v(pad)[250,2600]
 let in1 = {$read_plot}.v(in1)[250,2600]
 let idd = -{$read_plot}.i(vdd)[250,2600]
-wrdata read_timing.txt en bias_en chan_en out_en ready pad in1 idd
+wrdata read_timing.txt en bias_en pre_en shunt_off chan_en out_en ready pad in1 idd
 .endc
 
 .end

@@ -6,23 +6,31 @@ test pad of an optical-link transceiver on SKY130. It puts one of eight bias
 nodes of the chip on the test pad through a unity-gain buffer, so the pad's
 capacitance and ESD leakage never load the node being watched. Between reads
 it sleeps with every input isolated and the buffer unpowered. A read request
-on en wakes the bias, closes the selected input, waits for the buffer to
-settle and only then connects the buffer to the pad. The pad is within 2 mV
-of its final value at most 2 us after en rises, over 1.62 to 1.98 V and -40
-to 100 C, and ready tells the tester when the reading is settled.
+on en wakes the bias while the bus is precharged near mid-range, opens the
+selected input's shunt, closes its series gates one clock cycle later, waits
+for the buffer to settle and only then connects the buffer to the pad. The
+series gates of the input and of the output switch close slowly, so a read
+moves the watched node by a few tens of millivolts at most. The pad is within
+2 mV of its final value at most 2 us after en rises, over 1.62 to 1.98 V and
+-40 to 100 C, and ready tells the tester when the reading is settled.
 
 .. code-block:: text
 
    in0 --10k-- T-switch 0 --+
-    ...                     +-- bus --(+) buffer --+-- bufout -- output switch -- node --R_s-- pad
-   in7 --10k-- T-switch 7 --+     +-(-)------------+                               |    (5 to 20 pF)
-                                                                                clamp
-         on[7:0], on_b[7:0]     bias_en, ibias          out_en
-               decoder  <-- chan_en, chan_sel[2:0] --  sequencer  <-- clk, rst_n, en, sel[2:0]
-                                                            +--> ready
+    ...                     +-- bus --+--(+) buffer --+-- bufout -- output switch -- node --R_s-- pad
+   in7 --10k-- T-switch 7 --+         |  +-(-)--------+                               |    (5 to 20 pF)
+                                  precharge                                         clamp
+    on, on_b, shunt [7:0]          pre_en        bias_en, ibias         out_en
+          decoder  <-- chan_en, shunt_off, chan_sel[2:0] --  sequencer  <-- clk, rst_n, en, sel[2:0]
+                                                                  +--> ready
 
-The inputs are series-shunt-series transmission gates selected by a static
-decoder. The buffer is a two-stage Miller amplifier with a class-AB sink,
+The inputs are series-shunt-series transmission gates driven by the
+decoder. shunt_off opens the selected channel's shunt, and chan_en then ramps
+its series gates closed over 100 to 250 ns from two slow rails in the
+decoder. While the bias starts, pre_en switches a divider onto the bus, which
+holds it near 0.5 vdd, so an input has at most about 0.35 V of bus to move
+when it closes. The output switch's gates ramp over 30 to 100 ns. The buffer is
+a two-stage Miller amplifier with a class-AB sink,
 biased from the ibias pin. Its feedback is taken ahead of the output switch,
 so the switch and R_s (330 Ohm) carry only the pad's leakage at DC, and a
 secondary clamp of gate-grounded devices sits behind R_s. The sequencer is
@@ -107,7 +115,7 @@ Operating conditions
        settling when the pad is connected (open in the pending list).
    * - sel0 to sel2
      - stable from the rise of en until ready rises
-     - sampled when chan_en rises and once more one cycle later
+     - sampled when bias_en rises and once more one cycle later
 
 The rows are simulated at the five corners of the specification, listed with
 the electrical table, unless the table names fewer. The fifth, sf_cold (fast
@@ -123,21 +131,28 @@ A rising en sets an asynchronous request flag, which opens the clock gate and
 passes through a two-stage synchroniser. Every step after that happens on a
 falling edge of clk, so the times below vary by up to one clock period with
 the phase of en against clk. The counts come from the sequencer's RTL
-(``rtl/dewprobe_sequencer.sv``, SETTLE_CYCLES = 12 and PAD_CYCLES = 10).
+(``rtl/dewprobe_sequencer.sv``, SETTLE_CYCLES = 12, PAD_CYCLES = 10 and
+PRECHARGE_CYCLES = 6). The wake edge w0 is the one at which bias_en rises.
 
 .. list-table::
    :header-rows: 1
-   :widths: 25 50 25
+   :widths: 30 45 25
 
    * - Event
      - When
      - At 20 MHz
-   * - bias_en and chan_en rise
-     - the third falling edge of clk after en rises; chan_sel takes sel
+   * - bias_en and pre_en rise (buffer starts, bus precharged)
+     - w0, the third falling edge of clk after en rises; chan_sel takes sel
      - 100 to 150 ns after en
+   * - pre_en falls and shunt_off rises (selected shunt opens)
+     - PRECHARGE_CYCLES = 6 falling edges after w0
+     - 300 ns after bias_en
+   * - chan_en rises (series gates ramp closed)
+     - one edge after shunt_off
+     - 350 ns after bias_en
    * - out_en rises (pad connected)
-     - SETTLE_CYCLES + 1 = 13 falling edges after chan_en
-     - 650 ns after chan_en
+     - SETTLE_CYCLES + 1 = 13 falling edges after w0
+     - 650 ns after bias_en
    * - ready rises
      - PAD_CYCLES = 10 falling edges after out_en
      - 1.25 to 1.30 us after en
@@ -147,21 +162,27 @@ the phase of en against clk. The counts come from the sequencer's RTL
    * - out_en falls (pad released)
      - the third falling edge after en falls
      - 100 to 150 ns after en falls
-   * - chan_en falls (input opened)
+   * - chan_en falls (series gates open)
      - one edge after out_en
      - 50 ns after out_en
-   * - bias_en falls (buffer off)
+   * - shunt_off falls (shunt closes)
      - one edge after chan_en
      - 50 ns after chan_en
+   * - bias_en falls (buffer off)
+     - one edge after shunt_off
+     - 50 ns after shunt_off
    * - clock gate closes
      - three edges after bias_en, when the count is back at zero
      -
 
-A fall of en ends the read however short the gap, and an en that returns
-during the wake or the shutdown starts a new wake once the shutdown is done.
-The next read on another channel is made by dropping en after ready,
-changing sel and raising en again. The measured edges of one read agree with
-the counts above:
+The shunt and the series gates never move on the same edge, and at shutdown
+the series gates are open before the shunt closes. A fall of en ends the read
+however short the gap. When en falls before out_en has risen, the same steps
+start at the edge that would have dropped out_en or one cycle later, with
+pre_en falling in place of chan_en if the precharge is still on. An en that
+returns during the wake or the shutdown starts a new wake once the shutdown
+is done. The next read on another channel is made by dropping en after ready,
+changing sel and raising en again.
 
 .. include:: datasheet_timing.rst
 
@@ -202,20 +223,47 @@ run holds them. Where the sign-off run predates a bench's figure, the figure
 comes from a later ``make datasheet-figures`` run, named B in the runs
 table.
 
-The charge is drawn through the selected input's 10 kOhm from the rise of en
-to 1 us after its fall, mostly to charge the bus from vss. The energy of a
-read is drawn from vdd from the rise of en to 350 ns after its fall, when the
-sequencer is idle again, less the sleep power of the same run over the time.
-The bias generator's output device hangs on vdd, so the bias current is
-counted. The reads of the read bench hold en for 1.8 us (ready rises after
-about 1.29 us), and each further microsecond of en adds about the active
-power (row ``active_power``) times 1 us. The average supply current at n
-reads per millisecond follows from the sleep current and the energy of a
+The read bench runs three reads of the whole circuit at a 2 ns step ceiling.
+The charge of each is drawn through the selected input's 10 kOhm from the rise
+of en to 1 us after its fall. The energy of a read is drawn from vdd from the
+rise of en to 350 ns after its fall, less the sleep power of the same run over
+the time. The window takes in the fall of bias_en (250 to 300 ns after the
+fall of en by the counts above) but not the last clock edges before the clock
+gate closes. The bias generator's output device hangs on vdd, so the bias
+current is counted. The reads of the read bench hold en for 1.8 us (ready
+rises after about 1.29 us), and each further microsecond of en adds about the
+active power (row ``active_power``) times 1 us. The average supply current at
+n reads per millisecond follows from the sleep current and the energy of a
 read at the same corner:
 
 .. code-block:: text
 
    I_avg = I_sleep + n * E_read / (V_DD * 1 ms)
+
+Quiet read
+~~~~~~~~~~
+
+The quiet bench runs one read of the core alone at a 0.1 ns step ceiling,
+fine enough for the pin's sub-nanosecond kicks, with the controls driven in
+the sequencer's order and timing. It runs at every corner for inputs of 0.7,
+0.95 and 1.2 V, each with the pad starting at vss and at vdd. Its charge is
+drawn through the selected input's 10 kOhm over the whole read. A positive
+charge is drawn from the watched node and a negative one flows into it. An
+input above the bus's precharge level charges the bus and one below it takes
+charge from the bus, which mostly sets the sign. The pin figures are the
+selected pin against its source from bias_en to out_en (wake), while out_en
+connects the pad, given for each start of the pad, and from the fall of
+out_en through the shutdown. The unselected figure is the largest excursion
+of the seven other pins. The current that the reads draw from the watched
+node on average is the charge times the read rate:
+
+.. code-block:: text
+
+   I_node = n * Q_read / 1 ms
+
+For example, 0.05 pC at 100 reads per millisecond is 5 nA. The design note
+Quiet read explains the precharge, the order of the switches and the slow
+gates, and splits the charge of a read into its terms.
 
 .. include:: datasheet_figures.rst
 
@@ -244,8 +292,9 @@ in a folder CLONE, the table and the figures beyond the rows are remade with
    make datasheet-table RUN=CLONE/build/signoff
 
 and, for a run that predates a bench's figure, after ``make
-datasheet-figures`` on a committed tree (read and sleep at every corner,
-about 40 minutes on 2 cores), with ``FIGURES=build/datasheet/figures`` added.
+datasheet-figures`` on a committed tree (read, sleep and quiet at every
+corner, about 50 minutes on 2 cores), with ``FIGURES=build/datasheet/figures``
+added.
 ``make plots`` (about 20 minutes on 2 cores, python3-matplotlib) remakes the
 curves and the timing table, and ``make layout-png`` the layout plot. None of
 these runs in CI, and the tests of the generator (``tests/datasheet.test``)

@@ -756,3 +756,15 @@ slowly gate_n ramped, and the pad's charge drove bufout: -38.5 mV on the
 selected pin at sf_cold with the pad from vss and a 1.2 V input. gate_p now
 has its own weak stage from out_en (0.42/6 um NMOS to close, 2/2 um PMOS to
 open), which gave -26.4 mV there. Exploratory core runs, 2026-12-26.
+
+Quiet read: slow tail of the pad at sf_cold
+-------------------------------------------
+
+With gate_n pulled up by a 0.42/4 um PMOS, the output switch's NMOS, which
+carries a 0.7 V pad, was still closing when the pad came near its final
+value at sf (slow PMOS) and -40 C: the pad fell from 1.62 V to within 40 mV
+in 65 ns and then crept the last 40 mV over 90 ns, and the wake-up time went
+from 0.837 to 0.950 us, 5 % inside the 1.0 us of the row wake_up_1us
+(``signoff sim`` of the wake bench at sf_cold on commit a688eeb). With M5 at
+0.42/2 um the wake-up at sf_cold is 0.894 us, and the pin's excursion while
+the pad connects stayed within 27 mV at the corners run.

@@ -22,7 +22,7 @@ w0         bias_en and pre_en rise: the buffer starts, the divider holds the bus
 w0 + 6     pre_en falls and shunt_off rises: the selected channel's shunt opens
 w0 + 7     chan_en rises: the decoder's rails ramp the series gates closed over
            100 to 250 ns, and the input takes the bus from the precharge level
-w0 + 13    out_en rises: the output switch's gates ramp closed over about 60 ns
+w0 + 13    out_en rises: the output switch's gates ramp closed over 30 to 100 ns
 d0         out_en falls (the synchronised fall of en); its gates ramp open
 d0 + 1     chan_en falls: the rails return within 10 to 25 ns
 d0 + 2     shunt_off falls: the shunt closes on a channel that is already open

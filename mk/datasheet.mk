@@ -34,8 +34,9 @@ datasheet-table:
 	  --command "make datasheet-table RUN=$(RUN)$(if $(FIGURES), FIGURES=$(FIGURES))" \
 	  --table doc/datasheet_table.rst --further doc/datasheet_figures.rst
 
-# read and sleep benches at every corner, about 40 min on 2 cores
-FIGURES_COMMAND = signoff sim signoff/dewprobe.toml read sleep -j $(DATASHEET_CORES)
+# read, sleep and quiet benches at every corner, about 50 min on 2 cores (the quiet bench's six
+# runs at tt took 2 min on 2 cores, so its 30 runs add about 10 min)
+FIGURES_COMMAND = signoff sim signoff/dewprobe.toml read sleep quiet -j $(DATASHEET_CORES)
 datasheet-figures: all
 	$(call start_run,$(DATASHEET_FIGURES))
 	$(FIGURES_COMMAND) --out $(DATASHEET_FIGURES)

@@ -7,13 +7,10 @@ import re
 import statistics
 import sys
 
-import matplotlib
-
-matplotlib.use("Agg")
-import matplotlib.pyplot as plt  # noqa: E402
-
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from datasheet_table import DatasheetError, cells_source, fail, list_table, read_stamp  # noqa: E402
+
+plt = None
 
 # harness clock, 20 MHz
 CLOCK_PERIOD = 50e-9
@@ -66,6 +63,17 @@ def edge(times, values, level, direction, after):
         if sign == direction and time > after:
             return time
     return None
+
+
+def start_plots():
+    """matplotlib is loaded only to draw, so the timing measurement is tested without it."""
+    global plt
+    import matplotlib
+
+    matplotlib.use("Agg")
+    import matplotlib.pyplot
+
+    plt = matplotlib.pyplot
 
 
 def footer(figure, stamp, netlist):
@@ -188,7 +196,15 @@ def error_plot(run, out, stamp, netlist):
     return len(curves)
 
 
-TIMING_SIGNALS = ["en", "bias_en", "chan_en", "out_en", "ready"]
+TIMING_SIGNALS = ["en", "bias_en", "pre_en", "shunt_off", "chan_en", "out_en", "ready"]
+
+# Edges in the sequencer's order, each from the rise or the fall of en
+TIMING_EDGES = [
+    ("bias_en", 1, "rise"), ("pre_en", 1, "rise"), ("pre_en", -1, "rise"),
+    ("shunt_off", 1, "rise"), ("chan_en", 1, "rise"), ("out_en", 1, "rise"), ("ready", 1, "rise"),
+    ("ready", -1, "fall"), ("out_en", -1, "fall"), ("chan_en", -1, "fall"),
+    ("shunt_off", -1, "fall"), ("bias_en", -1, "fall"),
+]
 
 
 def timing_edges(run):
@@ -200,21 +216,36 @@ def timing_edges(run):
     en_fall = edge(time, data["en"], half, -1, en_rise or 0)
     if en_rise is None or en_fall is None:
         fail("read timing: en does not rise and fall")
+
+    # ready drops with en itself, so the search after the fall starts 1 ns early
+    starts = {"rise": en_rise, "fall": en_fall - 1e-9}
+    last = {}
     rows = []
-    for name in TIMING_SIGNALS[1:]:
-        rise = edge(time, data[name], half, 1, en_rise)
-        fall = edge(time, data[name], half, -1, en_fall - 1e-9)
-        if rise is None or fall is None or rise > en_fall:
-            fail(f"read timing: {name} does not rise during the read and fall after it")
-        rows.append((name, rise - en_rise, fall - en_fall))
+    for name, direction, reference in TIMING_EDGES:
+        after = max(starts[reference], last.get(name, starts[reference]))
+        found = edge(time, data[name], half, direction, after)
+        kind = "rise" if direction > 0 else "fall"
+        if found is None or (reference == "rise" and found > en_fall):
+            fail(f"read timing: no {kind} of {name} after en's {reference}"
+                 f"{' and before its fall' if reference == 'rise' else ''}")
+        last[name] = found
+        rows.append((name, kind, reference, found - (en_rise if reference == "rise" else en_fall)))
     return data, en_rise, en_fall, rows
+
+
+def timing_table(rows):
+    return list_table(["Edge", "From", "Time (ns)", "Cycles"],
+                      [[f"``{name}`` {'rises' if kind == 'rise' else 'falls'}",
+                        f"en {'rises' if reference == 'rise' else 'falls'}", f"{delay * 1e9:.1f}",
+                        f"{delay / CLOCK_PERIOD:.2f}"]
+                       for name, kind, reference, delay in rows])
 
 
 def timing_plot(run, out, stamp, netlist):
     data, en_rise, en_fall, rows = timing_edges(run)
     microseconds = [value * 1e6 for value in data["time"]]
     figure, (logic, analog, current) = plt.subplots(
-        3, 1, figsize=(6.4, 6.0), sharex=True, gridspec_kw={"height_ratios": [3, 2, 1.3]})
+        3, 1, figsize=(6.4, 6.6), sharex=True, gridspec_kw={"height_ratios": [4, 2, 1.3]})
     supply = max(data["en"])
     for offset, name in enumerate(reversed(TIMING_SIGNALS)):
         logic.plot(microseconds, [value / supply * 0.8 + offset for value in data[name]])
@@ -261,6 +292,7 @@ def main():
     parser.add_argument("--output", required=True, help="folder for the PNGs and includes")
     arguments = parser.parse_args()
     try:
+        start_plots()
         stamp = read_stamp(arguments.run, "make plots")
         spec = os.path.join(arguments.run, "spec")
         netlists = {bench: cells_source(os.path.join(spec, bench))
@@ -279,11 +311,7 @@ def main():
     timing += [f"Edges measured at tt in the read bench of the plots run ({run}, "
                f"{netlists['read']}), from the rise of en at {en_rise * 1e6:.3f} us and its "
                f"fall at {en_fall * 1e6:.3f} us:", ""]
-    timing += list_table(["Signal", "Rise after en rises (ns)", "Cycles", "Fall after en falls (ns)",
-                          "Cycles"],
-                         [[f"``{name}``", f"{rise * 1e9:.1f}", f"{rise / CLOCK_PERIOD:.2f}",
-                           f"{fall * 1e9:.1f}", f"{fall / CLOCK_PERIOD:.2f}"]
-                          for name, rise, fall in rows])
+    timing += timing_table(rows)
     timing += figure_block("datasheet_timing.png",
                            f"The first read of the read bench at tt: the sequencer's outputs, the "
                            f"pad and the selected pin, and the supply current ({run}, "

@@ -4,6 +4,7 @@
 import argparse
 import csv
 import hashlib
+import itertools
 import json
 import math
 import os
@@ -27,6 +28,17 @@ COMMAND_SOURCES = {
     "model_params": "extracted buffer",
     "flow": "OpenROAD layout",
 }
+
+# Quiet bench rows, with the figure and unit that each must carry
+QUIET_ROWS = {
+    "quiet_charge": ("quiet.charge_pc", "pC"),
+    "quiet_pin_wake": ("quiet.pin_wake_mv", "mV"),
+    "quiet_pin_pad": ("quiet.pin_pad_mv", "mV"),
+    "quiet_pin_shutdown": ("quiet.pin_shutdown_mv", "mV"),
+    "quiet_unselected": ("quiet.unselected_mv", "mV"),
+}
+QUIET_KEYS = ("pad_start", "vin")
+PAD_STARTS = {0.0: "pad from vss", 1.0: "pad from vdd"}
 
 
 class DatasheetError(Exception):
@@ -221,6 +233,12 @@ class SignoffRun:
     def spec_folder(self):
         return os.path.join(self.folder, "dewprobe", "spec")
 
+    def main_config(self):
+        return next(iter(self.configs.values()))["config"]
+
+    def main_values(self):
+        return next(iter(self.configs.values()))["values"]
+
 
 def read_stamp(folder, maker):
     """The commit, date and command of a run folder's run.txt, which maker writes."""
@@ -241,19 +259,38 @@ def read_stamp(folder, maker):
 class SimRun:
     """A `signoff sim` folder with the run.txt stamp that make datasheet-figures writes."""
 
-    def __init__(self, folder, label):
+    def __init__(self, folder, label, config_path, tree=None):
         self.folder = folder
         self.label = label
         fields = read_stamp(folder, "make datasheet-figures")
         self.commit = fields["commit"]
         self.date = fields["date"]
         self.command = fields["command"]
+        self.config_path = config_path
+        self.tree = tree
+        self.config = None
 
     def describe(self):
         return f"``{self.command}``"
 
     def spec_folder(self):
         return os.path.join(self.folder, "spec")
+
+    def main_config(self):
+        """The configuration at the run's own commit, read only when a figure needs it."""
+        if self.config is None:
+            if self.tree is None:
+                root = git(self.folder, "rev-parse", "--show-toplevel")
+                self.tree = GitTree(root, git(root, "rev-parse", "--verify",
+                                              self.commit + "^{commit}"))
+            self.config = load_config(self.tree, self.config_path)
+        return self.config
+
+    def main_values(self):
+        """The run's values file, or None for a run that wrote none."""
+        if not os.path.isfile(os.path.join(self.folder, "spec", "values.csv")):
+            return None
+        return read_values(self.folder, self.main_config()["corner_names"])
 
 
 # Bench logs
@@ -603,7 +640,7 @@ def further_figures(runs, config):
 
     run, charge = first_run(runs, lambda run: per_corner(run, "read", "read_charge_pc", corners),
                             "read_charge_pc of the read bench at every corner")
-    table.add("Charge drawn from the watched node by one read",
+    table.add("Charge drawn from the watched node by one whole-circuit read",
               "read bench, largest magnitude of three reads", run, charge, "pC", abs, "read")
 
     run, energy = first_run(runs, lambda run: per_corner(run, "read", "read_energy_nj", corners),
@@ -627,6 +664,14 @@ def further_figures(runs, config):
                   "read")
     lines += list_table(["Figure", "Condition", "Typical (tt)", "Worst", "Unit", "Netlist", "Run"],
                         table.rows, [30, 25, 10, 12, 5, 10, 4])
+
+    run, (quiet, cases, quiet_config) = first_run(
+        runs, quiet_figures, "the quiet bench's rows (" + ", ".join(QUIET_ROWS) + ")")
+    lines += [f"Quiet read, from the quiet bench: one read of the core at every corner in each of "
+              f"{len(cases)} cases of input and pad start. Each figure is the largest magnitude, "
+              f"signed, with the case that gave it:", ""]
+    lines += list_table(["Figure", "Condition", "Typical (tt)", "Worst", "Unit", "Netlist", "Run"],
+                        quiet_rows(run, quiet, cases, quiet_config), [30, 25, 12, 16, 5, 10, 4])
 
     # error over mismatch at the corners with samples
     def error_samples(run):
@@ -665,6 +710,136 @@ def further_figures(runs, config):
     return lines
 
 
+# Quiet read
+
+def case_text(case):
+    values = dict(case)
+    return f"{number(values['vin'])} V, {PAD_STARTS[values['pad_start']]}"
+
+
+def condition_value(text, place):
+    try:
+        value = float(text)
+    except ValueError:
+        fail(f"{place}: '{text}' is not a number")
+    if not math.isfinite(value):
+        fail(f"{place}: {text}")
+    return value
+
+
+def expected_cases(spec, place):
+    """The cases of a quiet row's at table, pad start first, in the table's order."""
+    table = spec.get("at")
+    if not isinstance(table, dict) or sorted(table) != sorted(QUIET_KEYS):
+        fail(f"{place}: at is {table}, not a table of {' and '.join(QUIET_KEYS)}")
+    lists = []
+    for key in QUIET_KEYS:
+        entries = table[key] if isinstance(table[key], list) else [table[key]]
+        lists.append([(key, condition_value(str(entry), f"{place}, {key}")) for entry in entries])
+    cases = [tuple(case) for case in itertools.product(*lists)]
+    for case in cases:
+        if dict(case)["pad_start"] not in PAD_STARTS:
+            fail(f"{place}: pad_start {dict(case)['pad_start']} is neither 0 nor 1")
+    return cases
+
+
+def parse_case(condition, place):
+    pairs = {}
+    for token in condition.split():
+        match = re.fullmatch(r"([a-z_]+)=(\S+)", token)
+        if not match or match.group(1) in pairs:
+            fail(f"{place}: condition '{condition}' is not {' and '.join(QUIET_KEYS)}")
+        pairs[match.group(1)] = condition_value(match.group(2), place)
+    if sorted(pairs) != sorted(QUIET_KEYS):
+        fail(f"{place}: condition '{condition}' is not {' and '.join(QUIET_KEYS)}")
+    return tuple((key, pairs[key]) for key in QUIET_KEYS)
+
+
+def quiet_figures(run):
+    """Every quiet row at every corner and case of one run; None when the run holds none."""
+    values = run.main_values()
+    if values is None or not any(value["row"] in QUIET_ROWS for value in values):
+        return None
+    config = run.main_config()
+    if "tt" not in config["corner_names"]:
+        fail(f"run {run.label}: no corner tt")
+    found = {}
+    cases = None
+    for row, (figure, unit) in QUIET_ROWS.items():
+        place = f"run {run.label}, row {row}"
+        spec = config["specs"].get(row)
+        if spec is None:
+            fail(f"{place}: not in the run's configuration")
+        if spec.get("figure") != figure:
+            fail(f"{place}: figure {spec.get('figure')}, not {figure}")
+        row_cases = expected_cases(spec, place)
+        if cases is not None and row_cases != cases:
+            fail(f"{place}: other cases than {next(iter(QUIET_ROWS))}")
+        cases = row_cases
+        points = {}
+        for value in values:
+            if value["row"] != row:
+                continue
+            where = f"{place} at {value['corner']} {value['condition']}"
+            if value["unit"] != unit:
+                fail(f"{where}: unit '{value['unit']}', not {unit}")
+            case = parse_case(value["condition"], where)
+            if case not in cases:
+                fail(f"{where}: a case outside the row's at table")
+            if (value["corner"], case) in points:
+                fail(f"{where}: figure given twice")
+            points[(value["corner"], case)] = value["value"]
+        for corner in config["corner_names"]:
+            for case in cases:
+                if (corner, case) not in points:
+                    fail(f"{place}: no figure at {corner}, {case_text(case)}")
+        found[row] = points
+    return found, cases, config
+
+
+def largest(points, keys):
+    """The figure of largest magnitude and its key, the first in order among equals."""
+    best = None
+    for key in keys:
+        if best is None or abs(points[key]) > abs(points[best]):
+            best = key
+    return points[best], best
+
+
+def quiet_rows(run, quiet, cases, config):
+    corners = config["corner_names"]
+    source = bench_source(run.spec_folder(), "quiet", config)
+    rows = []
+
+    def add(what, condition, row, chosen, unit, scale=1):
+        typical, (_, typical_case) = largest(quiet[row], [("tt", case) for case in chosen])
+        worst, (corner, worst_case) = largest(quiet[row], [(corner, case) for corner in corners
+                                                           for case in chosen])
+        rows.append([what, condition, f"{number(typical * scale)} ({case_text(typical_case)})",
+                     f"{number(worst * scale)} ({corner}, {case_text(worst_case)})", unit, source,
+                     run.label])
+
+    count = f"{len(cases)} cases"
+    add("Charge drawn from the watched node by one quiet read", f"quiet bench, {count}",
+        "quiet_charge", cases, "pC")
+    add("Selected pin against its source at wake, bias_en to out_en", f"quiet bench, {count}",
+        "quiet_pin_wake", cases, "mV")
+    for start, label in PAD_STARTS.items():
+        chosen = [case for case in cases if dict(case)["pad_start"] == start]
+        add(f"Selected pin against its source while out_en connects the pad, {label}",
+            f"quiet bench, {len(chosen)} inputs", "quiet_pin_pad", chosen, "mV")
+    add("Selected pin against its source at shutdown, from the fall of out_en",
+        f"quiet bench, {count}", "quiet_pin_shutdown", cases, "mV")
+    add("Largest excursion of the seven unselected pins", f"quiet bench, {count}",
+        "quiet_unselected", cases, "mV")
+
+    # pC times reads per ms is nA
+    for reads in READS_PER_MS:
+        add(f"Current drawn from the watched node, {reads} read{'s' if reads > 1 else ''} per ms",
+            "quiet read's charge times reads per second", "quiet_charge", cases, "nA", reads)
+    return rows
+
+
 # Output
 
 def header(command, source_note):
@@ -676,8 +851,9 @@ def build(arguments):
     signoff_run = SignoffRun(arguments.run, arguments.configs, arguments.commit, arguments.date,
                              arguments.tree)
     runs = [signoff_run]
+    sim_tree = FolderTree(arguments.tree) if arguments.tree else None
     for index, folder in enumerate(arguments.figures):
-        runs.append(SimRun(folder, chr(ord("B") + index)))
+        runs.append(SimRun(folder, chr(ord("B") + index), arguments.configs[0], sim_tree))
     source_note = ", ".join(run.folder for run in runs)
 
     entries, notes = electrical_rows(signoff_run)
@@ -695,10 +871,9 @@ def build(arguments):
     if checks:
         table += ["Layout checks of the drawn buffer:", ""] + checks
 
-    main_config = next(iter(signoff_run.configs.values()))["config"]
     figures = header(arguments.command, source_note)
     figures += runs_table(runs)
-    figures += further_figures(runs, main_config)
+    figures += further_figures(runs, signoff_run.main_config())
     return "\n".join(table).rstrip() + "\n", "\n".join(figures).rstrip() + "\n"
 
 
@@ -710,7 +885,7 @@ def main():
     parser.add_argument("--configs", nargs="+", default=CONFIGS)
     parser.add_argument("--commit", help="the run's commit (default: HEAD of its clone)")
     parser.add_argument("--date", help="the run's date (default: its start mark)")
-    parser.add_argument("--tree", help="read sources from this folder instead of git")
+    parser.add_argument("--tree", help="read every run's sources from this folder instead of git")
     parser.add_argument("--command", default="scripts/datasheet_table.py")
     parser.add_argument("--table", required=True, help="output: electrical table")
     parser.add_argument("--further", required=True, help="output: figures beyond the rows")

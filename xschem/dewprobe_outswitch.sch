@@ -81,7 +81,7 @@ C {devices/lab_pin.sym} 680 60 0 1 {name=l14 lab=out_en}
 C {devices/lab_pin.sym} 720 90 0 1 {name=l15 lab=vss}
 C {devices/lab_pin.sym} 720 60 0 1 {name=l16 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 -40 0 0 {name=M5
-L=4
+L=2
 W=0.42
 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -106,9 +106,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-T {weak on purpose: gate_n ramps over about 60 ns
+T {weak on purpose: gate_n ramps over about 30 to 50 ns
 (M5, closing) and 100 ns (M6, opening), so the pad's
-charge reaches bufout as a current the buffer holds} 940 110 0 0 0.15 0.15 {}
+charge reaches bufout as a current the buffer holds.
+M5 at L = 4 left the pad 20 mV off for 100 ns at sf_cold} 940 110 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1020 30 0 1 {name=l21 lab=gate_n}
 C {devices/lab_pin.sym} 980 60 0 1 {name=l22 lab=out_en_b}
 C {devices/lab_pin.sym} 1020 90 0 1 {name=l23 lab=vss}

@@ -85,3 +85,52 @@ min = 60
 unit = "dB"
 stretch = true
 about = "Isolation"
+
+[[bench]]
+name = "quiet"
+deck = "benches/quiet.sp"
+
+[[spec]]
+name = "quiet_charge"
+figure = "quiet.charge_pc"
+min = -0.1
+max = 0.1
+unit = "pC"
+at = {vin = [0.7, 0.95, 1.2], pad_start = [0, 1]}
+about = "Quiet read: charge drawn from the watched node"
+
+[[spec]]
+name = "quiet_pin_wake"
+figure = "quiet.pin_wake_mv"
+min = -50
+max = 50
+unit = "mV"
+at = {vin = [0.7, 0.95, 1.2], pad_start = [0, 1]}
+about = "Quiet read: selected pin at wake"
+
+[[spec]]
+name = "quiet_pin_pad"
+figure = "quiet.pin_pad_mv"
+min = -50
+max = 50
+unit = "mV"
+at = {vin = [0.7, 0.95, 1.2], pad_start = [0, 1]}
+about = "Quiet read: selected pin while the pad connects"
+
+[[spec]]
+name = "quiet_pin_shutdown"
+figure = "quiet.pin_shutdown_mv"
+min = -50
+max = 50
+unit = "mV"
+at = {vin = [0.7, 0.95, 1.2], pad_start = [0, 1]}
+about = "Quiet read: selected pin at shutdown"
+
+[[spec]]
+name = "quiet_unselected"
+figure = "quiet.unselected_mv"
+min = 0
+max = 5
+unit = "mV"
+at = {vin = [0.7, 0.95, 1.2], pad_start = [0, 1]}
+about = "Quiet read: unselected pins"

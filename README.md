@@ -27,9 +27,9 @@ channel's shunt opens a clock cycle before its series gates start to close,
 and the decoder ramps those gates closed over 100 to 250 ns, so the watched
 node supplies only the bus's remaining step, as a current of a few hundred
 nanoamperes (doc/quiet_read.rst). The output switch's gates ramp closed over
-about 60 ns, so the pad's charge reaches the buffer as a current it holds. The buffer is a two-stage Miller
-amplifier (nfet_01v8_lvt pair, pfet_01v8_lvt mirror and second stage, NMOS
-sink) sized by gm/ID with Early-voltage length selection in
+30 to 100 ns, so the pad's charge reaches the buffer as a current it holds.
+The buffer is a two-stage Miller amplifier (nfet_01v8_lvt pair,
+pfet_01v8_lvt mirror and second stage, NMOS sink) sized by gm/ID with Early-voltage length selection in
 `sizing/gmid.tcl`, which iterates on the simulated operating point and
 chooses the compensation from a loop model of the buffer with its bus and
 pad. Its headroom is checked at every process corner (tt, ss, ff, sf and fs)
@@ -231,7 +231,7 @@ scan bench, 801 s, over the plan's 10 minutes for one run
 | `make layout` | the buffer's GDS in build/layout/ from layout/dewprobe_buffer.tcl and the sizing table |
 | `make layout-png` | the layout plot doc/dewprobe_buffer_layout.png (KLayout) |
 | `make datasheet-table RUN=CLONE/build/signoff` | the datasheet's electrical table and figures beyond the rows (doc/datasheet_table.rst, doc/datasheet_figures.rst) from a sign-off run; `FIGURES=build/datasheet/figures` adds a `make datasheet-figures` run for figures that the sign-off run predates |
-| `make datasheet-figures` | read and sleep benches at every corner on a committed tree, stamped with its commit (about 40 min on 2 cores) |
+| `make datasheet-figures` | read, sleep and quiet benches at every corner on a committed tree, stamped with its commit (about 50 min on 2 cores) |
 | `make plots` | fresh runs at tt of the wake, read, slew, loop and error benches, then the datasheet's PNG plots and doc/datasheet_timing.rst, doc/datasheet_plots.rst, and the layout plot (about 20 min on 2 cores, needs python3-matplotlib) |
 | `make sizing` | reruns the gm/ID sizing, writes sizing/buffer_sizes.txt and xschem/dewprobe_buffer.sch |
 | `make switch-sweep` | Ron and off-leakage sweeps of the switches, results in doc/switch_sizing.rst |
