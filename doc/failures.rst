@@ -765,6 +765,6 @@ carries a 0.7 V pad, was still closing when the pad came near its final
 value at sf (slow PMOS) and -40 C: the pad fell from 1.62 V to within 40 mV
 in 65 ns and then crept the last 40 mV over 90 ns, and the wake-up time went
 from 0.837 to 0.950 us, 5 % inside the 1.0 us of the row wake_up_1us
-(``signoff sim`` of the wake bench at sf_cold on commit a688eeb). With M5 at
+(``signoff sim`` of the wake bench at sf_cold on commit 1a2ab02). With M5 at
 0.42/2 um the wake-up at sf_cold is 0.894 us, and the pin's excursion while
 the pad connects stayed within 27 mV at the corners run.
