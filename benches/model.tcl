@@ -71,7 +71,7 @@ proc model_wake_deck {core_file} {
     foreach name {vsel0 vsel1 vsel2} {
         lappend deck [with_values [element $wake $name] $first]
     }
-    foreach name {xseq cw_bias cw_chan cw_sel0 cw_sel1 cw_sel2 cw_out} {
+    foreach name {xseq cw_bias cw_pre cw_shunt cw_chan cw_sel0 cw_sel1 cw_sel2 cw_out} {
         regsub -all {(\s)vss(?=\s|$)} [element $top $name] {\10} line
         lappend deck $line
     }

@@ -3,7 +3,7 @@ dewprobe analog intervals of a read: the core alone, control pins from the bench
 .include ../spice/dewprobe_core.spice
 .include lib/ibias_gen.spice
 
-xdut in0 in1 in2 in3 in4 in5 in6 in7 pad ibias bias_en chan_en
+xdut in0 in1 in2 in3 in4 in5 in6 in7 pad ibias bias_en pre_en shunt_off chan_en
 + chan_sel0 chan_sel1 chan_sel2 out_en vdd 0 dewprobe_core
 
 * supplies and bias generator, ibias pin as in the wake bench
@@ -12,13 +12,21 @@ vref vref 0 {vdd}
 xgen ibias vdd vref ibias_gen
 cbias ibias 0 20f
 
-* Read sequence as the sequencer runs it at 20 MHz: bias_en and chan_en together, out_en
-* 13 cycles later. Every other time in the bench follows from these three.
-.param t_bias=100n t_chan={t_bias} t_out={t_bias + 13 * 50n}
+* Read sequence as the sequencer runs it at 20 MHz: bias_en and pre_en together, then after
+* precharge_cycles pre_en falls as shunt_off rises, chan_en one cycle later, and out_en
+* settle_cycles + 1 cycles after bias_en. The bench writes the sequencer's own counts into the
+* next line. Every other time in the bench follows from these.
+.param precharge_cycles=7 settle_cycles=12
+.param t_bias=100n t_shunt={t_bias + precharge_cycles * 50n} t_chan={t_shunt + 50n}
++ t_out={t_bias + (settle_cycles + 1) * 50n}
 vbias_en bias_en_s 0 pwl(0 0 {t_bias} 0 {t_bias + 1.25n} {vdd})
+vpre_en pre_en_s 0 pwl(0 0 {t_bias} 0 {t_bias + 1.25n} {vdd} {t_shunt} {vdd} {t_shunt + 1.25n} 0)
+vshunt_off shunt_off_s 0 pwl(0 0 {t_shunt} 0 {t_shunt + 1.25n} {vdd})
 vchan_en chan_en_s 0 pwl(0 0 {t_chan} 0 {t_chan + 1.25n} {vdd})
 vout_en out_en_s 0 pwl(0 0 {t_out} 0 {t_out + 1.25n} {vdd})
 rbias_en bias_en_s bias_en 200
+rpre_en pre_en_s pre_en 200
+rshunt_off shunt_off_s shunt_off 200
 rchan_en chan_en_s chan_en 200
 rout_en out_en_s out_en 200
 

@@ -15,19 +15,41 @@ set osdi [file join $root build dewprobe_core.osdi]
 bench_inputs [list $osdi benches/wake.sp benches/model_blocks.sp benches/model_intervals.sp]
 set supply $::env(SIGNOFF_VDD)
 
+# The sequencer's cycle counts, from the defaults of its RTL
+proc sequencer_counts {} {
+    set channel [open rtl/dewprobe_sequencer.sv]
+    set text [read $channel]
+    close $channel
+    set counts {}
+    foreach name {PRECHARGE_CYCLES SETTLE_CYCLES} {
+        if {![regexp "parameter\\s+int\\s+$name\\s*=\\s*(\\d+)" $text -> value]} {
+            error "rtl/dewprobe_sequencer.sv sets no $name"
+        }
+        lappend counts $value
+    }
+    return $counts
+}
+
 # The deck for one core: benches/model_intervals.sp with `head` after its title, `core` in
-# place of its include of the core, the wake bench's monitored nodes, and each case of the
-# wake bench as its own run
-proc intervals_deck {title head core cases} {
+# place of its include of the core, the sequencer's counts, the wake bench's monitored nodes,
+# and each case of the wake bench as its own run
+proc intervals_deck {title head core cases counts} {
     set wake [logical_lines benches/wake.sp]
     set body [list $head]
+    set written 0
     foreach line [split [deck_body benches/model_intervals.sp] \n] {
         if {[string match "*spice/dewprobe_core.spice" $line] && $core ne ""} {
             set line $core
+        } elseif {[regexp {^\.param precharge_cycles=} $line]} {
+            set line [format ".param precharge_cycles=%d settle_cycles=%d" {*}$counts]
+            incr written
         } elseif {[string trim $line] eq ".end"} {
             continue
         }
         lappend body $line
+    }
+    if {$written != 1} {
+        error "benches/model_intervals.sp sets the sequencer's counts on $written lines"
     }
     foreach name {vs0 vs1 vs2 vs3 vs4 vs5 vs6 vs7} {
         lappend body [element $wake $name]
@@ -71,6 +93,9 @@ if {[catch {
 } message]} {
     die "benches/wake.sp: $message"
 }
+if {[catch {set counts [sequencer_counts]} message]} {
+    die $message
+}
 
 # block runs and the fit
 lassign [fit_parameters $header $netlist $osdi] card figures
@@ -78,7 +103,10 @@ set core_file [file join $work model_core.spice]
 write_core $core_file $card
 
 # the cases on the transistors, then on the model
-set text [intervals_deck "dewprobe analog intervals, transistors" ".include $header\n.include $netlist" "" $cases]
+if {[catch {set text [intervals_deck "dewprobe analog intervals, transistors" ".include $header\n.include $netlist" "" \
+        $cases $counts]} message]} {
+    die $message
+}
 if {[catch {lassign [run_spice transistor_intervals $text [file join $work transistor]] output transistor_seconds} message]} {
     die $message
 }
@@ -86,7 +114,7 @@ if {[catch {set transistor [case_intervals [file join $work transistor] $cases $
     die "transistor_intervals: $message"
 }
 set text [intervals_deck "dewprobe analog intervals, model" ".control\npre_osdi $osdi\n.endc\n.include $header" \
-    ".include $core_file" $cases]
+    ".include $core_file" $cases $counts]
 if {[catch {lassign [run_spice model_intervals $text [file join $work model]] output model_seconds} message]} {
     die $message
 }

@@ -26,8 +26,8 @@ if {$work ne [string tolower $work]} {
     die "the work folder $work must be in lower case for d_cosim"
 }
 foreach path [list $osdi $library $extracted build/dewprobe_sequencer.v \
-        build/dewprobe_tswitch.spice build/dewprobe_decoder.spice build/dewprobe_outswitch.spice \
-        build/dewprobe_clamp.spice $cells/primitives.v $cells/sky130_fd_sc_hd.v] {
+        build/dewprobe_tswitch.spice build/dewprobe_decoder.spice build/dewprobe_precharge.spice \
+        build/dewprobe_outswitch.spice build/dewprobe_clamp.spice $cells/primitives.v $cells/sky130_fd_sc_hd.v] {
     if {![file readable $path]} {
         die "missing $path"
     }
@@ -46,7 +46,7 @@ close $channel
 set netlist [file join $work cells.spice]
 set channel [open $netlist w]
 foreach path [list $extracted build/dewprobe_tswitch.spice build/dewprobe_decoder.spice \
-        build/dewprobe_outswitch.spice build/dewprobe_clamp.spice] {
+        build/dewprobe_precharge.spice build/dewprobe_outswitch.spice build/dewprobe_clamp.spice] {
     set source [open $path]
     puts $channel [read $source]
     close $source
@@ -120,11 +120,11 @@ for {set k 0} {$k < 8} {incr k} {
 lappend deck \
     "aadc \[clk rst_n en sel0 sel1 sel2\] \[d_clk d_rst_n d_en d_sel0 d_sel1 d_sel2\] to_logic" \
     ".model to_logic adc_bridge(in_low=[expr {$vdd / 2}] in_high=[expr {$vdd / 2}] rise_delay=1e-12 fall_delay=1e-12)" \
-    "aseq \[d_clk d_rst_n d_en d_sel0 d_sel1 d_sel2\] \[d_bias_en d_chan_en d_chan_sel0 d_chan_sel1 d_chan_sel2 d_out_en d_ready\] sequencer" \
+    "aseq \[d_clk d_rst_n d_en d_sel0 d_sel1 d_sel2\] \[d_bias_en d_pre_en d_shunt_off d_chan_en d_chan_sel0 d_chan_sel1 d_chan_sel2 d_out_en d_ready\] sequencer" \
     ".model sequencer d_cosim simulation=\"ivlng\" sim_args=\[\"$vvp\"\] delay=1e-12" \
-    "adac \[d_bias_en d_chan_en d_chan_sel0 d_chan_sel1 d_chan_sel2 d_out_en d_ready\] \[bias_en chan_en chan_sel0 chan_sel1 chan_sel2 out_en ready\] to_analog" \
+    "adac \[d_bias_en d_pre_en d_shunt_off d_chan_en d_chan_sel0 d_chan_sel1 d_chan_sel2 d_out_en d_ready\] \[bias_en pre_en shunt_off chan_en chan_sel0 chan_sel1 chan_sel2 out_en ready\] to_analog" \
     ".model to_analog dac_bridge(out_low=0 out_high=$vdd t_rise=0.3n t_fall=0.3n)" \
-    "xcore in0 in1 in2 in3 in4 in5 in6 in7 pad ibias bias_en chan_en chan_sel0 chan_sel1 chan_sel2 out_en vdd 0 dewprobe_core" \
+    "xcore in0 in1 in2 in3 in4 in5 in6 in7 pad ibias bias_en pre_en shunt_off chan_en chan_sel0 chan_sel1 chan_sel2 out_en vdd 0 dewprobe_core" \
     "cbias ibias 0 20f" "cpad pad 0 10p" \
     ".tran 1n [format %.4e $stop] 0 2n" \
     ".control" "save v(pad) v(en) v(ready)" "run" "wrdata scan_wave.txt v(pad) v(en) v(ready)" ".endc" ".end"

@@ -4,14 +4,14 @@
 `include "constants.vams"
 
 // bus and bufout are terminals only so that a bench can probe them as in the circuit
-module dewprobe_core(in0, in1, in2, in3, in4, in5, in6, in7, pad, ibias, bias_en, chan_en,
-                     chan_sel0, chan_sel1, chan_sel2, out_en, vdd, vss, bus, bufout);
+module dewprobe_core(in0, in1, in2, in3, in4, in5, in6, in7, pad, ibias, bias_en, pre_en, shunt_off,
+                     chan_en, chan_sel0, chan_sel1, chan_sel2, out_en, vdd, vss, bus, bufout);
     inout in0, in1, in2, in3, in4, in5, in6, in7, pad, ibias;
-    input bias_en, chan_en, chan_sel0, chan_sel1, chan_sel2, out_en;
+    input bias_en, pre_en, shunt_off, chan_en, chan_sel0, chan_sel1, chan_sel2, out_en;
     inout vdd, vss, bus, bufout;
     electrical in0, in1, in2, in3, in4, in5, in6, in7, pad, ibias;
-    electrical bias_en, chan_en, chan_sel0, chan_sel1, chan_sel2, out_en, vdd, vss;
-    electrical bus, bufout, first, miller, mirror, bias, gate, clock;
+    electrical bias_en, pre_en, shunt_off, chan_en, chan_sel0, chan_sel1, chan_sel2, out_en, vdd, vss;
+    electrical bus, bufout, first, miller, mirror, bias, gate, clock, chan_time, out_time;
 
     // measured by the model bench's block runs (model_blocks) at each corner
     parameter real ron_in = 20e3 from (0:inf);
@@ -28,6 +28,24 @@ module dewprobe_core(in0, in1, in2, in3, in4, in5, in6, in7, pad, ibias, bias_en
     parameter real tau_gate = 150e-9 from (0:inf);
     parameter real gate_step = 0.0;
     parameter real r_out = 350 from (0:inf);
+    parameter real pre_ratio = 0.5 from (0:1);
+    parameter real r_pre = 60e3 from (0:inf);
+    parameter real t_close_low = 200e-9 from (0:inf);
+    parameter real t_close_mid = 200e-9 from (0:inf);
+    parameter real t_close_high = 200e-9 from (0:inf);
+    parameter real t_lead_low = 30e-9 from (0:inf);
+    parameter real t_lead_mid = 30e-9 from (0:inf);
+    parameter real t_lead_high = 30e-9 from (0:inf);
+    parameter real t_tail_low = 40e-9 from (0:inf);
+    parameter real t_tail_mid = 40e-9 from (0:inf);
+    parameter real t_tail_high = 40e-9 from (0:inf);
+    parameter real t_close_out_low = 50e-9 from (0:inf);
+    parameter real t_lead_out_low = 10e-9 from (0:inf);
+    parameter real t_tail_out_low = 30e-9 from (0:inf);
+    parameter real t_close_out_high = 50e-9 from (0:inf);
+    parameter real t_lead_out_high = 10e-9 from (0:inf);
+    parameter real t_tail_out_high = 30e-9 from (0:inf);
+    parameter real t_open_out = 15e-9 from (0:inf);
 
     // fitted by simulating the block runs on the model
     parameter real i_tail = 40e-6 from (0:inf);
@@ -35,18 +53,20 @@ module dewprobe_core(in0, in1, in2, in3, in4, in5, in6, in7, pad, ibias, bias_en
     parameter real tau_mirror = 3e-9 from (0:inf);
     parameter real c_first = 1e-12 from (0:inf);
     parameter real c_out = 100e-15 from (0:inf);
-    parameter real couple_low = 0.15 from (0:inf);
-    parameter real couple_high = 0.15 from (0:inf);
     parameter real coupling_wake = 5.0 from [0:inf);
     parameter real coupling = 10.0 from [0:inf);
     parameter real v_drive = 0.16 from (0:inf);
 
-    // the block runs' conditions: offset and gain at 0.95 V, input coupling at 0.7 and 1.2 V
+    // the block runs' conditions: offset and gain at 0.95 V, input coupling and the output
+    // switch's closing at 0.7 and 1.2 V, the input switch's closing at all three
     parameter real v_mid = 0.95;
     parameter real v_low = 0.7;
     parameter real v_high = 1.2;
 
-    // fixed, not fitted
+    // Fixed, not fitted. Under the soft output switch the bus dips too little to show the input
+    // pair's large-signal coupling, so couple_low and couple_high keep their values.
+    parameter real couple_low = 0.15 from (0:inf);
+    parameter real couple_high = 0.15 from (0:inf);
     parameter real v_dead = 0.45 from [0:inf);
     parameter real v_mirror = 0.1 from (0:inf);
     parameter real c_c = 2.44e-12 from (0:inf);
@@ -57,9 +77,24 @@ module dewprobe_core(in0, in1, in2, in3, in4, in5, in6, in7, pad, ibias, bias_en
     parameter real g_leak = 1e-9 from (0:inf);
     parameter real g_min = 1e-12 from (0:inf);
     parameter real t_short = 1e-9 from (0:inf);
+    parameter real t_open_in = 10e-9 from (0:inf);
+    parameter real t_span = 1e-6 from (0:inf);
 
-    real half, bias_on, chan_on, out_on, s0, s1, s2;
-    real w0, w1, w2, w3, w4, w5, w6, w7;
+    // Share of a switch's conductance at time u from its midpoint: a logistic whose width goes
+    // from the lower half's to the upper half's across the midpoint, over about 1 ns
+    analog function real closing;
+        input u, lead, tail;
+        real u, lead, tail, upper;
+        begin
+            upper = 0.5 * (1 + tanh(u / 1e-9));
+            closing = 0.5 * (1 + tanh(u * atanh(0.8) / ((1 - upper) * lead + upper * tail)));
+        end
+    endfunction
+
+    real half, bias_on, pre_on, shunt_on, chan_on, out_on, s0, s1, s2;
+    real k0, k1, k2, k3, k4, k5, k6, k7, w0, w1, w2, w3, w4, w5, w6, w7;
+    real selected, in_level, at_low, at_mid, at_high, t_close_in, t_lead_in, t_tail_in, closed_in;
+    real at_top, t_close_o, t_lead_o, t_tail_o, closed_out;
     real u_start, open, closed, tail, sink, level, v_couple, z, rise, v_rest, v_diff, overdrive;
     real i_source, i_sink, i_pair, i_mirror;
 
@@ -67,6 +102,8 @@ module dewprobe_core(in0, in1, in2, in3, in4, in5, in6, in7, pad, ibias, bias_en
         // control levels
         half = V(vdd, vss) / 2;
         bias_on = 0.5 * (1 + tanh((V(bias_en, vss) - half) / v_logic));
+        pre_on = 0.5 * (1 + tanh((V(pre_en, vss) - half) / v_logic));
+        shunt_on = 0.5 * (1 + tanh((V(shunt_off, vss) - half) / v_logic));
         chan_on = 0.5 * (1 + tanh((V(chan_en, vss) - half) / v_logic));
         out_on = 0.5 * (1 + tanh((V(out_en, vss) - half) / v_logic));
         s0 = 0.5 * (1 + tanh((V(chan_sel0, vss) - half) / v_logic));
@@ -74,16 +111,56 @@ module dewprobe_core(in0, in1, in2, in3, in4, in5, in6, in7, pad, ibias, bias_en
         s2 = 0.5 * (1 + tanh((V(chan_sel2, vss) - half) / v_logic));
 
         // decoder
-        w0 = chan_on * (1 - s2) * (1 - s1) * (1 - s0);
-        w1 = chan_on * (1 - s2) * (1 - s1) * s0;
-        w2 = chan_on * (1 - s2) * s1 * (1 - s0);
-        w3 = chan_on * (1 - s2) * s1 * s0;
-        w4 = chan_on * s2 * (1 - s1) * (1 - s0);
-        w5 = chan_on * s2 * (1 - s1) * s0;
-        w6 = chan_on * s2 * s1 * (1 - s0);
-        w7 = chan_on * s2 * s1 * s0;
+        k0 = (1 - s2) * (1 - s1) * (1 - s0);
+        k1 = (1 - s2) * (1 - s1) * s0;
+        k2 = (1 - s2) * s1 * (1 - s0);
+        k3 = (1 - s2) * s1 * s0;
+        k4 = s2 * (1 - s1) * (1 - s0);
+        k5 = s2 * (1 - s1) * s0;
+        k6 = s2 * s1 * (1 - s0);
+        k7 = s2 * s1 * s0;
 
-        // selected switch into the bus, bus held at vss in sleep
+        // The switches' times at the selected input, held between v_low and v_high: the input
+        // switch's on a parabola through the block runs' three levels, the output switch's on
+        // a line through two
+        selected = k0 * V(in0, vss) + k1 * V(in1, vss) + k2 * V(in2, vss) + k3 * V(in3, vss)
+            + k4 * V(in4, vss) + k5 * V(in5, vss) + k6 * V(in6, vss) + k7 * V(in7, vss);
+        in_level = v_low + v_knee * ln(1 + limexp((selected - v_low) / v_knee));
+        in_level = in_level - v_knee * ln(1 + limexp((in_level - v_high) / v_knee));
+        at_low = (in_level - v_mid) * (in_level - v_high) / ((v_low - v_mid) * (v_low - v_high));
+        at_mid = (in_level - v_low) * (in_level - v_high) / ((v_mid - v_low) * (v_mid - v_high));
+        at_high = (in_level - v_low) * (in_level - v_mid) / ((v_high - v_low) * (v_high - v_mid));
+        t_close_in = at_low * t_close_low + at_mid * t_close_mid + at_high * t_close_high;
+        t_lead_in = at_low * t_lead_low + at_mid * t_lead_mid + at_high * t_lead_high;
+        t_tail_in = at_low * t_tail_low + at_mid * t_tail_mid + at_high * t_tail_high;
+        at_top = (in_level - v_low) / (v_high - v_low);
+        t_close_o = (1 - at_top) * t_close_out_low + at_top * t_close_out_high;
+        t_lead_o = (1 - at_top) * t_lead_out_low + at_top * t_lead_out_high;
+        t_tail_o = (1 - at_top) * t_tail_out_low + at_top * t_tail_out_high;
+
+        // Soft closing. V(chan_time) and V(out_time) count the time since chan_en and out_en
+        // rose, in units of t_span, and stop at 1. When the pin falls they run back down, so
+        // that the switch is half open t_open later.
+        I(chan_time, vss) <+ 1e-12 * (ddt(V(chan_time, vss)) - chan_on * tanh((1 - V(chan_time, vss)) / 0.01) / t_span
+            + (1 - chan_on) * (1 - t_close_mid / t_span) / t_open_in * tanh(V(chan_time, vss) / 0.01));
+        I(out_time, vss) <+ 1e-12 * (ddt(V(out_time, vss)) - out_on * tanh((1 - V(out_time, vss)) / 0.01) / t_span
+            + (1 - out_on) * (1 - t_close_o / t_span) / t_open_out * tanh(V(out_time, vss) / 0.01));
+
+        // conductance shares: half at t_close, t_lead from 10 to 50 %, t_tail from 50 to 90 %
+        closed_in = closing(V(chan_time, vss) * t_span - t_close_in, t_lead_in, t_tail_in);
+        closed_out = closing(V(out_time, vss) * t_span - t_close_o, t_lead_o, t_tail_o);
+
+        // selected input switch, only once its shunt is off
+        w0 = shunt_on * k0 * closed_in;
+        w1 = shunt_on * k1 * closed_in;
+        w2 = shunt_on * k2 * closed_in;
+        w3 = shunt_on * k3 * closed_in;
+        w4 = shunt_on * k4 * closed_in;
+        w5 = shunt_on * k5 * closed_in;
+        w6 = shunt_on * k6 * closed_in;
+        w7 = shunt_on * k7 * closed_in;
+
+        // selected switch into the bus, precharge, bus held at vss in sleep
         I(in0, bus) <+ (w0 / ron_in + g_min) * V(in0, bus);
         I(in1, bus) <+ (w1 / ron_in + g_min) * V(in1, bus);
         I(in2, bus) <+ (w2 / ron_in + g_min) * V(in2, bus);
@@ -93,6 +170,7 @@ module dewprobe_core(in0, in1, in2, in3, in4, in5, in6, in7, pad, ibias, bias_en
         I(in6, bus) <+ (w6 / ron_in + g_min) * V(in6, bus);
         I(in7, bus) <+ (w7 / ron_in + g_min) * V(in7, bus);
         I(bus, vss) <+ c_bus * ddt(V(bus, vss));
+        I(bus, vss) <+ pre_on * (V(bus, vss) - pre_ratio * V(vdd, vss)) / r_pre;
         I(bus, vss) <+ (1 - bias_on) / r_sleep * V(bus, vss);
 
         // The input pair's gate capacitance 2 c_in, from the bus to the pair's common source,
@@ -168,7 +246,7 @@ module dewprobe_core(in0, in1, in2, in3, in4, in5, in6, in7, pad, ibias, bias_en
         I(bufout, vss) <+ c_out * ddt(V(bufout, vss));
 
         // output switch and R_s; asleep the open switch's leakage sets the output
-        I(bufout, pad) <+ (out_on / r_out + g_leak) * V(bufout, pad);
+        I(bufout, pad) <+ (closed_out / r_out + g_leak) * V(bufout, pad);
 
         // ibias pin unloaded
         I(ibias, vss) <+ g_min * V(ibias, vss);

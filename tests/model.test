@@ -425,6 +425,109 @@ test dip-outside {a window ahead of the run fails} -body {
     model::dip {0 1e-9 2e-9} {1 1 1} 5e-9 1e-9
 } -returnCodes error -match glob -result {window * lies outside the run}
 
+# switch ramps: a conductance that rises over two straight lines, 0 at rise_from, half
+# at middle and full at rise_to, with an early negative kick; and one that falls back
+proc ramp_conductance {full rise_from middle rise_to {fall_from 1} {fall_to 1}} {
+    set times {}
+    set values {}
+    for {set i 0} {$i <= 800} {incr i} {
+        set t [expr {$i * 1e-9}]
+        if {$t <= $rise_from} {
+            set share 0.0
+        } elseif {$t <= $middle} {
+            set share [expr {0.5 * ($t - $rise_from) / ($middle - $rise_from)}]
+        } else {
+            set share [expr {min(1.0, 0.5 + 0.5 * ($t - $middle) / ($rise_to - $middle))}]
+        }
+        if {$t > $fall_from} {
+            set share [expr {max(0.0, 1.0 - ($t - $fall_from) / ($fall_to - $fall_from))}]
+        }
+        if {$t >= 110e-9 && $t <= 120e-9} {
+            set share -0.05
+        }
+        lappend times $t
+        lappend values [expr {$full * $share}]
+    }
+    return [list $times $values]
+}
+
+test closing-known {half at 100 ns from the edge, 40 ns from 10 %, 80 ns to 90 %} -body {
+    lassign [ramp_conductance 1e-4 150e-9 200e-9 300e-9] times values
+    set result [model::closing $times $values 100e-9 400e-9 500e-9]
+    list [near [dict get $result full] 1e-4 1e-6] [near [dict get $result close] 100e-9 0.01] \
+        [near [dict get $result lead] 40e-9 0.01] [near [dict get $result tail] 80e-9 0.01]
+} -result {1 1 1 1}
+
+test closing-swapped {the same with 80 ns from 10 % and 40 ns to 90 %} -body {
+    lassign [ramp_conductance 1e-4 100e-9 200e-9 250e-9] times values
+    set result [model::closing $times $values 100e-9 400e-9 500e-9]
+    list [near [dict get $result close] 100e-9 0.01] [near [dict get $result lead] 80e-9 0.01] \
+        [near [dict get $result tail] 40e-9 0.01]
+} -result {1 1 1}
+
+test closing-to-full {a full conductance twice the plateau is never reached, and fails} -body {
+    lassign [ramp_conductance 1e-4 150e-9 200e-9 300e-9] times values
+    model::closing_to $times $values 100e-9 2e-4
+} -returnCodes error -match glob -result {no rise crossing of *}
+
+test closing-negative {a plateau of the wrong sign fails} -body {
+    lassign [ramp_conductance -1e-4 150e-9 200e-9 300e-9] times values
+    model::closing $times $values 100e-9 400e-9 500e-9
+} -returnCodes error -match glob -result {full conductance * is not positive}
+
+proc logistic_conductance {full middle lead tail} {
+    set times {}
+    set values {}
+    for {set i 0} {$i <= 800} {incr i} {
+        set t [expr {$i * 1e-9}]
+        set width [expr {$t < $middle ? $lead : $tail}]
+        lappend times $t
+        lappend values [expr {$full * 0.5 * (1 + tanh(0.5 * log(9.0) * ($t - $middle) / $width))}]
+    }
+    return [list $times $values]
+}
+
+test closing-top-known {a logistic half at 300 ns, 20 ns from 10 % and 60 ns to 90 %, read to 75 %} -body {
+    lassign [logistic_conductance 1e-3 300e-9 20e-9 60e-9] times values
+    set result [model::closing_to $times $values 100e-9 1e-3 0.75]
+    list [near [dict get $result close] 200e-9 0.01] [near [dict get $result lead] 20e-9 0.02] \
+        [near [dict get $result tail] 60e-9 0.02]
+} -result {1 1 1}
+
+test closing-top-swapped {the same with 60 ns from 10 % and 20 ns to 90 %} -body {
+    lassign [logistic_conductance 1e-3 300e-9 60e-9 20e-9] times values
+    set result [model::closing_to $times $values 100e-9 1e-3 0.75]
+    list [near [dict get $result lead] 60e-9 0.02] [near [dict get $result tail] 20e-9 0.02]
+} -result {1 1}
+
+test closing-top-range {a top share at or below half fails} -body {
+    lassign [logistic_conductance 1e-3 300e-9 20e-9 60e-9] times values
+    model::closing_to $times $values 100e-9 1e-3 0.5
+} -returnCodes error -result {the top share must lie between 0.5 and 1, not 0.5}
+
+test opening-known {a fall from full at 600 ns to nothing at 700 ns: half 50 ns after an edge at 600 ns} -body {
+    lassign [ramp_conductance 1e-4 150e-9 200e-9 300e-9 600e-9 700e-9] times values
+    near [model::opening $times $values 600e-9 1e-4] 50e-9 0.01
+} -result 1
+
+test opening-none {a switch that never opens fails} -body {
+    lassign [ramp_conductance 1e-4 150e-9 200e-9 300e-9] times values
+    model::opening $times $values 600e-9 1e-4
+} -returnCodes error -match glob -result {no fall crossing of *}
+
+test conductance-known {2 uA across 0.2 V and -1 uA across -0.05 V} -body {
+    lmap value [model::conductance {2e-6 -1e-6} {0.2 -0.05}] {format %.3g $value}
+} -result {1e-05 2e-05}
+
+test conductance-no-voltage {a switch with almost nothing across it fails} -body {
+    model::conductance {2e-6 1e-9} {0.2 1e-5}
+} -returnCodes error -match glob -result {the switch holds only 1e-05 V*}
+
+test rows-within {rows inside a window, and an empty window fails} -body {
+    set rows {{0 1} {1e-9 2} {2e-9 3} {3e-9 4}}
+    list [model::rows_within $rows 1e-9 2e-9] [catch {model::rows_within $rows 5e-9 6e-9}]
+} -result {{{1e-9 2} {2e-9 3}} 1}
+
 # the two intervals of a read: exponential settling with known time constants
 proc read_rows {supply bias out end bufout tau_bufout pad_start pad tau_pad} {
     set rows {}

@@ -55,6 +55,14 @@ proc print_parameters {figures} {
     puts [format "gate_step = %.6g" $gate_step]
     puts [format "tau_gate_ns = %.6g" [expr {$tau_gate * 1e9}]]
     puts [format "r_out_ohm = %.6g" $r_out]
+    puts [format "pre_ratio = %.6g" $pre_ratio]
+    puts [format "r_pre_kohm = %.6g" [expr {$r_pre / 1e3}]]
+    foreach level {low mid high out_low out_high} {
+        foreach name {t_close t_lead t_tail} {
+            puts [format "%s_%s_ns = %.6g" $name $level [expr {[set ${name}_$level] * 1e9}]]
+        }
+    }
+    puts [format "t_open_out_ns = %.6g" [expr {$t_open_out * 1e9}]]
     if {[info exists a_first]} {
         puts [format "a_first = %.6g" $a_first]
     }
@@ -135,15 +143,17 @@ proc block_parameters {header netlist} {
 
 # The block runs' figures, keyed by the model parameters that they give or fit. The edges,
 # windows and loads are those of benches/model_blocks.sp: wake at 20 ns and an empty 10 pF
-# pad at 1020 ns in the first transient; wake at 1.2 V, an empty 20 pF pad at 780 ns and a
-# fall at 1000 ns in the second; the pad held above the input in the third. The figures that
-# set a parameter directly are taken only where `direct` is set (on the transistors).
+# pad at 1020 ns in the first transient; wake at 1.2 V, an empty 20 pF pad at 880 ns and a
+# fall at 1100 ns in the second; the pad held above the input in the third; the switch ramps
+# from chan_en at 70 ns and out_en at 500 ns to 700 ns in the last three. The figures that set a
+# parameter directly are taken only where `direct` is set (on the transistors).
 proc block_figures {output folder {direct 1}} {
     set edge 20.625e-9
-    set op [model::printed $output {offset_v read_current_a offset_load_v load_current_a}]
+    set op [model::printed $output {offset_v read_current_a offset_load_v load_current_a
+        pre_open_v supply_v pre_closed_v pre_current_a}]
     set ac [model::read_columns [file join $folder model_ac.txt] 15]
-    set tran [model::read_columns [file join $folder model_tran.txt] 10]
-    set fall [model::read_columns [file join $folder model_fall.txt] 8]
+    set tran [model::read_columns [file join $folder model_tran.txt] 12]
+    set fall [model::read_columns [file join $folder model_fall.txt] 12]
 
     set figures [model::loop_figures $ac]
     if {$direct} {
@@ -168,10 +178,10 @@ proc block_figures {output folder {direct 1}} {
 
     # 1.2 V wake: the empty 20 pF pad's bus dip and the 20 pF fall
     set times [model::column $fall 0]
-    dict set figures sr_fall_20 [model::fall_slope $times [model::column $fall 1] 890e-9 1190e-9]
-    dict set figures bus_dip_high [model::dip $times [model::column $fall 7] 780e-9 40e-9]
-    dict set figures settle_20p [model::settle_weight $times [model::column $fall 1] 780e-9 150e-9 \
-        890e-9 990e-9]
+    dict set figures sr_fall_20 [model::fall_slope $times [model::column $fall 1] 990e-9 1290e-9]
+    dict set figures bus_dip_high [model::dip $times [model::column $fall 7] 880e-9 40e-9]
+    dict set figures settle_20p [model::settle_weight $times [model::column $fall 1] 880e-9 150e-9 \
+        990e-9 1090e-9]
     if {!$direct} {
         return $figures
     }
@@ -196,6 +206,58 @@ proc block_figures {output folder {direct 1}} {
     dict set figures load_current [dict get $op load_current_a]
     model::first_gain [dict get $figures load_shift] [dict get $figures load_current] \
         [dict get $curve rest] 0.3
+
+    # the precharge: its level with the switch open, its resistance from the current that the
+    # closed switch draws from it
+    set drawn [expr {-[dict get $op pre_current_a]}]
+    set drop [expr {[dict get $op pre_open_v] - [dict get $op pre_closed_v]}]
+    if {$drawn <= 0 || $drop <= 0} {
+        error "the closed switch draws [format %.4g $drawn] A and [format %.4g $drop] V from the precharge"
+    }
+    dict set figures pre_ratio [expr {[dict get $op pre_open_v] / [dict get $op supply_v]}]
+    dict set figures r_pre [expr {$drop / $drawn}]
+
+    # switch ramps: the input switch at each level
+    foreach level {low mid high} input {0.7 0.95 1.2} {
+        # the input switch up to out_en, whose edge pulls the bus across the input
+        set ramp [model::read_columns [file join $folder model_ramp_$input.txt] 12]
+        set early [model::rows_within $ramp 0 500e-9]
+        set across [lmap a [model::column $early 1] b [model::column $early 3] {expr {$a - $b}}]
+        set closing [model::closing [model::column $early 0] [model::conductance [model::column $early 5] $across] \
+            70.625e-9 400e-9 500e-9]
+        foreach name {close lead tail} {
+            dict set figures t_${name}_$level [dict get $closing $name]
+        }
+    }
+
+    # The output switch's closing as it connects the empty pads, 10 pF at 0.7 V and 20 pF at
+    # 1.2 V, full at 1 / r_out. The pad passes bufout as it settles, so the conductance is taken
+    # only until the voltage across the switch first falls to 2 mV, and its tail from 50 to 75 %,
+    # because at ss_hot and ff_hot that voltage collapses before 90 %.
+    set full [expr {1.0 / [dict get $figures r_out]}]
+    foreach level {low high} rows [list $tran $fall] column {7 9} edge {1020.625e-9 880.625e-9} {
+        set connect {}
+        foreach row [model::rows_within $rows [expr {$edge - 20e-9}] [expr {$edge + 200e-9}]] {
+            if {[lindex $row 0] > $edge && abs([lindex $row $column] - [lindex $row 1]) < 2e-3} {
+                break
+            }
+            lappend connect $row
+        }
+        set across [lmap a [model::column $connect $column] b [model::column $connect 1] {expr {$a - $b}}]
+        set conductance [model::conductance [model::column $connect 11] $across]
+        set closing [model::closing_to [model::column $connect 0] $conductance $edge $full 0.75]
+        foreach name {close lead tail} {
+            dict set figures t_${name}_out_$level [dict get $closing $name]
+        }
+    }
+
+    # its opening in the 0.95 V ramp, from the pad held at 0.2 V
+    set ramp [model::read_columns [file join $folder model_ramp_0.95.txt] 12]
+    set late [model::rows_within $ramp 650e-9 800e-9]
+    set across [lmap a [model::column $late 7] b [model::column $late 9] {expr {$a - $b}}]
+    set conductance [model::conductance [model::column $late 11] $across]
+    set full [model::average [model::column $late 0] $conductance 680e-9 700e-9]
+    dict set figures t_open_out [model::opening [model::column $late 0] $conductance 700.625e-9 $full]
     return $figures
 }
 
@@ -214,13 +276,23 @@ proc model_block_figures {header osdi card} {
             lappend settings $line
         }
     }
+    # the switch ramps, which give figures on the transistors only, are left out too
     set body {}
+    set ramps 0
     foreach line [split [deck_body benches/model_blocks.sp] \n] {
-        if {[string match "*spice/dewprobe_core.spice" $line] || [string match "*lib/ibias_gen.spice" $line]
+        if {[string match "\* Switch ramps*" $line]} {
+            set ramps 1
+        } elseif {$line eq ".endc"} {
+            set ramps 0
+        }
+        if {$ramps || [string match "*spice/dewprobe_core.spice" $line] || [string match "*lib/ibias_gen.spice" $line]
                 || [string match -nocase "xgen *" $line]} {
             continue
         }
         lappend body $line
+    }
+    if {[lsearch -exact $body .endc] < 0} {
+        error "benches/model_blocks.sp has no .endc after its switch ramps"
     }
     set text "dewprobe model parameters on the model\n.control\npre_osdi $osdi\n.endc\n[join $settings \n]\n.include $core_file\n[join $body \n]"
     lassign [run_spice model_blocks $text $folder 60] output seconds
@@ -238,8 +310,6 @@ set model_parameters {
     c_first       2.5e-12 log
     tau_mirror    1.5e-9  log
     c_out         2e-12   log
-    couple_low    0.1     log
-    couple_high   0.15    log
     coupling_wake 3.0     log
     coupling      14.0    log
     v_drive       0.16    log
@@ -247,19 +317,17 @@ set model_parameters {
 
 # The figures that they are fitted to, each miss counted in units of its tolerance, relative
 # but for the margins in degrees: the 10 pF rise (mostly i_tail); the loop's phase margin
-# with 10 and 5 pF and its unity crossing with 10 pF (r_z, c_first, tau_mirror); the dips of
-# bufout and of the bus when out_en connects an empty pad (c_out and the input pair's
-# coupling); the onset and slope of the wake (the coupling into nbias during the window);
-# the 20 pF fall (the coupling into the sink's gate); and the pad's time-weighted
-# settling after each empty pad's connection (mostly the source's overdrive).
+# with 10 and 5 pF and its unity crossing with 10 pF (r_z, c_first, tau_mirror, c_out); the
+# onset and slope of the wake (the coupling into nbias during the window); the 20 pF fall
+# (the coupling into the sink's gate); and the pad's time-weighted settling after each empty
+# pad's connection (mostly the source's overdrive). The dips when out_en connects an empty
+# pad are left out: the soft output switch sets them more than the buffer does, and with them
+# the fit drove c_out to nothing and the input pair's coupling without bound.
 set model_targets {
     sr_rise      0.005 relative
     margin       0.3   absolute
     margin_5p    0.3   absolute
     crossing     0.01  relative
-    out_dip      0.02  relative
-    bus_dip      0.02  relative
-    bus_dip_high 0.02  relative
     onset        0.01  relative
     wake_slope   0.01  relative
     sr_fall_20   0.01  relative
@@ -493,7 +561,7 @@ proc fit_parameters {header netlist osdi} {
     global model_parameters model_targets
     set figures [block_parameters $header $netlist]
     set card [dict filter $figures key ron_in c_bus c_in offset gain gm_first i_rest tau_bias t_half \
-        window tau_gate gate_step r_out]
+        window tau_gate gate_step r_out pre_ratio r_pre t_close_* t_lead_* t_tail_* t_open_out]
     set begin [clock milliseconds]
 
     # the tail from the 10 pF rise through the model's Cc as the fit's start
@@ -535,9 +603,9 @@ proc write_core {path card} {
     puts $channel "* Gear's rule: under the trapezoidal rule the model's state nodes ring from a run's first"
     puts $channel "* steps, and a block run takes five times as long."
     puts $channel ".options method=gear"
-    puts $channel ".subckt dewprobe_core in0 in1 in2 in3 in4 in5 in6 in7 pad ibias bias_en chan_en"
-    puts $channel "+ chan_sel0 chan_sel1 chan_sel2 out_en vdd vss"
-    puts $channel "ncore in0 in1 in2 in3 in4 in5 in6 in7 pad ibias bias_en chan_en"
+    puts $channel ".subckt dewprobe_core in0 in1 in2 in3 in4 in5 in6 in7 pad ibias bias_en pre_en shunt_off"
+    puts $channel "+ chan_en chan_sel0 chan_sel1 chan_sel2 out_en vdd vss"
+    puts $channel "ncore in0 in1 in2 in3 in4 in5 in6 in7 pad ibias bias_en pre_en shunt_off chan_en"
     puts $channel "+ chan_sel0 chan_sel1 chan_sel2 out_en vdd vss bus bufout dewprobe_core_fit"
     puts $channel ".ends dewprobe_core"
     set line ".model dewprobe_core_fit dewprobe_core"

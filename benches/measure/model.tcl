@@ -663,3 +663,61 @@ proc model::spice_number {text} {
     }
     return [expr {$mantissa * $scale}]
 }
+
+# A switch's conductance from its current and the voltage across it, sample by sample
+proc model::conductance {currents across} {
+    set values {}
+    foreach current $currents voltage $across {
+        if {abs($voltage) < 1e-4} {
+            error "the switch holds only [format %.3g $voltage] V, too little to give its conductance"
+        }
+        lappend values [expr {$current / $voltage}]
+    }
+    return $values
+}
+
+# A switch's closing after an edge: its full conductance is the mean over from..to, and the
+# times are the last rises through 10 and 50 % ahead of its first rise through 90 %. Returns
+# the full conductance, the time from the edge to 50 % (close), from 10 to 50 % (lead) and
+# from 50 to 90 % (tail).
+proc model::closing {times values edge from to} {
+    return [closing_to $times $values $edge [average $times $values $from $to]]
+}
+
+# The same toward a given full conductance. Where the voltage across the switch collapses
+# before 90 %, `top` takes a lower share, and the time from 50 % to it is scaled to 90 % as a
+# logistic's would be.
+proc model::closing_to {times values edge full {top 0.9}} {
+    if {$full <= 0} {
+        error "full conductance [format %.4g $full] S is not positive"
+    }
+    if {$top <= 0.5 || $top >= 1} {
+        error "the top share must lie between 0.5 and 1, not $top"
+    }
+    set high [crossing $times $values [expr {$top * $full}] $edge rise]
+    set middle [last_rise $times $values [expr {0.5 * $full}] $edge $high]
+    set low [last_rise $times $values [expr {0.1 * $full}] $edge $high]
+    set scale [expr {log(9.0) / log($top / (1.0 - $top))}]
+    return [dict create full $full close [expr {$middle - $edge}] lead [expr {$middle - $low}] \
+        tail [expr {($high - $middle) * $scale}]]
+}
+
+# Time from an edge to a switch's conductance falling through half of `full`
+proc model::opening {times values edge full} {
+    return [expr {[crossing $times $values [expr {0.5 * $full}] $edge fall] - $edge}]
+}
+
+# The rows whose time lies within from..to
+proc model::rows_within {rows from to} {
+    set within {}
+    foreach row $rows {
+        set t [lindex $row 0]
+        if {$t >= $from && $t <= $to} {
+            lappend within $row
+        }
+    }
+    if {[llength $within] < 2} {
+        error "the run holds [llength $within] rows between $from and $to"
+    }
+    return $within
+}
