@@ -1,10 +1,20 @@
 dewprobe_decoder: output levels at channel 5, soft closing and opening, eight T-switches as load
 
+.include lib/ibias_gen.spice
+
 * decoder, controls through 200 Ohm
-xdec chan_en shunt_off chan_sel0 chan_sel1 chan_sel2 on0 on1 on2 on3 on4 on5 on6 on7
+xdec chan_en shunt_off chan_sel0 chan_sel1 chan_sel2 ibias on0 on1 on2 on3 on4 on5 on6 on7
 + on_b0 on_b1 on_b2 on_b3 on_b4 on_b5 on_b6 on_b7 shunt0 shunt1 shunt2 shunt3 shunt4 shunt5
 + shunt6 shunt7 vdd 0 dewprobe_decoder
 vdd vdd 0 {vdd}
+
+* bias: the chip's generator into a copy of the buffer's bias input (MSW and MREF)
+vref vref 0 {vdd}
+xgen ibias vdd vref ibias_gen
+xmsw ibias vdd nbias 0 sky130_fd_pr__nfet_01v8_lvt L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
++ nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
+xmref nbias nbias 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=11.5 nf=1 ad=3.335 as=3.335 pd=24.58 ps=24.58
++ nrd=0.0252 nrs=0.0252 sa=0 sb=0 sd=0 mult=1 m=1
 
 * shunt_off high from 50 to 650 ns, chan_en from 100 to 600 ns, channel 5 (101)
 vshunt_off shunt_off_s 0 pwl(0 0 50n 0 51.25n {vdd} 650n {vdd} 651.25n 0)

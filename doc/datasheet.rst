@@ -26,7 +26,7 @@ moves the watched node by a few tens of millivolts at most. The pad is within
 
 The inputs are series-shunt-series transmission gates driven by the
 decoder. shunt_off opens the selected channel's shunt, and chan_en then ramps
-its series gates closed over 100 to 250 ns from two slow rails in the
+its series gates closed over 100 to 200 ns from two slow rails in the
 decoder. While the bias starts, pre_en switches a divider onto the bus, which
 holds it near 0.5 vdd, so an input has at most about 0.35 V of bus to move
 when it closes. The output switch's gates ramp over 30 to 100 ns. The buffer is

@@ -111,13 +111,17 @@ stack. The same output hands the selected channel's series gates to two
 shared rails through full transmission gates, on to on_hi and on_b to on_lo,
 while every other channel holds on low and on_b high.
 
-chan_en moves the rails. When it rises, on_hi is charged by a small current
-from two stacked low-threshold PMOS (0.42/15 um each) and on_lo is discharged
-by a mirror of the same current, so on rises and on_b falls slowly and the
-selected input closes softly, drawing the bus's remaining charge as a small
-current. When chan_en falls, an NMOS and a PMOS return the rails quickly, a
-clock cycle before shunt_off turns the shunt on again. The decoder testbench
-measures both edges.
+chan_en moves the rails. When it rises, on_hi is charged and on_lo discharged
+by currents of about 0.3 and 0.4 uA mirrored from the ibias pin, which sits at
+the gate voltage of the buffer's bias reference, so on rises and on_b falls
+slowly and the selected input closes softly, drawing the bus's remaining
+charge as a small current. Because the currents follow the bias and not the
+process, the ramp takes about the same time at every corner and moves only
+with the supply. When chan_en falls, an NMOS and a PMOS return the rails
+quickly, a clock cycle before shunt_off turns the shunt on again. In sleep
+the mirrors' switches are off, so nothing flows while the ibias pin sits at
+vdd. The decoder testbench measures both edges, with a copy of the buffer's
+bias input on its ibias pin.
 
 ==============  =========  =========================================================
 Port            Direction  Function
@@ -125,13 +129,14 @@ Port            Direction  Function
 chan_en         input      closes the selected channel's series gates softly
 shunt_off       input      with sel0 to sel2, turns off the selected channel's shunt
 sel0..sel2      input      channel number
+ibias           input      the bias pin, gate voltage of the buffer's bias reference
 on0..on7        output     series NMOS gates of each T-switch
 on_b0..on_b7    output     series PMOS gates of each T-switch
 shunt0..shunt7  output     shunt gate of each T-switch, low for the selected channel
 vdd, vss        inout      supply and ground
 ==============  =========  =========================================================
 
-Every device outside the rails is 0.5 um long. In sleep, with chan_en and
+Every device outside the rails and their mirrors is 0.5 um long. In sleep, with chan_en and
 shunt_off low, the decoder draws about 0.4 nA at ff, 1.98 V, 100 C (an
 exploratory operating point on the schematic over all eight select codes,
 gmin lowered to 1e-15 S), far inside its 30 nA share of the sleep budget. The

@@ -14,7 +14,7 @@ xsw6 in6 bus on6 on_b6 shunt6 vdd vss dewprobe_tswitch
 xsw7 in7 bus on7 on_b7 shunt7 vdd vss dewprobe_tswitch
 
 * channel decoder
-xdec chan_en shunt_off chan_sel0 chan_sel1 chan_sel2 on0 on1 on2 on3 on4 on5 on6 on7
+xdec chan_en shunt_off chan_sel0 chan_sel1 chan_sel2 ibias on0 on1 on2 on3 on4 on5 on6 on7
 + on_b0 on_b1 on_b2 on_b3 on_b4 on_b5 on_b6 on_b7 shunt0 shunt1 shunt2 shunt3 shunt4 shunt5
 + shunt6 shunt7 vdd vss dewprobe_decoder
 

@@ -26,6 +26,9 @@ T {sel1} -75 -124 0 0 0.2 0.2 {}
 B 5 -102.5 -82.5 -97.5 -77.5 {name=sel2 dir=in}
 L 4 -100 -80 -80 -80 {}
 T {sel2} -75 -84 0 0 0.2 0.2 {}
+B 5 -102.5 -42.5 -97.5 -37.5 {name=ibias dir=in}
+L 4 -100 -40 -80 -40 {}
+T {ibias} -75 -44 0 0 0.2 0.2 {}
 B 5 97.5 -267.5 102.5 -262.5 {name=on0 dir=out}
 L 4 80 -265 100 -265 {}
 T {on0} 75 -269 0 1 0.15 0.15 {}

@@ -24,7 +24,7 @@ The input switches are series-shunt-series transmission gates of low-threshold
 devices, selected by a static CMOS decoder. A read is quiet: while the bias
 starts, a switched divider holds the bus near half the supply, the selected
 channel's shunt opens a clock cycle before its series gates start to close,
-and the decoder ramps those gates closed over 100 to 250 ns, so the watched
+and the decoder ramps those gates closed over 100 to 200 ns, so the watched
 node supplies only the bus's remaining step, as a current of a few hundred
 nanoamperes (doc/quiet_read.rst). The output switch's gates ramp closed over
 30 to 100 ns, so the pad's charge reaches the buffer as a current it holds.
