@@ -34,14 +34,15 @@ rs6 s6 in6 10k
 rs7 s7 in7 10k
 
 * The sequencer's order at 20 MHz from its wake edge w0: bias_en and pre_en at w0, pre_en off
-* and shunt_off on at w0 + 6 cycles, chan_en at + 7, out_en at + 13; out_en off at d0, chan_en
-* at d0 + 1, shunt_off at d0 + 2, bias_en at d0 + 3.
-.param w0=50n d0=1000n cycle=50n
+* and shunt_off on at w0 + precharge cycles (PRECHARGE_CYCLES of the RTL), chan_en one cycle
+* later, out_en at w0 + 13; out_en off at d0, chan_en at d0 + 1, shunt_off at d0 + 2, bias_en at
+* d0 + 3.
+.param w0=50n d0=1000n cycle=50n precharge=5
 vbias_en bias_en_s 0 pwl(0 0 {w0} 0 {w0+1.25n} {vdd} {d0+3*cycle} {vdd} {d0+3*cycle+1.25n} 0)
-vpre_en pre_en_s 0 pwl(0 0 {w0} 0 {w0+1.25n} {vdd} {w0+6*cycle} {vdd} {w0+6*cycle+1.25n} 0)
-vshunt_off shunt_off_s 0 pwl(0 0 {w0+6*cycle} 0 {w0+6*cycle+1.25n} {vdd}
+vpre_en pre_en_s 0 pwl(0 0 {w0} 0 {w0+1.25n} {vdd} {w0+precharge*cycle} {vdd} {w0+precharge*cycle+1.25n} 0)
+vshunt_off shunt_off_s 0 pwl(0 0 {w0+precharge*cycle} 0 {w0+precharge*cycle+1.25n} {vdd}
 + {d0+2*cycle} {vdd} {d0+2*cycle+1.25n} 0)
-vchan_en chan_en_s 0 pwl(0 0 {w0+7*cycle} 0 {w0+7*cycle+1.25n} {vdd}
+vchan_en chan_en_s 0 pwl(0 0 {w0+(precharge+1)*cycle} 0 {w0+(precharge+1)*cycle+1.25n} {vdd}
 + {d0+cycle} {vdd} {d0+cycle+1.25n} 0)
 vout_en out_en_s 0 pwl(0 0 {w0+13*cycle} 0 {w0+13*cycle+1.25n} {vdd} {d0} {vdd} {d0+1.25n} 0)
 vsel0 sel0_s 0 {vdd}

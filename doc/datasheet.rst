@@ -26,7 +26,7 @@ moves the watched node by a few tens of millivolts at most. The pad is within
 
 The inputs are series-shunt-series transmission gates driven by the
 decoder. shunt_off opens the selected channel's shunt, and chan_en then ramps
-its series gates closed over 100 to 200 ns from two slow rails in the
+its series gates closed over 90 to 160 ns from two slow rails in the
 decoder. While the bias starts, pre_en switches a divider onto the bus, which
 holds it near 0.5 vdd, so an input has at most about 0.35 V of bus to move
 when it closes. The output switch's gates ramp over 30 to 100 ns. The buffer is
@@ -132,7 +132,7 @@ passes through a two-stage synchroniser. Every step after that happens on a
 falling edge of clk, so the times below vary by up to one clock period with
 the phase of en against clk. The counts come from the sequencer's RTL
 (``rtl/dewprobe_sequencer.sv``, SETTLE_CYCLES = 12, PAD_CYCLES = 10 and
-PRECHARGE_CYCLES = 6). The wake edge w0 is the one at which bias_en rises.
+PRECHARGE_CYCLES = 5). The wake edge w0 is the one at which bias_en rises.
 
 .. list-table::
    :header-rows: 1
@@ -145,11 +145,11 @@ PRECHARGE_CYCLES = 6). The wake edge w0 is the one at which bias_en rises.
      - w0, the third falling edge of clk after en rises; chan_sel takes sel
      - 100 to 150 ns after en
    * - pre_en falls and shunt_off rises (selected shunt opens)
-     - PRECHARGE_CYCLES = 6 falling edges after w0
-     - 300 ns after bias_en
+     - PRECHARGE_CYCLES = 5 falling edges after w0
+     - 250 ns after bias_en
    * - chan_en rises (series gates ramp closed)
      - one edge after shunt_off
-     - 350 ns after bias_en
+     - 300 ns after bias_en
    * - out_en rises (pad connected)
      - SETTLE_CYCLES + 1 = 13 falling edges after w0
      - 650 ns after bias_en

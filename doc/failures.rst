@@ -721,10 +721,31 @@ Quiet read: ramp spread over the corners
 The rails were first charged by two stacked standard-threshold PMOS of
 0.42/15 um. The series gates' ramp then took 167 ns at tt (10 to 90 %) and
 five times longer at ss_cold, because the device's overdrive at 1.62 V and
--40 C is a few hundred millivolts. Low-threshold devices of the same size keep
-the ramp within 70 to 242 ns over the crossings of the decoder bench and 136
-to 177 ns at tt, ss_cold and ff_hot. Exploratory core runs on copies of the
-cells and ``signoff sim`` of the decoder bench on commit 1a2ab02.
+-40 C is a few hundred millivolts. Low-threshold devices of the same size
+brought the 10 to 90 % ramp to 70 to 242 ns over the crossings of the decoder
+bench (``signoff sim`` on commit 1a2ab02), but hot devices are slow ones, and
+at ss_hot the series gates reached 90 % of their swing 380 ns after chan_en.
+A mid-range input, which the transmission gate passes only near the end of
+both ramps, then closed after out_en: the model bench's intervals found
+bufout still moving at out_en at ss_cold, ss_hot and sf_cold, so the bufout
+interval had no figure there. The rails now take their currents from the
+ibias pin, which sits at the gate voltage of the buffer's bias reference,
+through mirrors switched by chan_en, so the ramp follows the bias current and
+moves only with the supply. With about 0.3 and 0.4 uA (commit d533151) the
+transistors' bufout settled in time everywhere but at ss_cold with a 0.7 V
+input, where the NMOS half carries the input and its gate reached the top of
+its ramp last (bufout 41 mV off at 5 ns before out_en), and the model's did
+not at ss_cold with a 1.2 V input. Twice the on_hi current settled both but
+made the on ramp 40 ns at the fastest crossing, and 1.5 times both currents
+moved the selected pin by -37.8 mV at sf_cold. The shunt now opens one cycle
+earlier (PRECHARGE_CYCLES = 5), on_hi carries about 0.4 uA, and the ramps take
+62 to 99 ns (10 to 90 %) and 92 to 157 ns to the end of both over the decoder
+bench's crossings at ss_cold and ff_hot; bufout settles within the bench's
+band at ss_cold, ss_hot and sf_cold (model bench's intervals at 10 pF, -4.6,
+-2.8 and -2.3 %), the pin moves by at most -32.3 mV (sf_cold, 1.2 V) and a read
+draws at most 83 fC (ss_cold, 1.2 V), up from 75 fC, because the precharge
+now ends before the buffer at ss_cold follows. ``signoff sim`` runs on the
+working tree after commit d533151, 2026-12-26.
 
 Quiet read: hard opening of the series gates
 --------------------------------------------

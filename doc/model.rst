@@ -283,8 +283,8 @@ The core's control pins are driven from the bench through 200 Ohm with
 together at 100 ns, pre_en falling and shunt_off rising PRECHARGE_CYCLES
 later, chan_en one cycle after that, and out_en SETTLE_CYCLES + 1 cycles
 after bias_en, at 20 MHz. The bench reads both counts from the defaults in
-``rtl/dewprobe_sequencer.sv`` (now 6 and 12, so shunt_off at 400 ns, chan_en
-at 450 ns and out_en at 750 ns) and writes them into the deck, and the run
+``rtl/dewprobe_sequencer.sv`` (now 5 and 12, so shunt_off at 350 ns, chan_en
+at 400 ns and out_en at 750 ns) and writes them into the deck, and the run
 ends 1.25 us after out_en. The pad is held at its
 starting level until 50 ns and then floats until out_en.
 
@@ -348,7 +348,7 @@ case 3, pad, 20 pF                      94.3 / 107.7      127.3 / 118.9
 ======================================  ================  ================
 
 At tt and ff_hot the bufout interval is within 5 % in every case. It is now
-about 550 ns, most of it the precharge's six cycles and the switch's closing:
+about 550 ns, most of it the precharge's five cycles and the switch's closing:
 bufout follows the precharged bus within about 250 ns of bias_en and moves to
 the input about 200 ns after chan_en.
 
@@ -425,7 +425,7 @@ fall +0.71 %).
 
 Every case is within 2 % at every corner, well within the 15 % of the locked
 row model_wake (tt) and of our own row model_wake_corners (every corner). The
-wake-up now holds the precharge's six cycles and the switch's closing, which
+wake-up now holds the precharge's five cycles and the switch's closing, which
 both sides share with the sequencer's cycles, so these figures say less about
 the model than the intervals above. The last line gives the time of each part
 of the run: the transistors' block runs, the model's wake deck and the

@@ -19,9 +19,9 @@ Edge       Step
 =========  ===================================================================
 w0         bias_en and pre_en rise: the buffer starts, the divider holds the bus
            near 0.5 vdd, and the buffer follows it once it is awake
-w0 + 6     pre_en falls and shunt_off rises: the selected channel's shunt opens
-w0 + 7     chan_en rises: the decoder's rails ramp the series gates closed over
-           100 to 200 ns, and the input takes the bus from the precharge level
+w0 + 5     pre_en falls and shunt_off rises: the selected channel's shunt opens
+w0 + 6     chan_en rises: the decoder's rails ramp the series gates closed over
+           90 to 160 ns, and the input takes the bus from the precharge level
 w0 + 13    out_en rises: the output switch's gates ramp closed over 30 to 100 ns
 d0         out_en falls (the synchronised fall of en); its gates ramp open
 d0 + 1     chan_en falls: the rails return within 10 to 25 ns
@@ -32,11 +32,11 @@ d0 + 3     bias_en falls
 The precharge level, R2/(R1 + R2) of vdd with R2/(R1 + R2) = 0.505, is 0.82 V
 at 1.62 V and 1.0 V at 1.98 V, so the largest step left for an input of 0.7
 to 1.2 V is about 0.35 V at either end of the supply. The divider draws about
-8 uA for the 300 ns of the precharge and nothing otherwise. The ramps come
+8 uA for the 250 ns of the precharge and nothing otherwise. The ramps come
 from two rails in the decoder, charged and discharged by currents of about
-0.3 and 0.4 uA mirrored from the ibias pin, so they follow the bias current
-and move only with the supply (100 to 200 ns to 90 % over the decoder
-bench's crossings). Each channel hands
+0.4 uA each, mirrored from the ibias pin, so they follow the bias current
+and move only with the supply (90 to 160 ns to the end of both ramps
+over the decoder bench's crossings). Each channel hands
 its series gates to the rails through transmission gates, so the gates follow
 the rails from one supply to the other.
 

@@ -112,7 +112,7 @@ shared rails through full transmission gates, on to on_hi and on_b to on_lo,
 while every other channel holds on low and on_b high.
 
 chan_en moves the rails. When it rises, on_hi is charged and on_lo discharged
-by currents of about 0.3 and 0.4 uA mirrored from the ibias pin, which sits at
+by currents of about 0.4 uA each, mirrored from the ibias pin, which sits at
 the gate voltage of the buffer's bias reference, so on rises and on_b falls
 slowly and the selected input closes softly, drawing the bus's remaining
 charge as a small current. Because the currents follow the bias and not the

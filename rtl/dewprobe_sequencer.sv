@@ -11,7 +11,7 @@
 module dewprobe_sequencer #(
     parameter int SETTLE_CYCLES = 12,
     parameter int PAD_CYCLES = 10,
-    parameter int PRECHARGE_CYCLES = 6
+    parameter int PRECHARGE_CYCLES = 5
 ) (
     input  logic       clk,
     input  logic       rst_n,

@@ -6,7 +6,7 @@ module dewprobe_sequencer_tb;
     localparam real PERIOD = 50.0;
     localparam int SETTLE_CYCLES = 12;
     localparam int PAD_CYCLES = 10;
-    localparam int PRECHARGE_CYCLES = 6;
+    localparam int PRECHARGE_CYCLES = 5;
 
     // Response limits
     // ready follows a fall of en at once. out_en waits for the event flag to pass two

@@ -4,7 +4,7 @@
 module dewprobe_sequencer #(
     parameter int SETTLE_CYCLES = 12,
     parameter int PAD_CYCLES = 10,
-    parameter int PRECHARGE_CYCLES = 6
+    parameter int PRECHARGE_CYCLES = 5
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -21,8 +21,8 @@ module dewprobe_sequencer #(
 
     // The gate netlist is built with the default counts only
     initial
-        if (SETTLE_CYCLES != 12 || PAD_CYCLES != 10 || PRECHARGE_CYCLES != 6)
-            $fatal(1, "gate netlist has SETTLE_CYCLES 12, PAD_CYCLES 10 and PRECHARGE_CYCLES 6");
+        if (SETTLE_CYCLES != 12 || PAD_CYCLES != 10 || PRECHARGE_CYCLES != 5)
+            $fatal(1, "gate netlist has SETTLE_CYCLES 12, PAD_CYCLES 10 and PRECHARGE_CYCLES 5");
 
     dewprobe_sequencer_gates gates (
         .clk(clk), .rst_n(rst_n), .en(en),

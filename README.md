@@ -24,7 +24,7 @@ The input switches are series-shunt-series transmission gates of low-threshold
 devices, selected by a static CMOS decoder. A read is quiet: while the bias
 starts, a switched divider holds the bus near half the supply, the selected
 channel's shunt opens a clock cycle before its series gates start to close,
-and the decoder ramps those gates closed over 100 to 200 ns, so the watched
+and the decoder ramps those gates closed over 90 to 160 ns, so the watched
 node supplies only the bus's remaining step, as a current of a few hundred
 nanoamperes (doc/quiet_read.rst). The output switch's gates ramp closed over
 30 to 100 ns, so the pad's charge reaches the buffer as a current it holds.
@@ -166,7 +166,7 @@ A rising en sets an asynchronous request flag, which opens the clock gate and
 passes through a two-stage synchroniser. At the third falling edge of clk the
 sequencer raises bias_en and pre_en together and takes the channel from sel,
 so the buffer's bias starts while the bus is precharged near mid-range.
-PRECHARGE_CYCLES (6) cycles later pre_en falls and shunt_off opens the shunt
+PRECHARGE_CYCLES (5) cycles later pre_en falls and shunt_off opens the shunt
 of the selected T-switch, and one cycle after that chan_en closes its series
 gates. The shunt and the series gates never move on the same edge, so that a
 read does not disturb the node it watches. SETTLE_CYCLES + 1 (13) cycles after
