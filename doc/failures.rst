@@ -734,10 +734,10 @@ through mirrors switched by chan_en, so the ramp follows the bias current and
 moves only with the supply. With about 0.3 and 0.4 uA (commit d533151) the
 transistors' bufout settled in time everywhere but at ss_cold with a 0.7 V
 input, where the NMOS half carries the input and its gate reached the top of
-its ramp last (bufout 41 mV off at 5 ns before out_en), and the model's did
-not at ss_cold with a 1.2 V input. Twice the on_hi current settled both but
-made the on ramp 40 ns at the fastest crossing, and 1.5 times both currents
-moved the selected pin by -37.8 mV at sf_cold. The shunt now opens one cycle
+its ramp last (bufout 41 mV off at 5 ns before out_en). Twice the on_hi
+current settled that case but left the model's bufout 4.6 mV off with a
+1.2 V input and made the on ramp 40 ns at the fastest crossing, and 1.5 times
+both currents moved the selected pin by -37.8 mV at sf_cold. The shunt now opens one cycle
 earlier (PRECHARGE_CYCLES = 5), on_hi carries about 0.4 uA, and the ramps take
 62 to 99 ns (10 to 90 %) and 92 to 157 ns to the end of both over the decoder
 bench's crossings at ss_cold and ff_hot; bufout settles within the bench's
