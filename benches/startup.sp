@@ -3,8 +3,7 @@ dewprobe bias start-up: supply current when out_en connects the pad
 .include ../spice/dewprobe_core.spice
 .include lib/ibias_gen.spice
 
-* no bus precharge; the shunt opens with chan_en
-xdut in0 in1 in2 in3 in4 in5 in6 in7 pad ibias bias_en 0 chan_en chan_en
+xdut in0 in1 in2 in3 in4 in5 in6 in7 pad ibias bias_en pre_en shunt_off chan_en
 + chan_sel0 chan_sel1 chan_sel2 out_en vdd 0 dewprobe_core
 
 * supplies and bias generator, ibias pin as in the wake bench
@@ -31,14 +30,20 @@ rs5 s5 in5 10k
 rs6 s6 in6 10k
 rs7 s7 in7 10k
 
-* wake as the sequencer runs it: bias and channel at 50 ns, out_en 13 cycles (650 ns) later
+* wake as the sequencer runs it: bias and precharge at 50 ns, the shunt open and the precharge
+* off 5 cycles later (PRECHARGE_CYCLES of the RTL), chan_en one cycle after that, out_en 13 cycles
+* (650 ns) after bias_en
 vbias_en bias_en_s 0 pwl(0 0 50n 0 51.25n {vdd})
-vchan_en chan_en_s 0 pwl(0 0 50n 0 51.25n {vdd})
+vpre_en pre_en_s 0 pwl(0 0 50n 0 51.25n {vdd} 300n {vdd} 301.25n 0)
+vshunt_off shunt_off_s 0 pwl(0 0 300n 0 301.25n {vdd})
+vchan_en chan_en_s 0 pwl(0 0 350n 0 351.25n {vdd})
 vout_en out_en_s 0 pwl(0 0 700n 0 701.25n {vdd})
 vsel0 sel0_s 0 0
 vsel1 sel1_s 0 0
 vsel2 sel2_s 0 0
 rbias_en bias_en_s bias_en 200
+rpre_en pre_en_s pre_en 200
+rshunt_off shunt_off_s shunt_off 200
 rchan_en chan_en_s chan_en 200
 rout_en out_en_s out_en 200
 rsel0 sel0_s chan_sel0 200

@@ -789,3 +789,24 @@ from 0.837 to 0.950 us, 5 % inside the 1.0 us of the row wake_up_1us
 (``signoff sim`` of the wake bench at sf_cold on commit 1a2ab02). With M5 at
 0.42/2 um the wake-up at sf_cold is 0.894 us, and the pin's excursion while
 the pad connects stayed within 27 mV at the corners run.
+
+Quiet read: precharge switches kicked the bus
+---------------------------------------------
+
+The divider's middle first sat on the bus itself. When pre_en fell, the
+charge left on the switched ends (the header's drain near vdd, the footer's
+near vss, and the resistors' own capacitance) shared with the bus and lifted
+it by 48 mV within 3 ns at ff_hot, and the waking buffer added 30 mV more
+before chan_en. A 0.95 V input then pulled the bus down by 130 mV as it
+closed, the class-AB sink's gate was still recovering at out_en, and the
+startup bench (driven in the sequencer's order) gave 97.3 % of the settled
+supply current at ff_hot against 98 %. A transmission gate between the
+divider's middle and the bus now opens with the divider: 98.2 % at ff_hot,
+99.4 % at tt and above 100 % at the slow corners. The kick had lifted the bus
+for 1.2 V inputs, so without it a read at ss_cold with a 1.2 V input draws
+97 fC, 3 % inside the limit; a higher divider ratio (0.53) brought that to
+93 fC but the startup figure at ff_hot to 97.6 %, and a diode at the
+divider's foot, which held the level near 0.95 V at every corner, gave
+96.3 % there. Neither went in. ``signoff sim`` runs of the startup and quiet
+benches on the working tree after commit b0bc8f6, 2026-12-26.
+

@@ -30,7 +30,9 @@ d0 + 3     bias_en falls
 =========  ===================================================================
 
 The precharge level, R2/(R1 + R2) of vdd with R2/(R1 + R2) = 0.505, is 0.82 V
-at 1.62 V and 1.0 V at 1.98 V, so the largest step left for an input of 0.7
+at 1.62 V and 1.0 V at 1.98 V, reached through a transmission gate that
+opens with the divider, so the charge left on the divider's switched ends
+stays off the bus, so the largest step left for an input of 0.7
 to 1.2 V is about 0.35 V at either end of the supply. The divider draws about
 8 uA for the 250 ns of the precharge and nothing otherwise. The ramps come
 from two rails in the decoder, charged and discharged by currents of about
@@ -48,12 +50,13 @@ charges the switch's middle node from vss, and draws the channel charge of
 its series devices when they close. At shutdown the channel charge comes back,
 the middle node's charge goes to vss through the shunt, and the bus keeps its
 charge. A core run of the quiet bench at tt with a 1.2 V input and extra
-probes (the deck of commit 1a2ab02, 2026-12-26) gives these terms.
+probes (the deck and cells of the commit that added this paragraph, 2026-12-26)
+gives these terms.
 
 =========================================  ============  ==========  =========
 Term                                       Capacitance   Step        Charge
 =========================================  ============  ==========  =========
-bus (wire, eight switches, precharge,      197 fF        0.218 V     43 fC
+bus (wire, eight switches, precharge,      197 fF        0.271 V     53 fC
 buffer input; AC run with the buffer
 following)
 middle node of the selected switch         about 10 fF   1.2 V       12 fC
@@ -61,19 +64,20 @@ channel of the series PMOS, less the       about 27 fF   0.75 V      about
 NMOS's (closing)                           and 17 fF     and 0.15 V  17 fC
 channel charge back at shutdown                                      about
                                                                      -9 fC
-Sum of the terms                                                     63 fC
-Bench, from the rise of chan_en to out_en                            64.3 fC
-Bench, after the fall of out_en                                      -9.5 fC
-Bench, whole read                                                    54.4 fC
+Sum of the terms                                                     73 fC
+Bench, from the rise of chan_en to out_en                            71.5 fC
+Bench, after the fall of out_en                                      -7.4 fC
+Bench, whole read                                                    64.2 fC
 =========================================  ============  ==========  =========
 
-The bus stood at 0.982 V before the input closed, not at the divider's
-0.908 V: once pre_en has fallen, the buffer's input pair, still waking, pulls
-the floating bus up by about 70 mV. The terms agree with the bench within
-about 15 %; the channel charge is the loosest of them. Of the bus's 197 fF,
-108 fF is the buffer's input, which the follower does not bootstrap (its
-drain and gate-to-substrate capacitance and the extracted wiring), so the bus
-term is the one to work on if the charge must come down further.
+The divider left the bus at 0.893 V when pre_en fell, and the buffer's input
+pair, still settling, pulled the floating bus to 0.929 V by the time chan_en
+rose. The terms agree with the bench within about 15 %; the channel charge is
+the loosest of them. Of the bus's 197 fF, 108 fF is the buffer's input, which
+the follower does not bootstrap (its drain and gate-to-substrate capacitance
+and the extracted wiring), so the bus term is the one to work on if the
+charge must come down further. The largest charge over the corners is at
+ss_cold with a 1.2 V input, where the step is largest.
 
 Bench and step
 --------------

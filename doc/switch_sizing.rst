@@ -148,9 +148,11 @@ Bus precharge
 The precharge holds the bus near half the supply while the bias starts, so
 the selected input later supplies only the difference. It is a divider of two
 res_high_po_0p35 resistors (107 and 109 um long) between a PMOS header
-(pfet_01v8, 4/1 um) and an NMOS footer (nfet_01v8, 1/1 um), with the bus at
-its middle. pre_en switches both ends through a small inverter, so the
-divider draws nothing in sleep or during a read.
+(pfet_01v8, 4/1 um) and an NMOS footer (nfet_01v8, 1/1 um), whose middle
+reaches the bus through a transmission gate (nfet_01v8 1/0.5 um, pfet_01v8
+2/0.5 um). pre_en switches both ends and the gate through a small inverter,
+so the divider draws nothing in sleep or during a read, and the charge left
+on the switched ends when it opens stays off the bus.
 
 ======  =========  ================================================
 Port    Direction  Function

@@ -23,7 +23,7 @@ proc run_standin {bench cells} {
     foreach cell $cells {
         append text ".include [file join $cases $cell]\n"
     }
-    append text [join [lrange $lines 1 end] \n]
+    append text [string map [list ".include lib/" ".include [file join $root benches lib]/"] [join [lrange $lines 1 end] \n]]
     set folder [temporary_folder]
     write_text [file join $folder $bench.sp] $text
     set status [catch {exec ngspice -b [file join $folder $bench.sp] 2>@1} output]
@@ -364,7 +364,7 @@ test document-misses {misses and failures are listed, blocks not run are named} 
 # decoder testbench
 # Each time constant carries the 5 fF gate load of its switch, so 10 ns reads as 10.05 ns.
 test decoder-levels-delays {an output at 90 % of its swing, time constants of 10, 20 and 5 ns} -body {
-    set result [run_standin decoder {decoder_slow_on_b.spice tswitch_load.spice}]
+    set result [run_standin decoder {decoder_slow_on_b.spice tswitch_load.spice kit_standins.spice}]
     list [dict get $result status] [near [figure $result level_pct] 90 0.01] \
         [near [figure $result on_fall_ns] 6.97 0.1] [near [figure $result on_b_rise_ns] 13.94 0.1] \
         [near [figure $result shunt_open_ns] 3.48 0.1] [near [figure $result shunt_close_ns] 3.48 0.1] \
@@ -372,22 +372,22 @@ test decoder-levels-delays {an output at 90 % of its swing, time constants of 10
 } -result {0 1 1 1 1 1 1}
 
 test decoder-slower-on {the slower output first, an output at 95 %} -body {
-    set result [run_standin decoder {decoder_slow_on.spice tswitch_load.spice}]
+    set result [run_standin decoder {decoder_slow_on.spice tswitch_load.spice kit_standins.spice}]
     list [dict get $result status] [near [figure $result level_pct] 95 0.01] \
         [near [figure $result on_fall_ns] 13.94 0.1] [near [figure $result on_b_rise_ns] 6.97 0.1] \
         [near [figure $result delay_ns] 13.94 0.1]
 } -result {0 1 1 1 1}
 
 test decoder-slower-shunt {the shunt slowest, a shunt at 92 %} -body {
-    set result [run_standin decoder {decoder_slow_shunt.spice tswitch_load.spice}]
+    set result [run_standin decoder {decoder_slow_shunt.spice tswitch_load.spice kit_standins.spice}]
     list [dict get $result status] [near [figure $result level_pct] 92 0.01] \
         [near [figure $result shunt_open_ns] 20.90 0.1] [near [figure $result shunt_close_ns] 20.90 0.1] \
         [near [figure $result delay_ns] 20.90 0.1]
 } -result {0 1 1 1 1}
 
 test decoder-ramps {10 to 90 % of on5 and on_b5, the slower output either one} -body {
-    set slow_on_b [run_standin decoder {decoder_slow_on_b.spice tswitch_load.spice}]
-    set slow_on [run_standin decoder {decoder_slow_on.spice tswitch_load.spice}]
+    set slow_on_b [run_standin decoder {decoder_slow_on_b.spice tswitch_load.spice kit_standins.spice}]
+    set slow_on [run_standin decoder {decoder_slow_on.spice tswitch_load.spice kit_standins.spice}]
     list [near [figure $slow_on_b on_start_ns] 1.06 0.05] [near [figure $slow_on_b on_end_ns] 23.14 0.1] \
         [near [figure $slow_on_b on_b_start_ns] 2.12 0.05] [near [figure $slow_on_b on_b_end_ns] 46.28 0.2] \
         [near [figure $slow_on_b close_ns] 46.28 0.2] [near [figure $slow_on_b ramp_ns] 22.08 0.1] \
@@ -395,13 +395,13 @@ test decoder-ramps {10 to 90 % of on5 and on_b5, the slower output either one} -
 } -result {1 1 1 1 1 1 1 1}
 
 test decoder-crossed {on5 and on_b5 exchanged: no swing and no delay} -body {
-    set result [run_standin decoder {decoder_crossed.spice tswitch_load.spice}]
+    set result [run_standin decoder {decoder_crossed.spice tswitch_load.spice kit_standins.spice}]
     list [near [figure $result level_pct] 0 0.1] [dict exists $result figures delay_ns] \
         [expr {[llength [dict get $result errors]] > 0}]
 } -result {1 0 1}
 
 test decoder-missing {no decoder, no figure} -body {
-    set result [run_standin decoder {tswitch_load.spice}]
+    set result [run_standin decoder {tswitch_load.spice kit_standins.spice}]
     list [dict exists $result figures level_pct] [dict exists $result figures delay_ns] \
         [dict exists $result figures close_ns]
 } -result {0 0 0}

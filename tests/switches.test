@@ -93,7 +93,7 @@ test decoder-generated {the committed decoder schematic is its script's output} 
 set netlists [patched_netlists]
 foreach {cell ports} {
     dewprobe_tswitch {in bus on on_b shunt vdd vss}
-    dewprobe_decoder {chan_en shunt_off sel0 sel1 sel2 on0 on1 on2 on3 on4 on5 on6 on7 on_b0 on_b1 on_b2 on_b3 on_b4 on_b5 on_b6 on_b7 shunt0 shunt1 shunt2 shunt3 shunt4 shunt5 shunt6 shunt7 vdd vss}
+    dewprobe_decoder {chan_en shunt_off sel0 sel1 sel2 ibias on0 on1 on2 on3 on4 on5 on6 on7 on_b0 on_b1 on_b2 on_b3 on_b4 on_b5 on_b6 on_b7 shunt0 shunt1 shunt2 shunt3 shunt4 shunt5 shunt6 shunt7 vdd vss}
     dewprobe_precharge {bus pre_en vdd vss}
     dewprobe_outswitch {out node out_en vdd vss}
     dewprobe_clamp {node pad vdd vss}

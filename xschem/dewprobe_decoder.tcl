@@ -86,19 +86,22 @@ note 40 -50 "select inverters, each drives four NAND4 inputs"
 # process corner.
 device MCP pfet_01v8 1000 -200 $inverter_p $length chan_en vdd chan_en_b vdd
 device MCN nfet_01v8 1000 -100 $inverter_n $length chan_en chan_en_b vss vss
+device MBP nfet_01v8 3000 -200 1 $length chan_en ibias rail_bias vss
+device MBD nfet_01v8 3000 -100 0.42 $length chan_en_b rail_bias vss vss
+note 2940 -30 "the mirrors' gates join the ibias pin only while chan_en\nis high, and sit at vss otherwise, so the pin carries no\nextra charge into the buffer's start-up window at bias_en"
 device MRS nfet_01v8 1300 -100 1 $length chan_en ref_src vss vss
-device MRM nfet_01v8 1300 -200 $reference_width $reference_length ibias pbias ref_src vss
+device MRM nfet_01v8 1300 -200 $reference_width $reference_length rail_bias pbias ref_src vss
 device MRD pfet_01v8 1300 -400 $rail_p_width $rail_p_length pbias vdd pbias vdd
 device MHM pfet_01v8 1600 -400 $rail_p_width $rail_p_length pbias vdd on_hi vdd
 device MHR nfet_01v8 1600 -100 0.42 8 chan_en_b on_hi vss vss
 note 1240 -30 "on_hi: MRM mirrors about 0.4 uA of the bias into MRD,\nand MHM charges on_hi with it; MHR returns on_hi in about 10 ns.\nIn sleep MRS is off, so nothing flows while the ibias pin is at vdd."
 device MLR pfet_01v8 1900 -400 0.42 2 chan_en vdd on_lo vdd
-device MLM nfet_01v8 1900 -200 $mirror_width $low_length ibias on_lo low_src vss
+device MLM nfet_01v8 1900 -200 $mirror_width $low_length rail_bias on_lo low_src vss
 device MLS nfet_01v8 1900 -100 1 $length chan_en low_src vss vss
 note 1840 -30 "on_lo: about 0.4 uA into the heavier on_b lines,\nso on_b falls as on rises. MLR returns it in about 15 ns."
 wire_load CHI 2400 -300 on_hi 15f "wire estimate: on_hi,\nalong the eight channels"
 wire_load CLO 2400 -100 on_lo 15f "wire estimate: on_lo,\nalong the eight channels"
-wire_load CIB 2600 -200 ibias 10f "wire estimate: ibias,\nfrom the buffer's pin"
+wire_load CIB 2600 -200 rail_bias 10f "wire estimate: rail_bias,\nfrom MBP beside the buffer's pin"
 
 # a channel: NAND4 to its shunt, then two transmission gates from the rails to its series gates
 for {set k 0} {$k < 8} {incr k} {

@@ -7,7 +7,8 @@ E {}
 T {Bus precharge: switched divider, about 0.5 vdd} 60 -220 0 0 0.4 0.4 {}
 T {While the bias starts, the divider holds the bus near the middle of the
 input range, so the selected input later supplies only the difference.
-Both ends are switched, so it draws nothing in sleep or during a read.} 60 -180 0 0 0.2 0.2 {}
+Both ends are switched, so it draws nothing in sleep or during a read, and a
+transmission gate keeps the charge left on the ends off the bus.} 60 -180 0 0 0.2 0.2 {}
 C {devices/iopin.sym} 60 200 0 0 {name=p1 lab=bus}
 C {devices/ipin.sym} 60 230 0 0 {name=p2 lab=pre_en}
 C {devices/iopin.sym} 60 260 0 0 {name=p3 lab=vdd}
@@ -95,8 +96,44 @@ C {devices/lab_pin.sym} 680 0 0 1 {name=l14 lab=pre_en}
 C {devices/lab_pin.sym} 720 30 0 1 {name=l15 lab=vss}
 C {devices/lab_pin.sym} 720 0 0 1 {name=l16 lab=vss}
 C {devices/lab_pin.sym} 900 -30 0 1 {name=l17 lab=top}
-C {devices/lab_pin.sym} 900 30 0 1 {name=l18 lab=bus}
+C {devices/lab_pin.sym} 900 30 0 1 {name=l18 lab=mid}
 C {devices/lab_pin.sym} 880 0 0 1 {name=l19 lab=vss}
-C {devices/lab_pin.sym} 1100 -30 0 1 {name=l20 lab=bus}
+C {devices/lab_pin.sym} 1100 -30 0 1 {name=l20 lab=mid}
 C {devices/lab_pin.sym} 1100 30 0 1 {name=l21 lab=bot}
 C {devices/lab_pin.sym} 1080 0 0 1 {name=l22 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 0 0 0 {name=M5
+L=0.5
+W=1
+nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+T {transmission gate to the bus:
+it opens with the divider, and
+the charge left on top, bot and
+the resistors stays off the bus} 1240 50 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 1320 -30 0 1 {name=lM5a lab=mid}
+C {devices/lab_pin.sym} 1280 0 0 1 {name=lM5b lab=pre_en}
+C {devices/lab_pin.sym} 1320 30 0 1 {name=lM5c lab=bus}
+C {devices/lab_pin.sym} 1320 0 0 1 {name=lM5d lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 0 0 0 {name=M6
+L=0.5
+W=2
+nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+T {PMOS half, for the
+high end at 1.98 V} 1440 50 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 1520 -30 0 1 {name=lM6a lab=mid}
+C {devices/lab_pin.sym} 1480 0 0 1 {name=lM6b lab=pre_b}
+C {devices/lab_pin.sym} 1520 30 0 1 {name=lM6c lab=bus}
+C {devices/lab_pin.sym} 1520 0 0 1 {name=lM6d lab=vdd}

@@ -1,7 +1,7 @@
 * known answer for the decoder testbench: on5 follows chan_en with a 20 ns time constant, on_b5 with 10 ns, on2 sits 5 % above vss
 * shunt5 follows the inverse of shunt_off with a 5 ns time constant, the other shunts sit at vdd
 
-.subckt dewprobe_decoder chan_en shunt_off sel0 sel1 sel2 on0 on1 on2 on3 on4 on5 on6 on7
+.subckt dewprobe_decoder chan_en shunt_off sel0 sel1 sel2 ibias on0 on1 on2 on3 on4 on5 on6 on7
 + on_b0 on_b1 on_b2 on_b3 on_b4 on_b5 on_b6 on_b7 shunt0 shunt1 shunt2 shunt3 shunt4 shunt5
 + shunt6 shunt7 vdd vss
 bon5 on5_drive vss v = v(chan_en)
