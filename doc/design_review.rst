@@ -355,8 +355,12 @@ from the runs named in each row.
      - break-before-make drive built and measured (44.8 mV at tt,
        63.4 mV at ff_hot) but not in, because each whole-circuit run took
        1.85 times longer
-     - read bench (shutdown_excursion_mv)
-     - open in signoff/pending
+     - read bench (shutdown_excursion_mv), quiet bench (row
+       quiet_pin_shutdown, every corner)
+     - closed: the sequencer closes the shunt a clock cycle after the series
+       gates open, and the rails return them within 25 ns; the pin moves by
+       at most 14.4 mV at shutdown (ff_hot, quiet bench, clean-clone CI run
+       on commit fd58d2c)
 
 Review of the drawn buffer
 --------------------------
@@ -437,7 +441,12 @@ buffer.
        output switches
      - core bench at a 0.1 ns step: charge at most 0.1 pC, every excursion
        within 50 mV, at every corner
-     - not built yet; open in signoff/pending
+     - closed by the rows quiet_charge, quiet_pin_wake, quiet_pin_pad,
+       quiet_pin_shutdown and quiet_unselected at every corner (benches/quiet.sp,
+       doc/quiet_read.rst): at most 0.0969 pC (ss_cold, 1.2 V), pin within
+       38.2 mV at wake, 26.6 mV at the pad's connection and 14.4 mV at
+       shutdown, unselected pins within 0.027 mV (clean-clone CI run on
+       commit fd58d2c). The charge is 3 % inside its limit at ss_cold.
 
 Review of the re-sized buffer
 -----------------------------

@@ -810,3 +810,15 @@ divider's foot, which held the level near 0.95 V at every corner, gave
 96.3 % there. Neither went in. ``signoff sim`` runs of the startup and quiet
 benches on the working tree after commit b0bc8f6, 2026-12-26.
 
+
+Model's 20 pF fall at ff_hot
+----------------------------
+
+After the precharge's transmission gate went in, the model bench's fit at
+ff_hot settled with the 20 pF fall 32.1 % slower than the transistors'
+(row model_slew_fall, clean-clone CI run on commit fd58d2c), while the wake's
+onset and slope, which the same coupling parameters follow, were met. A
+smaller start for c_out gave the same miss (-33.9 %). The fit now weighs the
+20 pF fall five times more (tolerance 0.2 % instead of 1 %): -3.8 % at
+ff_hot, -0.2 % at tt and +1.3 % at ss_cold (``signoff sim`` of the model
+bench on the working tree after commit fd58d2c, 2026-12-26).

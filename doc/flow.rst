@@ -59,22 +59,20 @@ What the flow does to the netlist
 ---------------------------------
 
 Timing-driven global placement removes the Yosys buffers, clock_buffer among
-them, and clock tree synthesis builds its own tree below clock_gate: one
-clkbuf_8 and two clkbuf_8 leaves over the 14 registers, with a clkbuf_1 as a
-dummy load on one leaf. clock_gate (and2_1), bias_gate (or2_2) and
+them, and clock tree synthesis builds its own tree of three clkbuf_8 below
+clock_gate over the 14 registers. clock_gate (and2_1), bias_gate (or2_2) and
 precharge_gate (and2b_2) stay as they are. Port buffering puts a
-clkdlybuf4s15_1 on each of the 5 inputs and 9 outputs, repair during
-placement adds a buf_2 on the buffered rst_n, and hold repair after the tree
-adds one delay cell (dlygate4sd3_1) behind sync_first for the fast corner.
-The final netlist has 100 logic cells and 30 tap cells on a die of 52.85 by
-52.85 um.
+clkdlybuf4s15_1 on each of the 5 inputs and 9 outputs, and repair adds three
+buf_2. In the clean-clone CI run on commit fd58d2c the final netlist has 104
+kit cells on a die of 53.42 by 53.42 um.
 
 Results
 -------
 
-Figures from ``signoff sim signoff/dewprobe.toml flow`` of 2026-12-26 on the
-sequencer with the precharge and shunt controls (the tree after commit
-3474f6c). Slack comes from the flow's own ``report_checks`` at each
+Figures from the flow bench of the clean-clone CI run of 2026-12-26 on
+commit fd58d2c (PRECHARGE_CYCLES = 5). The worst paths in the table are those
+of an earlier run of the same RTL with PRECHARGE_CYCLES = 7; the CI run's
+timing reports were not read for them. Slack comes from the flow's own ``report_checks`` at each
 corner after the final extraction (OpenRCX on the routed layout), the
 violations from the detailed router's count, and the derate from the final
 SDC as the flow wrote it.
@@ -83,10 +81,10 @@ SDC as the flow wrote it.
 Row                      Limit       Figure     Worst path
 =======================  ==========  =========  ===================================
 flow_routed              0           0          none
-flow_setup_slow          >= 0 ns     10.979 ns  count register to ready (output)
-flow_hold_slow           >= 0 ns     0.705 ns   event flag to sync_first
-flow_setup_fast          >= 0 ns     13.225 ns  count register to ready (output)
-flow_hold_fast           >= 0 ns     0.158 ns   chan_sel register to itself
+flow_setup_slow          >= 0 ns     10.997 ns  count register to ready (output)
+flow_hold_slow           >= 0 ns     0.725 ns   event flag to sync_first
+flow_setup_fast          >= 0 ns     13.280 ns  count register to ready (output)
+flow_hold_fast           >= 0 ns     0.155 ns   chan_sel register to itself
 flow_derate              >= 5 %      5 %        none
 =======================  ==========  =========  ===================================
 
@@ -96,7 +94,7 @@ falling edge at 25 ns and must arrive 10 ns before the next rise of clk, so
 the slow corner. With both corners in one session, a generated clock's late latency
 at the fast corner takes the slow corner's delay up to the gate. This makes
 the fast figures a little pessimistic: an OpenROAD session of our own that
-read ``6_final.odb``, ``6_final.sdc`` and ``6_final.spef`` of the same run
+read ``6_final.odb``, ``6_final.sdc`` and ``6_final.spef`` of that earlier run
 with one Liberty file at a time gave 13.445 ns setup and 0.160 ns hold at the
 fast corner, and the same slow figures as the flow.
 

@@ -330,7 +330,7 @@ set model_targets {
     crossing     0.01  relative
     onset        0.01  relative
     wake_slope   0.01  relative
-    sr_fall_20   0.01  relative
+    sr_fall_20   0.002 relative
     settle_10p   0.03  relative
     settle_20p   0.03  relative
 }

@@ -56,7 +56,7 @@ whole-circuit bench.
 
 ## Results
 
-Figures from the clean-clone `.ci/run` of 2026-12-26 on commit 0d67e74
+Figures from the clean-clone `.ci/run` of 2026-12-26 on commit fd58d2c
 (`signoff run` on both configurations). Every bench of
 `signoff/dewprobe.toml` simulates the buffer's extracted layout (capacitance
 only) with the other cells as schematic netlists with estimated wire loads;
@@ -65,26 +65,30 @@ alone, with DRC, LVS and extraction (see doc/layout.rst). Corners are tt
 (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, res and cap high), ss_hot (ss,
 1.62 V, 100 C, res and cap high), ff_hot (ff, 1.98 V, 100 C, res and cap
 low) and sf_cold (sf, 1.62 V, -40 C, res and cap typical). The buffer's
-configuration ended in SIGNOFF PASS and the whole circuit's in SIGNOFF OPEN,
-because one row of our own, model_pad_interval, stands in the pending list.
+configuration ended in SIGNOFF PASS and the whole circuit's in SIGNOFF FAIL:
+the model's 20 pF fall at ff_hot (model_slew_fall, -32.1 % against 15 %)
+missed, after the precharge's transmission gate changed the bias start that
+the model's fit also follows (the fit now weighs that fall more, see Design
+failures, Model's 20 pF fall at ff_hot), and model_pad_interval stands in the
+pending list.
 
 | Row | Limit | Typical | Worst corner | Status | From |
 | --- | --- | --- | --- | --- | --- |
-| wake_up | at most 2 us | 0.834 us | 0.855 us (ss_hot) | met | extracted buffer |
-| slew_rise | at least 10 V/us | 12.9 V/us | 11.5 V/us (ss_hot) | met | extracted buffer |
-| slew_fall | at least 10 V/us | 13.3 V/us | 11.9 V/us (ss_cold) | met | extracted buffer |
-| phase_margin | at least 55 deg, 5 to 20 pF | 71.9 deg (5 pF) | 63.9 deg (ff_hot, 20 pF) | met | extracted buffer |
-| error | mean and 3 sigma within 10 mV | -3.35 to 3.21 mV | typical only (30 samples) | met | extracted buffer |
-| sleep_current | at most 1000 nA | 5.3 nA | 358 nA (ff_hot) | met | extracted buffer |
-| input_leakage | at most 1000 pA | 12.4 pA | 294 pA (ff_hot) | met | extracted buffer |
-| active_power | at most 0.8 mW | 0.463 mW | typical only | met | extracted buffer |
-| scan_typical | at most 10 mV | 0.142 mV | typical only | met | extracted buffer |
-| read_corners | at most 10 mV | 0.142 mV | 0.663 mV (sf_cold) | met | extracted buffer |
-| model_wake | within 15 % | -0.74 % | typical only | met | model against extracted buffer |
+| wake_up | at most 2 us | 0.871 us | 0.911 us (ss_hot) | met | extracted buffer |
+| slew_rise | at least 10 V/us | 12.9 V/us | 11.3 V/us (ss_hot) | met | extracted buffer |
+| slew_fall | at least 10 V/us | 13.2 V/us | 11.9 V/us (ss_hot) | met | extracted buffer |
+| phase_margin | at least 55 deg, 5 to 20 pF | 74.4 deg (20 pF) | 65.2 deg (ff_hot, 20 pF) | met | extracted buffer |
+| error | mean and 3 sigma within 10 mV | -2.72 to 2.43 mV | typical only (30 samples) | met | extracted buffer |
+| sleep_current | at most 1000 nA | 4.9 nA | 39.9 nA (ff_hot) | met | extracted buffer |
+| input_leakage | at most 1000 pA | 13.0 pA | 294 pA (ff_hot) | met | extracted buffer |
+| active_power | at most 0.8 mW | 0.465 mW | typical only | met | extracted buffer |
+| scan_typical | at most 10 mV | 0.135 mV | typical only | met | extracted buffer |
+| read_corners | at most 10 mV | 0.135 mV | 0.660 mV (sf_cold) | met | extracted buffer |
+| model_wake | within 15 % | -1.91 % | typical only | met | model against extracted buffer |
 | logic_bench | 0 failed checks | 0 | no corner | met | RTL in Icarus |
 | logic_reset | 0 unknown outputs | 0 | no corner | met | RTL in Icarus |
-| flow_routed, flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast, flow_derate | no violation, no negative slack, derate at least 5 % | slow and fast only | 0 violations, setup 10.844 ns (slow), hold 0.154 ns (fast), derate 5 % | met | OpenROAD, routed layout |
-| isolation (stretch) | at least 60 dB | 80.2 dB | 76.6 dB (sf_cold) | met | extracted buffer |
+| flow_routed, flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast, flow_derate | no violation, no negative slack, derate at least 5 % | slow and fast only | 0 violations, setup 10.997 ns (slow), hold 0.155 ns (fast), derate 5 % | met | OpenROAD, routed layout |
+| isolation (stretch) | at least 60 dB | 80.3 dB | 76.6 dB (sf_cold) | met | extracted buffer |
 
 The project's own rows, from the same run:
 
@@ -92,32 +96,37 @@ The project's own rows, from the same run:
 | --- | --- | --- | --- | --- |
 | buffer_pair_headroom (tt, ss, ff, sf, fs; 1.62 V, -40 and 100 C) | at least 50 mV | 81.9 mV (sf, -40 C) | met | schematic, sizing script |
 | buffer_tail_headroom (same) | at least 50 mV | 79.0 mV (fs, -40 C) | met | schematic, sizing script |
-| wake_ready_after_settle | at least 0 ns | 432 ns (ss_hot) | met | extracted buffer |
-| wake_ibias_pad (10 pF on ibias, tt and ss_cold) | at most 2 us | 0.848 us (tt) | met | extracted buffer |
-| wake_pad_20p, wake_ready_after_settle_20p (20 pF pad) | at most 2 us, at least 0 ns | 0.887 us, 400 ns (ss_hot) | met | extracted buffer |
-| active_power_corners | at most 0.8 mW | 0.517 mW (ff_hot) | met | extracted buffer |
-| active_power_rest (tt) | at most 0.6 mW | 0.463 mW | met | extracted buffer |
-| active_power_bias_high (tt, bias 10 % high) | at most 0.8 mW | 0.507 mW | met | extracted buffer |
-| slew_rise_bias_low, slew_fall_bias_low (bias 10 % low, every corner) | at least 10 V/us | 10.45 V/us rising (ss_hot), 10.89 V/us falling (ss_cold) | met, the rise 4.5 % from its limit | extracted buffer |
-| active_bias_settled (supply current before out_en over settled) | at least 98 % | 99.76 % (tt) | met | extracted buffer |
-| startup_bias_settled (the same on the core alone) | at least 98 % | 99.31 % (sf_cold) | met | extracted buffer |
+| wake_ready_after_settle | at least 0 ns | 376 ns (ss_hot) | met | extracted buffer |
+| wake_ibias_pad (10 pF on ibias, tt and ss_cold) | at most 2 us | 0.896 us (ss_cold) | met | extracted buffer |
+| wake_pad_20p, wake_ready_after_settle_20p (20 pF pad) | at most 2 us, at least 0 ns | 0.942 us, 345 ns (ss_hot) | met | extracted buffer |
+| active_power_corners | at most 0.8 mW | 0.518 mW (ff_hot) | met | extracted buffer |
+| active_power_rest (tt) | at most 0.6 mW | 0.465 mW | met | extracted buffer |
+| active_power_bias_high (tt, bias 10 % high) | at most 0.8 mW | 0.509 mW | met | extracted buffer |
+| slew_rise_bias_low, slew_fall_bias_low (bias 10 % low, every corner) | at least 10 V/us | 10.29 V/us rising (ss_hot), 10.90 V/us falling (ss_hot) | met, the rise 2.9 % from its limit | extracted buffer |
+| active_bias_settled (supply current before out_en over settled) | at least 98 % | 101.8 % (ff_hot) | met | extracted buffer |
+| startup_bias_settled (the same on the core alone, controls in the sequencer's order) | at least 98 % | 98.20 % (ff_hot) | met, 0.2 points from its limit | extracted buffer |
 | slew_pad_step | 0.49 to 0.51 V | 0.499 V (sf_cold) | met | extracted buffer |
-| slew_fall_ff_low_supply, slew_rise_ff_low_supply (ff, 1.62 V, 100 C) | at least 10 V/us | 13.4 and 13.1 V/us | met | extracted buffer |
+| slew_fall_ff_low_supply, slew_rise_ff_low_supply (ff, 1.62 V, 100 C) | at least 10 V/us | 13.3 and 13.0 V/us | met | extracted buffer |
 | loop_gain_margin (inputs 0.7 to 1.2 V, output switch open and closed) | at least 10 dB | 12.6 dB (ss_cold) | met | extracted buffer |
 | loop_unity_crossings | exactly 1 | 1 | met | extracted buffer |
-| phase_margin_ff_cold (ff, 1.98 V, -40 C, res and cap low) | at least 55 deg | 68.1 deg (20 pF) | met | extracted buffer |
-| error_corners (30 samples at ss_cold, ff_hot and sf_cold) | mean and 3 sigma within 10 mV | -4.27 mV (sf_cold) to 3.49 mV (ff_hot) | met | extracted buffer |
+| phase_margin_ff_cold (ff, 1.98 V, -40 C, res and cap low) | at least 55 deg | 68.8 deg (20 pF) | met | extracted buffer |
+| error_corners (30 samples at ss_cold, ff_hot and sf_cold) | mean and 3 sigma within 10 mV | -3.53 mV (sf_cold) to 2.70 mV (ff_hot) | met | extracted buffer |
 | leak_bus_follows | at most 5 mV | 0.004 mV (ff_hot) | met | extracted buffer |
 | leak_buffer_follows | at most 50 mV | 0.66 mV (sf_cold) | met | extracted buffer |
 | crossing_input_leakage (ss_cold and ff_hot at -40 and 100 C, 1.62 and 1.98 V) | at most 1000 pA | 329 pA (ff, 1.62 V, 100 C) | met | extracted buffer |
 | crossing_leak_bus_follows (same crossings) | at most 5 mV | 0.005 mV (ff, 1.62 V, 100 C) | met | extracted buffer |
-| crossing_decoder_level, crossing_decoder_delay | at least 90 %, at most 50 ns | 100 %, 4.68 ns | met | schematic |
+| crossing_decoder_level, crossing_decoder_delay (opening and shunt edges) | at least 90 %, at most 50 ns | 100 %, 17.5 ns (ss, 1.62 V, -40 C) | met | schematic |
+| crossing_decoder_ramp (soft closing, 10 to 90 %) | at least 50 ns | 62.2 ns (ff, 1.62 V, 100 C) | met | schematic |
+| quiet_charge (one read of the core, inputs 0.7, 0.95 and 1.2 V, pad from vss and vdd, every corner) | within 0.1 pC | +0.0969 pC (ss_cold, 1.2 V), +0.071 pC at tt | met, 3 % from its limit | extracted buffer |
+| quiet_pin_wake, quiet_pin_pad, quiet_pin_shutdown (the same cases) | within 50 mV | -38.2 mV (sf_cold, 1.2 V), 26.6 mV (sf_cold, 1.2 V, pad from vss), 14.4 mV (ff_hot, 0.7 V) | met | extracted buffer |
+| quiet_unselected (the same cases) | at most 5 mV | 0.027 mV (ff_hot) | met | extracted buffer |
+| wake_up_1us | at most 1.0 us | 0.911 us (ss_hot) | met, 9 % from its limit | extracted buffer |
 | crossing_clamp_rs, crossing_clamp_leakage | at least 250 Ohm, at most 150 nA | 271 Ohm, 6.0 nA | met | schematic |
-| model_wake_corners | within 15 % | -1.73 % (ss_cold) | met | model against extracted buffer |
-| model_slew_rise (model bench's block runs, every corner) | at least 10 V/us | 14.5 V/us (ss_hot), 15.6 V/us at tt | met | extracted buffer |
-| model_slew_fall (model's 20 pF fall against the transistors', every corner) | within 15 % | +12.4 % (ss_cold), +4.7 % at tt | met, 2.6 points from its limit | model against extracted buffer |
-| model_bufout_interval (bias_en to bufout, every corner, 5 to 20 pF) | within 15 % | -14.4 % (ss_cold) | met, 4 % from its limit | model against extracted buffer |
-| model_pad_interval (out_en to pad, every corner, 5 to 20 pF) | within 15 % | +61.3 % (tt, 5 pF); met at 3 of 15 points | unmet, pending | model against extracted buffer |
+| model_wake_corners | within 15 % | +3.41 % (ff_hot) | met | model against extracted buffer |
+| model_slew_rise (model bench's block runs, every corner) | at least 10 V/us | 14.4 V/us (ss_hot), 15.7 V/us at tt | met | extracted buffer |
+| model_slew_fall (model's 20 pF fall against the transistors', every corner) | within 15 % | -32.1 % (ff_hot), +0.5 % at tt | missed at ff_hot | model against extracted buffer |
+| model_bufout_interval (bias_en to bufout, every corner, 5 to 20 pF) | within 15 % | -7.2 % (ss_cold) | met | model against extracted buffer |
+| model_pad_interval (out_en to pad, every corner, 5 to 20 pF) | within 15 % | +80.7 % (ff_hot, 20 pF); met at 9 of 15 points | unmet, pending | model against extracted buffer |
 
 The pending list, `signoff/pending`, which `make test` prints, holds the
 locked rows of the drawn T-switch, output switch and clamp, whose layouts
@@ -126,25 +135,24 @@ circuit's row with that cell as its schematic), and the three cells
 themselves. It holds one row of our own, the model's pad interval (out of
 reach after three recorded attempts, see Design failures, Model of the
 re-sized buffer), whose bench starts the model and the transistors from
-different pad voltages, and six items: a loaded ibias pin that ends the
+different pad voltages, and four items: a loaded ibias pin that ends the
 start-up window early (167.5 % of the settled supply current before out_en
 at tt with 10 pF on the pin), settled-bias rows that bound the supply
-current from below only, the reads' kick on the
-watched pin (about -460 mV at wake, 0.35 pC a read), which the bus
-precharge and break-before-make sequence of the next work are to close, the
-selected pin's dip of 196 mV at tt and 236 mV at ff_hot when its input
-switch opens, the buffer's DC gain against the 70 dB of the plan (53.9 to
-60.7 dB, a budget and not a row, out of reach after three recorded
-attempts), and CI's 199 to 221 CPU minutes and 28.2 to 30.5 minutes, and
-the scan bench's single run of 801 s, against the plan's 150 minutes, the 30
-minutes that CI aims at and 10 minutes for a run. Three rows are met with little
-room: the model's bufout interval by 4 % at ss_cold, the model's 20 pF fall
-by 2.6 points at ss_cold, and the rising slew with the bias 10 % low by
-4.5 % at ss_hot. The crossings of
-the specification's ranges that the five corners miss are in
-doc/crossings.rst, every figure met. The datasheet, doc/datasheet.rst, gives
-every row at every corner from the same run, with the charge, energy and
-average current of a read.
+current from below only, the buffer's DC gain against the 70 dB of the plan
+(53.9 to 60.7 dB, a budget and not a row, out of reach after three recorded
+attempts), and CI's time: 37.0 minutes and 273 CPU minutes in the run above,
+against the 30 minutes that CI aims at and the plan's 150 CPU minutes, after
+the quiet read added its bench and a larger decoder to every deck. Four rows
+are met with little room: the quiet read's charge by 3 % at ss_cold with a
+1.2 V input, the core's settled bias at out_en by 0.2 points at ff_hot, the
+rising slew with the bias 10 % low by 2.9 % at ss_hot, and the wake-up time
+against its own 1.0 us by 9 % at ss_hot. The crossings of the specification's
+ranges that the five corners miss are in doc/crossings.rst, every figure met;
+its decoder block was rerun on commit fd58d2c, and its whole-circuit read on
+commit 1a2ab02, before the last changes to the decoder and the precharge.
+The datasheet, doc/datasheet.rst, gives every row at every corner from the
+same run, with the charge, energy and average current of a read and the quiet
+read's charge and pin excursions.
 
 ## Ports
 
