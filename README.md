@@ -56,7 +56,7 @@ whole-circuit bench.
 
 ## Results
 
-Figures from the clean-clone `.ci/run` of 2026-12-26 on commit fd58d2c
+Figures from the clean-clone `.ci/run` of 2026-12-26 on commit 9da3aa7
 (`signoff run` on both configurations). Every bench of
 `signoff/dewprobe.toml` simulates the buffer's extracted layout (capacitance
 only) with the other cells as schematic netlists with estimated wire loads;
@@ -65,12 +65,12 @@ alone, with DRC, LVS and extraction (see doc/layout.rst). Corners are tt
 (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, res and cap high), ss_hot (ss,
 1.62 V, 100 C, res and cap high), ff_hot (ff, 1.98 V, 100 C, res and cap
 low) and sf_cold (sf, 1.62 V, -40 C, res and cap typical). The buffer's
-configuration ended in SIGNOFF PASS and the whole circuit's in SIGNOFF FAIL:
-the model's 20 pF fall at ff_hot (model_slew_fall, -32.1 % against 15 %)
-missed, after the precharge's transmission gate changed the bias start that
-the model's fit also follows (the fit now weighs that fall more, see Design
-failures, Model's 20 pF fall at ff_hot), and model_pad_interval stands in the
-pending list.
+configuration ended in SIGNOFF PASS and the whole circuit's in SIGNOFF OPEN,
+because one row of our own, model_pad_interval, stands in the pending list
+(58 of 59 spec items). The run before it, on commit fd58d2c, gave the same
+figures for every row but the model's, and missed model_slew_fall at ff_hot
+(-32.1 %) before the fit weighed the 20 pF fall more (Design failures,
+Model's 20 pF fall at ff_hot).
 
 | Row | Limit | Typical | Worst corner | Status | From |
 | --- | --- | --- | --- | --- | --- |
@@ -84,7 +84,7 @@ pending list.
 | active_power | at most 0.8 mW | 0.465 mW | typical only | met | extracted buffer |
 | scan_typical | at most 10 mV | 0.135 mV | typical only | met | extracted buffer |
 | read_corners | at most 10 mV | 0.135 mV | 0.660 mV (sf_cold) | met | extracted buffer |
-| model_wake | within 15 % | -1.91 % | typical only | met | model against extracted buffer |
+| model_wake | within 15 % | -1.86 % | typical only | met | model against extracted buffer |
 | logic_bench | 0 failed checks | 0 | no corner | met | RTL in Icarus |
 | logic_reset | 0 unknown outputs | 0 | no corner | met | RTL in Icarus |
 | flow_routed, flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast, flow_derate | no violation, no negative slack, derate at least 5 % | slow and fast only | 0 violations, setup 10.997 ns (slow), hold 0.155 ns (fast), derate 5 % | met | OpenROAD, routed layout |
@@ -122,11 +122,11 @@ The project's own rows, from the same run:
 | quiet_unselected (the same cases) | at most 5 mV | 0.027 mV (ff_hot) | met | extracted buffer |
 | wake_up_1us | at most 1.0 us | 0.911 us (ss_hot) | met, 9 % from its limit | extracted buffer |
 | crossing_clamp_rs, crossing_clamp_leakage | at least 250 Ohm, at most 150 nA | 271 Ohm, 6.0 nA | met | schematic |
-| model_wake_corners | within 15 % | +3.41 % (ff_hot) | met | model against extracted buffer |
+| model_wake_corners | within 15 % | +8.88 % (ff_hot) | met | model against extracted buffer |
 | model_slew_rise (model bench's block runs, every corner) | at least 10 V/us | 14.4 V/us (ss_hot), 15.7 V/us at tt | met | extracted buffer |
-| model_slew_fall (model's 20 pF fall against the transistors', every corner) | within 15 % | -32.1 % (ff_hot), +0.5 % at tt | missed at ff_hot | model against extracted buffer |
-| model_bufout_interval (bias_en to bufout, every corner, 5 to 20 pF) | within 15 % | -7.2 % (ss_cold) | met | model against extracted buffer |
-| model_pad_interval (out_en to pad, every corner, 5 to 20 pF) | within 15 % | +80.7 % (ff_hot, 20 pF); met at 9 of 15 points | unmet, pending | model against extracted buffer |
+| model_slew_fall (model's 20 pF fall against the transistors', every corner) | within 15 % | -3.75 % (ff_hot), -0.2 % at tt | met | model against extracted buffer |
+| model_bufout_interval (bias_en to bufout, every corner, 5 to 20 pF) | within 15 % | +8.3 % (ff_hot, 5 pF) | met | model against extracted buffer |
+| model_pad_interval (out_en to pad, every corner, 5 to 20 pF) | within 15 % | +122.5 % (ff_hot, 10 pF); met at 9 of 15 points | unmet, pending | model against extracted buffer |
 
 The pending list, `signoff/pending`, which `make test` prints, holds the
 locked rows of the drawn T-switch, output switch and clamp, whose layouts
@@ -140,7 +140,7 @@ start-up window early (167.5 % of the settled supply current before out_en
 at tt with 10 pF on the pin), settled-bias rows that bound the supply
 current from below only, the buffer's DC gain against the 70 dB of the plan
 (53.9 to 60.7 dB, a budget and not a row, out of reach after three recorded
-attempts), and CI's time: 37.0 minutes and 273 CPU minutes in the run above,
+attempts), and CI's time: 42.7 minutes and 319 CPU minutes in the run above (37.0 and 273 on commit fd58d2c),
 against the 30 minutes that CI aims at and the plan's 150 CPU minutes, after
 the quiet read added its bench and a larger decoder to every deck. Four rows
 are met with little room: the quiet read's charge by 3 % at ss_cold with a
