@@ -66,7 +66,9 @@ Pins
      - 20 MHz, keeps running in sleep
    * - rst_n
      - input
-     - asynchronous reset, active low
+     - asynchronous reset, active low. It must be held low once after
+       power-up, before the first read. Until then the supply current and
+       the inputs' isolation are not defined.
    * - en
      - input
      - read request, asynchronous. High wakes dewprobe and holds the read.
@@ -109,10 +111,12 @@ Operating conditions
      - 10 uA within 10 %
      - from a PMOS source on vdd that complies up to vdd, because the pin
        rises to vdd in sleep. The rows hold at 10 uA, active power also at
-       11 uA and the slew at 9 uA. Up to 10 pF on the pin keeps the
-       wake-up time within its limit (row ``wake_ibias_pad``), but its surge at
-       wake ends the start-up window early, so the sink's gate is still
-       settling when the pad is connected (open in the pending list).
+       11 uA and the slew at 9 uA (20 to 80 % of the step; between 10 and
+       90 % the rise at ss_hot falls below 10 V/us). Up to 10 pF on the pin
+       keeps the wake-up time within its limit (row ``wake_ibias_pad``), but
+       its surge at wake ends the start-up window early, so the sink's gate
+       is still settling when the pad is connected (open in the pending
+       list).
    * - sel0 to sel2
      - stable from the rise of en until ready rises
      - sampled when bias_en rises and once more one cycle later
@@ -193,9 +197,10 @@ The table is generated from a sign-off run by ``scripts/datasheet_table.py``
 (``make datasheet-table``). Every row of both sign-off configurations is
 listed, each with its condition, its smallest and largest figure over the
 corners and the corner that gave it, and its figure at tt. A row's condition
-may replace the corner's temperature or supply (``temp=-40``). The Netlist
-column says what the bench simulated, read from the cells that signoff gave
-its runs:
+may replace the corner's temperature or supply (``temp=-40``). Slew rates
+are the pad's average slope between 20 and 80 % of its settled step. The
+Netlist column says what the bench simulated, read from the cells that
+signoff gave its runs:
 
 - extracted buffer: the buffer from its extracted layout (Magic, capacitance
   only), every other analog cell from its schematic with estimated wire

@@ -90,6 +90,8 @@ Model's 20 pF fall at ff_hot).
 | flow_routed, flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast, flow_derate | no violation, no negative slack, derate at least 5 % | slow and fast only | 0 violations, setup 10.997 ns (slow), hold 0.155 ns (fast), derate 5 % | met | OpenROAD, routed layout |
 | isolation (stretch) | at least 60 dB | 80.3 dB | 76.6 dB (sf_cold) | met | extracted buffer |
 
+Slew rates are the pad's average slope between 20 and 80 % of its settled step.
+
 The project's own rows, from the same run:
 
 | Row | Limit | Figure | Status | From |
@@ -161,9 +163,9 @@ read's charge and pin excursions.
 | vdd, vss | supply | 1.62 to 1.98 V |
 | in0 to in7 | analog input | monitored nodes, 0.7 to 1.2 V, 10 kOhm source |
 | pad | analog output | test pad, 10 pF nominal, 5 to 20 pF |
-| ibias | analog input | 10 uA within 10 %, sourced into the pin by a PMOS source on vdd. The pin sits at one NMOS Vgs while awake and is opened in sleep, so the source must comply up to vdd. The rows hold at 10 uA; active power is also held at 11 uA (active_power_bias_high) and the slew at 9 uA (slew_rise_bias_low, slew_fall_bias_low). Up to 10 pF on the pin, a bench source reached through a pad, charges to vdd in sleep and keeps the wake-up time within its limit (row wake_ibias_pad, 0.848 us at tt against 0.833 us with a bare pin), but its surge at wake ends the start-up window early, so the sink's gate is still settling when the pad is connected (startup_window_loaded_pin in the pending list). |
+| ibias | analog input | 10 uA within 10 %, sourced into the pin by a PMOS source on vdd. The pin sits at one NMOS Vgs while awake and is opened in sleep, so the source must comply up to vdd. The rows hold at 10 uA; active power is also held at 11 uA (active_power_bias_high) and the slew at 9 uA (20 to 80 % of the step; between 10 and 90 % the rise at ss_hot falls below 10 V/us) in slew_rise_bias_low and slew_fall_bias_low. Up to 10 pF on the pin, a bench source reached through a pad, charges to vdd in sleep and keeps the wake-up time within its limit (row wake_ibias_pad, 0.848 us at tt against 0.833 us with a bare pin), but its surge at wake ends the start-up window early, so the sink's gate is still settling when the pad is connected (startup_window_loaded_pin in the pending list). |
 | clk | input | 20 MHz, keeps running in sleep |
-| rst_n | input | asynchronous reset, active low |
+| rst_n | input | asynchronous reset, active low. It must be held low once after power-up, before the first read. Until then the supply current and the inputs' isolation are not defined. |
 | en | input | read request, asynchronous. High wakes dewprobe and holds the read. |
 | sel0 to sel2 | input | channel number. It must be stable from the rise of en until ready rises. |
 | ready | output | high while the pad carries a settled reading |
