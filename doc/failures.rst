@@ -822,3 +822,30 @@ smaller start for c_out gave the same miss (-33.9 %). The fit now weighs the
 20 pF fall five times more (tolerance 0.2 % instead of 1 %): -3.8 % at
 ff_hot, -0.2 % at tt and +1.3 % at ss_cold (``signoff sim`` of the model
 bench on the working tree after commit fd58d2c, 2026-12-26).
+
+
+Model fit at ff_hot decided by rounding
+---------------------------------------
+
+The model bench, unchanged since commit 9da3aa7, gave the 20 pF fall at
+ff_hot -3.75 % off the transistors' in the CI run of 9da3aa7 and -18.85 % in
+the runs of 2026-12-27 (row model_slew_fall, clean-clone CI run on commit
+8029055, and ``signoff sim`` of the model bench at ff_hot on a checkout of
+9da3aa7). Every figure of the 8029055 run but the model rows at ff_hot
+equals the run of 9da3aa7.
+The fit at ff_hot does not converge. It stops at its 60-run limit with every
+figure 9 to 94 tolerances off, so where it stops follows the last digits of
+the block figures. Run alone on block figures from runs without signoff's
+start-up settings, and with its goals moved by 1e-7 to 1e-5 of their values,
+it ended between -7.9 and -22.7 %. A fresh Jacobian at every stall
+that still gained 1 %, within 400 runs, made the fit converge, and the fall
+came within 2.1 % at every corner and every such shift. At ff_hot, though,
+it converged with c_out at 85 pF, and the model's wake-up then missed by
++29.6 % (model_wake_corners) while model_intervals found bufout never
+settled. That change was taken out. c_out is degenerate in this fit (near
+0 fF at four corners, 1.9 or 85 pF at ff_hot), so the repair is a bounded or
+different set of parameters for the output stage. Not fixed yet, and
+model_slew_fall at ff_hot passes or fails with the last digits of the
+block figures. (Exploration runs of the fit on the block figures of the run
+of 8029055, 2026-12-27, and ``signoff sim`` of the model and model_intervals
+benches at the five corners with the 400-run fit.)
