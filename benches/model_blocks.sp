@@ -145,7 +145,9 @@ let error_v = v(xdut.bufout) - v(xdut.bus)
 let pad_a = 20p * deriv(v(pad))
 wrdata model_fall.txt v(pad) supply_a error_v v(xdut.bus) v(xdut.bufout) pad_a
 
-* wake with the pad held above the input: the source's current is the sink's
+* wake with the pad held above the input: the source's current is the sink's. shunt_off and
+* chan_en wait until 1.2 us, so that the window's end and RB's recovery show alone: chan_en
+* loads the ibias pin through the decoder's rail mirrors and steps the sink down by 2 to 3 %.
 alterparam v_start=0.7
 alterparam v_top=0.7
 alterparam out_first=1
@@ -153,8 +155,10 @@ alterparam hold=0
 alterparam cload=10p
 alterparam v_force=1.2
 alterparam r_force=1
+alterparam t_shunt=1200n
+alterparam t_chan=1250n
 reset
-tran 0.5n 1.4u 0 0.5n
+tran 0.5n 2.4u 0 0.5n
 let sink_a = -i(vforce)
 wrdata model_sink.txt sink_a
 

@@ -153,9 +153,10 @@ chan_en at 420 ns. One ngspice run holds:
    1600 ns;
 #. a wake at 1.2 V with the pad held at 0 V and connected at 880 ns into
    20 pF, then a falling input step to 0.7 V at 1100 ns;
-#. a wake of 1.4 us with out_en high and the pad held at 1.2 V through 1 Ohm
+#. a wake of 2.4 us with out_en high and the pad held at 1.2 V through 1 Ohm
    above a 0.7 V input, so that the source is off and the pad's current is
-   the sink's;
+   the sink's, with shunt_off at 1.2 us and chan_en at 1.25 us, after the
+   window's end and RB's recovery;
 #. three switch ramps, at 0.7, 0.95 and 1.2 V, with the bias on from the
    start and the precharge held on throughout, so that the input switch
    always carries a current: shunt_off at 20 ns, chan_en at 70 ns, and
@@ -195,11 +196,13 @@ i_rest          sink run: the current over its last 100 ns
 tau_bias,       sink run: a straight line through ``ln(i_rest / I - 1)`` against
 t_half          time for currents of 20 to 90 % of i_rest, up to the first rise
                 through 95 % (slope ``-1 / tau_bias``, zero at t_half)
-window,         sink run: the steepest 5 ns fall once the current has reached 95 %
-gate_step,      (its middle is the window's end), the lowest current within 50 ns
-tau_gate        against the mean over the 20 ns ahead of the fall (in e-folds), and
-                the time from that lowest point until the shortfall from i_rest is
-                1/e of its size
+window,         sink run: the steepest 5 ns fall once the current has reached 95 %,
+gate_step,      up to shunt_off, which the sink run holds until 1.2 us with chan_en
+tau_gate        after it, because chan_en's load on the ibias pin steps the sink
+                down by 2 to 3 % (the fall's middle is the window's end); the
+                lowest current within 50 ns against the mean over the 20 ns ahead
+                of the fall (in e-folds), and the time from that lowest point
+                until the shortfall from i_rest is 1/e of its size
 a_first         the two operating points: the source's rest current plus the
                 load's moves the model's first stage output by ``v_drive
                 (sqrt(1 + I_load / i_rest) - 1)``, over the shift of V(bufout) -
@@ -215,11 +218,11 @@ Figure          Of the block runs (tolerance); the parameter that it moves most
 sr_rise         20 to 80 % slope of the 10 pF rise (0.5 %); i_tail
 margin          phase margin of the loop gain with 10 pF (0.3 deg); r_z
 margin_5p       phase margin with 5 pF (0.3 deg); c_first
-crossing        unity crossing of the loop gain with 10 pF (1 %); tau_mirror, c_out
+crossing        unity crossing of the loop gain with 10 pF (1 %); tau_mirror
 onset           bias_en to bufout's last rise through half its level before it
                 reaches 90 %, in the 0.7 V wake (1 %); coupling_wake
 wake_slope      30 to 70 % slope of that rise (1 %); coupling_wake
-sr_fall_20      80 to 20 % slope of the 20 pF fall (1 %); coupling
+sr_fall_20      80 to 20 % slope of the 20 pF fall (0.2 %); coupling
 settle_10p,     the pad's time-weighted settling after each empty pad's connection,
 settle_20p      ``integral of (t - t_out) abs(V(pad) - V_final) dt`` over 150 ns,
                 over (150 ns)^2, the final level the mean over 100 ns before the next
@@ -231,10 +234,11 @@ The dips of bufout and of the bus when out_en connects an empty pad
 Under the soft output switch they are set by the switch's closing more than
 by the buffer: at tt bufout dips by 23 mV and the bus by 5 mV (the model run
 at tt below), and with them in the fit c_out fell toward zero and couple_low and
-couple_high grew without bound. Without them c_out is fitted to the loop
-figures alone. It goes to 0.1 fF or less at four of the five corners and to
-2 pF at ff_hot (the model runs below), so at most corners the loop figures
-want no capacitance at bufout beyond the Miller path's.
+couple_high grew without bound. Fitted to the loop figures alone, c_out still
+fell to 0.12 fF or less at tt, ss_cold and sf_cold, where the fit loses its
+grip on it and stalled 10 to 21 tolerances off, and went to 2.3 pF at ff_hot
+(fit runs of 2026-12-27, Design failures, "Model fit at ff_hot decided by
+rounding"). It is now fixed.
 
 The fit is Levenberg-Marquardt on the logarithm of each parameter, with a
 Jacobian from steps of 0.05 kept up to date by Broyden's update. When three
@@ -252,8 +256,11 @@ that stalls fails the bench rather than holding it.
 
 A few values are fixed rather than fitted: Cc of 2.44 pF (it only scales the
 first stage's current and transconductance, which are fitted through it),
-the source's dead zone of 0.45 V, the mirror's 0.1 V per e-fold, and the
-0.1 V within a rail over which the output stage fades.
+the source's dead zone of 0.45 V, the mirror's 0.1 V per e-fold, the
+0.1 V within a rail over which the output stage fades, and c_out of 0.45 pF,
+the drawn output node's own capacitance: 0.40 to 0.46 pF between 10 and
+100 MHz at tt, ss_cold and ff_hot, from an AC run of the extracted buffer
+asleep with Cc taken out (exploration run of 2026-12-27).
 
 The 20 pF fall is not limited by the sink alone. In the block runs at tt,
 with the inner nodes saved (extracted buffer, exploration run of 2026-12-26),
@@ -308,69 +315,57 @@ non-zero exit.
 Results
 ~~~~~~~
 
-Figures of the runs of 2026-12-26 on the working tree (``signoff sim
+Figures of the runs of 2026-12-27 on the working tree (``signoff sim
 signoff/dewprobe.toml model_intervals --corner CORNER --at cpad=LOAD``, one
-corner and load a run, two runs at a time, all on the same cell netlists).
-The transistor figures come from the extracted buffer with the schematics of
-the other five cells, the model's from its fit at the same corner. The signed
-error of largest magnitude over the three cases, model against transistors:
+corner and load a run, six runs at a time, all on the cell netlists of the CI
+run of commit 8029055). The transistor figures come from the extracted buffer
+with the schematics of the other five cells, the model's from its fit at the
+same corner. The signed error of largest magnitude over the three cases,
+model against transistors:
 
 ==========  ==========  ==========  ==========  ==========  ==========  ==========
 Corner      bufout      bufout      bufout      pad         pad         pad
             5 pF (%)    10 pF (%)   20 pF (%)   5 pF (%)    10 pF (%)   20 pF (%)
 ==========  ==========  ==========  ==========  ==========  ==========  ==========
-tt          -1.1        -1.1        -1.1        -9.4        -18.7       -12.5
-ss_cold     none        none        none        none        none        none
-ss_hot      none        none        none        none        none        none
-ff_hot      -4.6        -4.6        -4.6        -12.9       -2.4        +7.0
-sf_cold     none        none        none        none        none        none
+tt          +1.8        +1.8        +1.8        -15.3       -18.5       -12.7
+ss_cold     -7.3        -7.3        -7.3        -21.9       -17.5       -17.6
+ss_hot      -6.3        -6.3        -6.3        -11.2       -8.1        -7.0
+ff_hot      +0.6        +0.6        +0.6        +28.2       -4.0        +26.0
+sf_cold     -5.1        -5.1        -5.1        -14.9       -17.1       -15.6
 ==========  ==========  ==========  ==========  ==========  ==========  ==========
 
 bufout's interval does not depend on the pad, which out_en connects only
 afterwards, so its three columns repeat each other. Each case's two times,
-model / transistors:
+model / transistors (bufout from the 10 pF runs):
 
-======================================  ================  ================
-Case and interval (ns)                  tt                ff_hot
-======================================  ================  ================
-case 1 (1.2 V, pad from 0 V), bufout    574 / 578         519 / 544
-case 2 (0.95 V, pad from 0 V), bufout   552 / 554         514 / 513
-case 3 (0.7 V, pad from vdd), bufout    575 / 582         530 / 524
-case 1, pad, 5 pF                       67.0 / 72.1       46.1 / 51.9
-case 2, pad, 5 pF                       65.5 / 68.6       44.3 / 48.1
-case 3, pad, 5 pF                       66.5 / 73.4       50.6 / 58.2
-case 1, pad, 10 pF                      77.9 / 85.5       62.2 / 63.8
-case 2, pad, 10 pF                      74.2 / 79.9       60.2 / 60.4
-case 3, pad, 10 pF                      68.9 / 84.7       87.7 / 86.5
-case 1, pad, 20 pF                      100.7 / 108.3     87.1 / 87.3
-case 2, pad, 20 pF                      96.8 / 101.6      84.6 / 83.2
-case 3, pad, 20 pF                      94.3 / 107.7      127.3 / 118.9
-======================================  ================  ================
+======================================  ================  ================  ================  ================  ================
+Case and interval (ns)                  tt                ss_cold           ss_hot            ff_hot            sf_cold
+======================================  ================  ================  ================  ================  ================
+case 1 (1.2 V, pad from 0 V), bufout    509 / 515         548 / 556         510 / 526         482 / 483         513 / 513
+case 2 (0.95 V, pad from 0 V), bufout   519 / 510         526 / 567         492 / 525         488 / 486         498 / 524
+case 3 (0.7 V, pad from vdd), bufout    536 / 545         552 / 548         530 / 535         514 / 511         526 / 524
+case 1, pad, 5 pF                       60.9 / 71.9       67.9 / 86.2       94.6 / 102.5      62.6 / 51.5       64.2 / 75.0
+case 2, pad, 5 pF                       61.2 / 68.4       70.2 / 89.7       90.9 / 101.3      61.5 / 47.9       68.0 / 79.9
+case 3, pad, 5 pF                       65.8 / 73.5       73.7 / 94.3       92.2 / 103.8      63.7 / 58.0       73.1 / 84.3
+case 1, pad, 10 pF                      73.9 / 85.4       88.2 / 103.9      116.5 / 124.1     61.2 / 63.7       78.0 / 89.3
+case 2, pad, 10 pF                      70.7 / 79.9       88.5 / 107.2      112.0 / 121.9     59.1 / 60.3       82.1 / 94.5
+case 3, pad, 10 pF                      69.1 / 84.7       101.8 / 111.3     115.9 / 124.2     88.3 / 85.9       88.4 / 106.5
+case 1, pad, 20 pF                      97.0 / 108.2      110.3 / 129.8     145.9 / 155.4     108.3 / 87.3      97.5 / 115.5
+case 2, pad, 20 pF                      93.2 / 101.5      110.0 / 133.4     141.5 / 152.1     104.8 / 83.1      101.3 / 118.4
+case 3, pad, 20 pF                      94.0 / 107.7      129.4 / 136.5     144.5 / 155.3     131.2 / 118.3     111.4 / 128.9
+======================================  ================  ================  ================  ================  ================
 
-At tt and ff_hot the bufout interval is within 5 % in every case. It is now
-about 550 ns, most of it the precharge's five cycles and the switch's closing:
-bufout follows the precharged bus within about 250 ns of bias_en and moves to
-the input about 200 ns after chan_en.
+The bufout interval is within 7.3 % at every corner (ss_cold), about 480 to
+570 ns, most of it the precharge's five cycles and the switch's closing.
 
-At ss_cold, ss_hot and sf_cold the bench gives no figure, so both rows fail
-there. On the transistors the selected switch closes so late that bufout is
-still moving toward the input when out_en rises, in every case: the switch
-ramps of the block runs put its half-closed point 284 to 302 ns after chan_en
-at ss_cold, 321 to 349 ns at ss_hot and 246 to 274 ns at sf_cold (the model
-runs below), against the 300 ns from chan_en to out_en, of which bufout must
-have settled for the last 55 ns. In the ss_hot run with 10 pF, case 2's bufout is still 0.895 V at
-720 ns and reaches 0.95 V only after out_en at 750 ns. The interval is
-defined only for a bufout that has settled before out_en, so this is the
-circuit's timing, not the model's; the model's own times at these corners
-were not reached, because the bench stops at the transistors' first unsettled
-case.
-
-The pad interval is within 15 % at 5 of the 6 points that give a figure,
-so the row model_pad_interval stays unmet. The one miss is at tt with 10 pF in case 3,
-where the pad comes down from vdd: the model settles in 68.9 ns against the
-transistors' 84.7 ns (-18.7 %). The soft output switch makes the pad interval
-some tens of nanoseconds longer than it was, and with it the late, slow part
-of the closing counts for more than the rings that decided it before.
+The pad interval is within 15 % at 6 of the 15 points, so the row
+model_pad_interval stays unmet. The model's pad settles early at tt, ss_cold
+and sf_cold (down to -21.9 %, ss_cold with 5 pF) and late at ff_hot with 5
+and 20 pF (+28.2 and +26.0 %). At ss_cold and sf_cold the fit takes the
+source's overdrive v_drive as 34 and 31 mV, and still leaves the pad's
+weighted settling 2 to 3.4 tolerances short (the model bench's table below).
+The bench also starts the two sides from different pad voltages (design
+review, Review of the re-sized buffer).
 
 The model bench
 ---------------
@@ -397,46 +392,39 @@ largest magnitude as ``model.wake_error_pct`` (the locked row model_wake at
 tt, our own row model_wake_corners at every corner), the parameters and the
 time of each part.
 
-Figures of the runs of 2026-12-26 on the working tree (``signoff sim
-signoff/dewprobe.toml model --corner CORNER``, one corner a run, next to the
-intervals runs above and on the same cell netlists; sf_cold's ran beside
-ff_hot's, in a run folder of its own), the parameters fitted to
-the extracted buffer, the first figure of each pair from the model and the
-second from the extracted buffer:
+Figures of the runs of 2026-12-27 on the working tree (``signoff sim
+signoff/dewprobe.toml model --corner CORNER``, one corner a run, the five at
+once, on the cell netlists of the CI run of commit 8029055), the parameters
+fitted to the extracted buffer, the first figure of each pair from the model
+and the second from the extracted buffer:
 
 ======================================  ================  ================  ================  ================  ================
 Figure                                  tt                ss_cold           ss_hot            ff_hot            sf_cold
 ======================================  ================  ================  ================  ================  ================
-case 1 wake-up, model / trans. (us)     0.863 / 0.872     0.880 / 0.891     0.905 / 0.902     0.848 / 0.850     0.867 / 0.877
-case 2 wake-up, model / trans. (us)     0.859 / 0.866     0.881 / 0.894     0.900 / 0.901     0.846 / 0.846     0.871 / 0.882
-case 3 wake-up, model / trans. (us)     0.854 / 0.871     0.883 / 0.899     0.899 / 0.912     0.874 / 0.873     0.877 / 0.894
-case errors (%)                         -1.0, -0.8, -1.9  -1.2, -1.5, -1.8  +0.3, -0.0, -1.4  -0.2, -0.1, +0.1  -1.1, -1.2, -1.9
-model.wake_error_pct (%)                -1.9              -1.8              -1.4              -0.2              -1.9
-20 pF fall, model / trans. (V/us)       13.44 / 13.35     12.34 / 12.11     11.86 / 12.00     13.66 / 13.71     13.31 / 13.23
-model.slew_fall_20p_error_pct (%)       +0.7              +2.0              -1.2              -0.3              +0.7
-time: blocks, model, trans. (s)         35, 116, 232      32, 110, 279      29, 128, 229      27, 163, 301      31, 123, 285
+case 1 wake-up, model / trans. (us)     0.859 / 0.871     0.875 / 0.891     0.903 / 0.911     0.847 / 0.850     0.864 / 0.876
+case 2 wake-up, model / trans. (us)     0.856 / 0.866     0.875 / 0.894     0.898 / 0.908     0.845 / 0.846     0.869 / 0.882
+case 3 wake-up, model / trans. (us)     0.855 / 0.871     0.888 / 0.898     0.902 / 0.911     0.874 / 0.872     0.875 / 0.894
+case errors (%)                         -1.4, -1.1, -1.9  -1.8, -2.2, -1.1  -0.9, -1.1, -0.9  -0.3, -0.2, +0.2  -1.4, -1.5, -2.1
+model.wake_error_pct (%)                -1.9              -2.2              -1.1              -0.3              -2.1
+20 pF fall, model / trans. (V/us)       13.36 / 13.36     12.10 / 12.10     12.02 / 12.02     13.71 / 13.72     13.22 / 13.22
+model.slew_fall_20p_error_pct (%)       +0.02             -0.00             +0.00             -0.05             +0.00
+time: blocks, model, trans. (s)         56, 151, 419      64, 147, 434      66, 162, 390      57, 140, 453      62, 167, 473
 ======================================  ================  ================  ================  ================  ================
 
-The model file's last edit, which moves the two time nodes' equations below
-the switch times that they use, came after these runs. It changes only the
-output switch's opening, which no figure here includes; the tt run repeated
-after it gave the same figures within 0.001 points (wake error -1.89 %, 20 pF
-fall +0.71 %).
-
-Every case is within 2 % at every corner, well within the 15 % of the locked
-row model_wake (tt) and of our own row model_wake_corners (every corner). The
-wake-up now holds the precharge's five cycles and the switch's closing, which
-both sides share with the sequencer's cycles, so these figures say less about
-the model than the intervals above. The last line gives the time of each part
-of the run: the transistors' block runs, the model's wake deck and the
-transistors' wake deck.
+Every case is within 2.2 % at every corner, well within the 15 % of the
+locked row model_wake (tt) and of our own row model_wake_corners (every
+corner). The wake-up holds the precharge's five cycles and the switch's
+closing, which both sides share with the sequencer's cycles, so these
+figures say less about the model than the intervals above. The last line
+gives the time of each part of the run: the transistors' block runs, the
+model's wake deck and the transistors' wake deck.
 
 After the fit the bench runs the model's block runs once more with the fitted
 parameters and compares the model's 20 pF fall, the 80 to 20 % slope of the
 pad, with the transistors' (``model.slew_fall_20p_error_pct``, our own row
 model_slew_fall, within 15 % at every corner); its figures are in the table
-above. The model is within 2.0 % of the transistors
-at every corner, the largest error +2.0 % at ss_cold.
+above. The model is within 0.05 % of the transistors at every corner, because
+the fit weighs the fall most.
 
 The block runs and the fit at each corner, from the same runs (the fit's
 misses in units of each figure's tolerance):
@@ -444,27 +432,34 @@ misses in units of each figure's tolerance):
 ======================================  ================  ================  ================  ================  ================
 Parameter or figure                     tt                ss_cold           ss_hot            ff_hot            sf_cold
 ======================================  ================  ================  ================  ================  ================
-10 pF rise, model_params (V/us)         15.66             14.91             14.39             16.23             15.79
-ron_in (kOhm)                           5.98              11.32             7.87              4.67              14.37
+10 pF rise, model_params (V/us)         15.65             14.91             14.38             16.23             15.79
+ron_in (kOhm)                           5.94              11.25             7.81              4.65              14.29
 r_out (Ohm)                             350               429               458               318               377
 pre_ratio                               0.504             0.500             0.505             0.506             0.498
-r_pre (kOhm)                            56.6              60.6              65.8              52.2              55.3
-input 0.7 V: close, lead, tail (ns)     212, 36, 52       302, 47, 48       349, 50, 24       162, 30, 42       274, 44, 69
-input 0.95 V: close, lead, tail (ns)    209, 24, 44       301, 23, 26       342, 37, 28       167, 32, 35       262, 20, 46
-input 1.2 V: close, lead, tail (ns)     202, 31, 39       284, 32, 42       321, 47, 46       159, 32, 40       246, 24, 31
+r_pre (kOhm)                            65.3              103.5             91.8              58.3              72.4
+input 0.7 V: close, lead, tail (ns)     213, 24, 26       212, 19, 27       195, 24, 27       198, 33, 33       192, 16, 25
+input 0.95 V: close, lead, tail (ns)    212, 28, 25       225, 18, 12       188, 29, 31       199, 39, 43       193, 15, 15
+input 1.2 V: close, lead, tail (ns)     200, 37, 45       203, 19, 36       178, 40, 48       195, 52, 44       174, 14, 22
 output 0.7 V: close, lead, tail (ns)    30, 8, 7          56, 16, 12        54, 17, 17        19, 5, 5          57, 17, 9
-output 1.2 V: close, lead, tail (ns)    36, 13, 13        50, 12, 9         59, 20, 15        22, 8, 7          45, 12, 9
-t_open_out (ns)                         13.4              9.2               18.0              17.9              7.0
-c_out (pF)                              0.00012           3.1e-05           8.4e-05           2                 7.5e-09
-i_tail (uA)                             39.79             35.26             36.59             48.24             37.32
-coupling (per V)                        10.91             12.85             7.174             3.629             18.91
-v_drive (V)                             0.157             0.1397            0.1875            0.2343            0.1388
-largest fit miss                        margin_5p -9.3    crossing -21.3    sr_rise -4.6      onset +4.7        margin_5p -19.2
+output 1.2 V: close, lead, tail (ns)    36, 13, 13        50, 12, 9         59, 20, 15        22, 8, 8          45, 12, 9
+t_open_out (ns)                         13.4              11.8              18.9              17.9              8.9
+window (ns)                             346               387               353               313               358
+gate_step (e-folds)                     -0.0269           -0.0192           -0.0182           -0.0321           -0.0245
+tau_gate (ns)                           200               240               248               176               188
+i_tail (uA)                             40.97             38.16             38.23             47.41             40.95
+coupling (per V)                        8.871             7.759             4.683             3.179             13.79
+v_drive (V)                             0.09365           0.03392           0.1377            0.2646            0.03119
+largest fit miss                        settle_10p -2.5   settle_10p -2.8   settle_10p -2.1   onset +6.0        settle_20p -3.4
 ======================================  ================  ================  ================  ================  ================
 
 The close, lead and tail times are t_close, t_lead and t_tail. The fit
-leaves misses of up to 21 tolerances (the loop's unity crossing at ss_cold),
-because its nine figures do not all agree on its eight parameters.
+leaves misses of up to 6 tolerances (the wake's onset at ff_hot, 6 % late on
+the model), because its nine figures do not all agree on its seven
+parameters. With every goal moved by 1e-6 or 1e-5 of its value, the
+fit ends at the same place: at ff_hot a sum of squares of 56.4 to 56.7
+against 56.2, in 49 to 60 runs, and at the other corners within 1.6 of its
+sum, the 20 pF fall within 0.06 % throughout (fit runs alone on block
+figures from the same netlists, 2026-12-27).
 
 Planted fault
 -------------

@@ -52,7 +52,6 @@ module dewprobe_core(in0, in1, in2, in3, in4, in5, in6, in7, pad, ibias, bias_en
     parameter real r_z = 2e3 from [0:inf);
     parameter real tau_mirror = 3e-9 from (0:inf);
     parameter real c_first = 1e-12 from (0:inf);
-    parameter real c_out = 100e-15 from (0:inf);
     parameter real coupling_wake = 5.0 from [0:inf);
     parameter real coupling = 10.0 from [0:inf);
     parameter real v_drive = 0.16 from (0:inf);
@@ -64,12 +63,14 @@ module dewprobe_core(in0, in1, in2, in3, in4, in5, in6, in7, pad, ibias, bias_en
     parameter real v_high = 1.2;
 
     // Fixed, not fitted. Under the soft output switch the bus dips too little to show the input
-    // pair's large-signal coupling, so couple_low and couple_high keep their values.
+    // pair's large-signal coupling, so couple_low and couple_high keep their values. c_out is
+    // the drawn output node's own capacitance (asleep, Cc aside); fitted, it ran to 0 or 85 pF.
     parameter real couple_low = 0.15 from (0:inf);
     parameter real couple_high = 0.15 from (0:inf);
     parameter real v_dead = 0.45 from [0:inf);
     parameter real v_mirror = 0.1 from (0:inf);
     parameter real c_c = 2.44e-12 from (0:inf);
+    parameter real c_out = 0.45e-12 from (0:inf);
     parameter real v_sat = 0.1 from (0:inf);
     parameter real v_knee = 0.02 from (0:inf);
     parameter real v_logic = 0.05 from (0:inf);

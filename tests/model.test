@@ -282,32 +282,60 @@ test sink-negative {a current of the wrong sign fails} -body {
 
 test window-step-known {a 3 % step 350 ns after the edge, back with 200 ns} -body {
     lassign [sink_rows 120e-9 20e-9 190e-6 20e-9 350e-9 -0.03 200e-9] times currents
-    set step [model::window_step $times $currents 20e-9 190e-6 5e-9]
+    set step [model::window_step $times $currents 20e-9 190e-6 5e-9 1.5e-6]
     list [near [dict get $step time] 355e-9 0.01] [near [dict get $step step] -0.03 0.02] \
         [near [dict get $step tau] 200e-9 0.03]
 } -result {1 1 1}
 
 test window-step-other {a 1 % step 250 ns after the edge, back with 80 ns} -body {
     lassign [sink_rows 60e-9 20e-9 190e-6 20e-9 250e-9 -0.01 80e-9] times currents
-    set step [model::window_step $times $currents 20e-9 190e-6 5e-9]
+    set step [model::window_step $times $currents 20e-9 190e-6 5e-9 1.5e-6]
     list [near [dict get $step time] 255e-9 0.01] [near [dict get $step step] -0.01 0.02] \
         [near [dict get $step tau] 80e-9 0.03]
 } -result {1 1 1}
 
 test window-step-none {a current without a step fails} -body {
     lassign [sink_rows 120e-9 20e-9 190e-6 20e-9] times currents
-    model::window_step $times $currents 20e-9 190e-6 5e-9
+    model::window_step $times $currents 20e-9 190e-6 5e-9 1.5e-6
 } -returnCodes error -result {the sink current shows no step down after it has settled}
 
 test window-step-up {a step up is no window's end, and fails} -body {
     lassign [sink_rows 120e-9 20e-9 190e-6 20e-9 350e-9 0.03 200e-9] times currents
-    model::window_step $times $currents 20e-9 190e-6 5e-9
+    model::window_step $times $currents 20e-9 190e-6 5e-9 1.5e-6
 } -returnCodes error -result {the sink current's lowest point after the step lies above its rest value}
 
 test window-step-never-biased {a current that never reaches 95 % of rest fails} -body {
     lassign [sink_rows 120e-9 20e-9 190e-6 20e-9] times currents
-    model::window_step $times $currents 20e-9 400e-6 5e-9
+    model::window_step $times $currents 20e-9 400e-6 5e-9 1.5e-6
 } -returnCodes error -result {the sink current never reaches 95 % of its rest value}
+
+# a sharper dip after the window's step, as chan_en's load on the ibias pin gives: 5 % over
+# 1 ns, back within 1 ns
+proc with_glitch {times currents at} {
+    lmap t $times current $currents {
+        set since [expr {$t - $at}]
+        expr {$since > 0 && $since < 2e-9 ? $current * (1 - 0.05 * (1 - abs($since - 1e-9) / 1e-9)) : $current}
+    }
+}
+
+test window-step-stop {the window's step before stop, a sharper dip after it left out} -body {
+    lassign [sink_rows 120e-9 20e-9 190e-6 20e-9 350e-9 -0.03 200e-9] times currents
+    set currents [with_glitch $times $currents 1250e-9]
+    set before [model::window_step $times $currents 20e-9 190e-6 5e-9 1200e-9]
+    set through [model::window_step $times $currents 20e-9 190e-6 5e-9 1.5e-6]
+    list [near [dict get $before time] 355e-9 0.01] [near [dict get $before tau] 200e-9 0.03] \
+        [expr {[dict get $through time] > 1200e-9}] [expr {[dict get $through tau] < 5e-9}]
+} -result {1 1 1 1}
+
+test window-step-stop-early {a stop at the edge fails} -body {
+    lassign [sink_rows 120e-9 20e-9 190e-6 20e-9 350e-9 -0.03 200e-9] times currents
+    model::window_step $times $currents 20e-9 190e-6 5e-9 20e-9
+} -returnCodes error -result {stop 2e-08 s is not after the edge}
+
+test window-step-stop-soon {a stop before the step fails} -body {
+    lassign [sink_rows 120e-9 20e-9 190e-6 20e-9 350e-9 -0.03 200e-9] times currents
+    model::window_step $times $currents 20e-9 190e-6 5e-9 300e-9
+} -returnCodes error -result {the sink current shows no step down after it has settled}
 
 # time-weighted settling after an edge
 proc settle_rows {edge final size tau} {

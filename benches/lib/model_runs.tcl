@@ -194,7 +194,8 @@ proc block_figures {output folder {direct 1}} {
     dict set figures i_rest [dict get $curve rest]
     dict set figures tau_bias [dict get $curve tau]
     dict set figures t_half [dict get $curve t_half]
-    set step [model::window_step $times $currents $edge [dict get $curve rest] 5e-9]
+    # up to shunt_off at 1.2 us
+    set step [model::window_step $times $currents $edge [dict get $curve rest] 5e-9 1200e-9]
     dict set figures window [dict get $step time]
     dict set figures gate_step [dict get $step step]
     dict set figures tau_gate [dict get $step tau]
@@ -309,7 +310,6 @@ set model_parameters {
     r_z           3000    log
     c_first       2.5e-12 log
     tau_mirror    1.5e-9  log
-    c_out         2e-12   log
     coupling_wake 3.0     log
     coupling      14.0    log
     v_drive       0.16    log
@@ -317,7 +317,7 @@ set model_parameters {
 
 # The figures that they are fitted to, each miss counted in units of its tolerance, relative
 # but for the margins in degrees: the 10 pF rise (mostly i_tail); the loop's phase margin
-# with 10 and 5 pF and its unity crossing with 10 pF (r_z, c_first, tau_mirror, c_out); the
+# with 10 and 5 pF and its unity crossing with 10 pF (r_z, c_first, tau_mirror); the
 # onset and slope of the wake (the coupling into nbias during the window); the 20 pF fall
 # (the coupling into the sink's gate); and the pad's time-weighted settling after each empty
 # pad's connection (mostly the source's overdrive). The dips when out_en connects an empty

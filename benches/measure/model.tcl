@@ -468,8 +468,14 @@ proc model::sink_curve {times currents edge} {
 # its channel charge steps the gate down. Returns its time from the edge, the step in e-folds
 # (the lowest current within 50 ns against the mean over the 20 ns that end 5 ns ahead of
 # the fall) and the time that the step takes to decay to 1/e of its size from that lowest
-# point (RB's time constant).
-proc model::window_step {times currents edge rest span} {
+# point (RB's time constant). Samples after `stop`, the run's next control edge, are left out.
+proc model::window_step {times currents edge rest span stop} {
+    set kept [lsearch -sorted -real -bisect $times $stop]
+    if {$kept < 0 || $stop <= $edge} {
+        error "stop [format %.4g $stop] s is not after the edge"
+    }
+    set times [lrange $times 0 $kept]
+    set currents [lrange $currents 0 $kept]
     set from ""
     foreach t $times current $currents {
         if {$t > $edge && $current >= 0.95 * $rest} {
