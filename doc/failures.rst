@@ -857,7 +857,7 @@ probably from the same fault (not rerun).
 
 Fix: the sink run holds shunt_off and chan_en until 1.2 us, and the search
 ends there. The window now ends 313 (ff_hot) to 387 ns (ss_cold) after
-bias_en, with a step of 1.8 to 3.2 % and tau_gate of 177 to 249 ns. c_out is
+bias_en, with a step of 1.8 to 3.2 % and tau_gate of 176.5 to 248.5 ns. c_out is
 no longer fitted: with the new window it fell to 0.12 fF or less at tt,
 ss_cold and sf_cold, where the fit loses its grip on it, and the fit stalled
 there 10 to 21 tolerances off; at ff_hot it went to 2.3 pF. It is held at
@@ -866,6 +866,6 @@ out, 0.40 to 0.46 pF from 10 to 100 MHz at tt, ss_cold and ff_hot). The fit
 then ends with every figure within 6 tolerances at every corner (sum of
 squares 8 to 56), the 20 pF fall within 0.06 %, and with its goals moved
 by 1e-6 or 1e-5 it ends at the same sums (ff_hot 56.4 to 56.7, in 49 to 60
-runs). (Fit runs on block figures from the netlists of the run of 8029055
+runs). (Fit runs on block figures from the netlists of the run of d481972
 with the new sink run, 2026-12-27; the model and model_intervals figures are
 in the model's description.)

@@ -318,7 +318,8 @@ Results
 Figures of the runs of 2026-12-27 on the working tree (``signoff sim
 signoff/dewprobe.toml model_intervals --corner CORNER --at cpad=LOAD``, one
 corner and load a run, six runs at a time, all on the cell netlists of the CI
-run of commit 8029055). The transistor figures come from the extracted buffer
+run of commit d481972; the clean-clone CI run on commit 8bd4fea gave the same
+figures). The transistor figures come from the extracted buffer
 with the schematics of the other five cells, the model's from its fit at the
 same corner. The signed error of largest magnitude over the three cases,
 model against transistors:
@@ -394,7 +395,8 @@ time of each part.
 
 Figures of the runs of 2026-12-27 on the working tree (``signoff sim
 signoff/dewprobe.toml model --corner CORNER``, one corner a run, the five at
-once, on the cell netlists of the CI run of commit 8029055), the parameters
+once, on the cell netlists of the CI run of commit d481972; the clean-clone
+CI run on commit 8bd4fea gave the same figures), the parameters
 fitted to the extracted buffer, the first figure of each pair from the model
 and the second from the extracted buffer:
 

@@ -56,7 +56,7 @@ whole-circuit bench.
 
 ## Results
 
-Figures from the clean-clone `.ci/run` of 2026-12-26 on commit 9da3aa7
+Figures from the clean-clone `.ci/run` of 2026-12-27 on commit 8bd4fea
 (`signoff run` on both configurations). Every bench of
 `signoff/dewprobe.toml` simulates the buffer's extracted layout (capacitance
 only) with the other cells as schematic netlists with estimated wire loads;
@@ -67,10 +67,12 @@ alone, with DRC, LVS and extraction (see doc/layout.rst). Corners are tt
 low) and sf_cold (sf, 1.62 V, -40 C, res and cap typical). The buffer's
 configuration ended in SIGNOFF PASS and the whole circuit's in SIGNOFF OPEN,
 because one row of our own, model_pad_interval, stands in the pending list
-(58 of 59 spec items). The run before it, on commit fd58d2c, gave the same
-figures for every row but the model's, and missed model_slew_fall at ff_hot
-(-32.1 %) before the fit weighed the 20 pF fall more (Design failures,
-Model's 20 pF fall at ff_hot).
+(58 of 59 spec items). The run on commit 9da3aa7 gave the same figures for
+every row but the model's. Before 8bd4fea the model's block runs took
+chan_en's step in the sink current for the start-up window's end, and the
+fit at ff_hot stopped unconverged, so model_slew_fall at ff_hot came out -3.75 % in that run and
+-18.85 % in the runs of 2026-12-27 on commits 8029055 and d481972 (Design
+failures, Model fit at ff_hot decided by rounding).
 
 | Row | Limit | Typical | Worst corner | Status | From |
 | --- | --- | --- | --- | --- | --- |
@@ -124,11 +126,11 @@ The project's own rows, from the same run:
 | quiet_unselected (the same cases) | at most 5 mV | 0.027 mV (ff_hot) | met | extracted buffer |
 | wake_up_1us | at most 1.0 us | 0.911 us (ss_hot) | met, 9 % from its limit | extracted buffer |
 | crossing_clamp_rs, crossing_clamp_leakage | at least 250 Ohm, at most 150 nA | 271 Ohm, 6.0 nA | met | schematic |
-| model_wake_corners | within 15 % | +8.88 % (ff_hot) | met | model against extracted buffer |
+| model_wake_corners | within 15 % | -2.16 % (ss_cold) | met | model against extracted buffer |
 | model_slew_rise (model bench's block runs, every corner) | at least 10 V/us | 14.4 V/us (ss_hot), 15.7 V/us at tt | met | extracted buffer |
-| model_slew_fall (model's 20 pF fall against the transistors', every corner) | within 15 % | -3.75 % (ff_hot), -0.2 % at tt | met | model against extracted buffer |
-| model_bufout_interval (bias_en to bufout, every corner, 5 to 20 pF) | within 15 % | +8.3 % (ff_hot, 5 pF) | met | model against extracted buffer |
-| model_pad_interval (out_en to pad, every corner, 5 to 20 pF) | within 15 % | +122.5 % (ff_hot, 10 pF); met at 9 of 15 points | unmet, pending | model against extracted buffer |
+| model_slew_fall (model's 20 pF fall against the transistors', every corner) | within 15 % | -0.05 % (ff_hot), +0.02 % at tt | met | model against extracted buffer |
+| model_bufout_interval (bias_en to bufout, every corner, 5 to 20 pF) | within 15 % | -7.3 % (ss_cold) | met | model against extracted buffer |
+| model_pad_interval (out_en to pad, every corner, 5 to 20 pF) | within 15 % | +28.2 % (ff_hot, 5 pF), -21.9 % (ss_cold, 5 pF); met at 6 of 15 points | unmet, pending | model against extracted buffer |
 
 The pending list, `signoff/pending`, which `make test` prints, holds the
 locked rows of the drawn T-switch, output switch and clamp, whose layouts
@@ -142,7 +144,7 @@ start-up window early (167.5 % of the settled supply current before out_en
 at tt with 10 pF on the pin), settled-bias rows that bound the supply
 current from below only, the buffer's DC gain against the 70 dB of the plan
 (53.9 to 60.7 dB, a budget and not a row, out of reach after three recorded
-attempts), and CI's time: 42.7 minutes and 319 CPU minutes in the run above (37.0 and 273 on commit fd58d2c),
+attempts), and CI's time: 52.9 minutes and 395 CPU minutes in the run above (42.7 and 319 on commit 9da3aa7),
 against the 30 minutes that CI aims at and the plan's 150 CPU minutes, after
 the quiet read added its bench and a larger decoder to every deck. Four rows
 are met with little room: the quiet read's charge by 3 % at ss_cold with a
