@@ -146,8 +146,8 @@ let pad_a = 20p * deriv(v(pad))
 wrdata model_fall.txt v(pad) supply_a error_v v(xdut.bus) v(xdut.bufout) pad_a
 
 * wake with the pad held above the input: the source's current is the sink's. shunt_off and
-* chan_en wait until 1.2 us, so that the window's end and RB's recovery show alone: chan_en
-* loads the ibias pin through the decoder's rail mirrors and steps the sink down by 2 to 3 %.
+* chan_en wait until sink_quiet_s, so that the window's end and RB's recovery show alone:
+* chan_en loads the ibias pin through the decoder's rail mirrors and dips the sink by 2 to 3.5 %.
 alterparam v_start=0.7
 alterparam v_top=0.7
 alterparam out_first=1
@@ -155,8 +155,11 @@ alterparam hold=0
 alterparam cload=10p
 alterparam v_force=1.2
 alterparam r_force=1
-alterparam t_shunt=1200n
-alterparam t_chan=1250n
+let sink_quiet_s = 1.2e-6
+let sink_chan_s = sink_quiet_s + 50e-9
+alterparam t_shunt=$&sink_quiet_s
+alterparam t_chan=$&sink_chan_s
+echo "sink_quiet_s = $&sink_quiet_s"
 reset
 tran 0.5n 2.4u 0 0.5n
 let sink_a = -i(vforce)

@@ -346,8 +346,8 @@ from the runs named in each row.
        does not see it
      - model bench at every corner (model_wake, model_wake_corners)
      - superseded: the model now charges nbias along a logistic fitted to a
-       sink run and models the start-up window; model_wake within -1.7 to
-       +1.3 % at the five corners (doc/model.rst)
+       sink run and models the start-up window; model_wake_corners -0.3
+       to -2.2 % at the five corners (clean-clone CI run on commit 8bd4fea)
    * - Shutdown dip on the watched pin
      - 197 mV (tt) and 239 mV (ff_hot) below the source about 3 ns after
        chan_en falls (read bench, clean-clone CI run on commit 11f4d6b)
@@ -428,9 +428,10 @@ buffer.
        fit the sink from a 20 pF fall
      - rows model_bufout_interval and model_pad_interval, every corner, 5,
        10 and 20 pF
-     - bufout met at all 15 points (worst -14.4 %, ss_cold); pad met at 3
-       of 15 after three recorded attempts, worst +61.3 % (tt, 5 pF), open
-       in signoff/pending (``signoff sim`` on commit 771e9cd)
+     - bufout met at all 15 points (worst -7.3 %, ss_cold); pad met at 6
+       of 15, worst +28.2 % (ff_hot, 5 pF) and -21.9 % (ss_cold, 5 pF),
+       open in signoff/pending (clean-clone CI run on commit 8bd4fea); the
+       20 pF fall within 0.06 % at every corner (model_slew_fall)
    * - Every read kicks the watched pin
      - bus held at vss in sleep: -489 mV (tt) and -519 mV (ff_hot) at wake,
        0.49 pC a read; shunt overlapping the series NMOS at shutdown: -197

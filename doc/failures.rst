@@ -844,28 +844,28 @@ it converged with c_out at 85 pF, and the model's wake-up then missed by
 +29.6 % (model_wake_corners) while model_intervals found bufout never
 settled. That change was taken out.
 
-Cause: the block runs measured tau_gate at ff_hot as 1.2 ns against 143 to
-210 ns elsewhere. The sink run's search for the window's end took
-the steepest fall over the whole run, and since the decoder's rail mirrors
-join the ibias pin at chan_en (commit fd58d2c), chan_en steps the sink down
-by 2 to 3 %, 400 ns after bias_en. At every corner that step was taken for the
-window's end (window 399 to 407 ns at all five), and at ff_hot it comes back
-within 2 ns, so the model's sink lost its class-AB drive almost at once and
-the fit could only reach the 20 pF fall with the coupling at 240 per volt and
-c_out at 85 pF. The -32.1 % of the entry above came with the same commit,
-probably from the same fault (not rerun).
+Cause: the block runs measured tau_gate at ff_hot as 1.2 ns against 143 to 210
+ns elsewhere. The sink run's search for the window's end took the steepest
+fall over the whole run, and since the decoder's rail mirrors join the ibias
+pin at chan_en (commit fd58d2c), chan_en dips the sink by 2.1 to 3.4 % (the
+sink runs of the CI run on 8bd4fea), 400 ns after bias_en. At every corner
+that step was taken for the window's end (window 399 to 407 ns at all five),
+and at ff_hot it comes back within 2 ns, so the model's sink lost its class-AB
+drive almost at once and the fit could only reach the 20 pF fall with the
+coupling at 240 per volt and c_out at 85 pF. The -32.1 % of the entry above
+came with the same commit, probably from the same fault (not rerun).
 
-Fix: the sink run holds shunt_off and chan_en until 1.2 us, and the search
-ends there. The window now ends 313 (ff_hot) to 387 ns (ss_cold) after
-bias_en, with a step of 1.8 to 3.2 % and tau_gate of 176.5 to 248.5 ns. c_out is
-no longer fitted: with the new window it fell to 0.12 fF or less at tt,
-ss_cold and sf_cold, where the fit loses its grip on it, and the fit stalled
-there 10 to 21 tolerances off; at ff_hot it went to 2.3 pF. It is held at
-0.45 pF, the drawn output node's own capacitance (buffer asleep, Cc taken
-out, 0.40 to 0.46 pF from 10 to 100 MHz at tt, ss_cold and ff_hot). The fit
-then ends with every figure within 6 tolerances at every corner (sum of
-squares 8 to 56), the 20 pF fall within 0.06 %, and with its goals moved
-by 1e-6 or 1e-5 it ends at the same sums (ff_hot 56.4 to 56.7, in 49 to 60
-runs). (Fit runs on block figures from the netlists of the run of d481972
-with the new sink run, 2026-12-27; the model and model_intervals figures are
-in the model's description.)
+Fix: the sink run holds shunt_off and chan_en until 1.2 us, prints that time,
+and the search ends there. The window now ends 313 (ff_hot) to 387 ns
+(ss_cold) after bias_en, with a step of 1.8 to 3.2 % and tau_gate of 176.5 to
+248.5 ns. c_out is no longer fitted: with the new window it fell to 0.12 fF or
+less at tt, ss_cold and sf_cold, where the fit loses its grip on it, and the
+fit stalled there 10 to 21 tolerances off; at ff_hot it went to 2.3 pF. It is
+held at 0.45 pF, the drawn output node's own capacitance (buffer asleep, Cc
+taken out, 0.40 to 0.46 pF from 10 to 100 MHz at tt, ss_cold and ff_hot). The
+fit then ends with every figure within 6 tolerances at every corner (sum of
+squares 8 to 56), the 20 pF fall within 0.06 %, and with its goals moved by
+1e-6 or 1e-5 it ends at the same sums (ff_hot 56.4 to 56.7, in 49 to 60 runs).
+(Fit runs on block figures from the netlists of the run of d481972 with the
+new sink run, 2026-12-27; the model and model_intervals figures are in the
+model's description.)

@@ -198,8 +198,10 @@ t_half          time for currents of 20 to 90 % of i_rest, up to the first rise
                 through 95 % (slope ``-1 / tau_bias``, zero at t_half)
 window,         sink run: the steepest 5 ns fall once the current has reached 95 %,
 gate_step,      up to shunt_off, which the sink run holds until 1.2 us with chan_en
-tau_gate        after it, because chan_en's load on the ibias pin steps the sink
-                down by 2 to 3 % (the fall's middle is the window's end); the
+tau_gate        after it, because chan_en's load on the ibias pin dips the sink by
+                2.1 to 3.4 %; the deck prints that time as sink_quiet_s, and the
+                bench takes the search's end from it (the fall's middle is the
+                window's end); the
                 lowest current within 50 ns against the mean over the 20 ns ahead
                 of the fall (in e-folds), and the time from that lowest point
                 until the shortfall from i_rest is 1/e of its size
@@ -260,7 +262,10 @@ the source's dead zone of 0.45 V, the mirror's 0.1 V per e-fold, the
 0.1 V within a rail over which the output stage fades, and c_out of 0.45 pF,
 the drawn output node's own capacitance: 0.40 to 0.46 pF between 10 and
 100 MHz at tt, ss_cold and ff_hot, from an AC run of the extracted buffer
-asleep with Cc taken out (exploration run of 2026-12-27).
+asleep with Cc taken out (exploration run of 2026-12-27, deck not kept in the
+project). Asleep, the output devices' gate-drain overlap counts as
+capacitance to ground; awake, the source's share of it acts beside Cc, so the
+value errs high by that share, which was not measured.
 
 The 20 pF fall is not limited by the sink alone. In the block runs at tt,
 with the inner nodes saved (extracted buffer, exploration run of 2026-12-26),

@@ -150,7 +150,7 @@ proc block_parameters {header netlist} {
 proc block_figures {output folder {direct 1}} {
     set edge 20.625e-9
     set op [model::printed $output {offset_v read_current_a offset_load_v load_current_a
-        pre_open_v supply_v pre_closed_v pre_current_a}]
+        pre_open_v supply_v pre_closed_v pre_current_a sink_quiet_s}]
     set ac [model::read_columns [file join $folder model_ac.txt] 15]
     set tran [model::read_columns [file join $folder model_tran.txt] 12]
     set fall [model::read_columns [file join $folder model_fall.txt] 12]
@@ -194,8 +194,9 @@ proc block_figures {output folder {direct 1}} {
     dict set figures i_rest [dict get $curve rest]
     dict set figures tau_bias [dict get $curve tau]
     dict set figures t_half [dict get $curve t_half]
-    # up to shunt_off at 1.2 us
-    set step [model::window_step $times $currents $edge [dict get $curve rest] 5e-9 1200e-9]
+    # up to the sink run's shunt_off
+    set step [model::window_step $times $currents $edge [dict get $curve rest] 5e-9 \
+        [dict get $op sink_quiet_s]]
     dict set figures window [dict get $step time]
     dict set figures gate_step [dict get $step step]
     dict set figures tau_gate [dict get $step tau]

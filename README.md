@@ -144,7 +144,7 @@ start-up window early (167.5 % of the settled supply current before out_en
 at tt with 10 pF on the pin), settled-bias rows that bound the supply
 current from below only, the buffer's DC gain against the 70 dB of the plan
 (53.9 to 60.7 dB, a budget and not a row, out of reach after three recorded
-attempts), and CI's time: 52.9 minutes and 395 CPU minutes in the run above (42.7 and 319 on commit 9da3aa7),
+attempts), and CI's time: 52.9 minutes and 395 CPU minutes in the run above (38.9 and 283 on commit a16ac52 with the same benches, 42.7 and 319 on commit 9da3aa7),
 against the 30 minutes that CI aims at and the plan's 150 CPU minutes, after
 the quiet read added its bench and a larger decoder to every deck. Four rows
 are met with little room: the quiet read's charge by 3 % at ss_cold with a
